@@ -1,0 +1,26 @@
+* biquad
+.subckt biquad inp inn outp outn vcm ib1 ib2 ib3 ib4 d0 d1 d2 d3 d4 vdd vss
++ c1fix=2.472p c1unit=94.3f c2fix=7.968p c2unit=304.1f
+
+* input cell into node 1
+xgm1 inp inn n1p n1n vcm ib1 vss vdd vss gm_cell
+
+* damping, node 1 onto itself with the outputs crossed
+xgm2 n1p n1n n1n n1p vcm ib2 vss vdd vss gm_cell
+
+* forward cell into node 2
+xgm3 n1p n1n outp outn vcm ib3 vss vdd vss gm_cell
+
+* feedback from node 2 with the outputs crossed
+xgm4 outp outn n1n n1p vcm ib4 vss vdd vss gm_cell
+
+* integrating banks
+xc1 n1p n1n d0 d1 d2 d3 d4 vdd vss cap_bank cfix={c1fix} cunit={c1unit}
+xc2 outp outn d0 d1 d2 d3 d4 vdd vss cap_bank cfix={c2fix} cunit={c2unit}
+
+* wire loads, estimated
+cw1p n1p vss 15f
+cw1n n1n vss 15f
+cw2p outp vss 15f
+cw2n outn vss 15f
+.ends biquad
