@@ -1,0 +1,57 @@
+Replica switches
+================
+
+Design
+------
+
+The replica switches route the replica cell between its input taps, the
+replica bank and a hold state. Every switch is a transmission gate with an
+lvt nfet (so that it still conducts near 1.17 V at a 1.62 V supply) and a
+pfet, and every control pin drives only inverter or NOR inputs. The gates
+of one kind are equal, so the charge they inject is the same on both sides.
+
+=========================== ============================================
+State                       Connections
+=========================== ============================================
+``rst`` high                ``outp``/``outn`` to ``p``/``n``, ``p`` shorted to ``n``, inputs at ``vcm``
+``int`` high, ``chop`` low  ``inp`` to ``vinp``, ``inn`` to ``vinn``, ``outp`` to ``p``, ``outn`` to ``n``
+``int`` high, ``chop`` high ``inp`` to ``vinn``, ``inn`` to ``vinp``, ``outp`` to ``n``, ``outn`` to ``p``
+``rst`` and ``int`` low     bank open, ``outp`` shorted to ``outn``, inputs at ``vcm``
+=========================== ============================================
+
+The window is set by the input gates closing on the rising edge of ``int``
+and the output gates opening on its falling edge. Both paths pass one
+inverter or NOR and then one NOR, so their delays track. The short between
+``outp`` and ``outn`` is delayed by three long-channel inverters, because
+closing it while the output gates are still on would short the bank.
+
+Results
+-------
+
+The results below come from a behavioural cell (500 uS, 50 fF gates,
+30 fF and 1 Mohm on each output) with the taps behind 10 kohm and the bank
+at 8.24 pF a side. The ideal end value is 0.546 V.
+
+======================================== ======== ======== ========
+Figure                                   tt       ss_cold  ss_hot
+======================================== ======== ======== ========
+Window error, output off less input on   0.06 ns  0.18 ns  0.13 ns
+Bank after the window (V)                0.507    0.489    0.503
+Hold droop over 50 ns                    < 0.01 mV < 0.01 mV 0.0001 mV
+======================================== ======== ======== ========
+
+At tt the bank ends 7% low. About 3% of that is the dip of the taps when
+the 10 kohm source charges the cell's gates at the start and at the chop
+swap, and 2% is lost at the chop swap itself, where the cell outputs jump
+by the bank voltage and their capacitance dumps charge into the wrong
+side. The rest is the cell output capacitance integrating with the bank
+and the finite output resistance. These terms are common to every die and
+must be carried in the model of the calibration.
+
+Design failures
+---------------
+
+Output gates too weak near 1.17 V.
+  With a standard nfet the output gates reached about 1.3 kohm near 1 V at
+  tt, and the pfet alone carries little more at a 1.62 V supply. The nfet of
+  every gate is now an lvt device.
