@@ -17,6 +17,7 @@ LOGIC = ROOT / "build" / "rtl" / "sar_cal_cosim.so"
 # bench timing
 RELEASE_NS = 100
 STOP_US = 5.45
+CLOCK_PERIODS = 90
 TONE_HZ = 1e6
 MIDDLE_CODE = 16
 GROUP_DELAY_BAND_HZ = 7e6
@@ -50,11 +51,15 @@ def transient_deck(header, netlist, vdd):
 {includes(header, netlist)}
 .model sar_logic d_cosim simulation="{LOGIC}"
 
+* A relative tolerance of 1e-3 moved the replica swing by 0.3% against 1e-4 and halves the run.
+.option reltol=1e-3
+
 * supply, reference, clock and reset
+* The clock stops after the calibration, which it is needed for, to shorten the run.
 vdd vdd 0 {{vdd}}
 vref vref_source 0 1.2
 rref vref_source vref 100
-vclk clk_source 0 pulse(0 {{vdd}} 10n 1n 1n 24n 50n)
+vclk clk_source 0 pulse(0 {{vdd}} 10n 1n 1n 24n 50n {CLOCK_PERIODS})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 1}n {{vdd}})
 rrst rst_source rst_n 1k
@@ -75,7 +80,7 @@ cadcn outn 0 2p
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xtop.strobe) v(xtop.xcore.rp) v(xtop.xcore.rn)
 + v(xtop.xcore.vcm) v(xtop.xcore.xfilt.xbq1.n1p) v(xtop.xcore.xfilt.xbq1.n1n) v(xtop.xcore.xfilt.xbq2.n1p)
 + v(xtop.xcore.xfilt.xbq2.n1n) v(xtop.xcore.fp) v(xtop.xcore.fn) i(vdd) i(vref)
-tran 0.5n {STOP_US}u
+tran 1n {STOP_US}u
 meas tran op_vcm find v(xtop.xcore.vcm) at=0
 meas tran op_n1p_a find v(xtop.xcore.xfilt.xbq1.n1p) at=0
 meas tran op_n1n_a find v(xtop.xcore.xfilt.xbq1.n1n) at=0

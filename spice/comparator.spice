@@ -54,10 +54,10 @@ xgrnp grn hold refn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * hold capacitors, which keep the gates from following the tail node
 * down when the latch fires (without them the quad loses its drive)
-xchp gp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xchn gn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xchrp grp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xchrn grn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xchp gp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xchn gn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xchrp grp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xchrn grn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * tail
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.4 pd=9.2 ps=11.6

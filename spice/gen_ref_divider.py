@@ -9,7 +9,9 @@ UNIT = "sky130_fd_pr__res_high_po w=1 l=2"
 TAPS = [("vthn", 63), ("vcmr", 90), ("vinn", 101), ("vcm", 110), ("vthp", 117), ("vinp", 119), ("vref", 120)]
 
 # decoupling sides in um at 2 fF/um^2, 8 pF on the comparator taps for its kickback
-DECOUPLING = {"vthn": 63, "vcmr": 31, "vinn": 44, "vcm": 44, "vthp": 63, "vinp": 44}
+# The replica input taps carry 12 pF, because each window start and chop swap charges the
+# replica cell's inputs from them and a dip there shortens the integration.
+DECOUPLING = {"vthn": 63, "vcmr": 31, "vinn": 77, "vcm": 63, "vthp": 63, "vinp": 77}
 
 
 def netlist():

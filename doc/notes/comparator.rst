@@ -11,7 +11,7 @@ see the same pair of gate voltages and the threshold is exact whatever the
 curvature of the devices. Both pairs sit at the 0.90 V common mode of the
 replica output and the threshold taps.
 
-A track-and-hold stage of four equal transmission gates and 0.65 pF hold
+A track-and-hold stage of four equal transmission gates and 0.29 pF hold
 capacitors isolates the four gates from the latch. The gates track while
 ``strobe`` is low, open about 1.5 ns after ``strobe`` rises (so that the
 replica bank is disconnected first), and the latch fires about 0.5 ns later.
