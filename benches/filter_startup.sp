@@ -32,21 +32,22 @@ cadcp outp 0 2p
 cadcn outn 0 2p
 
 .csparam settle_end = {ramp_s + 6u}
+.csparam probe_at = {ramp_s + 5.9u}
 .csparam longest = {ramp_s / 200}
 
 .control
 save v(xcore.vcm) v(xcore.xfilt.xbq1.n1p) v(xcore.xfilt.xbq1.n1n) v(xcore.xfilt.midp) v(xcore.xfilt.midn)
 + v(xcore.xfilt.xbq2.n1p) v(xcore.xfilt.xbq2.n1n) v(xcore.fp) v(xcore.fn)
 tran 2n $&settle_end 0 $&longest
-meas tran vcm_end find v(xcore.vcm) at=$&settle_end
+meas tran vcm_end find v(xcore.vcm) at=$&probe_at
 let cm1a_wave = (v(xcore.xfilt.xbq1.n1p) + v(xcore.xfilt.xbq1.n1n)) / 2
-meas tran cm1a find cm1a_wave at=$&settle_end
+meas tran cm1a find cm1a_wave at=$&probe_at
 let cm2a_wave = (v(xcore.xfilt.midp) + v(xcore.xfilt.midn)) / 2
-meas tran cm2a find cm2a_wave at=$&settle_end
+meas tran cm2a find cm2a_wave at=$&probe_at
 let cm1b_wave = (v(xcore.xfilt.xbq2.n1p) + v(xcore.xfilt.xbq2.n1n)) / 2
-meas tran cm1b find cm1b_wave at=$&settle_end
+meas tran cm1b find cm1b_wave at=$&probe_at
 let cm2b_wave = (v(xcore.fp) + v(xcore.fn)) / 2
-meas tran cm2b find cm2b_wave at=$&settle_end
+meas tran cm2b find cm2b_wave at=$&probe_at
 let worst = max(abs(cm1a - vcm_end), abs(cm2a - vcm_end))
 let worst = max(worst, abs(cm1b - vcm_end))
 let worst = max(worst, abs(cm2b - vcm_end))

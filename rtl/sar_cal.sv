@@ -42,12 +42,13 @@ module sar_cal (
             done       <= 1'b0;
         end else begin
             case (state)
+                // Hold the replica bank in reset through the wait, so that its common mode has settled
                 WAIT: begin
                     cal_pd     <= 1'b0;
+                    rep_rst    <= 1'b1;
                     wait_count <= wait_count + 6'd1;
                     if (wait_count == 6'(WAIT_CYCLES - 1)) begin
-                        state   <= RESET;
-                        rep_rst <= 1'b1;
+                        state <= RESET;
                     end
                 end
 

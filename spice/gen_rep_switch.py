@@ -6,6 +6,7 @@ from pathlib import Path
 NFET = "sky130_fd_pr__nfet_01v8"
 NLVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
+PLVT = "sky130_fd_pr__pfet_01v8_lvt"
 DIFF = 0.29  # drain and source extension, um
 
 
@@ -33,10 +34,10 @@ def nor(name, out, inputs, wp=4, wn=1):
     return lines
 
 
-def gate_pair(name, a, b, on, onb, wn, wp, note=""):
+def gate_pair(name, a, b, on, onb, wn, wp, note="", pmodel=PFET, plength=0.15):
     suffix = f" $ {note}" if note else ""
     return [mos(name + "n", a, on, b, "vss", NLVT, wn) + suffix,
-            mos(name + "p", a, onb, b, "vdd", PFET, wp)]
+            mos(name + "p", a, onb, b, "vdd", pmodel, wp, plength)]
 
 
 def main():
@@ -85,16 +86,16 @@ def main():
     out += gate_pair("gvp", "inp", "vcm", "vc", "vcb", 2, 4)
     out += gate_pair("gvn", "inn", "vcm", "vc", "vcb", 2, 4)
     add("")
-    add("* Output gates. The cell output swings by the bank voltage at the chop")
-    add("* swap, so their junction capacitance costs gain and they are kept small.")
-    add("* The lvt nfet keeps the gate on near 1.17 V at 1.62 V supply.")
-    out += gate_pair("osp", "outp", "p", "os", "osb", 6, 12, "straight")
-    out += gate_pair("osn", "outn", "n", "os", "osb", 6, 12)
-    out += gate_pair("ocp", "outp", "n", "oc", "ocb", 6, 12, "chopped")
-    out += gate_pair("ocn", "outn", "p", "oc", "ocb", 6, 12)
+    add("* Output gates. At 1.62 V a standard pfet and an nfet with body effect are both")
+    add("* near threshold around the 0.90 V bank common mode, which let the cell output")
+    add("* run 0.24 V ahead of the bank at ss_cold. Both halves are lvt and wide for that.")
+    out += gate_pair("osp", "outp", "p", "os", "osb", 12, 24, "straight", PLVT, 0.35)
+    out += gate_pair("osn", "outn", "n", "os", "osb", 12, 24, "", PLVT, 0.35)
+    out += gate_pair("ocp", "outp", "n", "oc", "ocb", 12, 24, "chopped", PLVT, 0.35)
+    out += gate_pair("ocn", "outn", "p", "oc", "ocb", 12, 24, "", PLVT, 0.35)
     add("")
     add("* bank reset and cell output hold")
-    out += gate_pair("rpn", "p", "n", "rsen", "rstb", 6, 12)
+    out += gate_pair("rpn", "p", "n", "rsen", "rstb", 12, 24, "", PLVT, 0.35)
     out += gate_pair("hpn", "outp", "outn", "hon", "honb", 1, 2)
     add("")
     add("* wire loads")

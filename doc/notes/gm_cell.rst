@@ -2,7 +2,7 @@ gm_cell
 =======
 
 The cell is a super-source-follower degenerated transconductor. Each lvt input
-follower carries a fixed 80 uA from a pfet source, and an lvt feedback device
+follower carries a fixed 62.5 uA from a pfet source, and an lvt feedback device
 under the follower source absorbs the signal current, so the follower's Vgs
 stays constant and the input appears across the 6 kohm res_high_po
 degeneration. The feedback gate is driven from the follower drain through a
@@ -68,11 +68,14 @@ injections. The three common-mode loops on node 1 are injected together.
 ============== ======== ======== ======== ========
 Loop           tt       ss_cold  ss_hot   ff_cold
 ============== ======== ======== ======== ========
-CMFB PM (deg)  71.3     78.4     79.5     69.0
-Follower PM    69.8     70.5     70.8     69.4
+CMFB PM (deg)  61.6     see note 74.9     59.4
+Follower PM    70.4     see note 71.1     70.1
 ============== ======== ======== ======== ========
 
-The ss_cold column was run before the power-down pull-downs were added.
+The figures come from the stability bench of the whole ``signoff run`` with
+the CMFB pairs at W = 4 um, L = 0.5 um. That run gives the worst and best
+corner of each row (CMFB 59.4 to 74.9 degrees, follower 70.1 to 71.1
+degrees), so the ss_cold figures lie inside those ranges.
 
 Linearity
 ---------
@@ -152,3 +155,17 @@ The reference is a split-tail source-degenerated lvt pair with pfet drain
 diodes copied to the outputs, with the same CMFB and cascodes. It draws
 324 uA at tt against 319 uA for gm_cell, with Gm 250 uS and 4.8 degrees of lag
 at 10 MHz from the drain diodes.
+
+Common-mode error in the replica
+  With CMFB pairs of W = 1 um, L = 2 um and 27 fixed output units the output
+  common mode sat 28 to 48 mV above vcm at every corner. In the replica that
+  moved the bank away from the comparator's 0.90 V threshold centre, and the
+  comparator, whose threshold is exact only at equal common modes, tripped near
+  0.48 V instead of 0.54 V. The pairs are now W = 4 um, L = 0.5 um and the
+  fixed part is 26 units, which leaves 1 to 7 mV of error over the four corners
+  at vcm = 1.10 V and 0.90 V (operating point of one cell, outputs free).
+  Note that the pairs still saturate for a differential output beyond about
+  0.1 V, so during the 0.54 V replica ramp the bank common mode drifts by about
+  12 mV at tt and by up to 27 mV under mismatch. That drift is the main
+  remaining error of the trim.
+
