@@ -31,6 +31,8 @@ xcore inp inn outp outn vref code0 code1 code2 code3 code4 rep_rst rep_int chop 
 cadcp outp 0 2p
 cadcn outn 0 2p
 
+* Gear integration, because trapezoidal rings through the 1 ms ramp at ff_cold and took 7 minutes for the same end state.
+.option method=gear reltol=1e-3
 .csparam settle_end = {ramp_s + 6u}
 .csparam probe_at = {ramp_s + 5.9u}
 .csparam longest = {ramp_s / 200}
