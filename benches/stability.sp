@@ -94,42 +94,15 @@ ac dec 20 10k 3g
 let returned3 = -i(vf)
 let fi3 = -returned3 / (returned3 + 1)
 
-* combine the two injections of each loop
+* write both injections of each loop for the loop-gain reader
 let tv1 = {$cmvoltage}.cmv1
 let ti1 = {$cmcurrent}.cmi1
 let tv2 = {$cmvoltage}.cmv2
 let ti2 = {$cmcurrent}.cmi2
 let tv3 = {$fvoltage}.fv3
 let ti3 = fi3
-let worst = 1000
-foreach k 1 2 3
-  let loop = (tv$k * ti$k - 1) / (tv$k + ti$k + 2)
-  let gain = mag(loop)
-  let phase = 180 / pi * cph(loop)
-  let dcgain = db(gain[0])
-  let unity = -1
-  meas ac unity when gain = 1 fall = 1
-  if unity > 0
-    let phase_at_unity = -1000
-    meas ac phase_at_unity find phase at = unity
-    let margin = 180 + phase_at_unity
-    echo loop $k: dc loop gain $&dcgain dB, unity at $&unity Hz, margin $&margin deg
-    if $k = 3
-      echo follower_pm_deg = $&margin
-    else
-      if margin < worst
-        let worst = margin
-      end
-    end
-  else
-    echo loop $k: dc loop gain $&dcgain dB, no unity-gain crossing
-    if $k < 3
-      let worst = -1000
-    end
-  end
-end
-if worst > -1000
-  echo cmfb_pm_deg = $&worst
-end
+wrdata loop1.txt real(tv1) imag(tv1) real(ti1) imag(ti1)
+wrdata loop2.txt real(tv2) imag(tv2) real(ti2) imag(ti2)
+wrdata loop3.txt real(tv3) imag(tv3) real(ti3) imag(ti3)
 .endc
 .end

@@ -44,42 +44,12 @@ xload12 load12 load12 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.
 
 .control
 save vm1#branch vm2#branch vm3#branch vm4#branch vm5#branch vm6#branch vm7#branch vm8#branch vm9#branch vm10#branch vm11#branch vm12#branch vsup#branch
-let hold = 4u
 echo ramp $&ramp s
 tran 1n $&stop 0 $&longest
 
-* find each output's last exit from the 2% band about its final value
-let latest = 0
-let smallest = 1
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12
-  let final = i(vm$k)[length(i(vm$k)) - 1]
-  let error = abs(i(vm$k) / final - 1)
-  let last_exit_s = 1
-  meas tran last_exit_s when error = 0.02 cross=last
-  echo output $k: $&final A, last left the band at $&last_exit_s s
-  if last_exit_s > latest
-    let latest = last_exit_s
-  end
-  if final < smallest
-    let smallest = final
-  end
-end
-
-* report settling after the end of the ramp
-let start = (latest - ramp) * 1e6
-if start < 0
-  let start = 0
-end
+* write the output currents for the settling reader
+wrdata currents.txt i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) i(vm8) i(vm9) i(vm10) i(vm11) i(vm12)
 let total = -i(vsup)[length(i(vsup)) - 1]
 echo supply current $&total A
-if smallest > 1u
-  if latest < stop - hold
-    echo start_us = $&start
-  else
-    echo no settling found before the last $&hold s
-  end
-else
-  echo reference did not start
-end
 .endc
 .end
