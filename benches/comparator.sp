@@ -1,112 +1,106 @@
-comparator offset and decision time
+comparator offset, decision time and tap error
 
-.param vcmo=0.9 vth=0.540
-.param lo=-0.020 hi=0.020 thold=1p tramp=2.02u
+.param vcmi=0.93 vcmr=0.90 vth=0.540
+.param first=5m ratio=0.6 period=200n
+.param tau={period/ln(1/ratio)}
+.param tsar=3.05u
 
 * replica bank behind the output switches
-vsrcp srcp 0 pwl(0 {vcmo+(vth+lo)/2} {thold} {vcmo+(vth+lo)/2} {tramp} {vcmo+(vth+hi)/2})
-vsrcn srcn 0 pwl(0 {vcmo-(vth+lo)/2} {thold} {vcmo-(vth+lo)/2} {tramp} {vcmo-(vth+hi)/2})
+bsrcp srcp 0 v={vcmi + (vth + v(acc) + v(probe))/2}
+bsrcn srcn 0 v={vcmi - (vth + v(acc) + v(probe))/2}
 rswp srcp inp 300
 rswn srcn inn 300
 cbankp inp 0 8.24p
 cbankn inn 0 8.24p
 
 * threshold taps of the divider
-vtapp tapp 0 {vcmo+vth/2}
-vtapn tapn 0 {vcmo-vth/2}
+vtapp tapp 0 {vcmr+vth/2}
+vtapn tapn 0 {vcmr-vth/2}
 rtapp tapp refp 10k
 rtapn tapn refn 10k
-cdecp refp 0 1.5p
-cdecn refn 0 1.5p
+cdecp refp 0 8p
+cdecn refn 0 8p
 
 * supply and logic drive
 vsup vdd 0 {vdd}
 vpd pdsrc 0 0
 rpd pdsrc pd 100
-vstb stbsrc 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
+vstb stbsrc 0 pulse(0 {vdd} 100n 1n 1n 49n {period})
 rstb stbsrc strobe 100
 
 xdut inp inn refp refn strobe pd outp outn vdd 0 comparator
 cloadp outp 0 5f
 cloadn outn 0 5f
 
-.control
-save v(inp) v(inn) v(strobe) v(outp) v(vdd)
+* search the threshold
+* Each held decision steps the input toward the threshold 70 ns after its
+* strobe, by 5 mV at first and by 0.6 of the previous step after that, so
+* fifteen decisions cover 12.5 mV either way and end within 10 uV.
+vwin win 0 pulse(0 1 170n 1n 1n 8n {period})
+bstep 0 acc i={v(win) * first * 1p/9n * exp((170n - time)/tau) * (v(outp) > vdd/2 ? -1 : 1) * (time < tsar ? 1 : 0)}
+cacc acc 0 1p
+racc acc 0 1e12
 
-* coarse ramp, 1 mV per strobe from -20 mV to +20 mV about the threshold
-echo "comparator: coarse ramp"
-tran 1n 2.05u
+* step below and then 1 mV above the threshold found
+vprobe probe 0 pwl(0 0 3.02u 0 3.03u -5m 3.2u -5m 3.21u 1m)
+
+* start the result latch low, its operating point is metastable
+.ic v(outp)=0 v(outn)={vdd}
+
+.control
+save v(vdd) v(strobe) v(outp) v(acc) v(refp) v(refn)
+echo "comparator: threshold search"
+tran 1n 3.33u
 let midv = 0.5*v(vdd)[0]
 set mid = $&midv
-let tflip = -1
-meas tran tflip when v(outp)=$mid rise=1 td=30n
-if tflip < 0
-  echo "comparator: no flip in the coarse ramp"
-  quit
-end
-let nstrobe = floor((tflip - 20n)/50n)
-let vflip = 0.040*(20.5n + nstrobe*50n)/2.02u - 0.020
-if nstrobe < 2
-  echo "comparator: coarse ramp started above the threshold"
-  quit
-end
-echo "comparator: coarse flip near" $&vflip
 
-* fine ramp, three settling strobes 1.5 mV below the coarse flip, then
-* 0.05 mV per strobe up to 0.3 mV above it
-let lofine = vflip - 0.0015
-let hifine = vflip + 0.0003
-set lofine = $&lofine
-set hifine = $&hifine
-alterparam lo = $lofine
-alterparam hi = $hifine
-alterparam thold = 150n
-alterparam tramp = 1.95u
-reset
-echo "comparator: fine ramp"
-tran 1n 2.05u
-let tflip2 = -1
-meas tran tflip2 when v(outp)=$mid rise=1 td=30n
-if tflip2 < 0
-  echo "comparator: no flip in the fine ramp"
-  quit
+* check that the late decisions bracket the threshold
+let highs = 0
+let lows = 0
+let k = 7
+while k < 15
+  let tk = 100n + k*200n + 60n
+  let dk = -1
+  meas tran dk find v(outp) at=tk
+  if dk > $mid
+    let highs = highs + 1
+  else
+    let lows = lows + 1
+  end
+  let k = k + 1
 end
-let nstrobe2 = floor((tflip2 - 20n)/50n)
-if nstrobe2 < 3
-  echo "comparator: fine ramp started above the threshold"
-  quit
+echo "comparator: late decisions high" $&highs "low" $&lows
+let accf = 1
+meas tran accf find v(acc) at=3.0u
+if highs > 0
+  if lows > 0
+    let offset_mv = 1000*accf
+    print offset_mv
+  end
 end
-let vflip2 = $lofine + ($hifine - $lofine)*(20.5n + nstrobe2*50n - 150n)/1.8u
-let offset_mv = 1000*vflip2
-print offset_mv
 
-* decision 1 mV beyond the measured threshold, after a low decision
-let lodec = vflip2 - 0.005
-let hidec = vflip2 + 0.001
-set lodec = $&lodec
-set hidec = $&hidec
-alterparam lo = $lodec
-alterparam hi = $hidec
-alterparam thold = 40n
-alterparam tramp = 45n
-reset
+* tap error just before the next strobe
+let tapp = -1
+let tapn = -1
+meas tran tapp find v(refp) at=3.0995u
+meas tran tapn find v(refn) at=3.0995u
+let tap_error_uv = 1e6*(tapp - tapn - 0.540)
+print tap_error_uv
+
+* decision time 1 mV above the threshold, after a low decision
 echo "comparator: decision time"
-tran 0.1n 100n
+let lowfirst = -1
 let tstrobe = -1
 let tout = -1
-let lowfirst = -1
-meas tran lowfirst find v(outp) at=68n
-meas tran tstrobe when v(strobe)=$mid rise=2
-meas tran tout when v(outp)=$mid rise=1 td=50n
+meas tran lowfirst find v(outp) at=3.29u
+meas tran tstrobe when v(strobe)=$mid rise=17
+meas tran tout when v(outp)=$mid rise=1 td=3.3u
 if lowfirst > $mid
-  echo "comparator: first decision was not low"
-  quit
-end
-if tstrobe < 0
+  echo "comparator: decision below the threshold was not low"
   quit
 end
 if tout < 0
-  echo "comparator: no decision after the second strobe"
+  echo "comparator: no decision above the threshold"
   quit
 end
 let decide_ns = 1e9*(tout - tstrobe)
