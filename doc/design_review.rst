@@ -23,7 +23,7 @@ First review
      - serious
      - The replica output common mode is its own tap (vcmr = 0.90 V) and the threshold (1.17/0.63 V) is centred on it, so both comparator pairs sit at 0.90 V. The comparator joins each input with the opposite reference on one drain, so both drains see the same gate voltages at the threshold.
      - comparator bench; calibrate at every corner
-     - Threshold centred: offset sigma 2.09 mV over 30 samples (comparator bench, tt). Open: the threshold is exact only at equal common modes, and the bank drifts up to 27 mV above vcmr during the ramp, so f3db_trimmed misses at ss_hot and under mismatch (pending).
+     - Met. The comparator samples the threshold on capacitors and moves them to the bank, so the bank's common mode cancels (0.05 mV of threshold movement over 0.90 to 0.95 V at tt). Offset sigma 1.35 mV over 30 samples at tt (comparator bench). f3db_trimmed is met at tt, ss_hot and ff_cold and missed at ss_cold (pending).
    * - R2
      - At 0.6 V differential about 1.10 V the replica's output pfet enters triode at ss_cold and 1.62 V, so the ramp is compressed at the threshold and the filter trims high.
      - serious
@@ -35,7 +35,7 @@ First review
      - serious
      - Fixed MIM 0.60, unit 0.0229 and at most 0.12 parasitics of the typical node, so the node spans 0.72 to 1.43 with the typical die near code 12. Large MIM units.
      - f3db_trimmed at ss_hot and ff_cold; bank rows; crossings
-     - Bank rows met at every corner (bank bench). f3db_trimmed met at ff_cold, missed at ss_hot (pending). Crossings not run yet.
+     - Bank rows met at every corner (bank bench). f3db_trimmed met at ss_hot (code 4, 9.79 MHz) and ff_cold (code 27, 9.96 MHz). Crossings not run yet (pending).
    * - R4
      - Errors that the replica cannot see (excess phase, finite gain, droop before the strobe, switch phase lead, the threshold ratio) exceed the systematic budget and reach 9.46 and 10.65 MHz.
      - serious
@@ -53,7 +53,7 @@ First review
      - serious
      - Input raised to 0.180 V with a replica bank of two C1a banks, input and output chopped at mid-window, the output switches open during the hold.
      - f3db_trimmed_mismatch
-     - Input 0.180 V, two C1a banks, chopping in place. Open: f3db_trimmed_mismatch has 4 of 5 samples outside (pending), from the common-mode drift under R1.
+     - Input 0.180 V, two C1a banks, chopping in place. Open: f3db_trimmed_mismatch has 1 of 5 samples outside at 9.14 MHz (pending).
    * - R7
      - The MSB was decided within 200 ns of rst_n while the reference may take 2 us to settle after a supply ramp.
      - serious
@@ -77,13 +77,13 @@ First review
      - serious
      - calibrate at most 5 CPU minutes a run, a comparator sample at most 20 s, faults aimed at short benches.
      - a whole CI run, timed in the README
-     - calibrate takes about 2 CPU minutes a run. The CI time is in the README.
+     - calibrate took 2 min 10 s of CPU for one run at tt. The CI time is in the README.
    * - R11
      - A common-mode difference between the replica output and the threshold centre moves the trip point by 0.18% per mV.
      - moderate
      - vcmr feeds both the replica cell's CMFB and the threshold centre.
      - f3db_trimmed_mismatch
-     - vcmr feeds the replica CMFB and the threshold centre. Open as under R1.
+     - vcmr feeds the replica CMFB and the threshold centre, and the comparator now rejects the remaining common-mode difference (see R1).
 
 Second review
 -------------

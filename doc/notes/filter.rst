@@ -23,10 +23,10 @@ Design failures
 ---------------
 
 Replica too large
-  With 0.65 pF hold capacitors in the comparator, which track the bank while the strobe is low, and 4 pF on the replica input taps, the replica integrated about 14% below Gm T/C. A typical die then trimmed to code 9 and the filter to 12.4 MHz, with too little range left for ss_hot. The hold capacitors are now 0.29 pF, the input taps carry 12 pF, and the node padding above takes the rest.
+  With 0.65 pF hold capacitors in the first comparator, which tracked the bank while the strobe was low, and 4 pF on the replica input taps, the replica integrated about 14% below Gm T/C. A typical die then trimmed to code 9 and the filter to 12.4 MHz, with too little range left for ss_hot. The hold capacitors went to 0.29 pF (the present comparator loads the bank with about 12 fF), the input taps carry 12 pF, and the node padding above takes the rest.
 
 Comparator tripping low
-  The comparator's threshold is exact only when the bank and the threshold taps share one common mode. With the cell's common-mode error of 30 to 60 mV the bank sat near 0.95 V, the comparator tripped near 0.48 V and the trim ran 7% fast. The cell's CMFB was corrected (see the gm_cell note). The bank common mode still drifts during the ramp, which is why f3db_trimmed misses at ss_hot and under mismatch.
+  The first comparator's threshold was exact only when the bank and the threshold taps shared one common mode. With the cell's common-mode error of 30 to 60 mV the bank sat near 0.95 V, the comparator tripped near 0.48 V and the trim ran 7% fast. The cell's CMFB was corrected (see the gm_cell note), but the bank common mode still drifted by 10 to 27 mV during the ramp, so the trim missed at ss_hot (10.79 MHz) and four of five mismatch samples missed. The comparator now samples the threshold on capacitors and then moves them to the bank, so the bank's common mode cancels (see the comparator note). ss_hot then trimmed to 9.79 MHz.
 
 Replica switches weak at 1.62 V
   Near the 0.90 V bank common mode a standard pfet and a body-affected nfet are both close to threshold at 1.62 V, so at ss_cold the output switches had about 5 kohm and the cell output ran 0.24 V ahead of the bank. The output and reset switches now use lvt devices of twice the width. The slope error at ss_cold fell from 9.7% to 7.3%, most of what remains being the cell's response to the input step.

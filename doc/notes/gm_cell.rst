@@ -169,3 +169,21 @@ Common-mode error in the replica
   12 mV at tt and by up to 27 mV under mismatch. That drift is the main
   remaining error of the trim.
 
+Noise attempts
+--------------
+
+The filter's noise row (200 uVrms from 100 kHz to 10 MHz) is not met. Three designs were tried, each measured with ``.noise`` on one cell at tt, input-referred density at 1 MHz times Gm over 4kT.
+
+========================================================= ============ ==========================================
+Design                                                    Noise factor Result
+========================================================= ============ ==========================================
+This cell                                                 20           368 uV from the noise bench
+Resistor-degenerated sources and copies, no level shifter 7.4          output common mode 16 to 48 mV off vcm,
+                                                                       excess phase up to 0.70 degree
+The same with a resistive shifter and less degeneration   8.6          242 uV from the noise bench, but Gm at
+                                                                       ss_hot falls to 195 uS, outside the trim
+                                                                       range, and HD3 at 5 MHz has 0.9 dB margin
+========================================================= ============ ==========================================
+
+The degeneration resistors, the fixed output sources and the follower source resistors then give most of what remains, so a noise factor near 5 needs more current or a lower-noise output stage than the 340 uA budget leaves room for at 1.62 V.
+

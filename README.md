@@ -19,7 +19,39 @@ santrimfilter is a calibrated fourth-order equiripple linear-phase Gm-C lowpass 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the whole `signoff run signoff/santrimfilter.toml` of this tree on 2026-12-23 (8 cores, 4.5 min, 34 CPU min), on the schematic with junction areas and estimated wire loads; no block is drawn yet, so nothing is extracted. "Worst" is the worst corner of the row, with the typical figure beside it. CI repeats the same run on every landing.
+
+| Row | Limit | Worst (corner) | tt | Status |
+|---|---|---|---|---|
+| f3db_trimmed_tt, -3 dB after calibration | 9.5 to 10.5 MHz | 9.931 MHz (tt, code 13) | 9.931 | met |
+| f3db_trimmed, every corner | 9.5 to 10.5 MHz | 9.357 MHz (ss_cold, code 6) | 9.931 | missed, pending |
+| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 9.142 MHz (tt sample 1) | 9.142 to 10.444 | missed, pending |
+| f3db_untrimmed, middle code (stretch) | reported | 7.198 to 12.263 MHz (ss_hot, ff_cold) | 9.292 | reported |
+| group_delay, DC to 7 MHz | at most 8% | 1.104% (ss_cold) | 0.627 | met |
+| replica_swing | at least 0.5 V | 0.515 V (ss_hot) | 0.541 | met |
+| power | at most 5.5 mW | 5.070 mW (tt) | 5.070 | met |
+| hd3, 1 MHz 0.5 Vpp | at most -42 dBc | -41.34 dBc (ss_hot) | -42.66 | missed, pending |
+| hd3_stretch | at most -55 dBc | -42.66 dBc (tt) | -42.66 | missed (stretch) |
+| im3_stretch, 4.5 and 5.5 MHz | at most -50 dBc | -40.55 dBc (tt) | -40.55 | missed (stretch) |
+| cell_hd3_gain, 5 MHz 0.6 Vpp | at least 10 dB | 19.32 dB (tt, schematic; the row asks for the extracted cell) | 19.32 | met on the schematic |
+| noise, 100 kHz to 10 MHz | at most 200 uV | 367.7 uV (tt) | 367.7 | missed, pending |
+| cmfb_pm | at least 45 deg | 59.4 deg (ff_cold) | 61.6 | met |
+| follower_pm | at least 45 deg | 70.1 deg (ff_cold) | 70.4 | met |
+| ref_startup, 1 us and 1 ms ramps | at most 2 us | 1.396 us (ss_cold, 1 us ramp) | 0.725 | met |
+| bank_span | at least 30% | 32.92% (ff_cold) | 33.57 | met |
+| bank_step_max | at most 2.5% | 2.287% (ss_cold) | 2.238 | met |
+| bank_step_min | at least 1.5% | 2.194% (ff_cold) | 2.238 | met |
+| comparator_offset, sigma of 30 samples | at most 3 mV | 1.354 mV (tt) | 1.354 | met |
+| model_f3db | at most 3% | not built | | pending |
+| sar_bench, sar_reset | 0 errors, 0 unknowns | not built | | pending |
+| sar_route, sar_setup, sar_hold | 0, at least 0 ns | not built | | pending |
+| filter_startup (project row), node common mode after a ramp | at most 100 mV from vcm | 8.59 mV (ss_cold) | 1.83 | met |
+
+The calibrate bench took 2 min 10 s of CPU for one run at tt on one thread (transient with the SAR about 1 min 55 s, AC sweeps 16 s). The last line of that run is SIGNOFF OPEN: every row that fails is on the pending list, together with the parts not built yet.
+
+![Trimmed and middle-code response at tt](doc/figures/response_tt.png)
+
+The plot is written by `doc/plot_response.py` from the tt run of the calibrate bench above (schematic).
 
 ## Use
 
