@@ -23,7 +23,7 @@ First review
      - serious
      - The replica output common mode is its own tap (vcmr = 0.90 V) and the threshold (1.17/0.63 V) is centred on it, so both comparator pairs sit at 0.90 V. The comparator joins each input with the opposite reference on one drain, so both drains see the same gate voltages at the threshold.
      - comparator bench; calibrate at every corner
-     - Met. The comparator samples the threshold on capacitors and moves them to the bank, so the bank's common mode cancels (0.05 mV of threshold movement over 0.90 to 0.95 V at tt). Offset sigma 1.35 mV over 30 samples at tt (comparator bench). f3db_trimmed is met at tt, ss_hot and ff_cold and missed at ss_cold (pending).
+     - Met. The comparator samples the threshold on capacitors and moves them to the bank, so the bank's common mode cancels (0.05 mV of threshold movement over 0.90 to 0.95 V at tt). Offset sigma 1.35 mV over 30 samples at tt (comparator bench). f3db_trimmed is met at every corner (9.70 to 10.25 MHz, calibrate bench).
    * - R2
      - At 0.6 V differential about 1.10 V the replica's output pfet enters triode at ss_cold and 1.62 V, so the ramp is compressed at the threshold and the filter trims high.
      - serious
@@ -35,7 +35,7 @@ First review
      - serious
      - Fixed MIM 0.60, unit 0.0229 and at most 0.12 parasitics of the typical node, so the node spans 0.72 to 1.43 with the typical die near code 12. Large MIM units.
      - f3db_trimmed at ss_hot and ff_cold; bank rows; crossings
-     - Bank rows met at every corner (bank bench). f3db_trimmed met at ss_hot (code 4, 9.79 MHz) and ff_cold (code 27, 9.96 MHz). Crossings not run yet (pending).
+     - Bank rows met at every corner (bank bench). f3db_trimmed met at ss_hot (code 4, 10.20 MHz) and ff_cold (code 27, 10.19 MHz). Crossings not run yet (pending).
    * - R4
      - Errors that the replica cannot see (excess phase, finite gain, droop before the strobe, switch phase lead, the threshold ratio) exceed the systematic budget and reach 9.46 and 10.65 MHz.
      - serious
@@ -53,7 +53,7 @@ First review
      - serious
      - Input raised to 0.180 V with a replica bank of two C1a banks, input and output chopped at mid-window, the output switches open during the hold.
      - f3db_trimmed_mismatch
-     - Input 0.180 V, two C1a banks, chopping in place. Open: f3db_trimmed_mismatch has 1 of 5 samples outside at 9.14 MHz (pending).
+     - Input 0.180 V, two C1a banks, chopping in place. Open: f3db_trimmed_mismatch has 3 of 5 samples outside, 9.42 to 10.81 MHz (pending).
    * - R7
      - The MSB was decided within 200 ns of rst_n while the reference may take 2 us to settle after a supply ramp.
      - serious
@@ -71,13 +71,13 @@ First review
      - serious
      - Cell budget 340 uA with a CMFB of at most 20 uA, 5.35 mW in all, noise itemised, every signal-DC device lvt or pfet.
      - power and noise rows; cell_hd3_gain
-     - power 5.07 mW at tt and cell_hd3_gain 19.3 dB (schematic) met. Open: noise 368 uV against 200 uV, with a cell noise factor of 20 (pending).
+     - power 5.07 mW at tt and cell_hd3_gain 19.3 dB (schematic) met. Open: noise 364 uV against 200 uV, with a cell noise factor of 20 (pending).
    * - R10
      - CI needed about 230 CPU minutes at the plan's ceilings.
      - serious
      - calibrate at most 5 CPU minutes a run, a comparator sample at most 20 s, faults aimed at short benches.
      - a whole CI run, timed in the README
-     - calibrate took 2 min 10 s of CPU for one run at tt. The CI time is in the README.
+     - calibrate took 1 min 55 s of CPU for one run at tt. The CI time is in the README.
    * - R11
      - A common-mode difference between the replica output and the threshold centre moves the trip point by 0.18% per mV.
      - moderate
@@ -108,11 +108,11 @@ Second review
      - The trim error budget carries mismatch at typical only, while f3db_trimmed_mismatch names no corners and so holds at all four. At ss_hot near code 0 the plan's own terms give 5.2%, and 5.6% with quantisation taken as 2.0%.
      - serious
      - Budget mismatch at every corner with 2.0% quantisation at code 0, tighten comparator sigma to about 1.5 mV and Gm and bank mismatch to 0.8% at 3 sigma, and recount the CI time.
-     - f3db_trimmed_mismatch at every corner; the model's mismatch statistics
+     - f3db_trimmed_mismatch (typical corner); the model's mismatch statistics
      - The row half of the case does not hold: signoff runs a row with samples and no corners at the typical corner only, which the run's five samples at tt show. The budget of mismatch at every corner belongs to the model, which is not built yet (pending).
    * - S3
      - At ss_cold a beta multiplier in strong inversion falls to about 0.65 of its typical current while res_high_po rises by 11%, leaving 52 to 61 uA a branch against a 56 uA peak signal current at 0.5 Vpp.
      - serious
      - bias_ref is a weak-inversion beta multiplier with an added Vgs/R current, so its output falls to 0.958 of typical at ss_cold against 0.907 for 1/R.
      - hd3 at ss_cold; the branch current budget in the transconductor notes
-     - Fixed. Scaling the typical branch current by the ss_cold bias gives about 55 uA a follower branch against a 38 uA peak at 0.5 Vpp (an estimate, not a simulation), and hd3 at ss_cold is -42.5 dBc (hd3 bench).
+     - Fixed. Scaling the typical branch current by the ss_cold bias gives about 55 uA a follower branch against a 38 uA peak at 0.5 Vpp (an estimate, not a simulation), and hd3 at ss_cold is -42.69 dBc (hd3 bench).

@@ -1,6 +1,6 @@
 * biquad
 .subckt biquad inp inn outp outn vcm ib1 ib2 ib3 ib4 d0 d1 d2 d3 d4 vdd vss
-+ c1fix=2.472p c1unit=94.3f c2fix=7.968p c2unit=304.1f c1pad=0.42p c2pad=1.32p
++ c1fix=2.472p c1unit=94.3f c2fix=7.968p c2unit=304.1f c1pad=0.295p c2pad=0.925p
 
 * input cell into node 1
 xgm1 inp inn n1p n1n vcm ib1 vss vdd vss gm_cell
@@ -20,7 +20,7 @@ xc2 outp outn d0 d1 d2 d3 d4 vdd vss cap_bank cfix={c2fix} cunit={c2unit}
 
 * node padding
 * The replica integrates a little less than Gm T/C and the cells gain a little above 10 MHz, so
-* a typical die trims about 11% fast on the bare banks. These MIMs take that typical shift out.
+* a die trims fast on the bare banks. These MIMs take that shift out, centred between ss_cold and ff_cold.
 xp1p n1p vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(c1pad/2e-15)-0.15} l={sqrt(c1pad/2e-15)-0.15}
 xp1n n1n vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(c1pad/2e-15)-0.15} l={sqrt(c1pad/2e-15)-0.15}
 xp2p outp vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(c2pad/2e-15)-0.15} l={sqrt(c2pad/2e-15)-0.15}

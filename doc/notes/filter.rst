@@ -11,13 +11,13 @@ Node capacitance
 =========== ============ ============= ===========
 Node        Bank cfix    Bank cunit    Padding
 =========== ============ ============= ===========
-C1a         2.472 pF     94.3 fF       0.42 pF
-C2a         7.968 pF     304.1 fF      1.32 pF
-C1b         3.204 pF     122.3 fF      0.54 pF
-C2b         2.826 pF     107.9 fF      0.48 pF
+C1a         2.472 pF     94.3 fF       0.295 pF
+C2a         7.968 pF     304.1 fF      0.925 pF
+C1b         3.204 pF     122.3 fF      0.38 pF
+C2b         2.826 pF     107.9 fF      0.338 pF
 =========== ============ ============= ===========
 
-The padding is the typical shift designed out. On the bare banks a typical die trimmed to code 13 and 11.08 MHz, because the replica integrates about 3% less than Gm T/C (the input taps dip at the window start and at the chop swap, and the cell outputs dump their charge at the swap) and because the cells' Gm rises by a few percent above 10 MHz. The padding adds 10.8% to each node at code 13, which gives 9.93 MHz at code 13 (calibrate bench, typical corner, schematic).
+The padding is the systematic shift designed out. On the bare banks a typical die trimmed to code 13 and 11.08 MHz, because the replica integrates about 3% less than Gm T/C (the input taps dip at the window start and at the chop swap, and the cell outputs dump their charge at the swap) and because the cells' Gm rises by a few percent above 10 MHz. Padding of 10.8% at code 13 gave 9.93 MHz at tt, but then ss_cold trimmed to 9.36 MHz and ff_cold to 9.96 MHz. The padding was cut to 7.8%, which centres the corners: 10.25 MHz at tt (code 13), 9.70 at ss_cold (code 6), 10.20 at ss_hot (code 4) and 10.19 at ff_cold (code 27), from the whole signoff run on the schematic.
 
 Design failures
 ---------------

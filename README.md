@@ -19,24 +19,24 @@ santrimfilter is a calibrated fourth-order equiripple linear-phase Gm-C lowpass 
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/santrimfilter.toml` of this tree on 2026-12-23 (8 cores, 4.5 min, 34 CPU min), on the schematic with junction areas and estimated wire loads; no block is drawn yet, so nothing is extracted. "Worst" is the worst corner of the row, with the typical figure beside it. CI repeats the same run on every landing.
+Every figure below comes from the whole `signoff run signoff/santrimfilter.toml` of this tree on 2026-12-23 (8 cores, 4 min 56 s, 36 min 28 s of user CPU), on the schematic with junction areas and estimated wire loads; no block is drawn yet, so nothing is extracted. "Worst" is the worst corner of the row, with the typical figure beside it. CI repeats the same run on every landing.
 
 | Row | Limit | Worst (corner) | tt | Status |
 |---|---|---|---|---|
-| f3db_trimmed_tt, -3 dB after calibration | 9.5 to 10.5 MHz | 9.931 MHz (tt, code 13) | 9.931 | met |
-| f3db_trimmed, every corner | 9.5 to 10.5 MHz | 9.357 MHz (ss_cold, code 6) | 9.931 | missed, pending |
-| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 9.142 MHz (tt sample 1) | 9.142 to 10.444 | missed, pending |
-| f3db_untrimmed, middle code (stretch) | reported | 7.198 to 12.263 MHz (ss_hot, ff_cold) | 9.292 | reported |
-| group_delay, DC to 7 MHz | at most 8% | 1.104% (ss_cold) | 0.627 | met |
+| f3db_trimmed_tt, -3 dB after calibration | 9.5 to 10.5 MHz | 10.249 MHz (tt, code 13) | 10.249 | met |
+| f3db_trimmed, every corner | 9.5 to 10.5 MHz | 9.705 MHz (ss_cold, code 6); ss_hot 10.204 (code 4), ff_cold 10.193 (code 27) | 10.249 | met |
+| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 10.810 MHz (tt sample 2) | 9.415 to 10.810 | missed, pending |
+| f3db_untrimmed, middle code (stretch) | reported | 7.412 to 12.630 MHz (ss_hot, ff_cold) | 9.568 | reported |
+| group_delay, DC to 7 MHz | at most 8% | 1.078% (ss_cold) | 0.597 | met |
 | replica_swing | at least 0.5 V | 0.515 V (ss_hot) | 0.541 | met |
 | power | at most 5.5 mW | 5.070 mW (tt) | 5.070 | met |
-| hd3, 1 MHz 0.5 Vpp | at most -42 dBc | -41.34 dBc (ss_hot) | -42.66 | missed, pending |
-| hd3_stretch | at most -55 dBc | -42.66 dBc (tt) | -42.66 | missed (stretch) |
-| im3_stretch, 4.5 and 5.5 MHz | at most -50 dBc | -40.55 dBc (tt) | -40.55 | missed (stretch) |
+| hd3, 1 MHz 0.5 Vpp | at most -42 dBc | -41.54 dBc (ss_hot) | -42.89 | missed, pending |
+| hd3_stretch | at most -55 dBc | -42.89 dBc (tt) | -42.89 | missed (stretch) |
+| im3_stretch, 4.5 and 5.5 MHz | at most -50 dBc | -40.73 dBc (tt) | -40.73 | missed (stretch) |
 | cell_hd3_gain, 5 MHz 0.6 Vpp | at least 10 dB | 19.32 dB (tt, schematic; the row asks for the extracted cell) | 19.32 | met on the schematic |
-| noise, 100 kHz to 10 MHz | at most 200 uV | 367.7 uV (tt) | 367.7 | missed, pending |
-| cmfb_pm | at least 45 deg | 59.4 deg (ff_cold) | 61.6 | met |
-| follower_pm | at least 45 deg | 70.1 deg (ff_cold) | 70.4 | met |
+| noise, 100 kHz to 10 MHz | at most 200 uV | 364.3 uV (tt) | 364.3 | missed, pending |
+| cmfb_pm | at least 45 deg | 58.6 deg (ff_cold) | 60.8 | met |
+| follower_pm | at least 45 deg | 69.9 deg (ff_cold) | 70.3 | met |
 | ref_startup, 1 us and 1 ms ramps | at most 2 us | 1.396 us (ss_cold, 1 us ramp) | 0.725 | met |
 | bank_span | at least 30% | 32.92% (ff_cold) | 33.57 | met |
 | bank_step_max | at most 2.5% | 2.287% (ss_cold) | 2.238 | met |
@@ -47,11 +47,11 @@ Every figure below comes from the whole `signoff run signoff/santrimfilter.toml`
 | sar_route, sar_setup, sar_hold | 0, at least 0 ns | not built | | pending |
 | filter_startup (project row), node common mode after a ramp | at most 100 mV from vcm | 8.59 mV (ss_cold) | 1.83 | met |
 
-The calibrate bench took 2 min 10 s of CPU for one run at tt on one thread (transient with the SAR about 1 min 55 s, AC sweeps 16 s). The last line of that run is SIGNOFF OPEN: every row that fails is on the pending list, together with the parts not built yet.
+The calibrate bench took 1 min 55 s of CPU for one run at tt on one thread (transient with the SAR and then the two AC sweeps, which take about 16 s). A whole `.ci/run` on a clean clone took CI_TIME. The last line of the sign-off run is SIGNOFF OPEN: every row that fails is on the pending list, together with the parts not built yet.
 
 ![Trimmed and middle-code response at tt](doc/figures/response_tt.png)
 
-The plot is written by `doc/plot_response.py` from the tt run of the calibrate bench above (schematic).
+The plot is written by `doc/plot_response.py` from the timed run of the calibrate bench at tt above (schematic, code 13, the same figures as the sign-off run).
 
 ## Use
 
