@@ -55,10 +55,10 @@ def transient_deck(header, netlist, vdd):
 .option reltol=1e-3
 
 * supply, reference, clock and reset
-* The clock stops after the calibration, which it is needed for, to shorten the run.
 vdd vdd 0 {{vdd}}
 vref vref_source 0 1.2
 rref vref_source vref 100
+* The clock stops after the calibration, which it is needed for, to shorten the run.
 vclk clk_source 0 pulse(0 {{vdd}} 10n 1n 1n 24n 50n {CLOCK_PERIODS})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 1}n {{vdd}})

@@ -1,38 +1,12 @@
 hd3: filter output distortion, 1 MHz 0.5 Vpp
-.include ../spice/biquad.spice
-.include ../spice/filter.spice
-.include ../spice/replica.spice
-.include ../spice/santrimfilter.spice
+.include typical_filter.inc
 .option reltol=1e-5
-
-* supply and reference
-vdd vdd 0 {vdd}
-vref vref_source 0 1.2
-rref vref_source vref 100
-
-* typical code 12, calibration powered down
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 {vdd}
-vcode3 code3 0 {vdd}
-vcode4 code4 0 0
-vcalpd cal_pd 0 {vdd}
-vreprst rep_rst 0 0
-vrepint rep_int 0 0
-vchop chop 0 0
-vstrobe strobe 0 0
 
 * mixer tone through its source resistance
 vinp inp_source 0 sin(1.1 0.125 1meg)
 vinn inn_source 0 sin(1.1 -0.125 1meg)
 rinp inp_source inp 200
 rinn inn_source inn 200
-
-xcore inp inn outp outn vref code0 code1 code2 code3 code4 rep_rst rep_int chop strobe cal_pd comp vdd 0 santrimfilter_core
-
-* ADC load
-cadcp outp 0 2p
-cadcn outn 0 2p
 
 .control
 save v(outp) v(outn)

@@ -1,6 +1,5 @@
 """Phase margins from two-injection loop-gain runs."""
 
-import math
 import os
 import sys
 from pathlib import Path
