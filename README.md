@@ -19,7 +19,7 @@ santrimfilter is a calibrated fourth-order equiripple linear-phase Gm-C lowpass 
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/santrimfilter.toml` of this tree on 2026-12-23 (8 cores, 4 min 56 s, 36 min 28 s of user CPU), on the schematic with junction areas and estimated wire loads; no block is drawn yet, so nothing is extracted. "Worst" is the worst corner of the row, with the typical figure beside it. CI repeats the same run on every landing.
+Every figure below comes from the whole `signoff run signoff/santrimfilter.toml` on 2026-12-23 inside the `.ci/run` of a clean clone of this tree (8 cores), on the schematic with junction areas and estimated wire loads; no block is drawn yet, so nothing is extracted. "Worst" is the worst corner of the row, with the typical figure beside it. CI repeats the same run on every landing.
 
 | Row | Limit | Worst (corner) | tt | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure below comes from the whole `signoff run signoff/santrimfilter.toml`
 | sar_route, sar_setup, sar_hold | 0, at least 0 ns | not built | | pending |
 | filter_startup (project row), node common mode after a ramp | at most 100 mV from vcm | 8.59 mV (ss_cold) | 1.83 | met |
 
-The calibrate bench took 1 min 55 s of CPU for one run at tt on one thread (transient with the SAR and then the two AC sweeps, which take about 16 s). A whole `.ci/run` on a clean clone of this tree took 4 min 57 s on 8 cores (36 min 31 s of user CPU, 34 s of system), including the package installs. The last line of the sign-off run is SIGNOFF OPEN: every row that fails is on the pending list, together with the parts not built yet.
+The calibrate bench took 1 min 55 s of CPU for one run at tt on one thread (transient with the SAR and then the two AC sweeps, which take about 16 s). That whole `.ci/run` took 5 min 23 s on 8 cores (38 min 16 s of user CPU, 39 s of system), including the package installs. The last line of the sign-off run is SIGNOFF OPEN: every row that fails is on the pending list, together with the parts not built yet.
 
 ![Trimmed and middle-code response at tt](doc/figures/response_tt.png)
 
