@@ -106,20 +106,17 @@ meas tran level4 find v(code4) at={STOP_US - 0.01}u
 """
 
 
-def ac_deck(header, netlist, code, vdd):
-    levels = "\n".join(f"vcode{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
-    middle = "\n".join(f"alter vcode{bit} dc={vdd if MIDDLE_CODE >> bit & 1 else 0}" for bit in range(5))
-    return f"""santrimfilter AC sweeps with the code held
-{includes(header, netlist)}
-
-* supply and reference
+def core_fixture(code, vdd, cal_pd, note):
+    """Supply, code and control levels, the mixer source, the core and the ADC load."""
+    code_levels = "\n".join(f"vcode{bit} code{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
+    return f"""* supply and reference
 vdd vdd 0 {{vdd}}
 vref vref_source 0 1.2
 rref vref_source vref 100
 
-* code held on the bank drivers, calibration powered down
-{levels}
-vcalpd cal_pd 0 {{vdd}}
+* {note}
+{code_levels}
+vcalpd cal_pd 0 {cal_pd}
 vreprst rep_rst 0 0
 vrepint rep_int 0 0
 vchop chop 0 0
@@ -136,7 +133,15 @@ xcore inp inn outp outn vref code0 code1 code2 code3 code4 rep_rst rep_int chop 
 * ADC load
 cadcp outp 0 2p
 cadcn outn 0 2p
+"""
 
+
+def ac_deck(header, netlist, code, vdd):
+    middle = "\n".join(f"alter vcode{bit} dc={vdd if MIDDLE_CODE >> bit & 1 else 0}" for bit in range(5))
+    return f"""santrimfilter AC sweeps with the code held
+{includes(header, netlist)}
+
+{core_fixture(code, vdd, '{vdd}', 'code held on the bank drivers, calibration powered down')}
 .control
 save v(outp) v(outn)
 ac dec 200 10k 200meg

@@ -9,9 +9,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-# loop files and the figure each one feeds
-COMMON_MODE = ("loop1.txt", "loop2.txt")
-FOLLOWER = "loop3.txt"
+# common-mode loops, figure and file
+COMMON_MODE = {
+    "cmfb_biquad1_node1_pm_deg": "cmfb_biquad1_node1.txt",
+    "cmfb_biquad2_node1_pm_deg": "cmfb_biquad2_node1.txt",
+    "cmfb_biquad1_node2_pm_deg": "cmfb_biquad1_node2.txt",
+    "cmfb_biquad2_node2_pm_deg": "cmfb_biquad2_node2.txt",
+    "cmfb_replica_pm_deg": "cmfb_replica.txt",
+}
+FOLLOWER = "follower.txt"
 
 
 def combine(voltage, current):
@@ -41,6 +47,14 @@ def phase_margin(frequency, loop):
     return 180 + at_unity
 
 
+def worst(margins):
+    """Name and value of the smallest margin."""
+    if not margins:
+        raise measure.MeasureError("no loop to judge")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
 def read_loop(path):
     table = measure.read_columns(path, 8)
     frequency = table[:, 0]
@@ -52,9 +66,18 @@ def read_loop(path):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading loop gains in {folder}", file=sys.stderr)
-    margins = [phase_margin(*read_loop(folder / name)) for name in COMMON_MODE]
-    print(f"cmfb_pm_deg = {min(margins):.3f}")
-    print(f"follower_pm_deg = {phase_margin(*read_loop(folder / FOLLOWER)):.3f}")
+    margins = {}
+    for figure, name in COMMON_MODE.items():
+        margins[figure] = phase_margin(*read_loop(folder / name))
+    follower = phase_margin(*read_loop(folder / FOLLOWER))
+
+    # print every loop, then the worst common-mode loop
+    for figure, margin in margins.items():
+        print(f"{figure} = {margin:.3f}")
+    name, margin = worst(margins)
+    print(f"worst common-mode loop: {name}", file=sys.stderr)
+    print(f"cmfb_pm_deg = {margin:.3f}")
+    print(f"follower_pm_deg = {follower:.3f}")
 
 
 if __name__ == "__main__":

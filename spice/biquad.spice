@@ -1,6 +1,6 @@
 * biquad
 .subckt biquad inp inn outp outn vcm ib1 ib2 ib3 ib4 d0 d1 d2 d3 d4 vdd vss
-+ c1fix=2.472p c1unit=94.3f c2fix=7.968p c2unit=304.1f c1pad=0.295p c2pad=0.925p
++ c1fix=2.648p c1unit=101f c2fix=8.534p c2unit=325.7f c1pad=0.3159p c2pad=0.9907p
 
 * input cell into node 1
 xgm1 inp inn n1p n1n vcm ib1 vss vdd vss gm_cell

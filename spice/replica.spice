@@ -8,8 +8,8 @@ xgm inp inn outp outn vcmr ib pd vdd vss gm_cell
 xsw vinp vinn vcm rst int chop inp inn outp outn p n vdd vss rep_switch
 
 * two C1a banks in parallel
-xca p n d0 d1 d2 d3 d4 vdd vss cap_bank cfix=2.472p cunit=94.3f
-xcb p n d0 d1 d2 d3 d4 vdd vss cap_bank cfix=2.472p cunit=94.3f
+xca p n d0 d1 d2 d3 d4 vdd vss cap_bank cfix=2.648p cunit=101f
+xcb p n d0 d1 d2 d3 d4 vdd vss cap_bank cfix=2.648p cunit=101f
 
 * wire loads, estimated
 cwp p vss 20f

@@ -83,22 +83,66 @@ def write_loop(path, loop, ratio=0.5):
     np.savetxt(path, np.column_stack(columns))
 
 
-@pytest.mark.parametrize("order", [(20e6, 60e6), (60e6, 20e6)])
-def test_script_reports_the_worse_common_mode_loop(tmp_path, order):
-    write_loop(tmp_path / "loop1.txt", two_pole(1000, 1e4, order[0]))
-    write_loop(tmp_path / "loop2.txt", two_pole(1000, 1e4, order[1]))
-    write_loop(tmp_path / "loop3.txt", two_pole(100, 1e5, 200e6))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py")],
-                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+def run_script(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py")],
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+
+
+def write_every_loop(folder, seconds):
+    """Write the common-mode loops with the given second poles, in table order, and the follower loop."""
+    for index, (name, second) in enumerate(zip(loopgain.COMMON_MODE.values(), seconds)):
+        write_loop(folder / name, two_pole(1000, 1e4, second), ratio=0.2 * (index + 1))
+    write_loop(folder / loopgain.FOLLOWER, two_pole(100, 1e5, 200e6))
+
+
+SECONDS = [20e6, 35e6, 60e6, 90e6, 150e6]
+
+
+@pytest.mark.parametrize("shift", range(len(SECONDS)))
+def test_script_reports_every_loop_and_the_worst(tmp_path, shift):
+    seconds = SECONDS[shift:] + SECONDS[:shift]
+    write_every_loop(tmp_path, seconds)
+    done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
-    values = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(values["cmfb_pm_deg"]) == pytest.approx(exact_margin(1000, 1e4, 20e6), abs=0.2)
-    assert float(values["follower_pm_deg"]) == pytest.approx(exact_margin(100, 1e5, 200e6), abs=0.2)
+    values = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    for figure, second in zip(loopgain.COMMON_MODE, seconds):
+        assert values[figure] == pytest.approx(exact_margin(1000, 1e4, second), abs=0.2)
+    assert values["cmfb_pm_deg"] == pytest.approx(exact_margin(1000, 1e4, 20e6), abs=0.2)
+    assert values["follower_pm_deg"] == pytest.approx(exact_margin(100, 1e5, 200e6), abs=0.2)
+    worst_figure = list(loopgain.COMMON_MODE)[seconds.index(20e6)]
+    assert f"worst common-mode loop: {worst_figure}" in done.stderr
 
 
-def test_script_fails_on_a_missing_loop(tmp_path):
-    write_loop(tmp_path / "loop1.txt", two_pole(1000, 1e4, 20e6))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py")],
-                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+def test_single_cell_break_combines_like_a_shared_node():
+    # One cell broken alone (node 2, replica) has the injection ratio of its own
+    # stopper, unlike the three cells of node 1. The combination must not care.
+    loop = two_pole(300, 2e4, 30e6)
+    for ratio in (0.05, 1.0, 20.0):
+        voltage, current = injections(loop, ratio * (1 + 1j * FREQUENCY / 50e6))
+        assert loopgain.phase_margin(FREQUENCY, loopgain.combine(voltage, current)) == pytest.approx(
+            exact_margin(300, 2e4, 30e6), abs=0.2)
+
+
+def test_worst_picks_the_smallest_in_either_order():
+    assert loopgain.worst({"a": 50.0, "b": 70.0}) == ("a", 50.0)
+    assert loopgain.worst({"b": 70.0, "a": 50.0}) == ("a", 50.0)
+    assert loopgain.worst({"a": -10.0, "b": 5.0}) == ("a", -10.0)
+    with pytest.raises(measure.MeasureError):
+        loopgain.worst({})
+
+
+@pytest.mark.parametrize("missing", list(loopgain.COMMON_MODE.values()) + [loopgain.FOLLOWER])
+def test_script_fails_on_a_missing_loop(tmp_path, missing):
+    write_every_loop(tmp_path, SECONDS)
+    (tmp_path / missing).unlink()
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "cmfb_pm_deg" not in done.stdout
+
+
+def test_script_fails_on_a_garbled_loop(tmp_path):
+    write_every_loop(tmp_path, SECONDS)
+    (tmp_path / loopgain.COMMON_MODE["cmfb_replica_pm_deg"]).write_text("1e4 0.5 1e4\nnot a number\n")
+    done = run_script(tmp_path)
     assert done.returncode != 0
     assert "cmfb_pm_deg" not in done.stdout
