@@ -5,7 +5,7 @@ CONFIG := signoff/santrimfilter.toml
 LOGIC := build/rtl/sar_cal_cosim.so
 RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
-.PHONY: all logic calibrate test clean
+.PHONY: all logic calibrate layout mismatch test crossings clean
 
 all: calibrate
 
@@ -19,12 +19,64 @@ $(LOGIC): $(RTL)
 	@test -f build/rtl/.so || { cat build/rtl/vlnggen.log; echo "make: the SAR did not build"; exit 1; }
 	mv build/rtl/.so $@
 
-calibrate: $(LOGIC)
-	signoff sim $(CONFIG) calibrate --corner tt
+# The mismatch samples of the calibrate bench are left out here; make mismatch runs them.
+calibrate: $(LOGIC) layout
+	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
-test: $(LOGIC)
+# Draw the gm_cell with the kit's device generators, then extract it and merge its fingers
+# for the filter's benches, which run about four times faster on the merged netlist.
+layout: build/layout/gm_cell.gds build/layout/gm_cell_merged.spice
+
+build/layout/gm_cell_merged.spice: build/layout/gm_cell.gds layout/merge_fingers.py
+	signoff extract signoff/gm_cell.toml gm_cell
+	$(PYTHON) layout/merge_fingers.py build/extracted/gm_cell.spice $@
+
+build/layout/gm_cell.gds: layout/gm_cell.tcl spice/gm_cell.spice
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gm_cell.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "^gm_cell:" build/layout/magic.log
+	@test -f $@
+
+# Calibrate 20 dies at tt and 5 each at ss_hot and ff_cold, JOBS at a time, then list every die's code and
+# trimmed -3 dB frequency. Both runs go ahead even if the first misses a row, and make then fails.
+MISMATCH := build/signoff/mismatch
+JOBS ?= 2
+mismatch: $(LOGIC) layout
+	@status=0; \
+	signoff sim $(CONFIG) calibrate --corner tt --samples 20 -j $(JOBS) --out $(MISMATCH)/tt || status=1; \
+	signoff sim $(CONFIG) calibrate --corner ss_hot,ff_cold --samples 5 -j $(JOBS) --out $(MISMATCH)/corners || status=1; \
+	echo "die code f3db_mhz"; \
+	for run in $$(ls -dv $(MISMATCH)/tt/spec/calibrate/* $(MISMATCH)/corners/spec/calibrate/*); do \
+	  code=$$(sed -n 's/^code = //p' $$run/command.log); \
+	  f3db=$$(sed -n 's/^f3db_mhz = //p' $$run/command.log); \
+	  echo "$$(basename $$run) $${code:-none} $${f3db:-none}"; \
+	  test -n "$$code" -a -n "$$f3db" || status=1; \
+	done; \
+	exit $$status
+
+test: $(LOGIC) layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	@status=0; \
+	signoff run signoff/gm_cell.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
+
+# Run each block's shortest bench once at every crossing of the signoff corners, two
+# simulations at a time, then rewrite the tables of doc/notes/crossings.rst. A missed row is
+# recorded there and does not stop the run; a run that gives no figure fails the target.
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSINGS := ss_cold_typical ff_hot_low_supply ss_passives_low ff_passives_high
+CROSSING_BENCHES := calibrate bank comparator startup cell_vs_plain stability filter_startup hd3
+
+crossings: $(LOGIC) layout
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  echo "crossings: $$corner"; \
+	  signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log; \
+	done
+	$(PYTHON) crossings/tables.py build/crossings doc/notes/crossings.rst --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
