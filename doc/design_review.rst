@@ -23,25 +23,25 @@ First review
      - serious
      - The replica output common mode is its own tap (vcmr = 0.90 V) and the threshold (1.17/0.63 V) is centred on it, so both comparator pairs sit at 0.90 V. The comparator joins each input with the opposite reference on one drain, so both drains see the same gate voltages at the threshold.
      - comparator bench; calibrate at every corner
-     - Met. The comparator samples the threshold on capacitors and moves them to the bank, so the bank's common mode cancels (0.05 mV of threshold movement over 0.90 to 0.95 V at tt). Offset sigma 1.35 mV over 30 samples at tt (comparator bench). f3db_trimmed is met at every corner (9.70 to 10.25 MHz, calibrate bench).
+     - Met. The comparator samples the threshold on capacitors and moves them to the bank, so the bank's common mode cancels (0.05 mV of threshold movement over 0.90 to 0.95 V at tt). Offset sigma 1.35 mV over 30 samples at tt (comparator bench). f3db_trimmed is met at every corner (9.78 to 10.16 MHz, calibrate bench of the CI run on the drawn cell).
    * - R2
      - At 0.6 V differential about 1.10 V the replica's output pfet enters triode at ss_cold and 1.62 V, so the ramp is compressed at the threshold and the filter trims high.
      - serious
      - Replica output at 0.90 V +- 0.27 V, inputs kept at 1.10 V, cascoded output, threshold 0.54 V.
      - replica_swing row; replica slope at ss_cold (outside the rows)
-     - replica_swing met at tt, ss_cold and ff_cold. Open: the slope error at ss_cold is 7.3% against 1% (replica_slope bench), mostly the cell's response to the input step.
+     - replica_swing met at every corner, 0.510 V worst at ss_cold (whole signoff run in CI, drawn gm_cell). The slope is within 0.69% at ss_cold and within 1.01% above 0.2 V at every corner. Open: the first 0.1 V at ss_hot rises 7.4% slower than the rest (replica_slope bench, pending).
    * - R3
      - The node spanned 0.674 to 1.326 of its middle value while dies need 0.74 to 1.39, so code 31 left ff_cold above 10.5 MHz.
      - serious
      - Fixed MIM 0.60, unit 0.0229 and at most 0.12 parasitics of the typical node, so the node spans 0.72 to 1.43 with the typical die near code 12. Large MIM units.
      - f3db_trimmed at ss_hot and ff_cold; bank rows; crossings
-     - Bank rows met at every corner (bank bench). f3db_trimmed met at ss_hot (code 4, 10.20 MHz) and ff_cold (code 27, 10.19 MHz). Crossings not run yet (pending).
+     - Bank rows met at every corner (bank bench). f3db_trimmed met at ss_hot (code 2, 10.16 MHz) and ff_cold (code 27, 9.94 MHz) (whole signoff run in CI, drawn gm_cell). The crossings end on codes 1 to 28, all within the specification (crossings note).
    * - R4
      - Errors that the replica cannot see (excess phase, finite gain, droop before the strobe, switch phase lead, the threshold ratio) exceed the systematic budget and reach 9.46 and 10.65 MHz.
      - serious
      - Ratio set from Gm T/C_rep, excess phase within 0.2 degree and DC gain at least 50 dB at every corner, strobe on the edge that closes the window, switch Ron C at most 0.05 ns, the typical shift designed out.
      - f3db_trimmed rows; model_f3db
-     - DC gain at least 50.8 dB at every corner, strobe on the closing edge, bank switch Ron C at most 0.041 ns. Open: excess phase 0.34 degree at ss_cold, and the model is not built yet (pending).
+     - Strobe on the closing edge, bank switch Ron C at most 0.041 ns, excess phase of the drawn cell within 0.153 degree at every corner (gm_cell configuration). The DC gain (at least 50.8 dB) was measured before the output copies were moved out of triode and not again. Open: the model is not built yet (pending).
    * - R5
      - A SAR that stops on the last code above the threshold quantises by 0 to 1 step, 3.1% near code 0.
      - serious
@@ -53,7 +53,7 @@ First review
      - serious
      - Input raised to 0.180 V with a replica bank of two C1a banks, input and output chopped at mid-window, the output switches open during the hold.
      - f3db_trimmed_mismatch
-     - Input 0.180 V, two C1a banks, chopping in place. Open: f3db_trimmed_mismatch has 3 of 5 samples outside, 9.42 to 10.81 MHz (pending).
+     - Input 0.180 V, two C1a banks, chopping in place. f3db_trimmed_mismatch met, 9.94 to 10.37 MHz (whole signoff run in CI, drawn gm_cell). Four of 30 dies of ``make mismatch`` trim above 10.5 MHz (filter note, pending).
    * - R7
      - The MSB was decided within 200 ns of rst_n while the reference may take 2 us to settle after a supply ramp.
      - serious
@@ -65,19 +65,19 @@ First review
      - serious
      - The stability bench places all three cells and their CMFBs on the real C1a and C1b nodes at code 0.
      - cmfb_pm at every corner
-     - cmfb_pm met at every corner on the real nodes at code 0 (59.4 to 74.9 degrees, stability bench).
+     - cmfb_pm met at every corner over five loops, 54.7 degrees worst at ff_cold (whole signoff run in CI, drawn gm_cell).
    * - R9
      - A 250 uS cell linear to 0.6 Vpp cannot fit 300 uA.
      - serious
      - Cell budget 340 uA with a CMFB of at most 20 uA, 5.35 mW in all, noise itemised, every signal-DC device lvt or pfet.
      - power and noise rows; cell_hd3_gain
-     - power 5.07 mW at tt and cell_hd3_gain 19.3 dB (schematic) met. Open: noise 364 uV against 200 uV, with a cell noise factor of 20 (pending).
+     - power 5.01 mW at tt and cell_hd3_gain 29.8 dB on the drawn cell met (whole signoff run in CI, drawn gm_cell). Open: noise 369.4 uV against 200 uV (pending).
    * - R10
      - CI needed about 230 CPU minutes at the plan's ceilings.
      - serious
      - calibrate at most 5 CPU minutes a run, a comparator sample at most 20 s, faults aimed at short benches.
      - a whole CI run, timed in the README
-     - calibrate took 1 min 55 s of CPU for one run at tt. The CI time is in the README.
+     - One calibrate run on the drawn cell takes about 4 minutes of wall time in CI. The whole ``.ci/run`` took 14 min 50 s on 8 cores (README).
    * - R11
      - A common-mode difference between the replica output and the threshold centre moves the trip point by 0.18% per mV.
      - moderate
@@ -103,7 +103,7 @@ Second review
      - serious
      - Each gm_cell senses both outputs far below vcm through its CMFB and then turns on a pfet clamp to vdd, which is off in normal operation. The whole filter is ramped at every corner.
      - filter_startup row (1 us and 1 ms ramps, every corner); the operating-point check of calibrate
-     - Fixed. Node common modes within 8.5 mV of vcm after both ramps at every corner (filter_startup bench).
+     - Fixed. Node common modes within 15 mV of vcm after both ramps at every corner (whole signoff run in CI, drawn gm_cell), and within 17 mV at the crossings.
    * - S2
      - The trim error budget carries mismatch at typical only, while f3db_trimmed_mismatch names no corners and so holds at all four. At ss_hot near code 0 the plan's own terms give 5.2%, and 5.6% with quantisation taken as 2.0%.
      - serious
@@ -115,4 +115,90 @@ Second review
      - serious
      - bias_ref is a weak-inversion beta multiplier with an added Vgs/R current, so its output falls to 0.958 of typical at ss_cold against 0.907 for 1/R.
      - hd3 at ss_cold; the branch current budget in the transconductor notes
-     - Fixed. Scaling the typical branch current by the ss_cold bias gives about 55 uA a follower branch against a 38 uA peak at 0.5 Vpp (an estimate, not a simulation), and hd3 at ss_cold is -42.69 dBc (hd3 bench).
+     - Fixed. The branch carries 56.7 uA against a 38.1 uA peak at 0.5 Vpp at ss_cold (DC sweep of one cell, gm_cell note), and hd3 at ss_cold is -53.9 dBc (whole signoff run in CI, drawn gm_cell).
+
+Review of the first cut
+-----------------------
+
+The first cut, with the whole circuit on the schematic and calibrating at every corner, was reviewed after it landed. The reviewer ran CI on a clean clone, read the netlists and simulated single blocks with fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - Three of five mismatch samples trim outside 9.5 to 10.5 MHz (9.42 to 10.81 MHz). The filter alone spreads -3.8% to +4.8% at the middle code while a lone cell's Gm spreads 1.1% (sigma), so something inside the filter adds to the spread.
+     - serious
+     - The cell_gm bench measured every cell's Gm in place. The output copies sat at the edge of triode, so each cell's Gm followed its own cascode diode and bias current by 0.33% per mV of vcn, and the in-place spread was 1.71% against 1.11% for lone cells. The cascode diode now gives the copies about 0.34 V (gm_cell note, Output copies on the triode edge).
+     - f3db_trimmed_mismatch; ``make mismatch``; the row cell_gm_spread
+     - Met on the five samples of the row, 9.94 to 10.37 MHz (whole signoff run in CI, drawn gm_cell). In place the cells' Gm spreads by 1.12% (sigma, cell_gm bench). Four of 30 dies of ``make mismatch`` trim above 10.5 MHz, which stays on the pending list.
+   * - C2
+     - hd3 is -41.54 dBc at ss_hot. The cell sets it, and each follower branch swings about 72% of its bias at 0.5 Vpp.
+     - serious
+     - The same triode edge was the cause: the copy ratio fell with signal. With the copies saturated the HD3 of a lone cell's output current at 0.5 Vpp is -59 dBc or lower at every corner (estimated from a DC sweep of one cell). The out_buffer runs about 50 uA a side instead of 100 uA. The branch current against its peak is tabled at every corner in the gm_cell note.
+     - hd3 at every corner; the gm_cell note
+     - Met. hd3 is -53.4 dBc or lower at every corner, with power 5.01 mW at tt (whole signoff run in CI, drawn gm_cell).
+   * - C3
+     - Noise is 364 uV against 200 uV, with a cell noise factor of 20.
+     - serious
+     - Deferred until the whole specification is built, because three designs are recorded. The noise bench was run after every cell change.
+     - noise row (pending)
+     - Open. 369.4 uV at tt (whole signoff run in CI, drawn gm_cell), against 364.3 uV for the first cut, which gave 366.8 uV at its own trimmed code (gm_cell note).
+   * - C4
+     - The stability bench measured only the three loops on node 1 and one follower loop. gm3's loop on node 2 and the replica cell's loop were not measured.
+     - moderate
+     - Five common-mode loops are broken one at a time: node 1 of each biquad, gm3 on node 2 of each biquad (biquad 2 with the out_buffer and ADC load), and the replica cell on its bank in the integrate phase. cmfb_pm is the worst of them.
+     - cmfb_pm at every corner
+     - Met. 54.7 degrees worst (node 1 of biquad 1 at ff_cold) (whole signoff run in CI, drawn gm_cell).
+   * - C5
+     - The crossings had not been run. ss_hot trimmed at code 4 and ff_cold at 27. The replica slope at ss_cold (7.3%) and the cell's excess phase at ss_cold (0.34 degree) were open.
+     - moderate
+     - ``make crossings`` runs the block benches at four crossings and records the trim code at each (crossings note). The excess phase is a row of the gm_cell configuration on the drawn cell, met after the bypass and lead were cut (gm_cell note, Excess phase over temperature).
+     - crossings note; cell_excess_phase; replica_slope bench
+     - The crossings calibrate on codes 1 to 28 within the specification. cell_excess_phase met on the drawn cell. The replica slope at ss_cold is 0.69%, but at ss_hot the first 0.1 V is 7.4% slow (pending).
+   * - C6
+     - out_buffer gave no reasons for its sizes, and bias_ref and rep_switch were written by Python generators although they are not regular arrays.
+     - minor
+     - Both are kept as netlists with the reasons beside the devices, and their generators are removed. The out_buffer gives its reasons.
+     - reading
+     - Done. Generators remain for the bank bits and the divider string only.
+
+Review of the cell and buffer change
+------------------------------------
+
+The change to the gm_cell (cascode bias, positive-feedback copies, fixed output units, shifter bypass and lead), the out_buffer current and the 1.071 scale of every bank and padding capacitor was worked through by one reviewer who had only the specification and the plan. The reviewer used hand calculation and small ngspice runs of the schematic cell with an ideal comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - With the schematic cell, the replica lands on code 13 at tt while the filter reaches 10 MHz at code 11.7, so a typical die trims to 9.70 MHz (-3.0%), which leaves too little of the 5% for mismatch. The uniform 1.071 scale moved the filter by 5.3% at a fixed code and the replica's crossing by only one code.
+     - serious
+     - The drawn cell adds wiring capacitance to every filter node (three cell outputs and two inputs) and to the replica's bank (one cell), so the trim is judged with the drawn cell only. A first attempt to correct the offset by cutting the node padding changed the ratio of fixed to switched capacitance against the replica's, and ss_hot then trimmed 10% fast. The padding was restored.
+     - f3db_trimmed at every corner; f3db_trimmed_mismatch
+     - Met on the drawn cell: 9.78 to 10.16 MHz over the four corners (whole signoff run in CI, drawn gm_cell).
+   * - V2
+     - The buffer's comments gave 40 uA and a pole near 100 MHz. The reviewer measured 43 to 56 uA a side (the drawn 16:1 mirror gives nearer 20:1) and a pole at 51 to 87 MHz.
+     - minor
+     - The comments now give about 50 uA and 50 to 90 MHz. The reviewer found HD3 of the buffer below -61 dBc at 10 MHz, IM3 below -74 dBc, and a delay change of at most 0.02 ns up to 7 MHz.
+     - hd3 and im3 benches; group_delay
+     - Done.
+   * - V3
+     - At ff_cold the cell's Gm falls to 32 uS at a 0.3 V differential input and a lone cell's static HD3 at 0.6 Vpp is -40 dBc, against the plan's linearity to 0.6 Vpp. This predates the change.
+     - moderate
+     - Not fixed. The branch current at ff_cold is 58.6 uA against a 59.4 uA peak at 0.6 Vpp, because the low resistor corner raises Gm to 300 uS. A larger follower current would cost about 0.4 mW over the eight filter cells. Every row is taken at 0.5 Vpp, where 13% of the branch current is left.
+     - the gm_cell note's current budget
+     - Open, recorded in the gm_cell note and on the pending list.

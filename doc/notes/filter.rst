@@ -11,25 +11,64 @@ Node capacitance
 =========== ============ ============= ===========
 Node        Bank cfix    Bank cunit    Padding
 =========== ============ ============= ===========
-C1a         2.472 pF     94.3 fF       0.295 pF
-C2a         7.968 pF     304.1 fF      0.925 pF
-C1b         3.204 pF     122.3 fF      0.38 pF
-C2b         2.826 pF     107.9 fF      0.338 pF
+C1a         2.648 pF     101.0 fF      0.316 pF
+C2a         8.534 pF     325.7 fF      0.991 pF
+C1b         3.431 pF     131.0 fF      0.407 pF
+C2b         3.027 pF     115.6 fF      0.362 pF
 =========== ============ ============= ===========
 
 The padding is the systematic shift designed out. On the bare banks a typical die trimmed to code 13 and 11.08 MHz, because the replica integrates about 3% less than Gm T/C (the input taps dip at the window start and at the chop swap, and the cell outputs dump their charge at the swap) and because the cells' Gm rises by a few percent above 10 MHz. Padding of 10.8% at code 13 gave 9.93 MHz at tt, but then ss_cold trimmed to 9.36 MHz and ff_cold to 9.96 MHz. The padding was cut to 7.8%, which centres the corners: 10.25 MHz at tt (code 13), 9.70 at ss_cold (code 6), 10.20 at ss_hot (code 4) and 10.19 at ff_cold (code 27), from the whole signoff run on the schematic.
 
-Design failures
----------------
+With the output copies out of triode (see the gm_cell note) the cells' Gm rose by about 2% at tt and 6% at ff_cold, and every bank and padding capacitor of the filter and the replica (two C1a banks) was scaled by 1.071, which keeps the proportions of the trim. The table gives the scaled values. A first attempt instead cut only the padding to raise the trimmed frequency. That changed the ratio of fixed to switched capacitance of the filter nodes against the replica's bank, so the filter's frequency no longer followed the replica from code to code, and ss_hot, which trims near code 2, came out 10% fast. With the padding scaled with the banks, the drawn cell and the whole circuit trim to 10.03 MHz at tt (code 12), 9.78 at ss_cold (code 4), 10.16 at ss_hot (code 2) and 9.94 at ff_cold (code 27) (the whole signoff run in CI, on the drawn cell).
 
-Replica too large
-  With 0.65 pF hold capacitors in the first comparator, which tracked the bank while the strobe was low, and 4 pF on the replica input taps, the replica integrated about 14% below Gm T/C. A typical die then trimmed to code 9 and the filter to 12.4 MHz, with too little range left for ss_hot. The hold capacitors went to 0.29 pF (the present comparator loads the bank with about 12 fF), the input taps carry 12 pF, and the node padding above takes the rest.
+Cells in place
+--------------
 
-Comparator tripping low
-  The first comparator's threshold was exact only when the bank and the threshold taps shared one common mode. With the cell's common-mode error of 30 to 60 mV the bank sat near 0.95 V, the comparator tripped near 0.48 V and the trim ran 7% fast. The cell's CMFB was corrected (see the gm_cell note), but the bank common mode still drifted by 10 to 27 mV during the ramp, so the trim missed at ss_hot (10.79 MHz) and four of five mismatch samples missed. The comparator now samples the threshold on capacitors and then moves them to the bank, so the bank's common mode cancels (see the comparator note). ss_hot then trimmed to 9.79 MHz.
+The ``cell_gm`` testbench measures every cell where it sits. It copies the biquad with a 0 V source in series with each cell output, and the replica with its cell's outputs held at vcmr and its inputs driven in series, then takes each cell's Gm at 100 kHz with the code held at 16 and the replica powered. Only voltage sources are added, so the kit's mismatch is drawn in the same order as in the calibrate testbench and sample N is the same die in both. It prints each Gm, the drain voltage of every output copy, the filter's -3 dB frequency at code 16, and ``gm_spread_pct``, the largest less the smallest of the nine Gm values over the filter cells' mean. The row ``cell_gm_spread`` reports that figure on the five samples of the mismatch run::
 
-Replica switches weak at 1.62 V
-  Near the 0.90 V bank common mode a standard pfet and a body-affected nfet are both close to threshold at 1.62 V, so at ss_cold the output switches had about 5 kohm and the cell output ran 0.24 V ahead of the bank. The output and reset switches now use lvt devices of twice the width. The slope error at ss_cold fell from 9.7% to 7.3%, most of what remains being the cell's response to the input step.
+    signoff sim signoff/santrimfilter.toml cell_gm --corner tt
 
-Bank not settled for the first window
-  During the 64-period wait the bank was disconnected and sat near 0 V, so at ss_cold one reset period did not bring its common mode to vcmr and the first window ended 15% low. The SAR now holds the bank in reset through the whole wait.
+======================== ================ ================
+Figure, five samples     Copies in triode Copies saturated
+======================== ================ ================
+Gm sigma, 40 cells       1.71%            1.12%
+Largest cell deviation   -3.8% to +4.0%   -2.3% to +2.0%
+f3db at code 16          -3.7% to +5.2%   -1.1% to +3.6%
+======================== ================ ================
+
+In the first column the cell deviations and the -3 dB frequency are taken against the nominal die, which itself spreads by 1.38% because gm3 of biquad 2 drives the buffer. In the second, from the cell_gm bench of the whole signoff run in CI on the drawn cell, the cell deviations are taken against the mean of the 40 cells and the -3 dB frequency against the nominal die's at code 16 (9.16 MHz, calibrate bench). The filter's -3 dB frequency moves by -1.38% for each 1% of Gm of the damping cell of biquad 1, by +1.36% for each 1% of its forward or feedback cell, by -0.69% for the damping cell of biquad 2 and by +0.24% for its other two, and not at all for either input cell. The trim follows only the replica cell, so these terms reach the trimmed frequency in full.
+
+Mismatch run
+------------
+
+``make mismatch`` calibrates 20 mismatch samples at tt and 5 each at ss_hot and ff_cold and lists every die's code and trimmed -3 dB frequency. ``JOBS`` sets how many run at a time (two by default). The samples use the same fixed seeds as the sign-off, so samples 1 to 5 at tt are the five of the row f3db_trimmed_mismatch.
+
+The figures below come from one ``make mismatch JOBS=5`` run on the final circuit, with the drawn gm_cell (its extracted netlist with the fingers merged). It took 37 minutes beside the crossings run. The nominal dies are in the first row.
+
+============ =========== ============== =========== ============== ============ ==============
+Sample       tt code     tt f3db (MHz)  ss_hot code ss_hot f3db    ff_cold code ff_cold f3db
+============ =========== ============== =========== ============== ============ ==============
+nominal      12          10.032         2           10.157         27           9.943
+1            11          10.360         1           10.521         26           10.221
+2            12          10.369         2           10.564         27           10.258
+3            12          10.185         2           10.220         27           10.122
+4            11          10.125         1           10.323         25           10.148
+5            12          9.939          2           10.019         28           9.723
+6            11          10.513
+7            12          9.913
+8            12          9.989
+9            11          10.328
+10           12          9.911
+11           11          10.320
+12           10          10.581
+13           11          10.221
+14           12          10.041
+15           11          10.392
+16           13          9.600
+17           13          9.662
+18           12          9.846
+19           12          10.159
+20           12          10.270
+============ =========== ============== =========== ============== ============ ==============
+
+The five samples of the sign-off row lie between 9.94 and 10.37 MHz, within 9.5 to 10.5 MHz and within +-3.7% of 10 MHz. At tt the 20 samples average 10.14 MHz with a sigma of 2.7%. Four of the 30 dies miss 10.5 MHz, all on the high side: tt samples 6 (10.513 MHz) and 12 (10.581 MHz) and ss_hot samples 1 (10.521 MHz) and 2 (10.564 MHz). At ss_hot the dies trim to codes 1 and 2, where half a node step is 1.6%, so the quantisation adds to the spread there. No die reaches code 0 or 31. The remaining spread is mostly each output copy's own mismatch against its feedback device, which the filter's sensitivities above multiply, and which the replica cell cannot see. Larger feedback devices and copies would reduce it at the cost of gate capacitance in the follower loop.

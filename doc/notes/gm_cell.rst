@@ -8,9 +8,11 @@ stays constant and the input appears across the 6 kohm res_high_po
 degeneration. The feedback gate is driven from the follower drain through a
 level shifter, and an lvt device 1.5 times the feedback device copies the signal
 current to the cascoded output, so each follower branch carries only two thirds
-of the output signal current. Small cross-coupled copies of the feedback devices pull
-each follower's current with the other side's signal; this positive feedback
-cancels the residual follower source impedance, so Gm is 1.5/R within 1%.
+of the output signal current. Small cross-coupled copies of the feedback devices
+(4.2% of their width) pull each follower's current with the other side's signal.
+This positive feedback cancels the residual follower source impedance, so the
+degeneration sees the input within 0.5% and Gm is 1.5/R raised by the 4% that
+the cross-coupled copies add.
 
 Ports
 -----
@@ -32,23 +34,29 @@ vss   ground
 Results
 -------
 
-Schematic, ideal 2.5 uA bias, outputs held at vcm (1.10 V).
+Ideal 2.5 uA bias, outputs held at vcm (1.10 V). Gm and supply current are
+from the schematic (operating point and DC sweep of one cell). The excess phase
+is the cell_phase bench of the gm_cell configuration on the extracted cell,
+positive for a lag.
 
-========== ======== ======== ======== ========
-Figure     tt       ss_cold  ss_hot   ff_cold
-========== ======== ======== ======== ========
-Gm (uS)    249.5    227      220      285
-DC gain dB 59.4     56.7     50.8     57.9
-Phase 10M  +0.05    +0.34    +0.11    -0.11
-Idd (uA)   319      311      321      315
-========== ======== ======== ======== ========
-
-The phase at 10 MHz is the excess phase in degrees. At ss_cold it is outside
-the 0.2 degree target, because the larger degeneration makes the lead
-capacitor act more strongly at high resistance.
+=================== ======== ======== ======== ========
+Figure              tt       ss_cold  ss_hot   ff_cold
+=================== ======== ======== ======== ========
+Gm (uS)             255      230      220      300
+Excess phase 10M    +0.084   -0.106   +0.153   +0.145
+Idd (uA)            329      321      331      325
+vcn (V)             1.033    1.062    1.097    0.978
+Copy drain cnp (V)  0.336    0.325    0.386    0.296
+=================== ======== ======== ======== ========
 
 The noise factor (input-referred density times Gm over 4kT, at 1 MHz, with a
-noiseless 4 kohm load) is 20 at tt. The feedback devices and the follower
+noiseless 4 kohm load) was 20 at tt before the output copies left triode.
+The filter's noise (noise bench, tt, code 12) rose from 364.3 uV to 369.4 uV
+with the change. About half of the rise is the trim: a typical die now trims
+to code 12, where the bench runs, while the first cut trimmed to code 13 and
+gave 366.8 uV there. The rest comes with the lower cascode gate: the nfet
+diode at L = 5 um and 6 um gave 367.8 uV and 367.0 uV, at the cost of the
+replica's headroom described below. The feedback devices and the follower
 sources each give 29% of it, the output copies 16%, the degeneration about
 8%. The filter needs about 5.
 
@@ -58,30 +66,36 @@ bias source of the testbench, so the cell itself draws under 1 uA.
 Loop stability
 --------------
 
-Every loop is broken across a 200 ohm gate stopper inside the cell: the
+Every loop is broken across a gate stopper inside the cell (about 360 ohm): the
 follower loop between the shifter source (sp) and the feedback gate (gp), and
 the common-mode loop between the CMFB amplifier (vcmfb) and the output-source
 gates (cmg). The stability testbench places a voltage source across the
 resistor and a current source at its gate side, and combines the two
-injections. The three common-mode loops on node 1 are injected together.
+injections. Five common-mode loops are broken one at a time: the three cells
+on node 1 of each biquad together, gm3 alone on node 2 of each biquad (biquad 2
+with the out_buffer and the ADC's 2 pF), and the replica cell on its bank in
+the integrate phase. cmfb_pm is the worst of them.
 
-============== ======== ======== ======== ========
-Loop           tt       ss_cold  ss_hot   ff_cold
-============== ======== ======== ======== ========
-CMFB PM (deg)  61.6     see note 74.9     59.4
-Follower PM    70.4     see note 71.1     70.1
-============== ======== ======== ======== ========
+======================== ======== ======== ======== ========
+Loop (deg)               tt       ss_cold  ss_hot   ff_cold
+======================== ======== ======== ======== ========
+Biquad 1, node 1         55.4     72.4     60.1     54.7
+Biquad 1, node 2 (gm3)   84.9     87.9     86.0     84.7
+Biquad 2, node 1         60.3     75.2     64.3     59.7
+Biquad 2, node 2 (gm3)   77.0     84.7     79.1     76.6
+Replica                  83.5     90.5     86.9     82.4
+Follower                 64.6     66.7     67.3     62.3
+======================== ======== ======== ======== ========
 
-The figures come from the stability bench of the whole ``signoff run`` with
-the CMFB pairs at W = 4 um, L = 0.5 um. That run gives the worst and best
-corner of each row (CMFB 59.4 to 74.9 degrees, follower 70.1 to 71.1
-degrees), so the ss_cold figures lie inside those ranges.
+The figures come from the stability bench of the whole ``signoff run`` in CI,
+on the drawn cell.
 
 Linearity
 ---------
 
-Against plain_pair at 5 MHz, 0.6 Vpp, tt: HD3 of the cell is -41.7 dBc and
-of the plain pair -21.6 dBc, a gain of 20.0 dB.
+Against plain_pair at 5 MHz, 0.6 Vpp, tt, on the drawn cell (cell_vs_plain
+bench of the same run): HD3 of the cell is -51.5 dBc and of the plain pair
+-21.6 dBc, a gain of 29.8 dB.
 
 Start-up
 --------
@@ -93,14 +107,25 @@ divider) started from a 1 us supply ramp settle with node common modes of
 Current budget
 --------------
 
-======== ================ =============== ===============
-Corner   Branch current   Peak at 0.5 Vpp Peak at 0.6 Vpp
-======== ================ =============== ===============
-tt       58 uA            42 uA           50 uA
-======== ================ =============== ===============
+The branch current is the feedback device's current with no input, that is
+the follower current less the positive-feedback copy. The peaks are the largest
+change of that current for a differential input of 0.5 Vpp and 0.6 Vpp (DC
+sweep of one cell, schematic).
 
-The branch current is the follower current less the positive-feedback copy.
-The output copies carry 87 uA against a 75 uA output peak at 0.6 Vpp.
+======== ================ =============== =============== ============
+Corner   Branch current   Peak at 0.5 Vpp Peak at 0.6 Vpp Output copy
+======== ================ =============== =============== ============
+tt       58.6 uA          42.8 uA         51.3 uA         85.7 uA
+ss_cold  56.7 uA          38.1 uA         45.6 uA         83.2 uA
+ss_hot   58.3 uA          36.5 uA         43.8 uA         86.2 uA
+ff_cold  58.6 uA          50.8 uA         59.4 uA         84.5 uA
+======== ================ =============== =============== ============
+
+At ff_cold the low resistor corner raises Gm to 300 uS, and at 0.6 Vpp the
+branch peak reaches the whole branch current, so the cell clips there. Every
+row of the specification is taken at 0.5 Vpp, where the branch keeps 13% of
+its current at ff_cold. A larger follower current would cost about 0.4 mW
+over the eight filter cells, which the 5.5 mW budget does not leave.
 
 Design failures
 ---------------
@@ -125,7 +150,8 @@ Second stable state at start-up
 Common-mode offset
   The fixed output sources first supplied 80 uA against 74 uA of output copy
   current, so the node common mode settled 0.12 V high. The fixed part was
-  cut to 22 units.
+  cut to 22 units, and later set to 26 and then 29 units as the copy current
+  changed.
 
 Common-mode loop dead at ss_cold
   The CMFB loads were pfet diodes of L = 1 um, whose Vsg reaches 1.24 V at
@@ -146,7 +172,49 @@ Power-down leakage
   about 56 uA into the grounded feedback gates. Both follower drains are now
   pulled low in power-down.
 
+Output copies on the triode edge
+  With the cascode bias diode xmb6 an lvt device of L = 3 um, vcn sat near
+  0.87 V and the output copies had 0.20 V across them against a saturation
+  voltage of 0.14 V. Their ratio to the feedback devices fell with signal at
+  both ends of the swing, which set the cell's HD3 (-39 dBc for the output
+  current of a lone cell at 1 MHz and 0.5 Vpp, tt) and the filter's (-41.5 dBc
+  at ss_hot). The same edge made each cell's Gm follow its own cascode diode
+  and bias current by 0.33% per mV of vcn. In the filter every cell mirrors its
+  own reference current, and the follower currents of the 40 cells of the five
+  samples spread by 9.6% (sigma), which moved vcn with them. Measured in place
+  (cell_gm bench), the cells' Gm spread by 1.71% (sigma) against 1.11% for 24
+  lone cells with an ideal bias. The filter's -3 dB frequency moves by -1.38%
+  for each 1% of the damping cell of biquad 1 and by +1.36% for each 1% of its
+  forward or feedback cell, so the five samples spread from -3.7% to +5.2% at
+  the middle code, which the replica cell could not see. Other suspects were
+  ruled out in place: the kit draws MOS, res_high_po and MIM mismatch for each
+  instance, and the node capacitance moved by under 0.02%.
 
+  xmb6 is now a regular nfet of L = 4 um, so vcn sits near 1.03 V and the
+  copies keep about 0.34 V at tt, close to the feedback devices' own drain
+  voltage. L = 6 um (0.44 V on the copies at tt, 0.52 V at ss_hot) was tried
+  first, but it leaves the replica's nfet cascodes only about 0.1 V at the
+  bottom of the ramp (0.63 V) at ss_hot. With L = 4 um the replica cell's
+  output current falls by at most 0.53% at the end of its ramp. With the copies
+  saturated the positive feedback over-compensated (the degeneration saw 1.4%
+  more than the input), so the cross-coupled copies went from W = 1.5 um to
+  0.84 um. The copy current rose to its full 1.5 ratio, so the fixed output
+  sources went from 26 to 29 units to keep the common-mode loop near the middle
+  of its range. Gm rose from 249.5 to 255 uS at tt, and every bank and padding
+  capacitor of the filter and the replica was scaled by 1.071 to keep the trim
+  codes centred.
+
+Excess phase over temperature
+  With the 0.5 pF shifter bypass, the follower loop's lag at 10 MHz was
+  0.85 degree at ss_cold and 1.17 degree at ss_hot, while the lead of the
+  capacitor across the degeneration follows R and C and moves the other way
+  between the resistor corners. No lead capacitor held all four corners within
+  0.2 degree, and the drawn cell added up to 0.3 degree of lag at ss_hot. The
+  bypass was cut to 0.25 pF, which leaves the lag 0.50 to 0.82 degree over
+  the corners and Gm peaking of about 15% near 80 MHz, and the lead capacitors
+  were cut from 3.4 um to 2.4 um a side. The drawn cell is then within
+  0.16 degree at every corner. Without any bypass the lag falls further, but
+  Gm peaks by a factor of 68 near 300 MHz.
 
 plain_pair
 ----------

@@ -97,3 +97,25 @@ devices are close to their threshold there, with the body effect on the lvt
 nfet), so the cell output stands up to 0.24 V beyond the bank and leaves its
 linear range before the bank reaches 0.54 V. The same resistance slows the
 bank reset in the start-up run.
+
+The table above is from the first cut. With the wider lvt output switches and
+the gm_cell's copies out of triode (gm_cell note), the replica_slope bench on
+the drawn cell gives:
+
+=========================== ============ ============ ============ ============
+Figure                      tt           ss_cold      ss_hot       ff_cold
+=========================== ============ ============ ============ ============
+``slope_err_pct``           0.84         0.69         7.40         2.20
+``upper_slope_err_pct``     0.06         0.46         1.01         0.24
+``ramp_ns`` (to 0.6 V)      54.2         67.8         71.3         40.4
+=========================== ============ ============ ============ ============
+
+Above 0.2 V the ramp is now linear to 1% at every corner, and at ss_cold the
+whole ramp is within 0.7%. At ss_hot the first 0.1 V rises 7.4% slower than the
+rest, a turn-on transient of the window whose cause has not been traced, so
+``slope_err_pct`` stays over 1% there and the item stays on the pending list.
+Three changes were made against the slope, each recorded above or in the
+gm_cell and rep_switch notes: lvt output switches of twice the width, the bank
+held in reset through the SAR's wait, and the cascode bias that keeps the
+output copies saturated. The calibration at ss_hot, which carries this
+transient, still trims within the specification (f3db_trimmed).
