@@ -48,62 +48,9 @@ vprobe probe 0 pwl(0 0 3.02u 0 3.03u -5m 3.2u -5m 3.21u 1m)
 .ic v(outp)=0 v(outn)={vdd}
 
 .control
-save v(vdd) v(strobe) v(outp) v(acc) v(refp) v(refn)
-echo "comparator: threshold search"
+save v(vdd) v(strobe) v(outp) v(acc) v(refp) v(refn) v(tapp) v(tapn)
+echo "comparator: threshold search and decision"
 tran 1n 3.33u
-let midv = 0.5*v(vdd)[0]
-set mid = $&midv
-
-* check that the late decisions bracket the threshold
-let highs = 0
-let lows = 0
-let k = 7
-while k < 15
-  let tk = 100n + k*200n + 60n
-  let dk = -1
-  meas tran dk find v(outp) at=tk
-  if dk > $mid
-    let highs = highs + 1
-  else
-    let lows = lows + 1
-  end
-  let k = k + 1
-end
-echo "comparator: late decisions high" $&highs "low" $&lows
-let accf = 1
-meas tran accf find v(acc) at=3.0u
-if highs > 0
-  if lows > 0
-    let offset_mv = 1000*accf
-    print offset_mv
-  end
-end
-
-* tap error just before the next strobe
-let tapp = -1
-let tapn = -1
-meas tran tapp find v(refp) at=3.0995u
-meas tran tapn find v(refn) at=3.0995u
-let tap_error_uv = 1e6*(tapp - tapn - 0.540)
-print tap_error_uv
-
-* decision time 1 mV above the threshold, after a low decision
-echo "comparator: decision time"
-let lowfirst = -1
-let tstrobe = -1
-let tout = -1
-meas tran lowfirst find v(outp) at=3.29u
-meas tran tstrobe when v(strobe)=$mid rise=17
-meas tran tout when v(outp)=$mid rise=1 td=3.3u
-if lowfirst > $mid
-  echo "comparator: decision below the threshold was not low"
-  quit
-end
-if tout < 0
-  echo "comparator: no decision above the threshold"
-  quit
-end
-let decide_ns = 1e9*(tout - tstrobe)
-print decide_ns
+wrdata comparator.txt v(vdd) v(strobe) v(outp) v(acc) v(refp) v(refn) v(tapp) v(tapn)
 .endc
 .end

@@ -50,10 +50,6 @@ let cm1b_wave = (v(xcore.xfilt.xbq2.n1p) + v(xcore.xfilt.xbq2.n1n)) / 2
 meas tran cm1b find cm1b_wave at=$&probe_at
 let cm2b_wave = (v(xcore.fp) + v(xcore.fn)) / 2
 meas tran cm2b find cm2b_wave at=$&probe_at
-let worst = max(abs(cm1a - vcm_end), abs(cm2a - vcm_end))
-let worst = max(worst, abs(cm1b - vcm_end))
-let worst = max(worst, abs(cm2b - vcm_end))
-let node_cm_err_mv = worst * 1000
-print node_cm_err_mv
+print vcm_end cm1a cm2a cm1b cm2b > nodes.txt
 .endc
 .end

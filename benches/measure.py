@@ -129,3 +129,44 @@ def im3_dbc(time, value, low, high, window):
     if tone <= 0:
         raise MeasureError("a tone is missing")
     return 20 * math.log10(max(product_low, product_high, 1e-30) / tone)
+
+
+def read_values(path, names):
+    """Read "name = number" lines, as ngspice's print writes them, and return the named values."""
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            words = line.split("=")
+            if len(words) != 2:
+                raise MeasureError(f"{path}:{number}: not a name = number line: {line.strip()}")
+            try:
+                values[words[0].strip().lower()] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    picked = {name: values[name] for name in names}
+    if not all(math.isfinite(value) for value in picked.values()):
+        raise MeasureError(f"{path}: holds nan or inf")
+    return picked
+
+
+def crossing(time, value, level, rising=True, after=None, count=1):
+    """Time of the count-th crossing of level in one direction, interpolated, after an optional start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time and value must be equal 1-D arrays with time rising")
+    sign = 1 if rising else -1
+    above = sign * (value - level) > 0
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    if after is not None:
+        edges = edges[time[edges + 1] > after]
+    if len(edges) < count:
+        raise MeasureError(f"{len(edges)} {'rising' if rising else 'falling'} crossings of {level:g}, need {count}")
+    k = edges[count - 1]
+    fraction = (level - value[k]) / (value[k + 1] - value[k])
+    return float(time[k] + fraction * (time[k + 1] - time[k]))
