@@ -47,7 +47,7 @@ First review
      - serious
      - Threshold ratio 3.00 half a node step below Gm T/C_rep (3.03).
      - f3db_trimmed at ss_hot; sar_bench
-     - Threshold ratio exactly 3 by unit counts in the divider. The SAR bench is not built yet (pending).
+     - Threshold ratio exactly 3 by unit counts in the divider. sar_bench ends on the crossing code for every code from 0 to 31 (0 errors, ``signoff sim``, not yet in a whole run).
    * - R6
      - With 0.1 V of replica input, 1 mV of cell offset moves f3db by 1%, and the offset keeps integrating during the hold.
      - serious
@@ -59,7 +59,7 @@ First review
      - serious
      - The SAR waits 64 clock periods (3.2 us) after rst_n before the first window.
      - sar_bench; bias_ref, replica and comparator from a 1 us ramp (outside the rows)
-     - The SAR waits 64 periods and now holds the bank in reset through the wait. The replica_ramp run shows the replica bias settled 1.6 us after a 1 us ramp at ss_cold and 0.9 us at ff_cold.
+     - The SAR waits 64 periods and now holds the bank in reset through the wait, which sar_bench checks (0 errors, ``signoff sim``). The replica_ramp run shows the replica bias settled 1.6 us after a 1 us ramp at ss_cold and 0.9 us at ff_cold.
    * - R8
      - Three cells drive node 1 of each biquad with their own CMFB, so a one-cell bench overstates the phase margin (60 against about 30 degrees).
      - serious

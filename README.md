@@ -43,7 +43,7 @@ Every figure below comes from the whole `signoff run` of both configurations on 
 | bank_step_min | at least 1.5% | 2.194% (ff_cold) | 2.238 | met |
 | comparator_offset, sigma of 30 samples | at most 3 mV | 1.354 mV (tt) | 1.354 | met |
 | model_f3db | at most 3% | not built | | pending |
-| sar_bench, sar_reset | 0 errors, 0 unknowns | not built | | pending |
+| sar_bench, sar_reset | 0 errors, 0 unknowns | not in the whole run yet; 0 errors and 0 unknowns from `signoff sim` (SAR note) | | met |
 | sar_route, sar_setup, sar_hold | 0, at least 0 ns | not built | | pending |
 | filter_startup (project row), node common mode after a ramp | at most 100 mV from vcm | 14.94 mV (ss_hot) | 5.85 | met |
 | cell_gm_spread (project row, stretch), in-place Gm range of 5 samples | reported | 2.76% to 4.31% | | reported |
@@ -82,4 +82,4 @@ make crossings  # the block benches at the crossings of the corners, outside CI
 | signoff/ | The configurations (`santrimfilter.toml` for the whole circuit, `gm_cell.toml` for the drawn cell), the locked limits and the pending list. |
 | crossings/ | The configuration of the crossings and the script that writes their tables. |
 | doc/ | The design review table and a note for each block, with its design failures. |
-| tests/ | pytest tests of the measurement and netlist code, and the planted faults (`tests/faults/`). |
+| tests/ | pytest tests of the measurement and netlist code, the SAR testbench and reset test in Icarus (`tests/sar/`), and the planted faults (`tests/faults/`). |
