@@ -61,13 +61,19 @@ The testbench drives ``inp`` and ``inn`` at 0.93 V common mode through
 It searches for the threshold by successive approximation. After each
 decision the held result steps the differential input toward the threshold,
 first by 5 mV and then by 0.6 of the previous step, so fifteen decisions cover
-12.5 mV on either side and end within 10 uV. The testbench prints:
+12.5 mV on either side and end within 10 uV. The deck writes the waveforms,
+and ``benches/threshold.py`` reads them and prints:
 
 * ``offset_mv``, the input at the threshold minus 0.540 V, only when the last
   eight decisions include both results;
-* ``tap_error_uv``, v(refp) - v(refn) - 0.540 V just before the next strobe;
+* ``tap_error_uv``, v(refp) - v(refn) just before the next strobe, less the
+  divider taps behind the 10 kohm;
 * ``decide_ns``, from strobe mid-swing to ``outp`` mid-swing for an input
   1 mV above the threshold, after a decision 5 mV below it.
+
+The reader has pytest tests with waveforms of known answer. On two mismatch
+samples at tt it gave the same offsets as the control code that it replaced,
+to five digits (-0.857 and -0.221 mV).
 
 A run takes about 9 s of CPU time on one thread.
 
