@@ -80,3 +80,8 @@ crossings: $(LOGIC) layout
 
 clean:
 	rm -rf build
+
+# Run the SAR through OpenROAD-flow-scripts on sky130hd into build/flow
+.PHONY: sar_flow
+sar_flow:
+	$(PYTHON) flow/sar_flow.py

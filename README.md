@@ -67,9 +67,10 @@ make test       # pytest, then signoff run on every configuration in signoff/
 make layout     # draws and extracts the gm_cell (build/layout/)
 make mismatch   # 20 mismatch dies at tt and 5 each at ss_hot and ff_cold, outside CI (JOBS=2 by default)
 make crossings  # the block benches at the crossings of the corners, outside CI
+make sar_flow   # the SAR through OpenROAD-flow-scripts on sky130hd (build/flow)
 ```
 
-`make` prints the trim code and the trimmed response (`f3db_mhz`, `gd_dev_pct`, `power_mw`) of the nominal die at tt, and leaves out the mismatch samples, which `make mismatch` runs. The drawing needs Magic with the sky130A technology under `PDK_ROOT`.
+`make` prints the trim code and the trimmed response (`f3db_mhz`, `gd_dev_pct`, `power_mw`) of the nominal die at tt, and leaves out the mismatch samples, which `make mismatch` runs. The drawing needs Magic with the sky130A technology under `PDK_ROOT`. `make sar_flow` needs OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD, and prints the routed SAR's violations and its worst setup and hold slack (see the SAR flow note).
 
 ## Layout of the repository
 
@@ -78,6 +79,7 @@ make crossings  # the block benches at the crossings of the corners, outside CI
 | spice/ | One block a file. Leaf blocks are listed as cells in `signoff/santrimfilter.toml`, and the parents (biquad, filter, replica, santrimfilter) are included by the benches. Files that a script writes name their generator on their first line. |
 | layout/ | `gm_cell.tcl`, the Magic script that draws the gm_cell, and `merge_fingers.py`, which merges the fingers of its extracted netlist for the filter benches. |
 | rtl/ | `sar_cal.sv`, the calibration SAR, and `sar_cal_cosim.sv`, its wrapper with one input and one output vector for d_cosim. |
+| flow/ | `sar_flow.py`, which runs the SAR through OpenROAD-flow-scripts on sky130hd and reads its figures, with the flow's configuration, the SDC and the timing and antenna scripts. |
 | benches/ | ngspice decks, one per bench, and the Python measurement code (`measure.py`, `harmonics.py`, `calibrate.py`, `cell_gm.py`). |
 | signoff/ | The configurations (`santrimfilter.toml` for the whole circuit, `gm_cell.toml` for the drawn cell), the locked limits and the pending list. |
 | crossings/ | The configuration of the crossings and the script that writes their tables. |
