@@ -140,9 +140,10 @@ The die is 67.61 um square (4571 um2), and the core of 3390 um2 is 40% used.
 Yosys maps the RTL to 87 cells of 1066 um2. The rest are the flow's port,
 repair and clock buffers and the taps.
 
-The whole sign-off run took 1 min 39 s of wall time and 133.6 s of CPU
-(125.1 s user, 8.6 s system), of which the script reports 131.6 s for the
-flow and the timing and antenna sessions.
+The sign-off run took 1 min 51 s of wall time and 150.8 s of CPU (140.5 s
+user, 10.3 s system), of which the script reports 148.8 s for the flow and the
+timing and antenna sessions. ``make sar_flow`` took 1 min 53 s and 151.8 s of
+CPU. Both ran while other jobs shared the machine.
 
 Notes on the RTL
 ----------------
