@@ -122,8 +122,8 @@ fast   13.8740      0.1785
 ====== ============ ===========
 
 The worst setup path is the half-cycle path from the falling-edge chop register
-to its output port, which has half the period less the 10 ns output delay. The worst hold
-path is a direct register-to-register step of the state machine.
+to its output port, which has half the period less the 10 ns output delay.
+The worst hold path is a direct register-to-register step of the state machine.
 
 ================================== ======= ============
 Cells of the routed block          Count   Area (um2)
@@ -137,8 +137,8 @@ Total without fill                 151     1351.30
 ================================== ======= ============
 
 The die is 67.61 um square (4571 um2), and the core of 3390 um2 is 40% used.
-Yosys maps the RTL to 87 cells of 1066 um2. The rest are the flow's port,
-repair and clock buffers and the taps.
+Yosys maps the RTL to 87 cells of 1066 um2, and the flow adds the taps and
+the clock, port and repair buffers.
 
 The sign-off run took 1 min 51 s of wall time and 150.8 s of CPU (140.5 s
 user, 10.3 s system), of which the script reports 148.8 s for the flow and the
