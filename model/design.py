@@ -1,0 +1,59 @@
+"""The whole trimmed filter of one corner, built from its parameters."""
+
+from dataclasses import dataclass
+
+from . import cell as cells
+from . import parameters
+from . import replica as replicas
+from .network import CELL_NAMES, Bank, Buffer, Filter, Node
+
+
+@dataclass(frozen=True)
+class Trim:
+    code: int
+    f3db_hz: float
+
+
+@dataclass(frozen=True)
+class Design:
+    corner: dict
+    filter: Filter
+    replica: replicas.Replica
+    threshold: float
+    replica_fit_error: float
+
+    @property
+    def threshold_ratio(self):
+        return self.threshold / self.replica.vin
+
+    def trim(self, comparator_offset=0.0):
+        code = replicas.trim_code(self.replica, self.threshold, comparator_offset)
+        return Trim(code, self.filter.f3db(code))
+
+
+def banks(values, reference_hz):
+    """The bank of each node, from a parameter set."""
+    return {name: Bank(tuple(node["bank_f"]), tuple(node["bank_loss_s"]), reference_hz)
+            for name, node in values["nodes"].items()}
+
+
+def build(values):
+    """Build the design from a checked parameter set (model.parameters.validate)."""
+    reference = values["reference_hz"]
+    cell = cells.from_parameters(values["cell"], reference)
+    bank = banks(values, reference)
+    nodes = {name: Node(bank[name], node["extra_f"], node["extra_s"]) for name, node in values["nodes"].items()}
+    filter_model = Filter(cells={name: cell for name in CELL_NAMES}, nodes=nodes,
+                          buffer=Buffer(values["buffer"]["gain"], values["buffer"]["pole_hz"]),
+                          source_ohm=values["source_ohm"])
+
+    divider = values["divider"]
+    vin = divider["vinp_v"] - divider["vinn_v"]
+    fitted = values["replica"]
+    replica, error = replicas.fit(fitted["codes"], fitted["swing_v"], cell.gm, cell.go, bank["c1a"].capacitance,
+                                  fitted["window_s"], vin)
+    return Design(values["corner"], filter_model, replica, divider["vthp_v"] - divider["vthn_v"], error)
+
+
+def load(path):
+    return build(parameters.load(path))

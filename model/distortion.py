@@ -1,0 +1,60 @@
+"""Third-order distortion of the filter from each cell's cubic term."""
+
+import math
+
+import numpy as np
+
+from .network import INDEX, NODES, TOPOLOGY
+
+# A cell sources i = g1 v + g3 v^3. For v = Re(V e^jwt) the cubic term holds
+# g3 |V|^2 V (3/4) at w and g3 V^3 / 4 at 3w. For two tones V1 and V2 it holds
+# (3/4) g3 V1^2 conj(V2) at 2 w1 - w2.
+
+
+def third_harmonic_current(g3, voltage):
+    return g3 * np.asarray(voltage) ** 3 / 4
+
+
+def intermodulation_current(g3, near, far):
+    """Current at 2 w_near - w_far."""
+    return 0.75 * g3 * np.asarray(near) ** 2 * np.conj(far)
+
+
+def _product_output(filter_model, code, frequency, currents):
+    """Output at one frequency for a current from each cell's output, carried through the linear network."""
+    drive = np.zeros((1, len(NODES)), dtype=complex)
+    for name, _, _, sink, sign_out in TOPOLOGY:
+        drive[0, INDEX[sink]] += sign_out * currents[name]
+    return filter_model.output([frequency], filter_model.solve([frequency], code, drive))[0]
+
+
+def _tone(filter_model, code, frequency, amplitude):
+    voltages = filter_model.node_voltages([frequency], code, amplitude)
+    inputs = {name: value[0] for name, value in filter_model.cell_inputs(voltages).items()}
+    return filter_model.output([frequency], voltages)[0], inputs
+
+
+def hd3(filter_model, code, amplitude, frequency):
+    """Third harmonic over the fundamental at the output (a ratio) for a source of this peak amplitude."""
+    fundamental, inputs = _tone(filter_model, code, frequency, amplitude)
+    currents = {name: third_harmonic_current(filter_model.cells[name].g3, voltage)
+                for name, voltage in inputs.items()}
+    third = _product_output(filter_model, code, 3 * frequency, currents)
+    return abs(third) / abs(fundamental)
+
+
+def im3(filter_model, code, amplitude, low_hz, high_hz):
+    """Larger third-order product over the smaller tone, each tone of this peak amplitude."""
+    tone_low, inputs_low = _tone(filter_model, code, low_hz, amplitude)
+    tone_high, inputs_high = _tone(filter_model, code, high_hz, amplitude)
+    products = []
+    for near, far, frequency in ((inputs_low, inputs_high, 2 * low_hz - high_hz),
+                                 (inputs_high, inputs_low, 2 * high_hz - low_hz)):
+        currents = {name: intermodulation_current(filter_model.cells[name].g3, near[name], far[name])
+                    for name in near}
+        products.append(abs(_product_output(filter_model, code, frequency, currents)))
+    return max(products) / min(abs(tone_low), abs(tone_high))
+
+
+def dbc(ratio):
+    return 20 * math.log10(max(ratio, 1e-30))
