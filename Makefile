@@ -5,7 +5,7 @@ CONFIG := signoff/santrimfilter.toml
 LOGIC := build/rtl/sar_cal_cosim.so
 RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
-.PHONY: all logic calibrate layout mismatch test crossings clean
+.PHONY: all logic calibrate layout mismatch test crossings yield linearity clean
 
 all: calibrate
 
@@ -77,6 +77,36 @@ crossings: $(LOGIC) layout
 	    --out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log; \
 	done
 	$(PYTHON) crossings/tables.py build/crossings doc/notes/crossings.rst --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
+
+# Trim 1000 model dies at each corner. The spreads come from the mismatch samples of the model,
+# cell_gm and comparator benches at tt, run here JOBS at a time; the corners from the model bench.
+# The tables of doc/notes/model.rst and the trim histogram are then rewritten.
+YIELD := build/yield
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold
+MODEL_SAMPLES ?= 10
+GM_SAMPLES ?= 10
+COMPARATOR_SAMPLES ?= 30
+
+yield: layout
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out $(YIELD)/corners
+	signoff sim $(CONFIG) model --corner tt --samples $(MODEL_SAMPLES) -j $(JOBS) --out $(YIELD)/model_samples
+	signoff sim $(CONFIG) cell_gm --corner tt --samples $(GM_SAMPLES) -j $(JOBS) --out $(YIELD)/cell_gm
+	signoff sim $(CONFIG) comparator --corner tt --samples $(COMPARATOR_SAMPLES) -j $(JOBS) --out $(YIELD)/comparator
+	$(PYTHON) -m model.trim_yield $(YIELD)
+	$(PYTHON) doc/model_tables.py yield $(YIELD)/yield.json doc/notes/model.rst
+	$(PYTHON) doc/plot_trim_histogram.py $(YIELD)/yield.json doc/figures/trim_histogram.png
+
+# HD3 and IM3 of the model from the cells' cubic terms, against the hd3, im3 and noise benches at tt.
+LINEARITY := build/linearity
+
+# The noise row is missed at present, so signoff sim fails there; the linearity script then fails
+# only if a figure it needs is missing.
+linearity: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(LINEARITY)/model
+	-signoff sim $(CONFIG) hd3 im3 noise --corner tt --samples 0 -j $(JOBS) --out $(LINEARITY)/transistor
+	$(PYTHON) -m model.linearity $(LINEARITY)
+	$(PYTHON) doc/model_tables.py linearity $(LINEARITY)/linearity.json doc/notes/model.rst
+	$(PYTHON) doc/plot_hd3_amplitude.py $(LINEARITY)/linearity.json doc/figures/hd3_amplitude.png
 
 clean:
 	rm -rf build

@@ -5,7 +5,9 @@ from dataclasses import dataclass
 from . import cell as cells
 from . import parameters
 from . import replica as replicas
-from .network import CELL_NAMES, Bank, Buffer, Filter, Node
+from .network import CELL_NAMES, Bank, Buffer, Filter, ModelError, Node
+
+LINEAR_SWING = 1.5
 
 
 @dataclass(frozen=True)
@@ -49,10 +51,18 @@ def build(values):
 
     divider = values["divider"]
     vin = divider["vinp_v"] - divider["vinn_v"]
-    fitted = values["replica"]
-    replica, error = replicas.fit(fitted["codes"], fitted["swing_v"], cell.gm, cell.go, bank["c1a"].capacitance,
-                                  fitted["window_s"], vin)
-    return Design(values["corner"], filter_model, replica, divider["vthp_v"] - divider["vthn_v"], error)
+    threshold = divider["vthp_v"] - divider["vthn_v"]
+
+    # Fit the replica on the swings inside its linear range only. Beyond it the cell compresses,
+    # by 3% at code 0 at ff_cold, which would bend the fit at the threshold.
+    simulated = values["replica"]
+    kept = [(code, swing) for code, swing in zip(simulated["codes"], simulated["swing_v"])
+            if swing <= LINEAR_SWING * threshold]
+    if len(kept) < 3:
+        raise ModelError(f"only {len(kept)} replica swings lie within {LINEAR_SWING} times the threshold")
+    replica, error = replicas.fit([code for code, _ in kept], [swing for _, swing in kept], cell.gm, cell.go,
+                                  bank["c1a"].capacitance, simulated["window_s"], vin)
+    return Design(values["corner"], filter_model, replica, threshold, error)
 
 
 def load(path):

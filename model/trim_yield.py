@@ -204,6 +204,7 @@ def corner_run(design, spreads, dies=DIES, seed=SEED):
         "inside_pct": float(inside.mean() * 100),
         "code_0": int(sum(code == 0 for code in codes)),
         "code_31": int(sum(code == 31 for code in codes)),
+        "terms_mean_pct": {name: float(np.mean(values) * 100) for name, values in terms.items()},
         "terms_sigma_pct": {name: float(np.std(values, ddof=1) * 100) for name, values in terms.items()},
         "terms_worst_pct": {name: float(np.max(np.abs(values)) * 100) for name, values in terms.items()},
         "total_sigma_pct": float(f3db.std(ddof=1) / TARGET_HZ * 100),
@@ -239,8 +240,8 @@ def main():
               f"{result['inside_pct']:.1f}% within 9.5 to 10.5 MHz, "
               f"{result['code_0']} on code 0 and {result['code_31']} on code 31")
         for name in TERMS:
-            print(f"  {name}: sigma {result['terms_sigma_pct'][name]:.3f}%, "
-                  f"worst {result['terms_worst_pct'][name]:.3f}%")
+            print(f"  {name}: mean {result['terms_mean_pct'][name]:+.3f}%, sigma "
+                  f"{result['terms_sigma_pct'][name]:.3f}%, worst {result['terms_worst_pct'][name]:.3f}%")
         print(f"  systematic: {result['systematic_pct']:+.3f}%")
 
     record = {"spreads": {"cell_gm_pct": spreads.cell_gm * 100,

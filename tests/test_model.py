@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from model import cell as cells  # noqa: E402
-from model import distortion, network, noise, parameters  # noqa: E402
+from model import distortion, linearity, network, noise, parameters, trim_yield  # noqa: E402
 from model import replica as replicas  # noqa: E402
 
 # The bench shares the package's name, so it is loaded under another.
@@ -279,7 +279,7 @@ def test_comparator_offset_moves_the_code_down():
 
 # parameter file
 def _parameters():
-    bank = [2.0e-12 + 0.05e-12 * code for code in range(32)]
+    bank = [1.2e-12 + 0.035e-12 * code for code in range(32)]
     node = {"bank_f": bank, "bank_loss_s": [1e-7] * 32, "extra_f": 0.2e-12, "extra_s": 0.0}
     return {
         "corner": {"name": "tt", "vdd_v": 1.8, "temp_c": 27},
@@ -453,3 +453,125 @@ def test_printed_values_real_and_complex(tmp_path):
         bench.needed(values, ["swing_1"], "replica")
     with pytest.raises(OSError):
         bench.printed(tmp_path / "absent.log")
+
+
+# replica fit range
+def _consistent_parameters():
+    data = _parameters()
+    known = replicas.Replica(gm=255e-6, go=1.6e-7, bank=tuple(data["nodes"]["c1a"]["bank_f"]), window=50e-9,
+                             vin=0.18, extra_c=0.25e-12, loss=0.4e-9)
+    data["replica"]["swing_v"] = [known.swing(code) for code in data["replica"]["codes"]]
+    return data, known
+
+
+def test_replica_fit_leaves_out_a_compressed_swing():
+    data, known = _consistent_parameters()
+    clean = model.build(parameters.validate(data))
+    assert clean.replica.extra_c == pytest.approx(0.25e-12, rel=1e-4)
+    # Code 0 swings near 0.85 V, beyond 1.5 times the 0.54 V threshold, so compressing it changes nothing.
+    assert data["replica"]["swing_v"][0] > 1.5 * 0.54
+    data["replica"]["swing_v"][0] *= 0.97
+    compressed = model.build(parameters.validate(data))
+    assert compressed.replica.extra_c == pytest.approx(clean.replica.extra_c, rel=1e-9)
+    assert compressed.trim() == clean.trim()
+
+
+def test_replica_fit_needs_three_swings_in_range():
+    data, _ = _consistent_parameters()
+    data["replica"]["swing_v"] = [swing * 1.6 for swing in data["replica"]["swing_v"]]
+    with pytest.raises(model.ModelError):
+        model.build(parameters.validate(data))
+
+
+# yield
+def _design():
+    return model.build(parameters.validate(_consistent_parameters()[0]))
+
+
+def _spreads(**changes):
+    values = dict(cell_gm=0.0, node={name: 0.0 for name in parameters.NODES}, replica_bank=0.0, divider_ratio=0.0,
+                  comparator_offset_v=0.0, comparator_mean_v=0.0, replica_offset_v=0.0, counts={})
+    values.update(changes)
+    return trim_yield.Spreads(**values)
+
+
+def test_relative_sigma_pools_groups_about_their_own_means():
+    assert trim_yield.relative_sigma([[1, 3], [11, 13]]) == pytest.approx(math.sqrt(2) / 7)
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.relative_sigma([[1.0]])
+
+
+def test_a_die_without_mismatch_trims_as_the_nominal_die():
+    design = _design()
+    generator = np.random.default_rng(1)
+    code, f3db, terms = trim_yield.trim_die(design, trim_yield.draw(_spreads(), generator))
+    assert (code, f3db) == (design.trim().code, design.trim().f3db_hz)
+    assert all(terms[name] == pytest.approx(0, abs=1e-9) for name in trim_yield.TERMS if name != "quantisation")
+    assert 0 <= terms["quantisation"] < 0.05
+
+
+def test_terms_carry_the_sign_of_their_cause():
+    design = _design()
+    still = trim_yield.draw(_spreads(), np.random.default_rng(1))
+    # A comparator that needs more swing stops on a lower code: less capacitance, a higher corner.
+    _, _, terms = trim_yield.trim_die(design, trim_yield.replace(still, comparator_offset=5e-3))
+    assert terms["comparator_offset"] > 0
+    _, _, terms = trim_yield.trim_die(design, trim_yield.replace(still, comparator_offset=-5e-3))
+    assert terms["comparator_offset"] < 0
+    # A faster replica cell trims to more capacitance, which slows the filter.
+    _, _, terms = trim_yield.trim_die(design, trim_yield.replace(still, replica_gm=1.02))
+    assert terms["replica_vs_filter"] == pytest.approx(1 / 1.02 - 1, abs=2e-3)
+
+
+def test_corner_run_counts_its_dies():
+    result = trim_yield.corner_run(_design(), _spreads(cell_gm=0.01, comparator_offset_v=2e-3), dies=6, seed=3)
+    assert len(result["f3db_hz"]) == len(result["codes"]) == 6
+    assert 0 <= result["inside_pct"] <= 100
+    again = trim_yield.corner_run(_design(), _spreads(cell_gm=0.01, comparator_offset_v=2e-3), dies=6, seed=3)
+    assert again["f3db_hz"] == result["f3db_hz"]
+
+
+def _sample_runs(root, gm_figure="gm_replica_us"):
+    for sample in (1, 2):
+        folder = root / "cell_gm" / "spec" / "cell_gm" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        lines = [f"gm_bq{biquad}_{cell}_us = {250 + sample + cell}" for biquad in (1, 2) for cell in (1, 2, 3, 4)]
+        lines.append(f"{gm_figure} = {252 + sample}")
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+        folder = root / "comparator" / "spec" / "comparator" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"offset_mv = {(-1) ** sample * 1.5}\n")
+        folder = root / "model_samples" / "spec" / "model" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        data = _consistent_parameters()[0]
+        data["divider"]["vthp_v"] += 0.001 * sample
+        data["replica"]["offset_swing_v"] = 1e-4 * sample
+        parameters.save(data, folder / "params.json")
+
+
+def test_spreads_come_from_the_sample_folders(tmp_path):
+    _sample_runs(tmp_path)
+    spreads = trim_yield.spreads_from_runs(tmp_path / "cell_gm", tmp_path / "comparator", tmp_path / "model_samples")
+    assert spreads.comparator_offset_v == pytest.approx(math.sqrt(2) * 1.5e-3)
+    assert spreads.comparator_mean_v == pytest.approx(0)
+    assert spreads.replica_offset_v == pytest.approx(1e-4 / math.sqrt(2))
+    assert spreads.cell_gm == pytest.approx(math.sqrt(0.5) / (2285.5 / 9), rel=1e-9)
+    assert spreads.counts == {"cell_gm": 2, "comparator": 2, "model": 2}
+
+
+def test_spreads_fail_on_a_missing_run_or_figure(tmp_path):
+    with pytest.raises(trim_yield.YieldError):
+        trim_yield.spreads_from_runs(tmp_path / "cell_gm", tmp_path / "comparator", tmp_path / "model_samples")
+    _sample_runs(tmp_path, gm_figure="gm_other_us")
+    with pytest.raises(trim_yield.YieldError, match="gm_replica_us"):
+        trim_yield.spreads_from_runs(tmp_path / "cell_gm", tmp_path / "comparator", tmp_path / "model_samples")
+
+
+# linearity figures
+def test_transistor_figures_are_read_from_the_run(tmp_path):
+    folder = tmp_path / "spec" / "hd3" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("hd3_dbc = -59.29\n")
+    assert linearity.transistor_figure(tmp_path, "hd3", "hd3_dbc") == pytest.approx(-59.29)
+    with pytest.raises(linearity.LinearityError):
+        linearity.transistor_figure(tmp_path, "im3", "im3_dbc")

@@ -1,0 +1,348 @@
+Filter model
+============
+
+The model is a Python package (``model/``, numpy and scipy) that rebuilds the
+filter from its blocks. The ``model`` testbench measures each block at a corner
+on transistors, writes the figures to a parameter file, and the package then
+solves the filter's node equations at any code, runs the replica and the SAR
+search, and gives the trimmed -3 dB frequency, the group delay, HD3, IM3 and
+the input noise. It is fast enough to trim thousands of mismatched dies, which
+the transistor circuit cannot do in CI.
+
+Every admittance in the model is differential, (i_p - i_n)/2 for one volt of
+v_p - v_n. A capacitor of C from each side to ground therefore counts as C/2,
+and the node values below are half the per-side values of the filter note.
+
+Equations
+---------
+
+Each gm_cell is a transconductor with its input and output admittances::
+
+    Y21(s) = Gm (1 - s tau) / (1 + s/(Q_f w_f) + s^2/w_f^2)
+    Y22(s) = go + s Cout
+    Y11(s) = gin + s Cin
+    i_out  = Y21 v_in + g3 v_in^3          (for distortion)
+
+The pole pair is the follower loop, which lifts the cell's Gm by 1.2% at
+10 MHz and by 3% at 16 MHz at tt. ``tau`` is the parasitic zero. It is set so
+that the phase of Y21 at 10 MHz equals the cell's measured excess phase, and
+it comes out as a lead (tau < 0, the phase-lead capacitor) at every corner.
+With Gm at 100 kHz and the zero alone, the model put code 0 3.2% low at tt
+and 3.6% low at ff_cold, where the filter sits near 14 and 19 MHz. The finite
+DC gain is Gm/go.
+
+Each node holds its bank at the code, a fixed extra part (padding MIM, wire
+loads and, on the last node, the buffer's input) and the cells that touch it::
+
+    Y_node(s, code) = s (C_bank(code) + C_extra) + (G_bank(code) + G_extra) (f / 10 MHz)^2
+
+The conductance is the switch loss at 10 MHz, scaled as a series RC. A
+fractional code interpolates the bank between its two neighbours.
+
+The filter is the nodal matrix of the five nodes (the input and the four
+integrating nodes) with every cell stamped between its input and output node.
+The source is 200 ohm a side, and the output buffer is a gain with one pole::
+
+    H(s) = v_c2b(s) / v_source(s) * a_b / (1 + s / w_b)
+
+======== ========== =========== ============================
+Cell     Input node Output node Connection
+======== ========== =========== ============================
+gm1      input      node 1      straight
+gm2      node 1     node 1      outputs crossed (damping)
+gm3      node 1     node 2      straight
+gm4      node 2     node 1      outputs crossed (feedback)
+======== ========== =========== ============================
+
+Node 2 of biquad 1 is the input of biquad 2. The -3 dB frequency is found by a
+root search on |H|, and the group delay from the phase of H about each
+frequency. With ideal cells at the prototype's node values the model gives
+10.00 MHz and 36.0 ns, as the tests check.
+
+The replica integrates vin = vinp - vinn into two C1a banks for one window
+T = 50 ns::
+
+    swing(code) = Gm (T - t_loss) vin / C_rep(code) * (1 - exp(-x)) / x,   x = go T / C_rep
+    C_rep(code) = 2 C1a_bank(code) + C_x
+
+``t_loss`` (the switches' share of the window, with the tap dips and the
+charge at the swap) and ``C_x`` (wires, switch junctions, the comparator's
+input) are fitted to the replica's simulated swings. Only swings within 1.5
+times the threshold are fitted, because the cell compresses beyond its linear
+range (by 3% at code 0 at ff_cold). The SAR tries each bit from the MSB and
+keeps it while swing(trial) > vthp - vthn + offset, so it stops on the last
+code whose swing still exceeds the threshold.
+
+For distortion, each cell's input phasor V gives a current g3 V^3/4 at 3w, and
+two tones V1 and V2 give (3/4) g3 V1^2 conj(V2) at 2 w1 - w2. These currents
+are injected at the cells' outputs and carried through the linear network at
+the product's frequency. For noise, each cell's input density e_n(f) gives a
+current Y21 e_n at its output, the source resistance adds 4kT 400 ohm, and the
+output noise is referred to the input by |H|^2 and integrated from 100 kHz to
+10 MHz, as ``.noise`` does.
+
+Parameters
+----------
+
+The testbench writes ``params.json`` into its run folder. The model reads it
+through ``model.load``, which fails on a missing file, bad JSON, a missing key,
+a value that is not a number, and a value that is not physical (a negative Gm
+or capacitance, a bank that does not rise with the code, inverted divider taps).
+
+========================= ====================================================== ================
+Key                       Meaning                                                Deck
+========================= ====================================================== ================
+``cell.gm_s``             Gm at 100 kHz                                          cell
+``cell.go_s``             output conductance at 100 kHz                          cell
+``cell.excess_phase_deg`` phase lag of Gm at 10 MHz, positive for a lag          cell
+``cell.follower_hz/_q``   follower loop pole pair, fitted to Gm up to 30 MHz     cell
+``cell.cin_f``, ``gin_s`` input capacitance and conductance at 10 MHz            cell
+``cell.cout_f``           output capacitance at 10 MHz                           cell
+``cell.g3_a_per_v3``      cubic term of a fifth-order fit within +-0.3 V         cell (DC sweep)
+``cell.noise``            input-referred density, 10 kHz to 100 MHz              cell_noise
+``nodes.*.bank_f``        bank alone at each of the 32 codes, 10 MHz             passive
+``nodes.*.bank_loss_s``   bank conductance at each code, 10 MHz                  passive
+``nodes.*.extra_f``, _s   node in place less its bank alone                      passive
+``buffer.gain``, pole_hz  out_buffer into 2 pF a side                            buffer
+``replica.swing_v``       replica swing 5 ns after each window closes            replica
+``replica.offset_swing_v`` swing of a second replica with both inputs on vcm     replica
+``divider.*``             the six taps of ref_divider                            divider
+``source_ohm``            the mixer's source resistance of the calibrate fixture (none)
+========================= ====================================================== ================
+
+The testbench
+-------------
+
+``benches/model.py`` is the command testbench ``model``. It builds every deck
+from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the gm_cell is the drawn
+cell, extracted, and the corner and mismatch are signoff's. Each cell and the
+buffer take their 2.5 uA bias from bias_ref, as in the filter. With an ideal
+2.5 uA source instead, the cell at ss_hot ran at 2.5 uA against the 2.12 uA of
+bias_ref, its Cout rose from 64 to 74 fF, and the model missed code 0 there by
+1.25%.
+
+=========== ==========================================================================
+Deck        What it runs
+=========== ==========================================================================
+divider     ref_divider from 1.20 V through 100 ohm, operating point
+cell        lone gm_cell with inputs and outputs at vcm, AC sweeps of Y21, Y11, Y22
+            and Y12 from 100 kHz to 100 MHz, DC sweep of the input to +-0.4 V
+cell_noise  the same cell into a noiseless 4 kohm load, ``.noise`` referred to the input
+buffer      out_buffer into 2 pF a side, AC sweep
+passive     the whole core with the cells taken out of both biquads and a probe on each
+            node, beside one bank of each node alone, at all 32 codes
+replica     bias_ref, ref_divider, the replica with its comparator, and a second replica
+            with both inputs on vcm, through five SAR steps at codes 0, 8, 16, 24 and 31
+filter      the whole filter on transistors, AC sweeps at codes 0, 12 and 31 from the
+            calibrate testbench's fixture
+=========== ==========================================================================
+
+The replica steps are the SAR's (one period of reset with the trial code set,
+one period of window with the chop at its middle), but the hold after each
+strobe is cut to half a period. The swing is read 5 ns after the window
+closes, when the bank holds. Read at the strobe's edge instead, it moved by
+0.5% with the time step, and it lies about 1% below the held value.
+
+You run it at one corner with::
+
+    signoff sim signoff/santrimfilter.toml model --corner tt --out build/model-tt
+
+It prints the block figures, the model's trim at that corner, and for each
+code the model's and the transistors' -3 dB frequency and DC group delay. The
+row ``model_f3db`` holds ``f3db_err_pct``, the largest error of the model in
+percent of the transistor figure, to 3% at every corner.
+
+Model against transistors
+-------------------------
+
+The figures below come from
+``signoff sim signoff/santrimfilter.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2``,
+the first step of ``make yield``, on the drawn gm_cell. Each corner used
+between 126 and 167 s of ngspice CPU time, about 2.5 minutes of wall time.
+
+================================ ======== ======== ======== ========
+Figure                           tt       ss_cold  ss_hot   ff_cold
+================================ ======== ======== ======== ========
+Code 0, model (MHz)              14.077   11.100   10.895   18.675
+Code 0, transistors (MHz)        14.086   11.082   10.872   18.704
+Code 12, model (MHz)             10.034   7.949    7.696    13.396
+Code 12, transistors (MHz)       10.031   7.932    7.674    13.405
+Code 31, model (MHz)             6.938    5.501    5.290    9.303
+Code 31, transistors (MHz)       6.933    5.487    5.272    9.305
+``f3db_err_pct``                 0.078    0.247    0.348    0.152
+DC delay at code 12, model (ns)  38.68    47.63    50.89    28.98
+DC delay, transistors (ns)       38.71    47.75    51.08    28.98
+ngspice CPU time (s)             126      144      147      167
+================================ ======== ======== ======== ========
+
+The row is met at every corner with a tenth of its margin used at most. The
+block figures of the same runs:
+
+================================ ======== ======== ======== ========
+Figure                           tt       ss_cold  ss_hot   ff_cold
+================================ ======== ======== ======== ========
+Bias from bias_ref (uA)          2.545    2.439    2.119    3.086
+Gm at 100 kHz (uS)               255.5    229.6    218.8    302.7
+Excess phase at 10 MHz (deg)     0.054    -0.111   0.362    -0.031
+Follower loop (MHz, Q)           90, 0.59 96, 0.54 68, 0.55 120, 0.65
+DC gain Gm/go (dB)               64.0     59.1     56.2     64.2
+Cin, Cout (fF)                   7.3, 47  7.0, 52  7.4, 64  7.2, 44
+g3 (uA/V^3)                      -6.6     -4.9     -5.9     -8.0
+Noise density at 1 MHz (nV/rtHz) 36.5     36.2     42.2     31.5
+Buffer gain, pole (MHz)          0.876, 93 0.868, 109 0.869, 72 0.883, 117
+Node C1a at code 12 (pF)         2.293    2.579    2.617    2.031
+Threshold ratio                  3.000    3.000    3.000    3.000
+Replica t_loss (ns), C_x (fF)    0.34, 273 1.14, 215 0.69, 250 0.24, 287
+Replica fit error (%)            0.17     0.05     0.12     0.04
+Trimmed code, model              12       3        2        26
+Trimmed -3 dB, model (MHz)       10.035   10.095   10.180   10.114
+Trimmed code, calibrate          12       4        2        27
+Trimmed -3 dB, calibrate (MHz)   10.032   9.781    10.157   9.943
+================================ ======== ======== ======== ========
+
+The calibrate figures are those of the last whole sign-off run in CI (the
+README's results). The model trims to the same code at tt and ss_hot and one
+code lower at ss_cold and ff_cold. At ff_cold its unquantised code is 26.97,
+so a swing 0.1% higher would give 27. At ss_cold it is 3.68, and the
+transistor SAR's decision on code 4 there is not explained by the model. Note
+that the model's trim is no row. The row compares the filter at fixed codes.
+
+Yield
+-----
+
+``make yield`` trims 1000 model dies at each corner. It runs, JOBS at a time
+(two by default), the model testbench at the four corners, the model testbench
+with ``MODEL_SAMPLES`` mismatch samples at tt (10 by default), the cell_gm
+testbench with ``GM_SAMPLES`` samples (10) and the comparator testbench with
+``COMPARATOR_SAMPLES`` samples (30), all into ``build/yield``. The spreads are
+taken from those samples and from nothing else:
+
+* cell Gm, the pooled sigma of the in-place Gm of the eight filter cells and the
+  replica cell (cell_gm), each about its own mean over the samples;
+* each node's capacitance at code 12 in place, and the C1a bank alone, whose
+  sigma over the square root of 2 is the replica's two banks (model);
+* the divider's threshold ratio (model);
+* the comparator offset, its sigma and mean (comparator);
+* the swing of the replica with both inputs on vcm, the cell offset left after
+  chopping (model).
+
+Each die draws every filter cell's Gm, every node, the replica cell's Gm, the
+replica bank, the divider ratio and both offsets, with seed 1 at every corner.
+The SAR then picks its code and the filter gives its -3 dB frequency. The
+residual error is split by trimming the nominal filter with one term at a time
+and the unquantised code, as a share of the nominal die's unquantised figure.
+The replica-against-filter term takes the die's own filter cells and nodes
+with the replica's Gm and bank.
+The quantisation term is the die's own figure at its code against its
+unquantised code. Because the SAR stops below the crossing, this term lies
+between 0 and one step and is not centred. The systematic term is the nominal
+die, unquantised, against 10 MHz.
+
+.. yield tables written by doc/model_tables.py
+
+Mismatch spreads
+^^^^^^^^^^^^^^^^
+
+==========================================================  ======================  ======================
+Term                                                        Sigma                   Source at tt
+==========================================================  ======================  ======================
+Cell Gm in place (eight filter cells and the replica cell)  1.104 %                 cell_gm, 10 samples
+Replica bank (two C1a banks)                                0.003 %                 model, 10 samples
+Node c1a at code 12                                         0.008 %                 model, 10 samples
+Node c2a at code 12                                         0.003 %                 model, 10 samples
+Node c1b at code 12                                         0.005 %                 model, 10 samples
+Node c2b at code 12                                         0.005 %                 model, 10 samples
+Divider ratio                                               0.3828 %                model, 10 samples
+Comparator offset                                           1.354 mV (mean -0.065)  comparator, 30 samples
+Replica offset after chopping                               0.089 mV                model, 10 samples
+==========================================================  ======================  ======================
+
+Trimmed -3 dB frequency
+^^^^^^^^^^^^^^^^^^^^^^^
+
+1000 dies a corner, seed 1.
+
+==========================  ======  =======  ======  =======
+Figure                      tt      ss_cold  ss_hot  ff_cold
+==========================  ======  =======  ======  =======
+Nominal code                12      3        2       26
+Nominal -3 dB (MHz)         10.035  10.095   10.180  10.114
+Mean (MHz)                  10.153  10.050   10.358  10.039
+Sigma (%)                   2.99    2.91     3.19    2.91
+Lowest (MHz)                9.028   9.028    9.140   8.948
+Highest (MHz)               11.176  11.025   11.247  10.925
+Within 9.5 to 10.5 MHz (%)  86.2    90.7     65.7    91.1
+Dies on code 0              0       0        2       0
+Dies on code 31             0       0        0       0
+==========================  ======  =======  ======  =======
+
+Residual error
+^^^^^^^^^^^^^^
+
+Each entry is the mean and the sigma of the term in percent of the -3 dB frequency.
+
+======================================  ============  ============  ============  ============
+Term                                    tt            ss_cold       ss_hot        ff_cold
+======================================  ============  ============  ============  ============
+Systematic (nominal die, unquantised)   +0.23         -1.08         +1.78         -0.55
+Quantisation (code below the crossing)  +1.22 / 0.71  +1.54 / 0.86  +1.69 / 1.02  +0.87 / 0.51
+Comparator offset                       +0.00 / 0.25  +0.00 / 0.24  +0.00 / 0.26  +0.00 / 0.25
+Replica cell offset after chopping      -0.00 / 0.02  -0.00 / 0.02  -0.00 / 0.02  -0.00 / 0.02
+Replica against filter (Gm and banks)   +0.10 / 2.82  +0.09 / 2.74  +0.10 / 2.85  +0.10 / 2.82
+Divider ratio                           -0.02 / 0.38  -0.02 / 0.37  -0.02 / 0.39  -0.02 / 0.38
+Total, from 10 MHz                      +1.53 / 2.99  +0.50 / 2.91  +3.58 / 3.19  +0.39 / 2.91
+======================================  ============  ============  ============  ============
+
+.. end of the yield tables
+
+.. image:: ../figures/trim_histogram.png
+
+The histogram is written by ``doc/plot_trim_histogram.py`` from the same run.
+
+The tables above come from one ``make yield`` run (JOBS=2) on the committed
+circuit with the drawn gm_cell. It took 25 minutes of wall time and 46 minutes
+of CPU time, nearly all of it in ngspice. The model's 1000 dies took about
+30 s a corner.
+
+The trim misses 9.5 to 10.5 MHz on 14% of the dies at tt and on 34% at
+ss_hot. Almost all of the random error is the replica against the filter,
+2.8% sigma, because the replica cannot see the Gm mismatch of the eight filter
+cells, which the filter's sensitivities (up to 1.4% for 1% of one cell, filter
+note) multiply. The transistor mismatch run of the filter note agrees: 2.7%
+sigma over 20 dies at tt, against 2.99% here. The comparator offset (0.25%
+sigma) and the replica's offset after chopping (0.02%) stay inside their
+budgets, the divider ratio adds 0.38%, and the banks vary by under 0.01% over
+the samples. At
+ss_hot the systematic error of +1.8% and a mean quantisation of +1.7% (the
+steps are largest near code 0) shift the distribution up, so most of the misses
+there are fast dies. Two dies at ss_hot end on code 0 and none on code 31.
+
+Linearity
+---------
+
+``make linearity`` runs the model testbench at tt and the hd3, im3 and noise
+testbenches at tt into ``build/linearity``, then computes the model's HD3
+against amplitude at 1 MHz and its IM3 at 4.5 and 5.5 MHz, both at code 12
+where the transistor decks run. The noise row is missed at present, so the
+target goes on past the failure of that ``signoff sim`` and fails only if a
+figure is missing.
+
+.. linearity tables written by doc/model_tables.py
+.. end of the linearity tables
+
+.. image:: ../figures/hd3_amplitude.png
+
+The plot is written by ``doc/plot_hd3_amplitude.py`` from the same run.
+
+Limits of the model
+-------------------
+
+* Every filter cell is the lone cell, biased from bias_ref. In the filter each
+  cell has its own bias output and its neighbours' loads, which the model does
+  not see.
+* A bank's mismatch is drawn as one scale of its capacitance, so the mismatch
+  of single units (the steps) is left out.
+* The spreads are measured at tt and used at every corner.
+* Ten samples give each sigma to about 25%.
+* Only the cells' input cubic terms make distortion. Output conductance, the
+  junctions of the bank switches and the buffer are linear in the model.

@@ -42,7 +42,7 @@ Every figure below comes from the whole `signoff run` of both configurations on 
 | bank_step_max | at most 2.5% | 2.287% (ss_cold) | 2.238 | met |
 | bank_step_min | at least 1.5% | 2.194% (ff_cold) | 2.238 | met |
 | comparator_offset, sigma of 30 samples | at most 3 mV | 1.354 mV (tt) | 1.354 | met |
-| model_f3db | at most 3% | not built | | pending |
+| model_f3db, model against transistors at codes 0, 12, 31 | at most 3% | 0.348% (ss_hot), from `signoff sim` of the model bench, not yet from a CI run | 0.078 | met |
 | sar_bench, sar_reset | 0 errors, 0 unknowns | not built | | pending |
 | sar_route, sar_setup, sar_hold | 0, at least 0 ns | not built | | pending |
 | filter_startup (project row), node common mode after a ramp | at most 100 mV from vcm | 14.94 mV (ss_hot) | 5.85 | met |
@@ -67,6 +67,8 @@ make test       # pytest, then signoff run on every configuration in signoff/
 make layout     # draws and extracts the gm_cell (build/layout/)
 make mismatch   # 20 mismatch dies at tt and 5 each at ss_hot and ff_cold, outside CI (JOBS=2 by default)
 make crossings  # the block benches at the crossings of the corners, outside CI
+make yield      # 1000 model dies a corner, spreads from the mismatch samples of the block benches, outside CI
+make linearity  # the model's HD3 and IM3 against amplitude, beside the hd3, im3 and noise benches, outside CI
 ```
 
 `make` prints the trim code and the trimmed response (`f3db_mhz`, `gd_dev_pct`, `power_mw`) of the nominal die at tt, and leaves out the mismatch samples, which `make mismatch` runs. The drawing needs Magic with the sky130A technology under `PDK_ROOT`.
@@ -78,7 +80,8 @@ make crossings  # the block benches at the crossings of the corners, outside CI
 | spice/ | One block a file. Leaf blocks are listed as cells in `signoff/santrimfilter.toml`, and the parents (biquad, filter, replica, santrimfilter) are included by the benches. Files that a script writes name their generator on their first line. |
 | layout/ | `gm_cell.tcl`, the Magic script that draws the gm_cell, and `merge_fingers.py`, which merges the fingers of its extracted netlist for the filter benches. |
 | rtl/ | `sar_cal.sv`, the calibration SAR, and `sar_cal_cosim.sv`, its wrapper with one input and one output vector for d_cosim. |
-| benches/ | ngspice decks, one per bench, and the Python measurement code (`measure.py`, `harmonics.py`, `calibrate.py`, `cell_gm.py`). |
+| benches/ | ngspice decks, one per bench, and the Python measurement code (`measure.py`, `harmonics.py`, `calibrate.py`, `cell_gm.py`, `model.py`). |
+| model/ | The Python model of the filter, its replica and SAR, and the `make yield` and `make linearity` scripts. |
 | signoff/ | The configurations (`santrimfilter.toml` for the whole circuit, `gm_cell.toml` for the drawn cell), the locked limits and the pending list. |
 | crossings/ | The configuration of the crossings and the script that writes their tables. |
 | doc/ | The design review table and a note for each block, with its design failures. |
