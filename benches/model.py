@@ -413,15 +413,15 @@ save v(outp) v(outn)
 
 
 # figures from the decks
-def cubic_coefficient(voltage, current, span):
-    """g1 and g3 of a fifth-order polynomial fitted to a DC sweep within +-span."""
+def odd_coefficients(voltage, current, span):
+    """g1, g3 and g5 of a fifth-order polynomial fitted to a DC sweep within +-span."""
     voltage = np.asarray(voltage, dtype=float)
     current = np.asarray(current, dtype=float)
     inside = np.abs(voltage) <= span + 1e-9
     if inside.sum() < 7:
         raise BenchError("the DC sweep has too few points to fit a cubic")
     coefficients = np.polynomial.polynomial.polyfit(voltage[inside], current[inside], 5)
-    return coefficients[1], coefficients[3]
+    return coefficients[1], coefficients[3], coefficients[5]
 
 
 def single_pole(frequency, gain, fit_to_hz):
@@ -464,7 +464,7 @@ def cell_parameters(folder):
         raise BenchError("the cell sweep has no point at the reference frequency")
 
     sweep = measure.read_columns(folder / "sweep.txt", 2)
-    g1, g3 = cubic_coefficient(sweep[:, 0], sweep[:, 1], G3_RANGE_V)
+    g1, g3, g5 = odd_coefficients(sweep[:, 0], sweep[:, 1], G3_RANGE_V)
     if abs(g1 / gm - 1) > 0.05:
         raise BenchError(f"the DC sweep's slope {g1 * 1e6:.1f} uS disagrees with the AC Gm {gm * 1e6:.1f} uS")
 
@@ -474,6 +474,7 @@ def cell_parameters(folder):
         "follower_hz": follower_hz, "follower_q": follower_q,
         "cin_f": float(y11[at_reference].imag / omega), "gin_s": float(y11[at_reference].real),
         "cout_f": float(y22[at_reference].imag / omega), "g3_a_per_v3": float(g3),
+        "g5_a_per_v5": float(g5),
         "noise": {"frequency_hz": spectrum[:, 0].tolist(), "density_v_per_rthz": spectrum[:, 1].tolist()},
     }, fit_error, float(abs(y12[at_reference]) / abs(y21[at_reference]))
 
@@ -567,6 +568,7 @@ def main():
     print(f"cout_ff = {cell['cout_f'] * 1e15:.2f}")
     print(f"reverse_pct = {reverse_ratio * 100:.4f}")
     print(f"g3_ua_per_v3 = {cell['g3_a_per_v3'] * 1e6:.3f}")
+    print(f"g5_ua_per_v5 = {cell['g5_a_per_v5'] * 1e6:.3f}")
     print(f"noise_1meg_nv = {float(cell_model.noise(1e6)) * 1e9:.2f}")
     print(f"buffer_gain = {buffer_gain:.4f}")
     print(f"buffer_pole_mhz = {buffer_pole / 1e6:.2f}")

@@ -42,6 +42,7 @@ class Cell:
     gin: float = 0.0
     cout: float = 0.0
     g3: float = 0.0
+    g5: float = 0.0
     noise_frequency: tuple = ()
     noise_density: tuple = ()
 
@@ -70,8 +71,8 @@ class Cell:
         return np.exp(logs)
 
     def scaled(self, factor):
-        """The same cell with its Gm, and its cubic term with it, scaled by factor."""
-        return replace(self, gm=self.gm * factor, g3=self.g3 * factor)
+        """The same cell with its Gm, and its odd terms with it, scaled by factor."""
+        return replace(self, gm=self.gm * factor, g3=self.g3 * factor, g5=self.g5 * factor)
 
 
 def ideal(gm):
@@ -84,7 +85,8 @@ def from_parameters(cell, reference_hz):
     tau = zero_time_constant(cell["excess_phase_deg"], reference_hz, cell["follower_hz"], cell["follower_q"])
     return Cell(gm=cell["gm_s"], go=cell["go_s"], tau_zero=tau, follower_hz=cell["follower_hz"],
                 follower_q=cell["follower_q"], cin=cell["cin_f"], gin=cell["gin_s"], cout=cell["cout_f"],
-                g3=cell["g3_a_per_v3"], noise_frequency=tuple(cell["noise"]["frequency_hz"]),
+                g3=cell["g3_a_per_v3"], g5=cell["g5_a_per_v5"],
+                noise_frequency=tuple(cell["noise"]["frequency_hz"]),
                 noise_density=tuple(cell["noise"]["density_v_per_rthz"]))
 
 

@@ -80,7 +80,8 @@ def validate(data):
     entry = {}
     for key, check in (("gm_s", _positive), ("go_s", _not_negative), ("excess_phase_deg", _number),
                        ("follower_hz", _positive), ("follower_q", _positive), ("cin_f", _not_negative),
-                       ("gin_s", _number), ("cout_f", _not_negative), ("g3_a_per_v3", _number)):
+                       ("gin_s", _number), ("cout_f", _not_negative), ("g3_a_per_v3", _number),
+                       ("g5_a_per_v5", _number)):
         entry[key] = check(_section(cell, key, "cell"), f"cell.{key}")
     if abs(entry["excess_phase_deg"]) >= 45:
         raise ParameterError(f"cell.excess_phase_deg of {entry['excess_phase_deg']:g} is no parasitic zero")

@@ -1,6 +1,7 @@
 """Tests of the filter model and its bench with cases of known answer."""
 
 import copy
+import dataclasses
 import importlib.util
 import json
 import math
@@ -131,9 +132,25 @@ def test_cubic_intermodulation_is_three_quarters():
     assert abs(distortion.intermodulation_current(g3, amplitude, amplitude)) == pytest.approx(product, rel=1e-9)
 
 
-def _cubic_filter(ratio):
+def test_fifth_order_terms_match_a_waveform():
+    g1, g3, g5, amplitude = 250e-6, -7e-6, -60e-6, 0.3
+    samples = 8192
+    phase = 2 * np.pi * np.arange(samples) / samples
+    voltage = amplitude * np.cos(phase)
+    current = g1 * voltage + g3 * voltage ** 3 + g5 * voltage ** 5
+    third = distortion.third_harmonic_current(g3, amplitude, g5)
+    assert abs(third) == pytest.approx(_tone_amplitude(current, 3, samples), rel=1e-9)
+    near, far = 0.2, 0.1
+    voltage = near * np.cos(9 * phase) + far * np.cos(11 * phase)
+    current = g1 * voltage + g3 * voltage ** 3 + g5 * voltage ** 5
+    product = distortion.intermodulation_current(g3, near, far, g5)
+    assert abs(product) == pytest.approx(_tone_amplitude(current, 7, samples), rel=1e-9)
+
+
+def _cubic_filter(ratio, fifth=0.0):
     ideal = network.ideal_filter()
-    return network.Filter({name: cells.Cell(250e-6, g3=250e-6 * ratio) for name in network.CELL_NAMES}, ideal.nodes)
+    return network.Filter({name: cells.Cell(250e-6, g3=250e-6 * ratio, g5=250e-6 * fifth)
+                           for name in network.CELL_NAMES}, ideal.nodes)
 
 
 def _simulate(filter_model, source, period, periods, samples):
@@ -149,7 +166,7 @@ def _simulate(filter_model, source, period, periods, samples):
         for name, node_in, sign_in, sink, sign_out in network.TOPOLOGY:
             cell = filter_model.cells[name]
             drive = sign_in * voltage[node_in]
-            current[index[sink]] += sign_out * (cell.gm * drive + cell.g3 * drive ** 3)
+            current[index[sink]] += sign_out * (cell.gm * drive + cell.g3 * drive ** 3 + cell.g5 * drive ** 5)
         return current / capacitance
 
     times = periods * period + period * np.arange(samples) / samples
@@ -182,10 +199,10 @@ def _simulated_products(filter_model, amplitude, low_hz, high_hz):
 
 
 def test_filter_hd3_matches_a_time_simulation():
-    filter_model = _cubic_filter(-2.0)
-    simulated = _simulated_hd3(filter_model, 0.1, 3e6)
-    predicted = distortion.hd3(filter_model, 0, 0.1, 3e6)
-    assert distortion.dbc(predicted) == pytest.approx(distortion.dbc(simulated), abs=0.2)
+    for filter_model in (_cubic_filter(-2.0), _cubic_filter(-1.0, -20.0)):
+        simulated = _simulated_hd3(filter_model, 0.1, 3e6)
+        predicted = distortion.hd3(filter_model, 0, 0.1, 3e6)
+        assert distortion.dbc(predicted) == pytest.approx(distortion.dbc(simulated), abs=0.2)
 
 
 def test_filter_hd3_rises_with_the_square_of_amplitude():
@@ -285,7 +302,7 @@ def _parameters():
         "corner": {"name": "tt", "vdd_v": 1.8, "temp_c": 27},
         "source_ohm": 200, "reference_hz": 10e6,
         "cell": {"gm_s": 255e-6, "go_s": 1.6e-7, "excess_phase_deg": 0.07, "follower_hz": 89e6, "follower_q": 0.6,
-                 "cin_f": 7e-15, "gin_s": -4e-8, "cout_f": 46e-15, "g3_a_per_v3": -7e-6,
+                 "cin_f": 7e-15, "gin_s": -4e-8, "cout_f": 46e-15, "g3_a_per_v3": -7e-6, "g5_a_per_v5": -6e-5,
                  "noise": {"frequency_hz": [1e5, 1e6, 1e7], "density_v_per_rthz": [4e-8, 3.6e-8, 3.6e-8]}},
         "nodes": {name: copy.deepcopy(node) for name in parameters.NODES},
         "buffer": {"gain": 0.876, "pole_hz": 91e6},
@@ -315,7 +332,8 @@ def test_garbled_parameter_file_fails(tmp_path):
         parameters.load(path)
 
 
-@pytest.mark.parametrize("section, key", [("cell", "gm_s"), ("buffer", "pole_hz"), ("divider", "vthn_v"),
+@pytest.mark.parametrize("section, key", [("cell", "gm_s"), ("cell", "g5_a_per_v5"), ("buffer", "pole_hz"),
+                                          ("divider", "vthn_v"),
                                           ("replica", "swing_v"), ("corner", "temp_c")])
 def test_missing_key_fails(tmp_path, section, key):
     data = _parameters()
@@ -424,14 +442,15 @@ def test_logic_lines_start_from_a_level():
         bench.pulses([(1e-6, 1)], 1.8)
 
 
-def test_cubic_coefficient_of_a_known_sweep():
+def test_odd_coefficients_of_a_known_sweep():
     voltage = np.linspace(-0.4, 0.4, 161)
-    current = 1e-6 + 255e-6 * voltage + 3e-6 * voltage ** 2 - 7e-6 * voltage ** 3 + 2e-6 * voltage ** 5
-    g1, g3 = bench.cubic_coefficient(voltage, current, 0.3)
+    current = 1e-6 + 255e-6 * voltage + 3e-6 * voltage ** 2 - 7e-6 * voltage ** 3 - 58e-6 * voltage ** 5
+    g1, g3, g5 = bench.odd_coefficients(voltage, current, 0.3)
     assert g1 == pytest.approx(255e-6, rel=1e-6)
     assert g3 == pytest.approx(-7e-6, rel=1e-4)
+    assert g5 == pytest.approx(-58e-6, rel=1e-4)
     with pytest.raises(bench.BenchError):
-        bench.cubic_coefficient(voltage[:3], current[:3], 0.3)
+        bench.odd_coefficients(voltage[:3], current[:3], 0.3)
 
 
 def test_single_pole_of_a_known_follower():
@@ -514,12 +533,12 @@ def test_terms_carry_the_sign_of_their_cause():
     design = _design()
     still = trim_yield.draw(_spreads(), np.random.default_rng(1))
     # A comparator that needs more swing stops on a lower code: less capacitance, a higher corner.
-    _, _, terms = trim_yield.trim_die(design, trim_yield.replace(still, comparator_offset=5e-3))
+    _, _, terms = trim_yield.trim_die(design, dataclasses.replace(still, comparator_offset=5e-3))
     assert terms["comparator_offset"] > 0
-    _, _, terms = trim_yield.trim_die(design, trim_yield.replace(still, comparator_offset=-5e-3))
+    _, _, terms = trim_yield.trim_die(design, dataclasses.replace(still, comparator_offset=-5e-3))
     assert terms["comparator_offset"] < 0
     # A faster replica cell trims to more capacitance, which slows the filter.
-    _, _, terms = trim_yield.trim_die(design, trim_yield.replace(still, replica_gm=1.02))
+    _, _, terms = trim_yield.trim_die(design, dataclasses.replace(still, replica_gm=1.02))
     assert terms["replica_vs_filter"] == pytest.approx(1 / 1.02 - 1, abs=2e-3)
 
 

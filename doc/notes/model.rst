@@ -21,7 +21,7 @@ Each gm_cell is a transconductor with its input and output admittances::
     Y21(s) = Gm (1 - s tau) / (1 + s/(Q_f w_f) + s^2/w_f^2)
     Y22(s) = go + s Cout
     Y11(s) = gin + s Cin
-    i_out  = Y21 v_in + g3 v_in^3          (for distortion)
+    i_out  = Y21 v_in + g3 v_in^3 + g5 v_in^5      (for distortion)
 
 The pole pair is the follower loop, which lifts the cell's Gm by 1.2% at
 10 MHz and by 3% at 16 MHz at tt. ``tau`` is the parasitic zero. It is set so
@@ -55,7 +55,7 @@ gm4      node 2     node 1      outputs crossed (feedback)
 ======== ========== =========== ============================
 
 Node 2 of biquad 1 is the input of biquad 2. The -3 dB frequency is found by a
-root search on |H|, and the group delay from the phase of H about each
+root search on ``|H|``, and the group delay from the phase of H about each
 frequency. With ideal cells at the prototype's node values the model gives
 10.00 MHz and 36.0 ns, as the tests check.
 
@@ -73,13 +73,21 @@ range (by 3% at code 0 at ff_cold). The SAR tries each bit from the MSB and
 keeps it while swing(trial) > vthp - vthn + offset, so it stops on the last
 code whose swing still exceeds the threshold.
 
-For distortion, each cell's input phasor V gives a current g3 V^3/4 at 3w, and
-two tones V1 and V2 give (3/4) g3 V1^2 conj(V2) at 2 w1 - w2. These currents
-are injected at the cells' outputs and carried through the linear network at
-the product's frequency. For noise, each cell's input density e_n(f) gives a
-current Y21 e_n at its output, the source resistance adds 4kT 400 ohm, and the
-output noise is referred to the input by |H|^2 and integrated from 100 kHz to
-10 MHz, as ``.noise`` does.
+For distortion, each cell's input phasor V, and for two tones V1 and V2, give
+the currents::
+
+    i(3w)       = g3 V^3 / 4 + (5/16) g5 |V|^2 V^3
+    i(2w1 - w2) = (3/4) g3 V1^2 conj(V2) + g5 (5/4 |V1|^2 + 15/8 |V2|^2) V1^2 conj(V2)
+
+These currents are injected at the cells' outputs and carried through the
+linear network at the product's frequency. The fifth-order term is there
+because at the 0.25 V peak of the hd3 testbench it adds 4.5 dB to a cell's
+HD3 (-63.4 dBc from the whole DC curve, -67.9 dBc from g3 alone).
+
+For noise, each cell's input density e_n(f) gives a current Y21 e_n at its
+output, and the source resistance adds 4kT 400 ohm. The output noise is
+referred to the input by ``|H|^2`` and integrated from 100 kHz to 10 MHz, as
+``.noise`` does.
 
 Parameters
 ----------
@@ -89,26 +97,27 @@ through ``model.load``, which fails on a missing file, bad JSON, a missing key,
 a value that is not a number, and a value that is not physical (a negative Gm
 or capacitance, a bank that does not rise with the code, inverted divider taps).
 
-========================= ====================================================== ================
-Key                       Meaning                                                Deck
-========================= ====================================================== ================
-``cell.gm_s``             Gm at 100 kHz                                          cell
-``cell.go_s``             output conductance at 100 kHz                          cell
-``cell.excess_phase_deg`` phase lag of Gm at 10 MHz, positive for a lag          cell
-``cell.follower_hz/_q``   follower loop pole pair, fitted to Gm up to 30 MHz     cell
-``cell.cin_f``, ``gin_s`` input capacitance and conductance at 10 MHz            cell
-``cell.cout_f``           output capacitance at 10 MHz                           cell
-``cell.g3_a_per_v3``      cubic term of a fifth-order fit within +-0.3 V         cell (DC sweep)
-``cell.noise``            input-referred density, 10 kHz to 100 MHz              cell_noise
-``nodes.*.bank_f``        bank alone at each of the 32 codes, 10 MHz             passive
-``nodes.*.bank_loss_s``   bank conductance at each code, 10 MHz                  passive
-``nodes.*.extra_f``, _s   node in place less its bank alone                      passive
-``buffer.gain``, pole_hz  out_buffer into 2 pF a side                            buffer
-``replica.swing_v``       replica swing 5 ns after each window closes            replica
-``replica.offset_swing_v`` swing of a second replica with both inputs on vcm     replica
-``divider.*``             the six taps of ref_divider                            divider
-``source_ohm``            the mixer's source resistance of the calibrate fixture (none)
-========================= ====================================================== ================
+============================ ===================================================== ===============
+Key                          Meaning                                               Deck
+============================ ===================================================== ===============
+``cell.gm_s``                Gm at 100 kHz                                         cell
+``cell.go_s``                output conductance at 100 kHz                         cell
+``cell.excess_phase_deg``    phase lag of Gm at 10 MHz, positive for a lag         cell
+``cell.follower_hz``, ``_q`` follower loop pole pair, fitted to Gm up to 30 MHz    cell
+``cell.cin_f``, ``gin_s``    input capacitance and conductance at 10 MHz           cell
+``cell.cout_f``              output capacitance at 10 MHz                          cell
+``cell.g3_a_per_v3``         cubic term of a fifth-order fit within +-0.3 V        cell (DC sweep)
+``cell.g5_a_per_v5``         fifth-order term of the same fit                      cell (DC sweep)
+``cell.noise``               input-referred density, 10 kHz to 100 MHz             cell_noise
+``nodes.*.bank_f``           bank alone at each of the 32 codes, 10 MHz            passive
+``nodes.*.bank_loss_s``      bank conductance at each code, 10 MHz                 passive
+``nodes.*.extra_f``, ``_s``  node in place less its bank alone                     passive
+``buffer.gain``, ``pole_hz`` out_buffer into 2 pF a side                           buffer
+``replica.swing_v``          replica swing 5 ns after each window closes           replica
+``replica.offset_swing_v``   swing of a second replica with both inputs on vcm     replica
+``divider.*``                the six taps of ref_divider                           divider
+``source_ohm``               mixer's source resistance a side                      (fixture)
+============================ ===================================================== ===============
 
 The testbench
 -------------
@@ -158,7 +167,8 @@ Model against transistors
 The figures below come from
 ``signoff sim signoff/santrimfilter.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2``,
 the first step of ``make yield``, on the drawn gm_cell. Each corner used
-between 126 and 167 s of ngspice CPU time, about 2.5 minutes of wall time.
+between 94 and 110 s of ngspice CPU time (126 to 167 s in an earlier run while
+the machine was busier), about 2 minutes of wall time.
 
 ================================ ======== ======== ======== ========
 Figure                           tt       ss_cold  ss_hot   ff_cold
@@ -172,10 +182,10 @@ Code 31, transistors (MHz)       6.933    5.487    5.272    9.305
 ``f3db_err_pct``                 0.078    0.247    0.348    0.152
 DC delay at code 12, model (ns)  38.68    47.63    50.89    28.98
 DC delay, transistors (ns)       38.71    47.75    51.08    28.98
-ngspice CPU time (s)             126      144      147      167
+ngspice CPU time (s)             101      110      94       99
 ================================ ======== ======== ======== ========
 
-The row is met at every corner with a tenth of its margin used at most. The
+The row is met at every corner, with at most 0.35% of its 3% used. The
 block figures of the same runs:
 
 ================================ ======== ======== ======== ========
@@ -184,15 +194,20 @@ Figure                           tt       ss_cold  ss_hot   ff_cold
 Bias from bias_ref (uA)          2.545    2.439    2.119    3.086
 Gm at 100 kHz (uS)               255.5    229.6    218.8    302.7
 Excess phase at 10 MHz (deg)     0.054    -0.111   0.362    -0.031
-Follower loop (MHz, Q)           90, 0.59 96, 0.54 68, 0.55 120, 0.65
+Follower loop (MHz)              90       96       68       120
+Follower loop Q                  0.59     0.54     0.55     0.65
 DC gain Gm/go (dB)               64.0     59.1     56.2     64.2
-Cin, Cout (fF)                   7.3, 47  7.0, 52  7.4, 64  7.2, 44
+Cin (fF)                         7.3      7.0      7.4      7.2
+Cout (fF)                        46.6     52.1     64.1     44.1
 g3 (uA/V^3)                      -6.6     -4.9     -5.9     -8.0
+g5 (uA/V^5)                      -58      -18      -84      -52
 Noise density at 1 MHz (nV/rtHz) 36.5     36.2     42.2     31.5
-Buffer gain, pole (MHz)          0.876, 93 0.868, 109 0.869, 72 0.883, 117
+Buffer gain                      0.876    0.868    0.869    0.883
+Buffer pole (MHz)                93       109      72       117
 Node C1a at code 12 (pF)         2.293    2.579    2.617    2.031
 Threshold ratio                  3.000    3.000    3.000    3.000
-Replica t_loss (ns), C_x (fF)    0.34, 273 1.14, 215 0.69, 250 0.24, 287
+Replica t_loss (ns)              0.34     1.14     0.69     0.24
+Replica C_x (fF)                 273      215      250      287
 Replica fit error (%)            0.17     0.05     0.12     0.04
 Trimmed code, model              12       3        2        26
 Trimmed -3 dB, model (MHz)       10.035   10.095   10.180   10.114
@@ -232,9 +247,8 @@ The SAR then picks its code and the filter gives its -3 dB frequency. The
 residual error is split by trimming the nominal filter with one term at a time
 and the unquantised code, as a share of the nominal die's unquantised figure.
 The replica-against-filter term takes the die's own filter cells and nodes
-with the replica's Gm and bank.
-The quantisation term is the die's own figure at its code against its
-unquantised code. Because the SAR stops below the crossing, this term lies
+with the replica's Gm and bank. The quantisation term is the die's own figure
+at its code against its unquantised code. Because the SAR stops below the crossing, this term lies
 between 0 and one step and is not centred. The systematic term is the nominal
 die, unquantised, against 10 MHz.
 
@@ -300,7 +314,7 @@ Total, from 10 MHz                      +1.53 / 2.99  +0.50 / 2.91  +3.58 / 3.19
 The histogram is written by ``doc/plot_trim_histogram.py`` from the same run.
 
 The tables above come from one ``make yield`` run (JOBS=2) on the committed
-circuit with the drawn gm_cell. It took 25 minutes of wall time and 46 minutes
+circuit with the drawn gm_cell. It took 22 minutes of wall time and 40 minutes
 of CPU time, nearly all of it in ngspice. The model's 1000 dies took about
 30 s a corner.
 
@@ -328,11 +342,97 @@ target goes on past the failure of that ``signoff sim`` and fails only if a
 figure is missing.
 
 .. linearity tables written by doc/model_tables.py
+
+HD3 of the model at 1 MHz, code 12
+
+====  =========
+Vpp   HD3 (dBc)
+====  =========
+0.10  -99.01
+0.15  -91.68
+0.20  -86.30
+0.25  -81.96
+0.30  -78.25
+0.35  -74.98
+0.40  -72.01
+0.45  -69.29
+0.50  -66.77
+0.55  -64.40
+0.60  -62.17
+0.65  -60.06
+0.70  -58.06
+0.75  -56.16
+0.80  -54.34
+====  =========
+
+IM3 of the model at 4.5 and 5.5 MHz, code 12
+
+==========  =========
+Vpp a tone  IM3 (dBc)
+==========  =========
+0.050       -96.50
+0.075       -89.25
+0.100       -83.98
+0.125       -79.77
+0.150       -76.20
+0.175       -73.07
+0.200       -70.26
+0.225       -67.69
+0.250       -65.31
+0.275       -63.08
+0.300       -60.98
+0.325       -58.99
+0.350       -57.10
+0.375       -55.30
+0.400       -53.58
+==========  =========
+
+Against the transistor benches at tt
+
+========================  ==========  ===========  ======================
+Figure                    Model       Transistors  Model less transistors
+========================  ==========  ===========  ======================
+HD3, 0.5 Vpp              -66.77 dBc  -59.29 dBc   -7.48
+IM3, 0.25 Vpp a tone      -65.31 dBc  -61.28 dBc   -4.03
+Noise, 100 kHz to 10 MHz  365.56 uV   369.40 uV    -3.84
+========================  ==========  ===========  ======================
+
 .. end of the linearity tables
 
 .. image:: ../figures/hd3_amplitude.png
 
-The plot is written by ``doc/plot_hd3_amplitude.py`` from the same run.
+The plot is written by ``doc/plot_hd3_amplitude.py`` from the same run, one
+``make linearity`` (JOBS=2) on the committed circuit with the drawn gm_cell,
+which took 4.7 minutes of wall time and 6.5 minutes of CPU time.
+
+The model is 7.5 dB too optimistic on HD3 and 4.0 dB on IM3, so it can't
+stand in for the hd3 and im3 testbenches. It meets the specification's HD3
+limit of -42 dBc up to 0.8 Vpp, but with the transistors' 7.5 dB added that
+margin is not shown. The model's noise is 1% below the noise testbench's,
+because it leaves out the buffer and the bias.
+
+The following checks were each run once on copies of the hd3 deck and the
+cell deck at tt, outside every target:
+
+======================================================= =======================================
+Check                                                   Result
+======================================================= =======================================
+HD3 at each node, transistors against the model         5.7 to 7.4 dB worse at all four nodes
+Every cap_bank replaced by linear capacitors at code 12 -59.30 dBc against -59.29
+out_buffer alone, DC sweep, 0.25 V peak                 -86 dBc
+Cell cross terms from a 2-D DC sweep                    under 2% of the input cells' g3 current
+Lone cell at 1 MHz, 0.25 V peak, outputs held           -64.1 dBc, static curve -63.4
+Lone cell at 5 MHz, 0.3 V peak, outputs held            -52.8 dBc, static curve -58.6
+======================================================= =======================================
+
+The banks, the buffer and the output side of the cell are therefore not the
+cause. The input cells gm1 and gm4 of each biquad carry the full signal, and
+their third-order currents partly cancel in node 1 (they arrive about 150
+degrees apart in the model). Any difference between the two in place, which
+the lone cell can't show, would undo that cancellation. The cell's own
+distortion also rises above a few MHz, as the 5 MHz check shows, and the model
+leaves that out. Neither has been traced further, and the HD3 and IM3 of the
+model stay a recorded miss.
 
 Limits of the model
 -------------------
@@ -344,5 +444,6 @@ Limits of the model
   of single units (the steps) is left out.
 * The spreads are measured at tt and used at every corner.
 * Ten samples give each sigma to about 25%.
-* Only the cells' input cubic terms make distortion. Output conductance, the
-  junctions of the bank switches and the buffer are linear in the model.
+* Only the cells' static odd terms of their input make distortion. Output
+  conductance, the junctions of the bank switches and the buffer are linear in
+  the model, and the cell's distortion does not rise with frequency.

@@ -51,7 +51,7 @@ Every figure below comes from the whole `signoff run` of both configurations on 
 
 The gm_cell configuration (`signoff/gm_cell.toml`) ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, 13531 um2, and both of its planted faults caught. The santrimfilter configuration ends SIGNOFF OPEN: every row that fails is on the pending list, together with the parts not built yet. That whole `.ci/run` took 14 min 50 s on 8 cores (68 min 54 s of user CPU, 49 s of system), including the package installs. One calibrate run on the drawn cell takes about 4 minutes of wall time while the other benches share the machine.
 
-Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of the corners) are recorded in the filter and crossings notes. Four of the 30 dies trim above 10.5 MHz, and every crossing calibrates within the specification.
+Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of the corners) are recorded in the filter and crossings notes. Four of the 30 dies trim above 10.5 MHz, and every crossing calibrates within the specification. `make yield` (1000 model dies a corner) and `make linearity` are recorded in the model note. In the model, 86% of the dies trim within 9.5 to 10.5 MHz at tt and 66% at ss_hot, and its HD3 is 7.5 dB more optimistic than the hd3 bench.
 
 ![Trimmed and middle-code response at tt](doc/figures/response_tt.png)
 
