@@ -42,7 +42,7 @@ Every figure below comes from the whole `signoff run` of both configurations on 
 | bank_step_max | at most 2.5% | 2.287% (ss_cold) | 2.238 | met |
 | bank_step_min | at least 1.5% | 2.194% (ff_cold) | 2.238 | met |
 | comparator_offset, sigma of 30 samples | at most 3 mV | 1.354 mV (tt) | 1.354 | met |
-| model_f3db | at most 3% | not built | | pending |
+| model_f3db, model against transistors at codes 0, 12, 31 | at most 3% | 0.348% (ss_hot), from `signoff sim` of the model bench, not yet from a CI run | 0.078 | met |
 | sar_bench, sar_reset | 0 errors, 0 unknowns | not in the whole run yet; 0 errors and 0 unknowns from `signoff sim` (SAR note) | | met |
 | sar_route, sar_setup, sar_hold | 0, at least 0 ns | not built | | pending |
 | filter_startup (project row), node common mode after a ramp | at most 100 mV from vcm | 14.94 mV (ss_hot) | 5.85 | met |
@@ -51,7 +51,7 @@ Every figure below comes from the whole `signoff run` of both configurations on 
 
 The gm_cell configuration (`signoff/gm_cell.toml`) ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, 13531 um2, and both of its planted faults caught. The santrimfilter configuration ends SIGNOFF OPEN: every row that fails is on the pending list, together with the parts not built yet. That whole `.ci/run` took 14 min 50 s on 8 cores (68 min 54 s of user CPU, 49 s of system), including the package installs. One calibrate run on the drawn cell takes about 4 minutes of wall time while the other benches share the machine.
 
-Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of the corners) are recorded in the filter and crossings notes. Four of the 30 dies trim above 10.5 MHz, and every crossing calibrates within the specification.
+Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of the corners) are recorded in the filter and crossings notes. Four of the 30 dies trim above 10.5 MHz, and every crossing calibrates within the specification. `make yield` (1000 model dies a corner) and `make linearity` are recorded in the model note. In the model, 86% of the dies trim within 9.5 to 10.5 MHz at tt and 66% at ss_hot, and its HD3 is 7.5 dB more optimistic than the hd3 bench.
 
 ![Trimmed and middle-code response at tt](doc/figures/response_tt.png)
 
@@ -68,6 +68,8 @@ make layout     # draws and extracts the gm_cell (build/layout/)
 make mismatch   # 20 mismatch dies at tt and 5 each at ss_hot and ff_cold, outside CI (JOBS=2 by default)
 make crossings  # the block benches at the crossings of the corners, outside CI
 make sar_flow   # the SAR through OpenROAD-flow-scripts on sky130hd (build/flow)
+make yield      # 1000 model dies a corner, spreads from the mismatch samples of the block benches, outside CI
+make linearity  # the model's HD3 and IM3 against amplitude, beside the hd3, im3 and noise benches, outside CI
 ```
 
 `make` prints the trim code and the trimmed response (`f3db_mhz`, `gd_dev_pct`, `power_mw`) of the nominal die at tt, and leaves out the mismatch samples, which `make mismatch` runs. The drawing needs Magic with the sky130A technology under `PDK_ROOT`. `make sar_flow` needs OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD, and prints the routed SAR's violations and its worst setup and hold slack (see the SAR flow note).
@@ -80,7 +82,8 @@ make sar_flow   # the SAR through OpenROAD-flow-scripts on sky130hd (build/flow)
 | layout/ | `gm_cell.tcl`, the Magic script that draws the gm_cell, and `merge_fingers.py`, which merges the fingers of its extracted netlist for the filter benches. |
 | rtl/ | `sar_cal.sv`, the calibration SAR, and `sar_cal_cosim.sv`, its wrapper with one input and one output vector for d_cosim. |
 | flow/ | `sar_flow.py`, which runs the SAR through OpenROAD-flow-scripts on sky130hd and reads its figures, with the flow's configuration, the SDC and the timing and antenna scripts. |
-| benches/ | ngspice decks, one per bench, and the Python measurement code (`measure.py`, `harmonics.py`, `calibrate.py`, `cell_gm.py`). |
+| benches/ | ngspice decks, one per bench, and the Python measurement code (`measure.py`, `harmonics.py`, `calibrate.py`, `cell_gm.py`, `model.py`). |
+| model/ | The Python model of the filter, its replica and SAR, and the `make yield` and `make linearity` scripts. |
 | signoff/ | The configurations (`santrimfilter.toml` for the whole circuit, `gm_cell.toml` for the drawn cell), the locked limits and the pending list. |
 | crossings/ | The configuration of the crossings and the script that writes their tables. |
 | doc/ | The design review table and a note for each block, with its design failures. |
