@@ -60,6 +60,19 @@ replica's headroom described below. The feedback devices and the follower
 sources each give 29% of it, the output copies 16%, the degeneration about
 8%. The filter needs about 5.
 
+In place the cell takes its bias from bias_ref, which gives 2.545, 2.439,
+2.119 and 3.086 uA at tt, ss_cold, ss_hot and ff_cold. The model testbench
+measures the lone extracted cell at that bias, and its excess phase at 10 MHz
+is then +0.054, -0.111, +0.362 and -0.031 degree. The cell_phase deck at
+ss_hot with its source set to 2.119 uA, run by hand, gives 0.387 degree. The
+cell's lag at ss_hot is therefore about twice the plan's 0.2 degree once the
+reference's own current is counted, while the row above, at 2.5 uA, is met.
+The trimmed rows at ss_hot are met and the model carries the lag, but the
+budget is not, and the item stays on the pending list. A lead capacitor sized
+for the in-place spread (-0.11 to +0.36 degree) would still leave about
+0.24 degree at each end, so the fix lies in a reference that tracks the cell's
+bias at ss_hot.
+
 Power-down with pd high draws 2.2 uA from vdd at tt, including the 2.5 uA
 bias source of the testbench, so the cell itself draws under 1 uA.
 
