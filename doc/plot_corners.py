@@ -14,12 +14,10 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import plot_response  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-
-
-def sweep(path):
-    table = measure.read_columns(path, 4)
-    return table[:, 0], table[:, 1] + 1j * table[:, 3]
 
 
 def code_of(folder):
@@ -39,25 +37,13 @@ def main(argv):
     for corner in CORNERS:
         folder = runs / corner
         print(f"plotting {folder}")
-        frequency, response = sweep(folder / "trimmed.txt")
+        frequency, response = plot_response.sweep(folder / "trimmed.txt")
         gain = 20 * np.log10(np.abs(response) / np.abs(response[0]))
         label = f"{corner}, code {code_of(folder)}, {measure.f3db(frequency, response) / 1e6:.2f} MHz"
         gain_axis.semilogx(frequency / 1e6, gain, label=label)
         delay_axis.semilogx(frequency / 1e6, measure.group_delay(frequency, response) * 1e9, label=corner)
 
-    gain_axis.set_ylim(-40, 3)
-    gain_axis.set_ylabel("gain (dB, from DC)")
-    gain_axis.axhline(-3, color="grey", linewidth=0.5)
-    gain_axis.legend(fontsize=8)
-    gain_axis.grid(True, which="both", linewidth=0.3)
-    delay_axis.set_xlim(0.1, 100)
-    delay_axis.set_ylim(0, 80)
-    delay_axis.set_xlabel("frequency (MHz)")
-    delay_axis.set_ylabel("group delay (ns)")
-    delay_axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(target, dpi=90)
-    print(f"wrote {target}")
+    plot_response.finish(figure, gain_axis, delay_axis, target)
 
 
 if __name__ == "__main__":

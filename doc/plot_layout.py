@@ -23,30 +23,40 @@ LAYERS = [
 ]
 
 
-def main():
-    if not SOURCE.exists():
-        sys.exit(f"plot_layout: {SOURCE.relative_to(ROOT)} is missing; run make layout first")
-    print(f"plot_layout: reading {SOURCE.relative_to(ROOT)}")
+def draw(source, target, layers, width, margin, plain=False):
+    """Write a PNG of the top cell of a GDS with the given layers, and return its die box."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.load_layout(str(SOURCE), False)
+    if plain:
+        view.set_config("text-visible", "false")
+        view.set_config("cell-box-visible", "false")
+    view.load_layout(str(source), False)
     view.max_hier()
-    for layer, datatype, colour, name in LAYERS:
+    if plain:
+        view.clear_layers()
+    for layer, datatype, colour, name in layers:
         properties = lay.LayerPropertiesNode()
         properties.source = f"{layer}/{datatype}@1"
         properties.name = name
         properties.fill_color = colour
         properties.frame_color = colour
-        properties.dither_pattern = 5
+        properties.dither_pattern = 1 if name == "boundary" else 5
         view.insert_layer(view.end_layers(), properties)
     box = view.active_cellview().cell.dbbox()
-    view.zoom_box(box.enlarged(2, 2))
-    width = 1800
-    height = int(width * (box.height() + 4) / (box.width() + 4)) + 1
-    TARGET.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(TARGET), width, height)
-    print(f"plot_layout: wrote {TARGET.relative_to(ROOT)} ({TARGET.stat().st_size // 1024} kB, {width} x {height})")
+    view.zoom_box(box.enlarged(margin, margin))
+    height = int(width * (box.height() + 2 * margin) / (box.width() + 2 * margin)) + 1
+    target.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(target), width, height)
+    print(f"wrote {target.relative_to(ROOT)} ({target.stat().st_size // 1024} kB, {width} x {height})")
+    return box
+
+
+def main():
+    if not SOURCE.exists():
+        sys.exit(f"plot_layout: {SOURCE.relative_to(ROOT)} is missing; run make layout first")
+    print(f"plot_layout: reading {SOURCE.relative_to(ROOT)}")
+    draw(SOURCE, TARGET, LAYERS, 1800, 2)
 
 
 if __name__ == "__main__":
