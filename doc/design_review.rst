@@ -41,7 +41,7 @@ First review
      - serious
      - Ratio set from Gm T/C_rep, excess phase within 0.2 degree and DC gain at least 50 dB at every corner, strobe on the edge that closes the window, switch Ron C at most 0.05 ns, the typical shift designed out.
      - f3db_trimmed rows; model_f3db
-     - Strobe on the closing edge, bank switch Ron C at most 0.041 ns, excess phase of the drawn cell within 0.153 degree at every corner (gm_cell configuration). The DC gain (at least 50.8 dB) was measured before the output copies were moved out of triode and not again. Open: the model is not built yet (pending).
+     - Strobe on the closing edge, bank switch Ron C at most 0.041 ns, excess phase of the drawn cell within 0.153 degree at every corner at 2.5 uA (gm_cell configuration). The model testbench measures the cell at the bias that bias_ref gives: DC gain at least 56.2 dB, excess phase -0.111 to +0.362 degree, which misses 0.2 degree at ss_hot, where the reference gives 2.12 uA (pending). model_f3db is met at every corner, 0.348% worst at ss_hot (CI run), and the model puts the systematic error of the nominal die at -1.08% to +1.78% (``make yield``, model note).
    * - R5
      - A SAR that stops on the last code above the threshold quantises by 0 to 1 step, 3.1% near code 0.
      - serious
@@ -109,7 +109,7 @@ Second review
      - serious
      - Budget mismatch at every corner with 2.0% quantisation at code 0, tighten comparator sigma to about 1.5 mV and Gm and bank mismatch to 0.8% at 3 sigma, and recount the CI time.
      - f3db_trimmed_mismatch (typical corner); the model's mismatch statistics
-     - The row half of the case does not hold: signoff runs a row with samples and no corners at the typical corner only, which the run's five samples at tt show. The budget of mismatch at every corner belongs to the model, which is not built yet (pending).
+     - The row half of the case does not hold: signoff runs a row with samples and no corners at the typical corner only, which the run's five samples at tt show. The model budgets mismatch at every corner (``make yield``, 1000 dies a corner, model note). Comparator sigma is 1.35 mV as proposed, and the quantisation averages 0.9% to 1.7%, but the replica against the filter gives 2.8% sigma against the 0.8% proposed, and only 65.7% (ss_hot) to 91.1% (ff_cold) of the model's dies trim within 9.5 to 10.5 MHz (pending).
    * - S3
      - At ss_cold a beta multiplier in strong inversion falls to about 0.65 of its typical current while res_high_po rises by 11%, leaving 52 to 61 uA a branch against a 56 uA peak signal current at 0.5 Vpp.
      - serious
@@ -137,7 +137,7 @@ The first cut, with the whole circuit on the schematic and calibrating at every 
      - serious
      - The cell_gm bench measured every cell's Gm in place. The output copies sat at the edge of triode, so each cell's Gm followed its own cascode diode and bias current by 0.33% per mV of vcn, and the in-place spread was 1.71% against 1.11% for lone cells. The cascode diode now gives the copies about 0.34 V (gm_cell note, Output copies on the triode edge).
      - f3db_trimmed_mismatch; ``make mismatch``; the row cell_gm_spread
-     - Met on the five samples of the row, 9.94 to 10.37 MHz (whole signoff run in CI, drawn gm_cell). In place the cells' Gm spreads by 1.12% (sigma, cell_gm bench). Four of 30 dies of ``make mismatch`` trim above 10.5 MHz, which stays on the pending list.
+     - Met on the five samples of the row, 9.94 to 10.37 MHz (whole signoff run in CI, drawn gm_cell). In place the cells' Gm spreads by 1.12% (sigma, cell_gm bench). Four of 30 dies of ``make mismatch`` trim above 10.5 MHz, and the model's yield run puts 86.2% of the dies at tt within 9.5 to 10.5 MHz, with 2.8% sigma from the filter cells' Gm mismatch that the replica cannot see (model note). Both stay on the pending list.
    * - C2
      - hd3 is -41.54 dBc at ss_hot. The cell sets it, and each follower branch swings about 72% of its bias at 0.5 Vpp.
      - serious

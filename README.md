@@ -57,6 +57,17 @@ Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of th
 
 The plot is written by `doc/plot_response.py` from the calibrate bench at tt of the CI run above (drawn gm_cell, code 12).
 
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must fail its check.
+
+| Fault | Where | Caught by |
+|---|---|---|
+| `layout_missing_source_via.patch` | Magic script of the gm_cell | lvs (gm_cell configuration) |
+| `lead_cap_digits_swapped.patch` | gm_cell schematic, lead capacitors 4.2 um instead of 2.4 um | cell_excess_phase (gm_cell configuration) |
+| `bank_units_from_one.patch` | bank generator, one unit fewer in every bit, which the model's bank steps follow | bank_step_min |
+| `sar_chop_on_rising_edge.patch` | SAR, chop register on the rising edge | sar_bench |
+
 ## Use
 
 You need ngspice 45 with XSPICE and d_cosim, Verilator, Magic, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest (matplotlib for `doc/plot_response.py`, and KLayout's Python for `doc/plot_layout.py`), and `signoff`, the project's sign-off tool. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
