@@ -47,7 +47,7 @@ First review
      - serious
      - Threshold ratio 3.00 half a node step below Gm T/C_rep (3.03).
      - f3db_trimmed at ss_hot; sar_bench
-     - Threshold ratio exactly 3 by unit counts in the divider. sar_bench ends on the crossing code for every code from 0 to 31 (0 errors, ``signoff sim``, not yet in a whole run).
+     - Threshold ratio exactly 3 by unit counts in the divider. sar_bench ends on the crossing code for every code from 0 to 31 (0 errors, CI run). The model's SAR leaves +0.9% to +1.7% of mean quantisation error at the four corners (``make yield``).
    * - R6
      - With 0.1 V of replica input, 1 mV of cell offset moves f3db by 1%, and the offset keeps integrating during the hold.
      - serious
@@ -59,7 +59,7 @@ First review
      - serious
      - The SAR waits 64 clock periods (3.2 us) after rst_n before the first window.
      - sar_bench; bias_ref, replica and comparator from a 1 us ramp (outside the rows)
-     - The SAR waits 64 periods and now holds the bank in reset through the wait, which sar_bench checks (0 errors, ``signoff sim``). The replica_ramp run shows the replica bias settled 1.6 us after a 1 us ramp at ss_cold and 0.9 us at ff_cold.
+     - The SAR waits 64 periods and now holds the bank in reset through the wait, which sar_bench checks (0 errors, CI run). The replica_ramp run shows the replica bias settled 1.6 us after a 1 us ramp at ss_cold and 0.9 us at ff_cold.
    * - R8
      - Three cells drive node 1 of each biquad with their own CMFB, so a one-cell bench overstates the phase margin (60 against about 30 degrees).
      - serious
@@ -77,7 +77,7 @@ First review
      - serious
      - calibrate at most 5 CPU minutes a run, a comparator sample at most 20 s, faults aimed at short benches.
      - a whole CI run, timed in the README
-     - One calibrate run on the drawn cell takes about 4 minutes of wall time in CI. The whole ``.ci/run`` took 14 min 50 s on 8 cores (README).
+     - One calibrate run on the drawn cell takes about 4 minutes of wall time in CI, and one model run about 2.5 CPU minutes a corner. The whole ``.ci/run`` took 19 min 49 s on 8 cores, with 101.6 CPU minutes, all four planted faults and the SAR's flow included (README).
    * - R11
      - A common-mode difference between the replica output and the threshold centre moves the trip point by 0.18% per mV.
      - moderate

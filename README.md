@@ -42,14 +42,17 @@ Every figure below comes from the whole `signoff run` of both configurations on 
 | bank_step_max | at most 2.5% | 2.287% (ss_cold) | 2.238 | met |
 | bank_step_min | at least 1.5% | 2.194% (ff_cold) | 2.238 | met |
 | comparator_offset, sigma of 30 samples | at most 3 mV | 1.354 mV (tt) | 1.354 | met |
-| model_f3db, model against transistors at codes 0, 12, 31 | at most 3% | 0.348% (ss_hot), from `signoff sim` of the model bench, not yet from a CI run | 0.078 | met |
-| sar_bench, sar_reset | 0 errors, 0 unknowns | not in the whole run yet; 0 errors and 0 unknowns from `signoff sim` (SAR note) | | met |
-| sar_route, sar_setup, sar_hold | 0, at least 0 ns | not built | | pending |
+| model_f3db, model against transistors at codes 0, 12, 31 | at most 3% | 0.348% (ss_hot) | 0.078 | met |
+| sar_bench, sar_reset | 0 errors, 0 unknowns | 0 and 0 | | met |
+| sar_route, sar_setup, sar_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 12.027 ns (slow), 0.179 ns (fast) | | met |
 | filter_startup (project row), node common mode after a ramp | at most 100 mV from vcm | 14.94 mV (ss_hot) | 5.85 | met |
 | cell_gm_spread (project row, stretch), in-place Gm range of 5 samples | reported | 2.76% to 4.31% | | reported |
+| replica_residue_chopped and _unchopped (project rows, stretch), 5 samples | reported | +0.10 to +0.34 mV chopped, -34.3 to +7.6 mV unchopped | | reported |
 | cell_excess_phase (gm_cell configuration), 10 MHz | at most 0.2 deg | 0.153 deg (ss_hot) | 0.084 | met |
 
-The gm_cell configuration (`signoff/gm_cell.toml`) ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, 13531 um2, and both of its planted faults caught. The santrimfilter configuration ends SIGNOFF OPEN: every row that fails is on the pending list, together with the parts not built yet. That whole `.ci/run` took 14 min 50 s on 8 cores (68 min 54 s of user CPU, 49 s of system), including the package installs. One calibrate run on the drawn cell takes about 4 minutes of wall time while the other benches share the machine.
+model_f3db compares the Python model, built from block benches at the same corner, with the transistor filter. The SAR rows come from Icarus and from the OpenROAD flow on sky130hd. At the bias that bias_ref gives at ss_hot (2.12 uA) the cell's excess phase in place is 0.362 degree, above the plan's 0.2 (model bench of the same run, pending). The datasheet (`doc/datasheet.md`) gives every row with its source, the trim errors and the model's yield.
+
+The gm_cell configuration (`signoff/gm_cell.toml`) ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, 13531 um2, and both of its planted faults caught. The santrimfilter configuration ends SIGNOFF OPEN: the only row that fails is noise, which is on the pending list, and both of its planted faults are caught. That whole `.ci/run` took 19 min 49 s on 8 cores (101 min 33 s of user CPU, 61 s of system), including the package installs. One calibrate run on the drawn cell takes about 4 minutes of wall time while the other benches share the machine.
 
 Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of the corners) are recorded in the filter and crossings notes. Four of the 30 dies trim above 10.5 MHz, and every crossing calibrates within the specification. `make yield` (1000 model dies a corner) and `make linearity` are recorded in the model note. In the model, 86% of the dies trim within 9.5 to 10.5 MHz at tt and 66% at ss_hot, and its HD3 is 7.5 dB more optimistic than the hd3 bench.
 

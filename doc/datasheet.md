@@ -30,7 +30,7 @@ Every figure below names where it comes from:
 | model | The Python model of `model/`, with its parameters from block testbenches at the same corner. |
 | logic | The SAR in Icarus or in the OpenROAD flow. |
 
-The run is named beside each table. "CI run" is the whole `signoff run` of both configurations inside `.ci/run` on a clean clone (8 cores), made on 2026-12-24.
+The run is named beside each table. "CI run" is the whole `signoff run` of both configurations inside `.ci/run` on a clean clone of this tree (8 cores), made on 2026-12-24. It took 19 min 49 s of wall time.
 
 ## Ports
 
@@ -113,8 +113,8 @@ The project's own rows:
 | filter_startup, node common mode after a 1 us or 1 ms supply ramp | at most 100 mV from vcm | 5.85 mV | 14.94 mV (ss_hot) | extracted, CI run | met |
 | cell_excess_phase, drawn cell alone at 10 MHz | at most 0.2 deg | 0.084 deg | 0.153 deg (ss_hot) | extracted, CI run (gm_cell configuration) | met |
 | cell_gm_spread, in-place Gm range over the filter mean, 5 samples (stretch) | reported | 2.76 to 4.31% | | extracted, CI run | reported |
-| replica_residue_chopped, 5 samples (stretch) | reported | | | extracted, CI run | reported |
-| replica_residue_unchopped, 5 samples (stretch) | reported | | | extracted, CI run | reported |
+| replica_residue_chopped, 5 samples (stretch) | reported | +0.102 to +0.339 mV | | extracted, CI run | reported |
+| replica_residue_unchopped, 5 samples (stretch) | reported | -34.26 to +7.61 mV | | extracted, CI run | reported |
 
 ![Trimmed response at every corner](figures/response_corners.png)
 
@@ -127,10 +127,10 @@ Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capac
 | Corner | Middle code (16) | Trim code | Trimmed | Source |
 |---|---|---|---|---|
 | tt | 9.165 MHz | 12 | 10.032 MHz | extracted, CI run |
-| ss_cold | | 4 | 9.781 MHz | extracted, CI run |
+| ss_cold | 7.250 MHz | 4 | 9.781 MHz | extracted, CI run |
 | ss_hot | 6.999 MHz | 2 | 10.157 MHz | extracted, CI run |
 | ff_cold | 12.263 MHz | 27 | 9.943 MHz | extracted, CI run |
-| tt, 5 mismatch samples | | | 9.939 to 10.369 MHz | extracted, CI run |
+| tt, 5 mismatch samples | 9.031 to 9.462 MHz | 11 or 12 | 9.939 to 10.369 MHz | extracted, CI run |
 
 Under mismatch the trim is not yet good enough. The replica sees its own cell and bank, but not the Gm mismatch of the eight filter cells, which the filter's sensitivities multiply. Four of 30 transistor dies of `make mismatch` (20 at tt, 5 each at ss_hot and ff_cold) trim above 10.5 MHz (filter note). The model's 1000 dies a corner (`make yield`, model note) agree:
 
