@@ -37,7 +37,7 @@ The run is named beside each table. "CI run" is the whole `signoff run` of both 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | inp, inn | in | 1.10 V common mode, 0.5 Vpp differential full scale | Signal from the mixer. The testbenches drive it through 200 ohm a side. |
-| outp, outn | out | one nfet Vgs below the filter's 1.10 V | To the ADC, 2 pF a side. |
+| outp, outn | out | source followers of the out_buffer, 0.5 Vpp differential | To the ADC, 2 pF a side. |
 | vref | in | 1.20 V | Reference, through 100 ohm. It sets vcm and every calibration level by resistor ratios. |
 | clk | in | 20 MHz, 50% duty, 1.8 V logic | Needed during calibration only. |
 | rst_n | in | logic | Low holds the SAR in reset. Rising starts a calibration. It must not rise on a rising clock edge, because the SAR has no reset synchroniser. |
@@ -153,10 +153,10 @@ The swing of the replica is proportional to Gm/C, so an error in the swing, as a
 
 | Term | Before correction | After correction | Trimmed -3 dB error (model, tt) | Source |
 |---|---|---|---|---|
-| Comparator offset | | 1.354 mV sigma, threshold sampled on capacitors | 0.25% sigma | schematic, CI run (comparator, 30 samples) |
+| Comparator offset | no correction | 1.354 mV sigma, threshold sampled on capacitors | 0.25% sigma | schematic, CI run (comparator, 30 samples) |
 | Replica cell offset | unchopped residue -34.3 to +7.6 mV | chopped residue +0.10 to +0.34 mV | 0.02% sigma | extracted, CI run (replica_offset, 5 samples) |
-| Divider threshold ratio | | 3.000 nominal, 0.38% sigma | 0.38% sigma | model testbench, 10 samples |
-| Quantisation, the SAR stops below the crossing | | half a node step on average, 2.24% steps at tt | +1.22% mean, 0.71% sigma | model |
+| Divider threshold ratio | no correction | 3.000 nominal, 0.38% sigma | 0.38% sigma | model testbench, 10 samples |
+| Quantisation, the SAR stops below the crossing | no correction | half a node step on average, 2.24% steps at tt | +1.22% mean, 0.71% sigma | model |
 | Replica against filter, Gm (1.10% sigma a cell) and banks (under 0.01%) | | | 2.82% sigma | model, from cell_gm and model samples |
 | Systematic, nominal die unquantised | | | +0.23% (tt), -1.08% (ss_cold), +1.78% (ss_hot), -0.55% (ff_cold) | model |
 | Total from 10 MHz | 7.0 to 12.3 MHz untrimmed | | +1.53% mean, 2.99% sigma at tt | model |
