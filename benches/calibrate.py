@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -40,9 +39,9 @@ def environment():
             Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 
 
-def includes(header, netlist):
+def includes(header, netlist, parents=PARENTS):
     lines = [f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / "spice" / (name + ".spice")}"' for name in PARENTS]
+    lines += [f'.include "{ROOT / "spice" / (name + ".spice")}"' for name in parents]
     return "\n".join(lines)
 
 
@@ -156,19 +155,24 @@ wrdata untrimmed.txt real(h) imag(h)
 """
 
 
+def child_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
 def ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    started = time.process_time()
+    started = child_seconds()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
     if done.returncode != 0:
         raise BenchError(f"ngspice {name} exited with {done.returncode}; see {folder / (name + '.log')}")
     for line in output.splitlines():
-        if re.search(r"^\s*(Error|ERROR|error:)|Timestep too small|simulation\(s\) aborted|failed!", line):
+        if re.search(r"^\s*(Error|ERROR|error:)|^Fatal|Timestep too small|simulation\(s\) aborted|failed!", line):
             raise BenchError(f"ngspice {name}: {line.strip()}")
-    seconds = time.process_time() - started
+    seconds = child_seconds() - started
     print(f"calibrate: {name} finished", file=sys.stderr)
     return {key.lower(): float(value) for key, value in VALUE.findall(output)}, seconds
 

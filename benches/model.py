@@ -127,20 +127,9 @@ def needed(values, names, deck):
     return [values[name] for name in names]
 
 
-def child_seconds():
-    times = os.times()
-    return times.children_user + times.children_system
-
-
 def run(folder, name, text):
     print(f"model: {name} deck", file=sys.stderr)
-    started = child_seconds()
-    calibrate.ngspice(folder, name, text)
-    seconds = child_seconds() - started
-    log = (folder / f"{name}.log").read_text()
-    fatal = [line for line in log.splitlines() if line.startswith("Fatal")]
-    if fatal:
-        raise BenchError(f"ngspice {name}: {fatal[0]}")
+    _, seconds = calibrate.ngspice(folder, name, text)
     return printed(folder / f"{name}.log"), seconds
 
 
@@ -152,15 +141,9 @@ def complex_table(path, count):
 
 
 # decks
-def header_lines(header, netlist, *parents):
-    lines = [f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / "spice" / (name + ".spice")}"' for name in parents]
-    return "\n".join(lines)
-
-
 def divider_deck(header, netlist):
     return f"""model: reference divider taps
-{header_lines(header, netlist)}
+{calibrate.includes(header, netlist, ())}
 vref vref_source 0 1.2
 rref vref_source vref 100
 xdiv vref vcm vinp vinn vcmr vthp vthn 0 ref_divider
@@ -180,7 +163,7 @@ print tap_vinp tap_vinn tap_vthp tap_vthn tap_vcm tap_vcmr
 
 def cell_deck(header, netlist, vcm):
     return f"""model: lone gm_cell
-{header_lines(header, netlist)}
+{calibrate.includes(header, netlist, ())}
 xcell inp inn outp outn vcm ib pd vdd 0 gm_cell
 
 * supply, common mode and bias from the reference, as in the filter
@@ -227,7 +210,7 @@ wrdata sweep.txt id
 
 def cell_noise_deck(header, netlist, vcm):
     return f"""model: lone gm_cell noise
-{header_lines(header, netlist)}
+{calibrate.includes(header, netlist, ())}
 xcell inp inn outp outn vcm ib pd vdd 0 gm_cell
 vsup vdd 0 {{vdd}}
 vcm vcm 0 {vcm:.6f}
@@ -251,7 +234,7 @@ wrdata noise.txt inoise_spectrum
 
 def buffer_deck(header, netlist, vcm):
     return f"""model: output buffer into the ADC load
-{header_lines(header, netlist)}
+{calibrate.includes(header, netlist, ())}
 xbuf inp inn outp outn ib vdd 0 out_buffer
 vsup vdd 0 {{vdd}}
 {BIAS}
@@ -365,7 +348,7 @@ def replica_deck(header, netlist, vdd):
         measures.append(f"meas tran swing_{index} find swing at={time:.4e}")
         measures.append(f"meas tran offset_{index} find offset at={time:.4e}")
     return f"""model: replica swing at several codes
-{header_lines(header, netlist, 'replica')}
+{calibrate.includes(header, netlist, ('replica',))}
 
 * supply and bench reference
 vsup supply 0 {{vdd}}
