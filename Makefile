@@ -5,7 +5,7 @@ CONFIG := signoff/santrimfilter.toml
 LOGIC := build/rtl/sar_cal_cosim.so
 RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
-.PHONY: all logic calibrate layout mismatch test crossings yield linearity clean
+.PHONY: all logic calibrate layout mismatch test crossings yield linearity noise_breakdown clean
 
 all: calibrate
 
@@ -107,6 +107,16 @@ linearity: layout
 	$(PYTHON) -m model.linearity $(LINEARITY)
 	$(PYTHON) doc/model_tables.py linearity $(LINEARITY)/linearity.json doc/notes/model.rst
 	$(PYTHON) doc/plot_hd3_amplitude.py $(LINEARITY)/linearity.json doc/figures/hd3_amplitude.png
+
+# Noise of the filter at tt by cell position and device role, on the schematic cells, whose
+# devices keep their names (the extracted cells give positions only).
+NOISE_BREAKDOWN := build/noise_breakdown
+
+noise_breakdown: $(LOGIC)
+	-signoff sim $(CONFIG) noise --corner tt --schematic --samples 0 --out $(NOISE_BREAKDOWN)
+	@test -s $(NOISE_BREAKDOWN)/spec/noise/tt/post.log
+	@sed -n 's/^noise_breakdown: //p' $(NOISE_BREAKDOWN)/spec/noise/tt/post.log
+	@grep -q "by device role" $(NOISE_BREAKDOWN)/spec/noise/tt/post.log
 
 clean:
 	rm -rf build
