@@ -10,6 +10,7 @@ import measure  # noqa: E402
 # mode: (file, tones, window)
 MODES = {
     "hd3": ("hd3.txt", (1e6,), 2e-6),
+    "hd3_8m": ("hd3_8m.txt", (8e6,), 2e-6),
     "im3": ("im3.txt", (4.5e6, 5.5e6), 2e-6),
     "cell_vs_plain": (None, (5e6,), 1e-6),
 }
@@ -28,8 +29,8 @@ def main(argv):
     name, tones, window = MODES[mode]
     print(f"reading {mode} waveforms in {folder}", file=sys.stderr)
 
-    if mode == "hd3":
-        print(f"hd3_dbc = {measure.hd3_dbc(*waveform(folder, name), tones[0], window):.2f}")
+    if mode in ("hd3", "hd3_8m"):
+        print(f"{mode}_dbc = {measure.hd3_dbc(*waveform(folder, name), tones[0], window):.2f}")
     elif mode == "im3":
         print(f"im3_dbc = {measure.im3_dbc(*waveform(folder, name), *tones, window):.2f}")
     else:

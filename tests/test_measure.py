@@ -191,3 +191,12 @@ def test_calibrate_fails_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(calibrate.BenchError):
         calibrate.environment()
+
+
+def test_harmonics_script_reads_the_band_edge_tone(tmp_path):
+    time, value = wave([(8e6, 0.25, 0), (24e6, 0.0025, 0)], stop=4e-6, step=0.25e-9)
+    np.savetxt(tmp_path / "hd3_8m.txt", np.column_stack([time, value]))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "harmonics.py"), "hd3_8m"],
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "hd3_8m_dbc = -40.00" in done.stdout
