@@ -26,7 +26,7 @@ TOTAL_TOLERANCE = 1e-3
 # gm_cell devices by role, matched on the instance name without its unit suffix
 ROLES = [
     ("input followers", r"xm1[pn]"),
-    ("follower sources", r"xip[pn]|xrsi[pn]"),
+    ("follower sources", r"xip[pn]|xrsi[pn]|xrsib|xmb[ik]"),
     ("feedback devices", r"xm2[pn]|xrs2[pn]"),
     ("output copies", r"xm9[pn]|xrs9[pn]"),
     ("cross-coupled copies", r"xpf[pn]|xrsf[pn]"),
@@ -102,20 +102,20 @@ def interval_integrals(frequency, density):
         raise BreakdownError("frequency and density must be equal 1-D arrays of two points or more")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise BreakdownError("frequencies must be positive and rising")
+    # The power law through both points is written out at its ends, which is ngspice's
+    # a*f^(k+1) form without the overflow of a alone for a steep, negligible generator.
+    floored = np.maximum(density, SMALLEST_DENSITY)
     log_f = np.log(frequency)
-    log_n = np.log(np.maximum(density, SMALLEST_DENSITY))
+    log_n = np.log(floored)
     pieces = np.empty(len(frequency) - 1)
     for k in range(1, len(frequency)):
         exponent = (log_n[k] - log_n[k - 1]) / (log_f[k] - log_f[k - 1])
         if abs(exponent) < SMALL_EXPONENT:
             pieces[k - 1] = density[k] * (frequency[k] - frequency[k - 1])
-            continue
-        scale = math.exp(log_n[k] - exponent * log_f[k])
-        exponent += 1.0
-        if abs(exponent) < SMALL_EXPONENT:
-            pieces[k - 1] = scale * (log_f[k] - log_f[k - 1])
+        elif abs(exponent + 1.0) < SMALL_EXPONENT:
+            pieces[k - 1] = floored[k] * frequency[k] * (log_f[k] - log_f[k - 1])
         else:
-            pieces[k - 1] = scale * (math.exp(exponent * log_f[k]) - math.exp(exponent * log_f[k - 1])) / exponent
+            pieces[k - 1] = (floored[k] * frequency[k] - floored[k - 1] * frequency[k - 1]) / (exponent + 1.0)
     return pieces
 
 

@@ -68,7 +68,7 @@ def test_generators_leave_out_sums():
 
 
 @pytest.mark.parametrize("device, role", [("xm2p", "feedback devices"), ("xrs9n_2", "output copies"),
-                                          ("xipn", "follower sources"), ("xrdp1", "degeneration"),
+                                          ("xipn", "follower sources"), ("xrsib_3", "follower sources"), ("xmbk", "follower sources"), ("xmb6", "bias and switches"), ("xrdp1", "degeneration"),
                                           ("xclp", "lead and bypass"), ("xcls", "cmfb"), ("xcb1", "cmfb"),
                                           ("xcbn", "lead and bypass"), ("xcnp", "cascodes"), ("x89", None)])
 def test_roles_by_instance_name(device, role):
@@ -168,3 +168,9 @@ def test_script_fails_without_the_record(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_breakdown.py")],
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_a_spectrum_near_the_density_floor_integrates_without_overflow():
+    density = np.full(101, 1e-38)
+    density[1::2] = 1e-37
+    assert noise_breakdown.interval_integrals(FREQUENCY, density).sum() < 1e-29
