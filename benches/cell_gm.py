@@ -11,12 +11,43 @@ import calibrate  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = [(biquad, cell) for biquad in (1, 2) for cell in (1, 2, 3, 4)]
 INSTANCE = re.compile(r"^(xgm\d?)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*\bgm_cell)\s*$")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 BenchError = calibrate.BenchError
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def damped_biquads(text):
+    """The biquads of the filter netlist that a resistor damps (instances of biquad_rd)."""
+    damped = []
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or not re.fullmatch(r"xbq[12]", words[0].lower()):
+            continue
+        kind = [word.lower() for word in words if "=" not in word][-1]
+        if kind not in ("biquad", "biquad_rd"):
+            raise BenchError(f"{words[0]} is a {kind}, neither biquad nor biquad_rd")
+        if kind == "biquad_rd":
+            damped.append(words[0].lower()[1:])
+    return damped
+
+
+def filter_cells(text):
+    """(biquad, cell) of every gm_cell in the filter netlist; a damped biquad has no cell 2."""
+    damped = damped_biquads(text)
+    return [(biquad, cell) for biquad in (1, 2) for cell in (1, 2, 3, 4)
+            if not (cell == 2 and f"bq{biquad}" in damped)]
 
 
 def rewrite(text, replace):
@@ -71,12 +102,12 @@ def replica_held(text):
     return result
 
 
-def deck(header, netlist, folder, vdd):
+def deck(header, netlist, folder, vdd, cells):
     filter_path = "xcore.xfilt"
     inputs = {1: ("inp", "inn"), 2: (f"{filter_path}.midp", f"{filter_path}.midn")}
     outputs = {1: (f"{filter_path}.midp", f"{filter_path}.midn"), 2: ("xcore.fp", "xcore.fn")}
     gains, probes, names = [], [], []
-    for biquad, cell in CELLS:
+    for biquad, cell in cells:
         path = f"{filter_path}.xbq{biquad}"
         node1 = (f"{path}.n1p", f"{path}.n1n")
         source = {1: inputs[biquad], 2: node1, 3: node1, 4: outputs[biquad]}[cell]
@@ -133,7 +164,8 @@ def main():
 
     # Run the operating point and both sweeps
     print("cell_gm: operating point and AC at 100 kHz", file=sys.stderr)
-    (folder / "cells.sp").write_text(deck(header, netlist, folder, vdd))
+    cells = filter_cells((ROOT / "spice" / "filter.spice").read_text())
+    (folder / "cells.sp").write_text(deck(header, netlist, folder, vdd, cells))
     done = subprocess.run(["ngspice", "-b", "cells.sp"], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / "cells.log").write_text(output)
@@ -146,7 +178,7 @@ def main():
     # Collect the cell figures
     values = {key.lower(): float(value) for key, value in VALUE.findall(output)}
     gains = {}
-    for biquad, cell in CELLS:
+    for biquad, cell in cells:
         gains[f"bq{biquad}_{cell}"] = values.get(f"gm_bq{biquad}_{cell}")
     gains["replica"] = values.get("gm_replica")
     absent = [name for name, value in gains.items() if value is None]
@@ -157,7 +189,7 @@ def main():
         raise BenchError(f"found the copy drains of {len(drains)} cells, expected {len(gains)}")
 
     # Report each cell, then the spread
-    filter_mean = sum(gains[f"bq{b}_{c}"] for b, c in CELLS) / len(CELLS)
+    filter_mean = sum(gains[f"bq{b}_{c}"] for b, c in cells) / len(cells)
     for name, value in gains.items():
         print(f"gm_{name}_us = {value:.3f}")
     for name, positive, negative in drains:

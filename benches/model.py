@@ -23,6 +23,8 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CHECKED_CODES = (0, 12, 31)
 REFERENCE_HZ = 10e6
+DAMPING_HZ = 100e3
+UNDAMPED_LIMIT_S = 1e-6
 FIT_TO_HZ = 30e6
 CODES = 32
 # One output of the bias reference, the others tied off as in the top level
@@ -60,14 +62,7 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
+joined_lines = cell_gm.joined_lines
 
 
 def bank_sizes(text):
@@ -100,15 +95,36 @@ def source_ohm(fixture):
 
 
 def passive_biquad(text):
-    """The biquad with its cells taken out and a probe source on each side of both nodes."""
+    """Both biquads with their cells taken out and a probe source on each side of both nodes."""
     result, found = cell_gm.rewrite(text, lambda *groups: [])
-    if found != 4:
-        raise BenchError(f"expected four gm_cell instances in the biquad, found {found}")
+    if found != 7:
+        raise BenchError(f"expected seven gm_cell instances in the two biquads, found {found}")
     probes = "\n".join(f"vprobe{node}{side} {net}{side} vcm dc 0 ac {level}"
                        for node, net in (("1", "n1"), ("2", "out")) for side, level in (("p", 0.5), ("n", -0.5)))
-    if result.count(".ends biquad") != 1:
-        raise BenchError("the biquad netlist has no single '.ends biquad'")
-    return result.replace(".ends biquad", probes + "\n.ends biquad")
+    ends = re.findall(r"^\.ends (biquad\w*)\s*$", result, re.M)
+    if sorted(ends) != ["biquad", "biquad_rd"]:
+        raise BenchError(f"the biquad netlist ends {', '.join(ends) or 'no subcircuit'}, not biquad and biquad_rd")
+    return re.sub(r"^(\.ends biquad\w*)\s*$", lambda match: probes + "\n" + match.group(1), result, flags=re.M)
+
+
+def replica_bank_node(text, sizes):
+    """The filter node whose bank the replica's two banks copy, from the replica netlist."""
+    found = set()
+    for line in joined_lines(text):
+        words = line.split()
+        if words and words[0].lower().startswith("xc") and "cap_bank" in [word.lower() for word in words]:
+            values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            try:
+                found.add((spice_number(values["cfix"]), spice_number(values["cunit"])))
+            except KeyError as missing:
+                raise BenchError(f"the replica bank {words[0]} sets no {missing.args[0]}") from None
+    if len(found) != 1:
+        raise BenchError(f"the replica has {len(found)} kinds of bank, expected one")
+    bank = found.pop()
+    nodes = [node for node, size in sizes.items() if all(abs(a / b - 1) < 1e-6 for a, b in zip(size, bank))]
+    if len(nodes) != 1:
+        raise BenchError(f"the replica's bank matches {len(nodes)} filter nodes, expected one")
+    return nodes[0]
 
 
 # ngspice output
@@ -272,6 +288,13 @@ def passive_deck(header, netlist, folder, vdd, vcm, sizes):
             names += [f"node_{node}_{code}", f"bank_{node}_{code}"]
         steps.append("print " + " ".join(names))
         steps.append("destroy")
+
+    # A damping resistor is flat where the switch losses have gone, so it is read at 100 kHz.
+    steps.append(f"ac lin 1 {DAMPING_HZ:g} {DAMPING_HZ:g}")
+    for node, (biquad, probe) in nodes.items():
+        sense = f"v.xcore.xfilt.xbq{biquad}.vprobe{probe}"
+        steps.append(f"let damping_{node} = real(-(i({sense}p) - i({sense}n)) / 2)")
+    steps.append("print " + " ".join(f"damping_{node}" for node in nodes))
     return f"""model: node passives and banks at every code
 .include "{header}"
 .include "{netlist}"
@@ -462,9 +485,10 @@ def cell_parameters(folder):
     }, fit_error, float(abs(y12[at_reference]) / abs(y21[at_reference]))
 
 
-def node_parameters(values):
+def node_parameters(values, damped):
     omega = 2 * math.pi * REFERENCE_HZ
     nodes, spread = {}, 0.0
+    damped_nodes = [parameters.DAMPED_NODES[name] for name in damped]
     for node in parameters.NODES:
         in_place = np.array(needed(values, [f"node_{node}_{code}" for code in range(CODES)], "passive"))
         alone = np.array(needed(values, [f"bank_{node}_{code}" for code in range(CODES)], "passive"))
@@ -474,8 +498,18 @@ def node_parameters(values):
         extra_c = extra.imag / omega
         spread = max(spread, float(np.ptp(extra_c) / np.mean(alone.imag / omega)))
         # A loss a little below zero is rounding and is taken as none.
+        damping, = needed(values, [f"damping_{node}"], "passive")
+        damping = float(damping.real if isinstance(damping, complex) else damping)
+        if node in damped_nodes:
+            if damping <= 0:
+                raise BenchError(f"the {node} node of a damped biquad shows no damping conductance")
+        elif abs(damping) > UNDAMPED_LIMIT_S:
+            raise BenchError(f"the {node} node shows {damping * 1e6:.3f} uS at {DAMPING_HZ:g} Hz without a damping resistor")
+        else:
+            damping = 0.0
         nodes[node] = {"bank_f": (alone.imag / omega).tolist(), "bank_loss_s": np.maximum(alone.real, 0).tolist(),
-                       "extra_f": float(np.mean(extra_c)), "extra_s": float(np.mean(extra.real))}
+                       "extra_f": float(np.mean(extra_c)), "extra_s": float(np.mean(extra.real)) - damping,
+                       "damping_s": damping}
     return nodes, spread
 
 
@@ -513,7 +547,8 @@ def main():
     (folder / "biquad_passive.spice").write_text(passive_biquad((ROOT / "spice" / "biquad.spice").read_text()))
     sizes = bank_sizes((ROOT / "spice" / "filter.spice").read_text())
     values, seconds["passive"] = run(folder, "passive", passive_deck(header, netlist, folder, vdd, vcm, sizes))
-    nodes, extra_spread = node_parameters(values)
+    damped = cell_gm.damped_biquads((ROOT / "spice" / "filter.spice").read_text())
+    nodes, extra_spread = node_parameters(values, damped)
 
     # Run the replica through the SAR's steps
     values, seconds["replica"] = run(folder, "replica", replica_deck(header, netlist, vdd))
@@ -527,9 +562,11 @@ def main():
         "reference_hz": REFERENCE_HZ,
         "cell": cell,
         "nodes": nodes,
+        "damped": damped,
         "buffer": {"gain": buffer_gain, "pole_hz": buffer_pole},
         "replica": {"window_s": PERIOD, "codes": list(REPLICA_CODES), "swing_v": swings,
-                    "offset_swing_v": float(np.mean(offsets))},
+                    "offset_swing_v": float(np.mean(offsets)),
+                    "bank_node": replica_bank_node((ROOT / "spice" / "replica.spice").read_text(), sizes)},
         "divider": divider,
     }
     design = model.build(parameters.save(data, folder / "params.json"))

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from . import cell as cells
 from . import parameters
 from . import replica as replicas
-from .network import CELL_NAMES, Bank, Buffer, Filter, ModelError, Node
+from .network import Bank, Buffer, Filter, ModelError, Node, damped_topology
 
 LINEAR_SWING = 1.5
 
@@ -44,10 +44,12 @@ def build(values):
     reference = values["reference_hz"]
     cell = cells.from_parameters(values["cell"], reference)
     bank = banks(values, reference)
-    nodes = {name: Node(bank[name], node["extra_f"], node["extra_s"]) for name, node in values["nodes"].items()}
-    filter_model = Filter(cells={name: cell for name in CELL_NAMES}, nodes=nodes,
+    nodes = {name: Node(bank[name], node["extra_f"], node["extra_s"], damping_s=node.get("damping_s", 0.0))
+             for name, node in values["nodes"].items()}
+    topology = damped_topology(values.get("damped", []))
+    filter_model = Filter(cells={entry[0]: cell for entry in topology}, nodes=nodes,
                           buffer=Buffer(values["buffer"]["gain"], values["buffer"]["pole_hz"]),
-                          source_ohm=values["source_ohm"])
+                          source_ohm=values["source_ohm"], topology=topology)
 
     divider = values["divider"]
     vin = divider["vinp_v"] - divider["vinn_v"]
@@ -61,7 +63,7 @@ def build(values):
     if len(kept) < 3:
         raise ModelError(f"only {len(kept)} replica swings lie within {LINEAR_SWING} times the threshold")
     replica, error = replicas.fit([code for code, _ in kept], [swing for _, swing in kept], cell.gm, cell.go,
-                                  bank["c1a"].capacitance, simulated["window_s"], vin)
+                                  bank[simulated.get("bank_node", "c1a")].capacitance, simulated["window_s"], vin)
     return Design(values["corner"], filter_model, replica, threshold, error)
 
 

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .network import INDEX, NODES, TOPOLOGY
+from .network import INDEX, NODES
 
 # A cell sources i = g1 v + g3 v^3 + g5 v^5. For v = Re(V e^jwt) the odd terms
 # hold g3 V^3 / 4 + g5 (5/16) |V|^2 V^3 at 3w. For two tones V1 and V2 they hold
@@ -26,7 +26,7 @@ def intermodulation_current(g3, near, far, g5=0.0):
 def _product_output(filter_model, code, frequency, currents):
     """Output at one frequency for a current from each cell's output, carried through the linear network."""
     drive = np.zeros((1, len(NODES)), dtype=complex)
-    for name, _, _, sink, sign_out in TOPOLOGY:
+    for name, _, _, sink, sign_out in filter_model.topology:
         drive[0, INDEX[sink]] += sign_out * currents[name]
     return filter_model.output([frequency], filter_model.solve([frequency], code, drive))[0]
 

@@ -24,6 +24,15 @@ TOPOLOGY = (
     ("bq2_4", "c2b", 1, "c1b", -1),
 )
 CELL_NAMES = tuple(entry[0] for entry in TOPOLOGY)
+BIQUADS = ("bq1", "bq2")
+
+
+def damped_topology(damped):
+    """The cells left where a resistor across node 1 damps the biquads named, in place of cell 2."""
+    unknown = [name for name in damped if name not in BIQUADS]
+    if unknown:
+        raise ModelError(f"no biquad is named {', '.join(unknown)}")
+    return tuple(entry for entry in TOPOLOGY if entry[0] not in {f"{name}_2" for name in damped})
 INDEX = {name: index for index, name in enumerate(NODES)}
 
 
@@ -67,11 +76,12 @@ class Bank:
 
 @dataclass(frozen=True)
 class Node:
-    """A node's passive load: its bank, plus padding, wire loads and what else sits on it."""
+    """A node's passive load: its bank, plus padding, wire loads, a damping resistor and what else sits on it."""
     bank: Bank
     extra_c: float = 0.0
     extra_g: float = 0.0
     scale: float = 1.0
+    damping_s: float = 0.0
 
     def capacitance(self, code):
         return (self.bank.at(code) + self.extra_c) * self.scale
@@ -80,7 +90,7 @@ class Node:
         # Switch and follower losses rise as the square of frequency, as in a series RC.
         s = np.asarray(s, dtype=complex)
         ratio = (np.abs(s) / (2 * math.pi * self.bank.reference_hz)) ** 2
-        return s * self.capacitance(code) + (self.bank.loss_at(code) + self.extra_g) * ratio
+        return s * self.capacitance(code) + (self.bank.loss_at(code) + self.extra_g) * ratio + self.damping_s
 
 
 @dataclass(frozen=True)
@@ -101,9 +111,10 @@ class Filter:
     nodes: dict
     buffer: Buffer = field(default_factory=Buffer)
     source_ohm: float = 0.0
+    topology: tuple = TOPOLOGY
 
     def __post_init__(self):
-        missing = [name for name in CELL_NAMES if name not in self.cells]
+        missing = [entry[0] for entry in self.topology if entry[0] not in self.cells]
         missing += [name for name in NODES[1:] if name not in self.nodes]
         if missing:
             raise ModelError(f"the filter lacks {', '.join(missing)}")
@@ -115,7 +126,7 @@ class Filter:
         matrix = np.zeros((len(s), size, size), dtype=complex)
         for name in NODES[1:]:
             matrix[:, INDEX[name], INDEX[name]] += self.nodes[name].admittance(s, code)
-        for name, source, sign_in, sink, sign_out in TOPOLOGY:
+        for name, source, sign_in, sink, sign_out in self.topology:
             cell = self.cells[name]
             a, b, sign = INDEX[source], INDEX[sink], sign_in * sign_out
             matrix[:, b, b] += cell.output_admittance(s)
@@ -158,7 +169,7 @@ class Filter:
 
     def cell_inputs(self, voltages):
         """Differential input voltage of every cell, by name."""
-        return {name: sign * voltages[:, INDEX[source]] for name, source, sign, _, _ in TOPOLOGY}
+        return {name: sign * voltages[:, INDEX[source]] for name, source, sign, _, _ in self.topology}
 
     def gain_db(self, frequency, code):
         return 20 * np.log10(np.abs(self.response(frequency, code)))
@@ -193,7 +204,7 @@ class Filter:
     def node_capacitance(self, node, code):
         """Everything on a node: the passives and the capacitances of the cells that touch it."""
         total = self.nodes[node].capacitance(code)
-        for name, source, _, sink, _ in TOPOLOGY:
+        for name, source, _, sink, _ in self.topology:
             if source == node:
                 total += self.cells[name].cin
             if sink == node:

@@ -6,6 +6,7 @@ from pathlib import Path
 
 CODES = 32
 NODES = ("c1a", "c2a", "c1b", "c2b")
+DAMPED_NODES = {"bq1": "c1a", "bq2": "c1b"}
 
 
 class ParameterError(ValueError):
@@ -106,7 +107,19 @@ def validate(data):
                                     _not_negative),
             "extra_f": _not_negative(_section(part, "extra_f", path), f"{path}.extra_f"),
             "extra_s": _number(_section(part, "extra_s", path), f"{path}.extra_s"),
+            "damping_s": _not_negative(part.get("damping_s", 0.0), f"{path}.damping_s"),
         }
+
+    # biquads damped by a resistor across node 1 instead of their second cell
+    damped = data.get("damped", [])
+    if not isinstance(damped, list) or any(name not in DAMPED_NODES for name in damped) or len(set(damped)) != len(damped):
+        raise ParameterError(f"damped must list distinct biquads of {', '.join(DAMPED_NODES)}, not {damped!r}")
+    for name, node in DAMPED_NODES.items():
+        resistor = checked["nodes"][node]["damping_s"] > 0
+        if resistor != (name in damped):
+            raise ParameterError(f"nodes.{node}.damping_s must be {'positive' if name in damped else 'zero'} "
+                                 f"where {name} is {'' if name in damped else 'not '}damped by a resistor")
+    checked["damped"] = list(damped)
 
     # buffer
     buffer = _section(data, "buffer", "")
@@ -127,7 +140,10 @@ def validate(data):
         "codes": [int(code) for code in codes],
         "swing_v": _numbers(_section(replica, "swing_v", "replica"), "replica.swing_v", len(codes), _positive),
         "offset_swing_v": _number(_section(replica, "offset_swing_v", "replica"), "replica.offset_swing_v"),
+        "bank_node": replica.get("bank_node", "c1a"),
     }
+    if checked["replica"]["bank_node"] not in NODES:
+        raise ParameterError(f"replica.bank_node names no node: {checked['replica']['bank_node']!r}")
     if len(codes) < 3:
         raise ParameterError("replica.codes needs three codes or more to fit the replica")
 
