@@ -53,8 +53,8 @@ def test_node_capacitance_counts_the_cells_on_it():
     loaded = network.Filter({name: cells.Cell(250e-6, cin=1e-15, cout=10e-15) for name in network.CELL_NAMES},
                             ideal.nodes)
     # node 1: three outputs and two inputs; node 2 of biquad 1: one output and two inputs
-    assert loaded.node_capacitance("c1a", 0) - ideal.node_capacitance("c1a", 0) == pytest.approx(32e-15)
-    assert loaded.node_capacitance("c2a", 0) - ideal.node_capacitance("c2a", 0) == pytest.approx(12e-15)
+    assert loaded.node_capacitance("c1a", 0) - ideal.node_capacitance("c1a", 0) == pytest.approx(32e-15, rel=1e-9, abs=0)
+    assert loaded.node_capacitance("c2a", 0) - ideal.node_capacitance("c2a", 0) == pytest.approx(12e-15, rel=1e-9, abs=0)
 
 
 def test_every_node_two_percent_larger_lowers_the_corner_by_as_much():
@@ -384,8 +384,8 @@ def test_worst_error_needs_pairs():
 
 
 def test_spice_numbers():
-    assert bench.spice_number("2.648p") == pytest.approx(2.648e-12)
-    assert bench.spice_number("101f") == pytest.approx(101e-15)
+    assert bench.spice_number("2.648p") == pytest.approx(2.648e-12, rel=1e-9, abs=0)
+    assert bench.spice_number("101f") == pytest.approx(101e-15, rel=1e-9, abs=0)
     assert bench.spice_number("1meg") == pytest.approx(1e6)
     assert bench.spice_number("1m") == pytest.approx(1e-3)
     assert bench.spice_number("200") == 200
@@ -397,8 +397,9 @@ def test_bank_sizes_follow_the_filter_netlist():
     text = (ROOT / "spice" / "filter.spice").read_text()
     sizes = bench.bank_sizes(text)
     assert set(sizes) == set(parameters.NODES)
-    assert sizes["c1a"][0] == pytest.approx(2.648e-12)
-    assert sizes["c2b"][1] == pytest.approx(115.6e-15)
+    # The high-Q biquad comes first, so its banks are c1a and c2a.
+    assert sizes["c1a"][0] == pytest.approx(3.431e-12, rel=1e-9, abs=0)
+    assert sizes["c2b"][1] == pytest.approx(325.7e-15, rel=1e-9, abs=0)
     with pytest.raises(bench.BenchError):
         bench.bank_sizes(text.replace("c2unit=115.6f", ""))
     with pytest.raises(bench.BenchError):
@@ -594,3 +595,92 @@ def test_transistor_figures_are_read_from_the_run(tmp_path):
     assert linearity.transistor_figure(tmp_path, "hd3", "hd3_dbc") == pytest.approx(-59.29)
     with pytest.raises(linearity.LinearityError):
         linearity.transistor_figure(tmp_path, "im3", "im3_dbc")
+
+
+# damping by a resistor
+def damped_ideal(damped=("bq1", "bq2"), gm=250e-6, resistor_s=None):
+    """The ideal prototype with a resistor of conductance resistor_s across node 1 of each damped biquad."""
+    ideal = network.ideal_filter(gm=gm)
+    topology = network.damped_topology(damped)
+    nodes = {name: dataclasses.replace(node, damping_s=gm if resistor_s is None else resistor_s)
+             if name in [parameters.DAMPED_NODES[biquad] for biquad in damped] else node
+             for name, node in ideal.nodes.items()}
+    return network.Filter({entry[0]: cells.ideal(gm) for entry in topology}, nodes, topology=topology)
+
+
+def test_damped_topology_leaves_out_the_second_cell():
+    names = [entry[0] for entry in network.damped_topology(["bq2"])]
+    assert names == ["bq1_1", "bq1_2", "bq1_3", "bq1_4", "bq2_1", "bq2_3", "bq2_4"]
+    with pytest.raises(network.ModelError):
+        network.damped_topology(["bq3"])
+
+
+def test_a_resistor_of_1_over_gm_damps_as_the_cell_did():
+    frequency = np.geomspace(1e5, 1e8, 40)
+    ideal = network.ideal_filter().response(frequency, 0)
+    for damped in (["bq1"], ["bq2"], ["bq1", "bq2"]):
+        assert np.allclose(damped_ideal(damped).response(frequency, 0), ideal, rtol=1e-9)
+
+
+def test_a_larger_damping_resistor_raises_q():
+    # Q follows Gm R_d: 2% more resistance in the high-Q section peaks the response near its w0.
+    frequency = [1.5865 * 10e6 / (2 * math.pi) * 2 * math.pi]
+    nominal = abs(damped_ideal(["bq2"]).response(frequency, 0)[0])
+    weaker = abs(damped_ideal(["bq2"], resistor_s=250e-6 / 1.02).response(frequency, 0)[0])
+    assert weaker > nominal * 1.005
+
+
+def test_the_damping_resistor_adds_its_thermal_noise():
+    # A noiseless cell with a resistor of 1/Gm gives the same noise as a cell 2 whose
+    # input-referred density is 4kT/Gm, since both put 4kT Gm of current on node 1.
+    kt4 = 4 * 1.380649e-23 * 300.15
+    density = math.sqrt(kt4 / 250e-6)
+    quiet = cells.Cell(250e-6, noise_frequency=(1e3, 1e9), noise_density=(1e-30, 1e-30))
+    loud = cells.Cell(250e-6, noise_frequency=(1e3, 1e9), noise_density=(density, density))
+    ideal = network.ideal_filter()
+    with_cell = network.Filter({name: loud if name == "bq2_2" else quiet for name in network.CELL_NAMES},
+                               ideal.nodes)
+    damped = damped_ideal(["bq2"])
+    damped = network.Filter({name: quiet for name in damped.cells}, damped.nodes, topology=damped.topology)
+    frequency = [1e5, 5e6, 12e6]
+    assert noise.input_density(damped, 0, frequency) == pytest.approx(noise.input_density(with_cell, 0, frequency),
+                                                                      rel=1e-6)
+
+
+def test_parameters_tie_the_damped_biquads_to_their_resistors():
+    data = _parameters()
+    data["damped"] = ["bq2"]
+    with pytest.raises(parameters.ParameterError):
+        parameters.validate(data)
+    data["nodes"]["c1b"]["damping_s"] = 250e-6
+    assert parameters.validate(data)["damped"] == ["bq2"]
+    data["damped"] = ["bq3"]
+    with pytest.raises(parameters.ParameterError):
+        parameters.validate(data)
+    data["damped"] = []
+    with pytest.raises(parameters.ParameterError):
+        parameters.validate(data)
+
+
+def test_the_bench_reads_the_damped_biquads_and_cells_from_the_filter():
+    text = (ROOT / "spice" / "filter.spice").read_text()
+    assert bench.cell_gm.damped_biquads(text) == ["bq1", "bq2"]
+    assert bench.cell_gm.filter_cells(text) == [(1, 1), (1, 3), (1, 4), (2, 1), (2, 3), (2, 4)]
+    undamped = text.replace("biquad_rd", "biquad")
+    assert bench.cell_gm.damped_biquads(undamped) == []
+    assert len(bench.cell_gm.filter_cells(undamped)) == 8
+    with pytest.raises(bench.BenchError):
+        bench.cell_gm.damped_biquads(text.replace("biquad_rd", "biquad_xx", 1))
+
+
+def test_the_replica_bank_is_found_among_the_nodes():
+    sizes = bench.bank_sizes((ROOT / "spice" / "filter.spice").read_text())
+    assert bench.replica_bank_node((ROOT / "spice" / "replica.spice").read_text(), sizes) == "c1b"
+    with pytest.raises(bench.BenchError):
+        bench.replica_bank_node("xca p n cap_bank cfix=1p cunit=1f\n", sizes)
+
+
+def test_passive_biquads_probe_both_sections():
+    text = bench.passive_biquad((ROOT / "spice" / "biquad.spice").read_text())
+    assert text.count("vprobe1p n1p vcm dc 0 ac 0.5") == 2
+    assert "xrdp_1 n1p rdp" in text
