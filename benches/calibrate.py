@@ -15,8 +15,8 @@ LOGIC = ROOT / "build" / "rtl" / "sar_cal_cosim.so"
 
 # bench timing
 RELEASE_NS = 100
-STOP_US = 5.45
-CLOCK_PERIODS = 90
+STOP_US = 5.65
+CLOCK_PERIODS = 94
 TONE_HZ = 1e6
 MIDDLE_CODE = 16
 GROUP_DELAY_BAND_HZ = 7e6
@@ -76,7 +76,7 @@ cadcp outp 0 2p
 cadcn outn 0 2p
 
 .control
-save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xtop.strobe) v(xtop.xcore.rp) v(xtop.xcore.rn)
+save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xtop.strobe) v(xtop.rep_half) v(xtop.xcore.rp) v(xtop.xcore.rn)
 + v(xtop.xcore.vcm) v(xtop.xcore.xfilt.xbq1.n1p) v(xtop.xcore.xfilt.xbq1.n1n) v(xtop.xcore.xfilt.xbq2.n1p)
 + v(xtop.xcore.xfilt.xbq2.n1n) v(xtop.xcore.fp) v(xtop.xcore.fn) i(vdd) i(vref)
 tran 1n {STOP_US}u
@@ -89,8 +89,12 @@ meas tran op_fp find v(xtop.xcore.fp) at=0
 meas tran op_fn find v(xtop.xcore.fn) at=0
 meas tran t_done when v(done)={vdd / 2:g} rise=1
 meas tran t_strobe when v(xtop.strobe)={vdd / 2:g} rise=5
+meas tran t_rounding when v(xtop.strobe)={vdd / 2:g} rise=6
+meas tran t_half_on when v(xtop.rep_half)={vdd / 2:g} rise=1
+meas tran t_half_off when v(xtop.rep_half)={vdd / 2:g} fall=1
 let replica_out = v(xtop.xcore.rp) - v(xtop.xcore.rn)
 meas tran swing find replica_out at=$&t_strobe
+meas tran swing_rounding find replica_out at=$&t_rounding
 let window_start = t_done + 50e-9
 let window_stop = window_start + {1 / TONE_HZ:g}
 meas tran i_vdd avg i(vdd) from=$&window_start to=$&window_stop
@@ -119,6 +123,7 @@ vcalpd cal_pd 0 {cal_pd}
 vreprst rep_rst 0 0
 vrepint rep_int 0 0
 vchop chop 0 0
+vrephalf rep_half 0 0
 vstrobe strobe 0 0
 
 * differential input through the mixer's source resistance
@@ -127,7 +132,8 @@ vinn inn_source 0 dc 1.1 ac 0.5 180
 rinp inp_source inp 200
 rinn inn_source inn 200
 
-xcore inp inn outp outn vref code0 code1 code2 code3 code4 rep_rst rep_int chop strobe cal_pd comp vdd 0 santrimfilter_core
+xcore inp inn outp outn vref code0 code1 code2 code3 code4 rep_rst rep_int chop rep_half strobe cal_pd comp vdd 0
++ santrimfilter_core
 
 * ADC load
 cadcp outp 0 2p
@@ -200,17 +206,23 @@ def check_operating_point(values):
             raise BenchError(f"the operating point is not the running one: {name} = {values[name]:.3f} V")
 
 
+def check_rounding_step(values):
+    if not values["t_strobe"] < values["t_half_on"] < values["t_rounding"] < values["t_half_off"] <= values["t_done"]:
+        raise BenchError("rep_half is not high from after the last bit's strobe through the rounding strobe to done")
+
+
 def main():
     header, netlist, folder, vdd = environment()
 
     print("calibrate: transient with the SAR acting", file=sys.stderr)
     values, _ = ngspice(folder, "transient", transient_deck(header, netlist, vdd))
     needed = ["op_vcm", "op_n1p_a", "op_n1n_a", "op_n1p_b", "op_n1n_b", "op_fp", "op_fn", "t_done", "t_strobe",
-              "swing", "i_vdd", "i_vref"] + [f"level{bit}" for bit in range(5)]
+              "t_rounding", "t_half_on", "t_half_off", "swing", "swing_rounding", "i_vdd", "i_vref"] + [f"level{bit}" for bit in range(5)]
     missing = [name for name in needed if name not in values]
     if missing:
         raise BenchError(f"the transient measured nothing for {', '.join(missing)}")
     check_operating_point(values)
+    check_rounding_step(values)
     code = sum(logic_level(values[f"level{bit}"], vdd, f"code{bit}") << bit for bit in range(5))
 
     print(f"calibrate: code {code}, AC sweeps", file=sys.stderr)
@@ -222,6 +234,7 @@ def main():
     print(f"code = {code}")
     print(f"done_us = {values['t_done'] * 1e6:.4f}")
     print(f"replica_swing_v = {values['swing']:.4f}")
+    print(f"replica_swing_rounding_v = {values['swing_rounding']:.4f}")
     print(f"f3db_mhz = {measure.f3db(frequency, trimmed) / 1e6:.4f}")
     print(f"f3db_untrimmed_mhz = {measure.f3db(frequency, untrimmed) / 1e6:.4f}")
     print(f"gd_dev_pct = {measure.group_delay_deviation_pct(frequency, trimmed, GROUP_DELAY_BAND_HZ):.3f}")

@@ -23,9 +23,11 @@ vcalpd cal_pd vdd 0
 vreprst rep_rst 0 0
 vrepint rep_int 0 0
 vchop chop 0 0
+vrephalf rep_half 0 0
 vstrobe strobe 0 0
 
-xcore inp inn outp outn vref code0 code1 code2 code3 code4 rep_rst rep_int chop strobe cal_pd comp vdd 0 santrimfilter_core
+xcore inp inn outp outn vref code0 code1 code2 code3 code4 rep_rst rep_int chop rep_half strobe cal_pd comp vdd 0
++ santrimfilter_core
 
 * ADC load
 cadcp outp 0 2p

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import model  # noqa: E402
 from model import cell as cells  # noqa: E402
 from model import distortion, noise, parameters  # noqa: E402
+from model import replica as replicas  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import calibrate  # noqa: E402
@@ -359,14 +360,15 @@ rref vref_source vref 100
 * logic lines through 100 ohm, stepped as the SAR steps them, calibration powered up
 {chr(10).join(lines)}
 rcalpd 0 cal_pd 100
+rhalf 0 half 100
 
 * reference, divider and two replicas, the second with both inputs on vcm
 xbias vdd vdd vdd vdd vdd vdd vdd ib8 ib9 vdd vdd vdd vdd 0 bias_ref
 xdiv vref vcm vinp vinn vcmr vthp vthn 0 ref_divider
-xrep vinp vinn vcm vcmr rst int chop cal_pd ib9 rp rn d0 d1 d2 d3 d4 vdd 0 replica
+xrep vinp vinn vcm vcmr rst int chop half cal_pd ib9 rp rn d0 d1 d2 d3 d4 vdd 0 replica
 xcmp rp rn vthp vthn strobe cal_pd comp compb vdd 0 comparator
 cwcmp comp 0 5f
-xzero vcm vcm vcm vcmr rst int chop cal_pd ib8 zp zn z0 z1 z2 z3 z4 vdd 0 replica
+xzero vcm vcm vcm vcmr rst int chop half cal_pd ib8 zp zn z0 z1 z2 z3 z4 vdd 0 replica
 
 .control
 save v(rp) v(rn) v(zp) v(zn)
@@ -566,7 +568,8 @@ def main():
 
     # Predict the trim and the filter's figures
     trim = design.trim()
-    print(f"trim_code = {trim.code}")
+    print(f"model_trim_code = {trim.code}")
+    print(f"model_crossing_code = {replicas.continuous_code(design.replica, design.threshold):.3f}")
     print(f"f3db_trimmed_mhz = {trim.f3db_hz / 1e6:.4f}")
     print(f"noise_uv = {noise.integrated(design.filter, 12, 100e3, 10e6, temp) * 1e6:.2f}")
     print(f"hd3_dbc = {distortion.dbc(distortion.hd3(design.filter, 12, 0.25, 1e6)):.2f}")

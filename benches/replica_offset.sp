@@ -32,6 +32,7 @@ rint int_source int 100
 vchop chop_source 0 pwl(0 0 {tfirst + period/2} 0 {tfirst + period/2 + 1n} {vdd} {tfirst + 3*period} {vdd}
 + {tfirst + 3*period + 1n} 0)
 rchop chop_source chop 100
+rhalf 0 half 100
 vstrobe strobe_source 0 pwl(0 0 {tfirst + period} 0 {tfirst + period + 1n} {vdd} {tfirst + 2*period} {vdd}
 + {tfirst + 2*period + 1n} 0 {tsecond + period} 0 {tsecond + period + 1n} {vdd})
 rstrobe strobe_source strobe 100
@@ -41,7 +42,7 @@ xbias vdd vdd vdd vdd vdd vdd vdd vdd ib9 vdd vdd vdd vdd 0 bias_ref
 xdiv vref vcm vinp vinn vcmr vthp vthn 0 ref_divider
 
 * replica with both inputs on the vinp tap
-xrep vinp vinp vcm vcmr rst int chop cal_pd ib9 rp rn d0 d1 d2 d3 d4 vdd 0 replica
+xrep vinp vinp vcm vcmr rst int chop half cal_pd ib9 rp rn d0 d1 d2 d3 d4 vdd 0 replica
 
 * comparator and its load
 xcmp rp rn vthp vthn strobe cal_pd comp compb vdd 0 comparator

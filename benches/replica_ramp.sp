@@ -36,6 +36,7 @@ rint int_source int 100
 vchop chop_train 0 pulse(0 {vdd} {twin + period/2} 1n 1n {3*period - 1n} {4*period} 5)
 vchoplate chop_source chop_train pulse(0 {vdd} {tlate + period/2} 1n 1n {3*period - 1n} 1 1)
 rchop chop_source chop 100
+rhalf 0 half 100
 vstrobe strobe_train 0 pulse(0 {vdd} {twin + period} 1n 1n {period - 1n} {4*period} 5)
 vstrobelate strobe_source strobe_train pulse(0 {vdd} {tlate + period} 1n 1n {period - 1n} 1 1)
 rstrobe strobe_source strobe 100
@@ -47,7 +48,7 @@ xdiv vref vcm vinp vinn vcmr vthp vthn 0 ref_divider
 * replica on its own supply branch
 vrepsup vdd vdd_replica 0
 vib9 ib9 ib9_replica 0
-xrep vinp vinn vcm vcmr rst int chop cal_pd ib9_replica rp rn d0 d1 d2 d3 d4 vdd_replica 0 replica
+xrep vinp vinn vcm vcmr rst int chop half cal_pd ib9_replica rp rn d0 d1 d2 d3 d4 vdd_replica 0 replica
 
 * comparator and its load
 xcmp rp rn vthp vthn strobe cal_pd comp compb vdd 0 comparator

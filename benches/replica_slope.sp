@@ -28,6 +28,7 @@ rrst rst_source rst 100
 vint int_source 0 pulse(0 {vdd} {trst + 4*period} 1n 1n {2*period - 1n} 1 1)
 rint int_source int 100
 rchop 0 chop 100
+rhalf 0 half 100
 rstrobe 0 strobe 100
 
 * reference, ib9 only, other outputs tied off as in the top level
@@ -36,7 +37,7 @@ xdiv vref vcm vinp vinn vcmr vthp vthn 0 ref_divider
 
 * replica with the comparator as its load
 vib9 ib9 ib9_replica 0
-xrep vinp vinn vcm vcmr rst int chop cal_pd ib9_replica rp rn d0 d1 d2 d3 d4 vdd 0 replica
+xrep vinp vinn vcm vcmr rst int chop half cal_pd ib9_replica rp rn d0 d1 d2 d3 d4 vdd 0 replica
 xcmp rp rn vthp vthn strobe cal_pd comp compb vdd 0 comparator
 cwcmp comp 0 5f
 

@@ -51,8 +51,9 @@ cadcn outn vss 2p
 vrst rst 0 0
 vint int 0 {vdd}
 vchop chop 0 0
+vhalf half 0 0
 vpd pd 0 0
-xrep vcm vcm vcm vcmr rst int chop pd b10 rp rn d0 d1 d2 d3 d4 vdd vss replica
+xrep vcm vcm vcm vcmr rst int chop half pd b10 rp rn d0 d1 d2 d3 d4 vdd vss replica
 
 * common-mode breaks on node 1, vcmfb to cmg in gm1, gm2 and gm4
 vc11 xf.xbq1.xgm1.cmg xf.xbq1.xgm1.vcmfb dc 0 ac 0

@@ -14,11 +14,11 @@ MARKS = {
     "linearity": (".. linearity tables written by doc/model_tables.py", ".. end of the linearity tables"),
 }
 TERM_NAMES = {
-    "quantisation": "Quantisation (code below the crossing)",
-    "comparator_offset": "Comparator offset",
-    "replica_offset": "Replica cell offset after chopping",
-    "replica_vs_filter": "Replica against filter (Gm and banks)",
-    "divider_ratio": "Divider ratio",
+    "filter_cells": "Filter cells (Gm and node capacitance)",
+    "replica_cell": "Replica cell (Gm, banks and offset after chopping)",
+    "divider": "Divider ratio",
+    "comparator": "Comparator offset",
+    "quantisation": "Quantisation (nearest code)",
 }
 
 

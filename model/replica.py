@@ -18,7 +18,9 @@ class Replica:
 
     swing = Gm (T - loss) vin / C(code), reduced by the droop through go, plus the
     offset left after chopping. `loss` is the part of the window that the switches
-    take (their delay, the tap dips and the charge at the swap).
+    take (their delay, the tap dips and the charge at the swap). With `half` the
+    rounding step's trial capacitor, one bank unit, is added: half a step of the
+    two banks.
     """
     gm: float
     go: float
@@ -31,11 +33,17 @@ class Replica:
     bank_scale: float = 1.0
     offset_swing: float = 0.0
 
-    def capacitance(self, code):
-        return self.banks * interpolate(self.bank, code) * self.bank_scale + self.extra_c
+    @property
+    def half_unit(self):
+        """Half a step of the replica's banks, as their mean step over the codes."""
+        return 0.5 * self.banks * (self.bank[-1] - self.bank[0]) / (len(self.bank) - 1) * self.bank_scale
 
-    def swing(self, code):
-        capacitance = self.capacitance(code)
+    def capacitance(self, code, half=False):
+        capacitance = self.banks * interpolate(self.bank, code) * self.bank_scale + self.extra_c
+        return capacitance + self.half_unit if half else capacitance
+
+    def swing(self, code, half=False):
+        capacitance = self.capacitance(code, half)
         leak = self.go * self.window / capacitance
         droop = 1.0 if leak == 0 else -math.expm1(-leak) / leak
         return self.gm * (self.window - self.loss) * self.vin / capacitance * droop + self.offset_swing
@@ -67,18 +75,25 @@ def fit(codes, swings, gm, go, bank, window, vin, banks=2):
 
 
 def sar_search(decide, bits=BITS):
-    """MSB-first search that keeps each trial bit for which decide(trial code) is true."""
+    """MSB-first search, then one rounding comparison.
+
+    Each trial bit is kept while decide(trial code, False) is true. The code found is
+    then raised by one, short of the last code, if decide(code, True) is still true,
+    True standing for the half unit added to the replica.
+    """
     code = 0
     for bit in reversed(range(bits)):
         trial = code | 1 << bit
-        if decide(trial):
+        if decide(trial, False):
             code = trial
+    if decide(code, True) and code < (1 << bits) - 1:
+        code += 1
     return code
 
 
 def trim_code(replica, threshold, comparator_offset=0.0):
-    """Code that the calibration ends on: the last one whose swing still exceeds the threshold."""
-    return sar_search(lambda code: replica.swing(code) > threshold + comparator_offset)
+    """Code that the calibration ends on: the one nearest the crossing of the swing and the threshold."""
+    return sar_search(lambda code, half: replica.swing(code, half) > threshold + comparator_offset)
 
 
 def continuous_code(replica, threshold, comparator_offset=0.0):

@@ -22,7 +22,7 @@ DIES = 1000
 SEED = 1
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 SPREAD_CODE = 12
-TERMS = ("quantisation", "comparator_offset", "replica_offset", "replica_vs_filter", "divider_ratio")
+TERMS = ("filter_cells", "replica_cell", "divider", "comparator", "quantisation")
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 SAMPLE = re.compile(r"_sample_(\d+)$")
@@ -146,7 +146,12 @@ def draw(spreads, generator):
 
 
 def trim_die(design, die):
-    """Trimmed code and -3 dB frequency of one die, and the share of its error from each term (relative)."""
+    """Trimmed code and -3 dB frequency of one die, and the share of its error from each term (relative).
+
+    Each mismatch term is taken alone against the nominal die's crossing, unquantised, and
+    quantisation against the die's own crossing. The nominal crossing's error, the corner's
+    systematic error, is in none of them, so every correction is counted once.
+    """
     nominal = design.filter
     threshold = design.threshold
     centre = replicas.continuous_code(design.replica, threshold)
@@ -164,12 +169,11 @@ def trim_die(design, die):
         return filter_model.f3db(replicas.continuous_code(replica, limit, offset)) / reference - 1
 
     terms = {
+        "filter_cells": alone(filter_model=filter_die),
+        "replica_cell": alone(replica=replica_die),
+        "divider": alone(limit=threshold_die),
+        "comparator": alone(offset=die.comparator_offset),
         "quantisation": f3db / unquantised - 1,
-        "comparator_offset": alone(offset=die.comparator_offset),
-        "replica_offset": alone(replica=replace(design.replica, offset_swing=replica_die.offset_swing)),
-        "replica_vs_filter": alone(replica=replace(replica_die, offset_swing=design.replica.offset_swing),
-                                   filter_model=filter_die),
-        "divider_ratio": alone(limit=threshold_die),
     }
     return code, f3db, terms
 

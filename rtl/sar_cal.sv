@@ -9,6 +9,7 @@ module sar_cal (
     output logic       rep_int,
     output logic       chop,
     output logic       strobe,
+    output logic       rep_half,
     output logic       cal_pd,
     output logic       done
 );
@@ -27,6 +28,7 @@ module sar_cal (
     state_t     state;
     logic [5:0] wait_count;
     logic [2:0] bit_index;
+    logic       rounding;
 
     // Sequence the search on the rising edge
     always_ff @(posedge clk or negedge rst_n) begin
@@ -34,10 +36,12 @@ module sar_cal (
             state      <= WAIT;
             wait_count <= '0;
             bit_index  <= 3'd4;
+            rounding   <= 1'b0;
             code       <= 5'b10000;
             rep_rst    <= 1'b0;
             rep_int    <= 1'b0;
             strobe     <= 1'b0;
+            rep_half   <= 1'b0;
             cal_pd     <= 1'b1;
             done       <= 1'b0;
         end else begin
@@ -69,19 +73,31 @@ module sar_cal (
                     state <= DECIDE;
                 end
 
-                // Keep the trial bit while the replica still exceeds the threshold
                 DECIDE: begin
-                    strobe          <= 1'b0;
-                    code[bit_index] <= comp;
-                    if (bit_index == 3'd0) begin
-                        state  <= HOLD;
-                        cal_pd <= 1'b1;
-                        done   <= 1'b1;
+                    strobe <= 1'b0;
+
+                    // Round up while the found code plus half a unit still exceeds the threshold
+                    if (rounding) begin
+                        if (comp && code != 5'd31) begin
+                            code <= code + 5'd1;
+                        end
+                        state    <= HOLD;
+                        rep_half <= 1'b0;
+                        cal_pd   <= 1'b1;
+                        done     <= 1'b1;
+
+                    // Keep the trial bit while the replica still exceeds the threshold
                     end else begin
-                        state                  <= RESET;
-                        rep_rst                <= 1'b1;
-                        code[bit_index - 3'd1] <= 1'b1;
-                        bit_index              <= bit_index - 3'd1;
+                        code[bit_index] <= comp;
+                        state           <= RESET;
+                        rep_rst         <= 1'b1;
+                        if (bit_index == 3'd0) begin
+                            rounding <= 1'b1;
+                            rep_half <= 1'b1;
+                        end else begin
+                            code[bit_index - 3'd1] <= 1'b1;
+                            bit_index              <= bit_index - 3'd1;
+                        end
                     end
                 end
 

@@ -274,22 +274,47 @@ def test_replica_fit_recovers_its_parts():
     assert error < 1e-8
 
 
-def test_sar_finds_every_code_of_a_monotone_replica():
-    for target in range(32):
-        assert replicas.sar_search(lambda code: code <= target) == target
+def _threshold_at(replica, crossing):
+    """The threshold that the replica's swing meets at a fractional code."""
+    return replica.swing(crossing)
+
+
+def test_half_unit_is_half_a_step_of_the_two_banks():
     replica = _replica()
-    for target in range(31):
-        threshold = (replica.swing(target) + replica.swing(target + 1)) / 2
-        assert replicas.trim_code(replica, threshold) == target
-        assert target < replicas.continuous_code(replica, threshold) < target + 1
-    assert replicas.trim_code(replica, 0.5 * replica.swing(31)) == 31
-    assert replicas.trim_code(replica, 2 * replica.swing(0)) == 0
+    assert replica.half_unit == pytest.approx(0.05e-12, rel=1e-12)
+    assert replica.capacitance(12, half=True) == pytest.approx(replica.capacitance(12.5), rel=1e-12)
+    assert _replica(bank_scale=1.1).half_unit == pytest.approx(0.055e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("crossing, code", [(12.3, 12), (12.7, 13), (30.9, 31), (-0.2, 0), (12.45, 12),
+                                            (12.55, 13), (0.7, 1), (31.6, 31), (33.0, 31)])
+def test_search_rounds_to_the_nearest_code(crossing, code):
+    replica = _replica()
+    threshold = _threshold_at(replica, crossing)
+    assert replicas.continuous_code(replica, threshold) == pytest.approx(crossing, abs=1e-5)
+    assert replicas.trim_code(replica, threshold) == code
+
+
+def test_sar_search_steps_and_rounding():
+    for found in range(32):
+        for above in (False, True):
+            trials = []
+
+            def decide(code, half):
+                trials.append((code, half))
+                return above if half else code <= found
+
+            expected = min(found + 1, 31) if above else found
+            assert replicas.sar_search(decide) == expected
+            assert len(trials) == 6 and trials[-1] == (found, True)
+            assert not any(half for _, half in trials[:5])
 
 
 def test_comparator_offset_moves_the_code_down():
     replica = _replica()
-    threshold = (replica.swing(12) + replica.swing(13)) / 2
+    threshold = _threshold_at(replica, 12.2)
     step = replica.swing(12) - replica.swing(13)
+    assert replicas.trim_code(replica, threshold) == 12
     assert replicas.trim_code(replica, threshold, comparator_offset=step) == 11
     assert replicas.trim_code(replica, threshold, comparator_offset=-step) == 13
 
@@ -526,7 +551,7 @@ def test_a_die_without_mismatch_trims_as_the_nominal_die():
     code, f3db, terms = trim_yield.trim_die(design, trim_yield.draw(_spreads(), generator))
     assert (code, f3db) == (design.trim().code, design.trim().f3db_hz)
     assert all(terms[name] == pytest.approx(0, abs=1e-9) for name in trim_yield.TERMS if name != "quantisation")
-    assert 0 <= terms["quantisation"] < 0.05
+    assert abs(terms["quantisation"]) < 0.025
 
 
 def test_terms_carry_the_sign_of_their_cause():
@@ -534,12 +559,21 @@ def test_terms_carry_the_sign_of_their_cause():
     still = trim_yield.draw(_spreads(), np.random.default_rng(1))
     # A comparator that needs more swing stops on a lower code: less capacitance, a higher corner.
     _, _, terms = trim_yield.trim_die(design, dataclasses.replace(still, comparator_offset=5e-3))
-    assert terms["comparator_offset"] > 0
+    assert terms["comparator"] > 0
     _, _, terms = trim_yield.trim_die(design, dataclasses.replace(still, comparator_offset=-5e-3))
-    assert terms["comparator_offset"] < 0
+    assert terms["comparator"] < 0
     # A faster replica cell trims to more capacitance, which slows the filter.
     _, _, terms = trim_yield.trim_die(design, dataclasses.replace(still, replica_gm=1.02))
-    assert terms["replica_vs_filter"] == pytest.approx(1 / 1.02 - 1, abs=2e-3)
+    assert terms["replica_cell"] == pytest.approx(1 / 1.02 - 1, abs=2e-3)
+    assert terms["filter_cells"] == pytest.approx(0, abs=1e-12)
+    # Faster filter cells raise the corner at the same code, and the replica does not see them.
+    faster = {name: 1.02 for name in still.cell_gm}
+    _, _, terms = trim_yield.trim_die(design, dataclasses.replace(still, cell_gm=faster))
+    assert terms["filter_cells"] == pytest.approx(0.02, rel=0.25)
+    assert terms["replica_cell"] == pytest.approx(0, abs=1e-12)
+    # A larger divider ratio needs more swing, so the search stops on less capacitance.
+    _, _, terms = trim_yield.trim_die(design, dataclasses.replace(still, divider_ratio=1.01))
+    assert terms["divider"] > 0
 
 
 def test_corner_run_counts_its_dies():

@@ -12,8 +12,9 @@ endpackage
 
 module cal_model (
     input  logic [1:0] kind,
-    input  logic [4:0] crossing,
+    input  int         crossing,
     input  logic [4:0] code,
+    input  logic       rep_half,
     input  logic       strobe,
     input  logic       cal_pd,
     output logic       comp
@@ -31,10 +32,15 @@ module cal_model (
         decision = 1'bx;
     end
 
-    // Replica above threshold while the trial code is at most the crossing
+    // Replica above threshold while the trial code, plus half a code with rep_half, lies below the crossing
+    // The crossing is given in hundredths of a code, so that a case can sit just either side of a half step.
     always @(posedge strobe) begin
         if (cal_pd === 1'b0) begin
-            decision <= #(DECIDE_NS) (code <= crossing);
+            if (rep_half !== 1'b0 && rep_half !== 1'b1) begin
+                decision <= #(DECIDE_NS) 1'bx;
+            end else begin
+                decision <= #(DECIDE_NS) (100 * int'(code) + (rep_half ? 50 : 0) < crossing);
+            end
         end
     end
 

@@ -8,8 +8,9 @@ module sar_bench;
 
     localparam real PERIOD_NS = 50.0;
     localparam int  WAIT_PERIODS = 64;
-    localparam int  STEPS = 5;
-    localparam int  DONE_EDGE = 84;
+    localparam int  BITS = 5;
+    localparam int  STEPS = BITS + 1;
+    localparam int  DONE_EDGE = 88;
     localparam int  LAST_EDGE = DONE_EDGE + 20;
     localparam int  RESET_PERIODS = 4;
 
@@ -17,10 +18,10 @@ module sar_bench;
     logic       rst_n = 1'b0;
     logic       comp;
     logic [4:0] code;
-    logic       rep_rst, rep_int, chop, strobe, cal_pd, done;
+    logic       rep_rst, rep_int, chop, strobe, rep_half, cal_pd, done;
 
     logic [1:0] kind = CROSSING;
-    logic [4:0] crossing = '0;
+    int         crossing = 0;
 
     int    errors = 0;
     string label = "start";
@@ -35,6 +36,7 @@ module sar_bench;
     logic       rep_rst_at[0:LAST_EDGE];
     logic       rep_int_at[0:LAST_EDGE];
     logic       strobe_at [0:LAST_EDGE];
+    logic       rep_half_at[0:LAST_EDGE];
     logic       cal_pd_at [0:LAST_EDGE];
     logic       done_at   [0:LAST_EDGE];
     logic       chop_first[0:LAST_EDGE];
@@ -53,6 +55,7 @@ module sar_bench;
         .rep_int(rep_int),
         .chop   (chop),
         .strobe (strobe),
+        .rep_half(rep_half),
         .cal_pd (cal_pd),
         .done   (done)
     );
@@ -61,6 +64,7 @@ module sar_bench;
         .kind    (kind),
         .crossing(crossing),
         .code    (code),
+        .rep_half(rep_half),
         .strobe  (strobe),
         .cal_pd  (cal_pd),
         .comp    (comp)
@@ -83,6 +87,7 @@ module sar_bench;
                 rep_rst_at[edge_count]  = rep_rst;
                 rep_int_at[edge_count]  = rep_int;
                 strobe_at[edge_count]   = strobe;
+                rep_half_at[edge_count] = rep_half;
                 cal_pd_at[edge_count]   = cal_pd;
                 done_at[edge_count]     = done;
                 chop_second[edge_count] = chop;
@@ -99,7 +104,7 @@ module sar_bench;
     end
 
     // Catch changes away from the clock edges that the sampling would miss
-    always @(code, rep_rst, rep_int, strobe, cal_pd, done) begin
+    always @(code, rep_rst, rep_int, strobe, rep_half, cal_pd, done) begin
         if (rst_n === 1'b1 && $realtime != rise_time) begin
             fail($sformatf("an output other than chop moved at %0.1f ns, off a rising edge", $realtime));
         end
@@ -113,26 +118,28 @@ module sar_bench;
 
     // Outputs while rst_n is low
     task automatic check_reset(input string when);
-        if (cal_pd !== 1'b1 || done !== 1'b0 || rep_int !== 1'b0 || strobe !== 1'b0 || chop !== 1'b0) begin
-            fail($sformatf("%s, cal_pd %b done %b rep_int %b strobe %b chop %b instead of 1 0 0 0 0",
-                           when, cal_pd, done, rep_int, strobe, chop));
+        if (cal_pd !== 1'b1 || done !== 1'b0 || rep_int !== 1'b0 || strobe !== 1'b0 || chop !== 1'b0
+            || rep_half !== 1'b0) begin
+            fail($sformatf("%s, cal_pd %b done %b rep_int %b strobe %b chop %b rep_half %b instead of 1 0 0 0 0 0",
+                           when, cal_pd, done, rep_int, strobe, chop, rep_half));
         end
     endtask
 
     // Hold reset, clear the record and release a quarter period after a rising edge
-    task automatic start(input string name, input logic [1:0] comparator, input int crossing_code);
+    task automatic start(input string name, input logic [1:0] comparator, input int crossing_hundredths);
         rst_n = 1'b0;
         repeat (RESET_PERIODS) @(posedge clk);
         label = name;
         check_reset($sformatf("in reset after %0d clock periods", RESET_PERIODS));
         kind = comparator;
-        crossing = 5'(crossing_code);
+        crossing = crossing_hundredths;
         edge_count = 0;
         for (int period = 0; period <= LAST_EDGE; period++) begin
             code_at[period]     = 'x;
             rep_rst_at[period]  = 1'bx;
             rep_int_at[period]  = 1'bx;
             strobe_at[period]   = 1'bx;
+            rep_half_at[period] = 1'bx;
             cal_pd_at[period]   = 1'bx;
             done_at[period]     = 1'bx;
             chop_first[period]  = 1'bx;
@@ -148,14 +155,14 @@ module sar_bench;
         #1 check_reset($sformatf("1 ns after rst_n fell, %0.1f ns after edge %0d", offset_ns, at_edge));
     endtask
 
-    // Trial code of a step for a search that ends on the given code
+    // Trial code of a bit step for a search whose bit steps end on the given code
     function automatic logic [4:0] trial(input int step, input logic [4:0] final_code);
-        int position = STEPS - 1 - step;
+        int position = BITS - 1 - step;
         return ((final_code >> (position + 1)) << (position + 1)) | (5'd1 << position);
     endfunction
 
     // Judge the recorded calibration once edge LAST_EDGE has passed
-    task automatic finish(input logic [4:0] expected);
+    task automatic finish(input logic [4:0] found, input logic [4:0] expected);
         int strobes;
         int first_done;
         int period;
@@ -242,13 +249,26 @@ module sar_bench;
                 fail($sformatf("window %0d has strobe %b during it and %b after its closing edge, not 0 then 1",
                                step + 1, strobe_at[period], strobe_at[period + 1]));
             end
-            if (step < STEPS && code_at[period] !== trial(step, expected)) begin
+            if (step < BITS && code_at[period] !== trial(step, found)) begin
                 fail($sformatf("window %0d tried code %b, not %b", step + 1, code_at[period],
-                               trial(step, expected)));
+                               trial(step, found)));
+            end
+            if (step == BITS && code_at[period] !== found) begin
+                fail($sformatf("the rounding window tried code %b, not the found code %b", code_at[period], found));
             end
             if (code_at[period + 1] !== code_at[period]) begin
                 fail($sformatf("code moved from %b to %b on the strobe of window %0d", code_at[period],
                                code_at[period + 1], step + 1));
+            end
+        end
+
+        // Check the half unit, high from the reset before the rounding window until done
+        if (windows == STEPS) begin
+            for (period = 0; period <= LAST_EDGE; period++) begin
+                if (rep_half_at[period] !== (period >= window_open[BITS] - 1 && period < DONE_EDGE)) begin
+                    fail($sformatf("rep_half is %b in period %0d", rep_half_at[period], period));
+                    break;
+                end
             end
         end
 
@@ -266,38 +286,63 @@ module sar_bench;
             fail($sformatf("%0d strobes, not %0d", strobes, STEPS));
         end
 
-        $display("%s: code %b, done on edge %0d, %0d windows, %0d errors so far", label, code_at[DONE_EDGE],
+        $display("%s: code %0d, done on edge %0d, %0d windows, %0d errors so far", label, code_at[DONE_EDGE],
                  first_done, windows, errors);
     endtask
 
     initial begin
-        // Every crossing
-        for (int crossing_code = 0; crossing_code < 32; crossing_code++) begin
-            start($sformatf("crossing %0d", crossing_code), CROSSING, crossing_code);
-            finish(5'(crossing_code));
+        // Crossings a third of a code either side of every code
+        for (int code_value = 0; code_value < 32; code_value++) begin
+            start($sformatf("crossing %0d.30", code_value), CROSSING, 100 * code_value + 30);
+            finish(5'(code_value), 5'(code_value));
+            start($sformatf("crossing %0d.70", code_value), CROSSING, 100 * code_value + 70);
+            finish(5'(code_value), 5'(code_value < 31 ? code_value + 1 : 31));
         end
+
+        // Crossings near a half step, beyond both ends, and one exactly half a step up
+        start("crossing just below 12.5", CROSSING, 1245);
+        finish(5'd12, 5'd12);
+        start("crossing just above 12.5", CROSSING, 1255);
+        finish(5'd12, 5'd13);
+        start("crossing at 12.5", CROSSING, 1250);
+        finish(5'd12, 5'd12);
+        start("crossing just above 0.5", CROSSING, 51);
+        finish(5'd0, 5'd1);
+        start("crossing just below 30.5", CROSSING, 3049);
+        finish(5'd30, 5'd30);
+        start("crossing at 30.9", CROSSING, 3090);
+        finish(5'd30, 5'd31);
+        start("crossing at -0.2", CROSSING, -20);
+        finish(5'd0, 5'd0);
+        start("crossing at 33", CROSSING, 3300);
+        finish(5'd31, 5'd31);
 
         // A comparator that never trips and one that always trips
         start("comparator stuck low", STUCK_LOW, 0);
-        finish(5'd0);
+        finish(5'd0, 5'd0);
         start("comparator stuck high", STUCK_HIGH, 0);
-        finish(5'd31);
+        finish(5'd31, 5'd31);
 
-        // rst_n falling in the wait, in a window after the chop and with the strobe high
-        start("aborted in the wait", CROSSING, 21);
+        // rst_n falling in the wait, in a window after the chop, with the strobe high and in the rounding window
+        start("aborted in the wait", CROSSING, 2140);
         abort(30, 10.0);
-        start("restart after the wait", CROSSING, 10);
-        finish(5'd10);
+        start("restart after the wait", CROSSING, 1030);
+        finish(5'd10, 5'd10);
 
-        start("aborted in window 3", CROSSING, 21);
+        start("aborted in window 3", CROSSING, 2160);
         abort(73, 30.0);
-        start("restart after window 3", CROSSING, 6);
-        finish(5'd6);
+        start("restart after window 3", CROSSING, 660);
+        finish(5'd6, 5'd7);
 
-        start("aborted with the strobe high", CROSSING, 5);
+        start("aborted with the strobe high", CROSSING, 520);
         abort(67, 5.0);
-        start("restart after the strobe", CROSSING, 27);
-        finish(5'd27);
+        start("restart after the strobe", CROSSING, 2720);
+        finish(5'd27, 5'd27);
+
+        start("aborted in the rounding window", CROSSING, 1980);
+        abort(85, 30.0);
+        start("restart after the rounding window", CROSSING, 1990);
+        finish(5'd19, 5'd20);
 
         $display("errors = %0d", errors);
         $finish;

@@ -10,14 +10,14 @@ module sar_reset;
     localparam int  RESET_PERIODS = 10;
     localparam int  LIMIT_PERIODS = 200;
     localparam int  HOLD_PERIODS = 10;
-    localparam logic [4:0] CROSSING_CODE = 5'b10110;
+    localparam int  CROSSING = 2260;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
     logic       comp;
     logic       model_comp;
     logic [4:0] code;
-    logic       rep_rst, rep_int, chop, strobe, cal_pd, done;
+    logic       rep_rst, rep_int, chop, strobe, rep_half, cal_pd, done;
 
     int unknowns = 0;
     int edges = 0;
@@ -32,14 +32,16 @@ module sar_reset;
         .rep_int(rep_int),
         .chop   (chop),
         .strobe (strobe),
+        .rep_half(rep_half),
         .cal_pd (cal_pd),
         .done   (done)
     );
 
     cal_model model (
         .kind    (cal_model_pkg::CROSSING),
-        .crossing(CROSSING_CODE),
+        .crossing(CROSSING),
         .code    (code),
+        .rep_half(rep_half),
         .strobe  (strobe),
         .cal_pd  (cal_pd),
         .comp    (model_comp)
@@ -54,18 +56,18 @@ module sar_reset;
     // Count unknown output bits at every clock edge once reset has been asserted
     always @(clk) begin
         if (counting) begin
-            logic [10:0] outputs;
+            logic [11:0] outputs;
             int found;
-            outputs = {done, cal_pd, strobe, chop, rep_int, rep_rst, code};
+            outputs = {rep_half, done, cal_pd, strobe, chop, rep_int, rep_rst, code};
             found = 0;
-            for (int bit_number = 0; bit_number < 11; bit_number++) begin
+            for (int bit_number = 0; bit_number < 12; bit_number++) begin
                 if (outputs[bit_number] !== 1'b0 && outputs[bit_number] !== 1'b1) begin
                     found++;
                 end
             end
             if (found > 0) begin
-                $display("unknown at %0.1f ns: code %b rep_rst %b rep_int %b chop %b strobe %b cal_pd %b done %b",
-                         $realtime, code, rep_rst, rep_int, chop, strobe, cal_pd, done);
+                $display("unknown at %0.1f ns: code %b rep_rst %b rep_int %b chop %b strobe %b rep_half %b cal_pd %b done %b",
+                         $realtime, code, rep_rst, rep_int, chop, strobe, rep_half, cal_pd, done);
             end
             unknowns += found;
             edges++;
