@@ -47,7 +47,7 @@ First review
      - serious
      - Threshold ratio 3.00 half a node step below Gm T/C_rep (3.03).
      - f3db_trimmed at ss_hot; sar_bench
-     - Threshold ratio exactly 3 by unit counts in the divider. sar_bench ends on the crossing code for every code from 0 to 31 (0 errors, CI run). The model's SAR leaves +0.9% to +1.7% of mean quantisation error at the four corners (``make yield``).
+     - Threshold ratio exactly 3 by unit counts in the divider. The model's five-step SAR left +0.9% to +1.7% of mean quantisation error at the four corners (``make yield``), because the search ends below the crossing. The SAR now rounds with a half-unit trial capacitor in the replica alone (sar_cal and replica notes). sar_bench ends on the nearest code for crossings either side of every half step and at both ends (0 errors, ``signoff sim``), and the calibrate bench at tt ends on code 12 at 10.032 MHz, as before. ``make yield`` has not been rerun with the rounding.
    * - R6
      - With 0.1 V of replica input, 1 mV of cell offset moves f3db by 1%, and the offset keeps integrating during the hold.
      - serious

@@ -70,8 +70,19 @@ charge at the swap) and ``C_x`` (wires, switch junctions, the comparator's
 input) are fitted to the replica's simulated swings. Only swings within 1.5
 times the threshold are fitted, because the cell compresses beyond its linear
 range (by 3% at code 0 at ff_cold). The SAR tries each bit from the MSB and
-keeps it while swing(trial) > vthp - vthn + offset, so it stops on the last
-code whose swing still exceeds the threshold.
+keeps it while swing(trial) > vthp - vthn + offset, so the bit steps stop on
+the last code whose swing still exceeds the threshold. It then rounds, as the
+circuit does. The swing is taken once more at the code found with the half
+unit added::
+
+    C_rep(code, half) = 2 C1a_bank(code) + C_x + C_half,   C_half = (C1a_bank(31) - C1a_bank(0)) / 31
+
+and the code is raised by one, up to 31, if that swing still exceeds the
+threshold. C_half is one mean C1a unit, half a mean step of the two banks, and
+it scales with the replica bank's mismatch. The model bench prints
+``model_trim_code``, the code of this search at the corner, and
+``model_crossing_code``, the fractional code where the swing meets the
+threshold, to be set beside the calibrate bench's code.
 
 For distortion, each cell's input phasor V, and for two tones V1 and V2, give
 the currents::
@@ -216,11 +227,14 @@ Trimmed -3 dB, calibrate (MHz)   10.032   9.781    10.157   9.943
 ================================ ======== ======== ======== ========
 
 The calibrate figures are those of the last whole sign-off run in CI (the
-README's results). The model trims to the same code at tt and ss_hot and one
-code lower at ss_cold and ff_cold. At ff_cold its unquantised code is 26.97,
-so a swing 0.1% higher would give 27. At ss_cold it is 3.68, and the
-transistor SAR's decision on code 4 there is not explained by the model. Note
-that the model's trim is no row. The row compares the filter at fixed codes.
+README's results). Both the model's trim and the calibrate codes in this table
+come from the five-step search, which ends below the crossing. The model
+trims to the same code at tt and ss_hot and one code lower at ss_cold and
+ff_cold. At ff_cold its unquantised code is 26.97 and at ss_cold 3.68, so the
+rounding search of the model gives 27 and 4 from the same crossings, the
+codes on which the transistor SAR ended there. The model bench has not been
+rerun with the rounding search. Note that the model's trim is no row. The row
+compares the filter at fixed codes.
 
 Yield
 -----
@@ -243,14 +257,26 @@ taken from those samples and from nothing else:
 
 Each die draws every filter cell's Gm, every node, the replica cell's Gm, the
 replica bank, the divider ratio and both offsets, with seed 1 at every corner.
-The SAR then picks its code and the filter gives its -3 dB frequency. The
-residual error is split by trimming the nominal filter with one term at a time
-and the unquantised code, as a share of the nominal die's unquantised figure.
-The replica-against-filter term takes the die's own filter cells and nodes
-with the replica's Gm and bank. The quantisation term is the die's own figure
-at its code against its unquantised code. Because the SAR stops below the crossing, this term lies
-between 0 and one step and is not centred. The systematic term is the nominal
-die, unquantised, against 10 MHz.
+The SAR then picks its code, with the rounding step, and the filter gives its
+-3 dB frequency. The residual error is split into the terms below. Each
+mismatch term trims the nominal die with that one term changed, at the
+unquantised code, as a share of the nominal die's unquantised figure.
+
+=============== ================================================================
+Term            What is changed
+=============== ================================================================
+Filter cells    the die's filter cells' Gm and node capacitances, with the
+                nominal replica, so the replica cannot follow them
+Replica cell    the die's replica Gm, replica bank and offset after chopping
+Divider         the die's threshold ratio
+Comparator      the die's comparator offset (sigma and mean)
+Quantisation    the die's own figure at its code against its unquantised code
+Systematic      the nominal die, unquantised, against 10 MHz
+=============== ================================================================
+
+Each correction is counted once. The threshold ratio and the padding move
+only the systematic term, and the rounding only the quantisation term, which
+now lies within plus or minus half a step and is centred.
 
 .. yield tables written by doc/model_tables.py
 
@@ -313,8 +339,13 @@ Total, from 10 MHz                      +1.53 / 2.99  +0.50 / 2.91  +3.58 / 3.19
 
 The histogram is written by ``doc/plot_trim_histogram.py`` from the same run.
 
-The tables above come from one ``make yield`` run (JOBS=2) on the committed
-circuit with the drawn gm_cell. It took 22 minutes of wall time and 40 minutes
+The tables above and the histogram come from the five-step search, with the
+earlier split, in which the replica and the filter cells were one term and the
+replica offset another. ``make yield`` has not been rerun with the rounding
+search and the split above, so the quantisation means of +0.9% to +1.7% in
+the table are those of the search that ends below the crossing. The tables
+were made by one ``make yield`` run (JOBS=2) on the committed circuit with the
+drawn gm_cell. It took 22 minutes of wall time and 40 minutes
 of CPU time, nearly all of it in ngspice. The model's 1000 dies took about
 30 s a corner.
 

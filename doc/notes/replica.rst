@@ -9,7 +9,66 @@ the replica switches and two C1a banks in parallel on ``p`` and ``n``. During
 a calibration step the bank is reset for one clock period, integrates the
 0.180 V between vinp and vinn for exactly one period with a chop swap in the
 middle, and is compared with vthp - vthn when the window closes. The
-calibration sequence is described in the architecture's Calibration section.
+calibration sequence is described in the architecture's Calibration section
+and in the SAR note.
+
+Half-unit trial capacitor
+-------------------------
+
+The replica holds one more C1a unit a side beside its two banks, switched in
+by ``half`` (``rep_half`` at the top level) for the SAR's rounding step only.
+Because the replica's step is two C1a units a side, one from each bank, this
+unit is half a step at every code, whatever the code's own step in percent
+(2.2% of the frequency near code 12, 3.0% near code 2). The SAR compares the
+replica at the code it found plus this unit, and raises the code by one if
+the replica still exceeds the threshold, so the code ends nearest the
+crossing. The filter's banks have no such unit, and the divider's threshold
+ratio and the nodes' padding are not changed by it.
+
+The unit is drawn exactly as a bit of cap_bank: a cap_mim_m3_1 of the bank
+unit a side on ``p`` and ``n``, each with a bottom-plate nfet switch of one
+unit finger to vss, both driven by a local buffer of two inverters from
+``half``, with the same gate and bottom-plate wire loads. Its side and finger
+are taken from the replica's own ``cunit`` parameter, which also sizes both
+banks, so a later rescale of the C1a unit carries the half unit with it.
+While ``half`` is low the unit hangs on ``p`` and ``n`` through its open
+switch, as every off bit of the banks does.
+
+=================== ==================================================
+Port                Function
+=================== ==================================================
+``vinp``, ``vinn``  integrated input from the divider
+``vcm``             filter common mode, parks the cell inputs between windows
+``vcmr``            replica output common mode, and bank reset level
+``rst``             bank reset
+``int``             integration window
+``chop``            swaps the cell's input and output at mid-window
+``half``            adds the half-unit trial capacitor
+``pd``              powers the replica cell down
+``ib``              bias current from bias_ref
+``p``, ``n``        bank, to the comparator
+``d0`` to ``d4``    trim code
+=================== ==================================================
+
+In the calibrate bench at tt (``signoff sim signoff/santrimfilter.toml
+calibrate --corner tt --samples 0``, schematic blocks with the drawn gm_cell
+extracted), the transient deck rerun by hand with one more measure gave the
+replica swings below at the strobes. The calibration found code 12.
+
+=============================== ========== ==================
+Strobe                          Code       Swing (V)
+=============================== ========== ==================
+3 (bit 2)                       12         0.5343
+5 (bit 0)                       13         0.5216
+6 (rounding, ``half`` high)     12 + half  0.5273
+=============================== ========== ==================
+
+The half unit lowered the swing by 7.0 mV, 55% of the 12.7 mV step from
+code 12 to 13, against 51% expected from the capacitance alone. The 0.5 mV
+difference has not been traced. Swings read at the strobe's edge move by
+about 0.5% with the time step (model note), 2.7 mV here, so this run cannot
+separate the two. If the difference is real, it moves the rounding point by
+about 0.05 of a step, or 0.1% of the frequency.
 
 Two testbenches check the replica outside the sign-off rows. Both drive the
 logic lines through 100 ohm with 1 ns edges, take vref at 1.20 V through
@@ -21,7 +80,7 @@ Testbench                 What it runs
 ``replica_ramp``          bias_ref, ref_divider, the replica and the comparator
                           from a 1 us ramp of the supply and of vref, with
                           cal_pd falling on the first clock edge after the ramp,
-                          the 64-period wait, the five steps of a calibration,
+                          the 64-period wait, the five bit steps of a calibration,
                           and one more step 3 us after the first
 ``replica_slope``         the same blocks at a steady supply, the bank reset
                           for four periods, then ``int`` held for two periods
@@ -67,7 +126,7 @@ lift it to vcmr. At tt this works and the first step matches the late one to
 0.06%. At ff_cold the start-up clamp of the cell overshoots the common mode
 by 60 mV, which costs nothing in the swing. At ss_cold the bank is still 78 mV
 low when the first window opens, and its common mode needs about five steps
-to converge, so the five steps of a calibration end 15%, 13%, 9%, 5% and 2%
+to converge, so the five bit steps of a calibration end 15%, 13%, 9%, 5% and 2%
 below the late step. Every trial decision at ss_cold is therefore made on a
 swing that is too small.
 

@@ -5,31 +5,50 @@ Design
 ------
 
 ``sar_cal`` sets the trim code with one successive-approximation search at
-start-up. It runs on the 20 MHz bench clock and is co-simulated in the
-calibrate bench through ``sar_cal_cosim``. Every output is a register, so
-nothing glitches into the replica switches or the comparator.
+start-up and rounds it to the nearest code. It runs on the 20 MHz bench clock
+and is co-simulated in the calibrate bench through ``sar_cal_cosim``. Every
+output is a register, so nothing glitches into the replica switches or the
+comparator.
+
+The five bit steps keep each trial bit while the replica's swing exceeds the
+threshold, so they end on the last code below the crossing. A sixth step then
+compares the replica at that code with half a unit of replica capacitance
+added (``rep_half``, one C1a unit a side, see the replica note). If the
+replica still exceeds the threshold, the crossing lies more than half a step
+above the code found, and the code is raised by one, never past 31. The
+result is the code nearest the crossing, and the quantisation error is plus
+or minus half a step at every code. The divider's threshold ratio is not
+involved in the rounding.
 
 Edges below are counted as rising edges of ``clk`` after ``rst_n`` rises,
-edge 1 being the first. Each of the five steps takes four periods.
+edge 1 being the first. Each of the six steps takes four periods, so a
+calibration takes 64 + 24 periods (4.4 us).
 
 =============================== ==================================================
 Edge                            Action
 =============================== ==================================================
 1                               ``cal_pd`` falls, ``rep_rst`` rises, the wait starts
-65 + 4s (s = 0 to 4)            ``rep_rst`` falls, ``rep_int`` rises (window opens)
+65 + 4s (s = 0 to 5)            ``rep_rst`` falls, ``rep_int`` rises (window opens)
 falling edge after 65 + 4s      ``chop`` rises (mid-window swap)
 66 + 4s                         ``rep_int`` falls and ``strobe`` rises
-68 + 4s                         ``strobe`` falls, the trial bit takes ``comp``
-falling edge after 68 + 4s      ``chop`` falls (steps 1 to 4)
-84                              last bit set, ``cal_pd`` and ``done`` rise
+68 + 4s (s = 0 to 4)            ``strobe`` falls, the trial bit takes ``comp``
+falling edge after 68 + 4s      ``chop`` falls (steps 1 to 5)
+84                              ``rep_half`` rises with ``rep_rst``
+88                              the code is raised by one if ``comp`` is high and
+                                the code is below 31, ``rep_half`` falls,
+                                ``cal_pd`` and ``done`` rise
 =============================== ==================================================
 
 The first trial is 10000. At edge 68 + 4s of steps 1 to 4 the next lower bit
 is set and ``rep_rst`` rises again, so the bank is reset for the period
-before every window. The comparator output is read two periods after the
-strobe, well after the comparator's 10 ns decision. Note that ``chop``
-stays high after the fifth window, while the replica is powered down and its
-bank is open.
+before every window. At edge 84 the last bit is decided and the bank is reset
+with the code found and ``rep_half`` high, so the half unit is reset together
+with the bank. ``rep_half`` stays high through the rounding window and the
+strobe, and falls only with ``done``, so the bank charge is not disturbed
+while the comparator decides. The comparator output is read two periods
+after the strobe, well after the comparator's 10 ns decision. Note that
+``chop`` stays high after the sixth window, while the replica is powered down
+and its bank is open.
 
 ``rst_n`` low resets every register at once, whatever the clock does. The
 SAR has no reset synchroniser, so ``rst_n`` must rise away from a rising
@@ -46,6 +65,7 @@ Port                  Direction Function
 ``rep_int``           out       integration window, one period
 ``chop``              out       swaps the replica cell's input and output
 ``strobe``            out       comparator strobe, rising on the closing edge
+``rep_half``          out       adds the replica's half-unit trial capacitor, high from edge 84 to 88
 ``cal_pd``            out       powers the replica cell and the comparator down, high in reset and after done
 ``done``              out       high once the code is held
 ===================== ========= ==============================================
@@ -56,6 +76,7 @@ Register        Bits   Function
 ``state``       3      WAIT, RESET, INTEGRATE, STROBE, DECIDE, HOLD
 ``wait_count``  6      periods of the wait, 0 to 63
 ``bit_index``   3      bit under trial, 4 down to 0
+``rounding``    1      set for the sixth (rounding) step
 =============== ====== ===============================================
 
 Testbench
@@ -63,40 +84,54 @@ Testbench
 
 ``tests/sar/sar_bench.sv`` drives ``sar_cal`` against a calibration model
 (``tests/sar/cal_model.sv``) with a 20 MHz clock. The model's replica
-crosses the threshold at a chosen code K. When ``strobe`` rises, the model
-samples ``code`` and, 5 ns later, sets ``comp`` high if the trial code is at
-most K (more capacitance gives a lower swing). Its ``comp`` is unknown (X)
-while ``cal_pd`` is high and until the first decision, so a SAR that reads
-``comp`` outside a step ends on an unknown code.
+crosses the threshold at a chosen point X, given in hundredths of a code.
+When ``strobe`` rises, the model samples ``code`` and ``rep_half`` and, 5 ns
+later, sets ``comp`` high if the trial code, plus 0.5 while ``rep_half`` is
+high, lies below X (more capacitance gives a lower swing). Its ``comp`` is
+unknown (X) while ``cal_pd`` is high and until the first decision, and also
+when ``rep_half`` is unknown at the strobe, so a SAR that reads ``comp``
+outside a step ends on an unknown code.
+
+The expected code of a crossing X is the nearest code, limited to 0 and 31,
+with a crossing exactly half-way going down. The bit steps must try the
+codes of a search that ends on the code below X (0 when X is below 0).
 
 The testbench releases ``rst_n`` a quarter period after a rising edge and
-records every output in each of the first 104 periods. ``chop`` is recorded in
+records every output in each of the first 108 periods. ``chop`` is recorded in
 both halves of each period. It then judges the record. These calibrations
 are run:
 
-* every crossing K from 0 to 31 (K = 0 never trips, K = 31 always trips);
+* X = K + 0.30 and X = K + 0.70 for every code K from 0 to 31, which must end
+  on K and on K + 1 (31 for K = 31);
+* X = 12.45, 12.50 and 12.55 (just below, at and just above half a step, ending
+  on 12, 12 and 13), 0.51 (1), 30.49 (30), 30.90 (31), -0.20 (0) and 33.00 (31);
 * a comparator stuck low and one stuck high, which must end on 00000 and 11111;
 * ``rst_n`` falling 10 ns after edge 30 (in the wait), 30 ns after edge 73
-  (in window 3, after the chop) and 5 ns after edge 67 (``strobe`` high),
-  each followed by a full calibration on another K.
+  (in window 3, after the chop), 5 ns after edge 67 (``strobe`` high) and
+  30 ns after edge 85 (in the rounding window, ``rep_half`` high), each
+  followed by a full calibration on another X.
 
 For each calibration the testbench checks:
 
 * ``rep_rst`` high and no window or strobe in periods 1 to 64, and the first
   window opening on edge 65;
-* five windows, each exactly one period long, with ``rep_rst`` high in the
+* six windows, each exactly one period long, with ``rep_rst`` high in the
   period before it and low during it;
 * ``chop`` low as the window opens and rising on the falling edge inside it,
   and never rising outside a window;
-* ``strobe`` rising on the edge that closes each window, and five strobes in all;
-* the trial code of each window, and the code held from the window to its strobe;
-* ``cal_pd`` low from edge 1 until done, and ``done`` rising on edge 84
+* ``strobe`` rising on the edge that closes each window, and six strobes in all;
+* the trial code of each bit window, the code found in the rounding window,
+  and the code held from the window to its strobe;
+* ``rep_half`` high from the period before the rounding window until edge 88
+  and low in every other period;
+* ``cal_pd`` low from edge 1 until done, and ``done`` rising on edge 88
   together with ``cal_pd``, both then held;
-* the final code K, held for 20 periods after done;
+* the expected code, held for 20 periods after done;
 * every output other than ``chop`` changing only on a rising edge, and
   ``chop`` only on a falling edge;
-* ``cal_pd`` high and ``done``, ``rep_int``, ``strobe`` and ``chop`` low
-  1 ns after ``rst_n`` falls, and again after four clock periods in reset.
+* ``cal_pd`` high and ``done``, ``rep_int``, ``strobe``, ``chop`` and
+  ``rep_half`` low 1 ns after ``rst_n`` falls, and again after four clock
+  periods in reset.
 
 Each failed check prints a line that begins with ``FAIL`` and names the
 calibration. The last figure is ``errors``, the number of failed checks.
@@ -106,15 +141,16 @@ Reset test
 
 ``tests/sar/sar_reset.sv`` starts the clock with ``rst_n`` unknown, pulls
 ``rst_n`` low at 10 ns and keeps ``comp`` unknown (X) while ``rst_n`` is low.
-After ten clock periods it releases ``rst_n`` and runs one calibration on
-the model (K = 10110) to ``done`` and ten periods beyond. At every clock
-edge, rising and falling, from the reset edge on, it reads the value that
-each output held since the previous edge and counts every unknown (X or Z)
-bit of ``code``, ``rep_rst``, ``rep_int``, ``chop``, ``strobe``, ``cal_pd``
-and ``done``. Because the first count is taken before any clock edge has
-acted in reset, a reset that is not asynchronous shows up as unknowns. The
-figure is ``unknowns``. If ``done`` does not rise within 200 periods, the
-test prints why and ends without the figure, so the row fails.
+After ten clock periods it releases ``rst_n`` and runs one calibration on the
+model (X = 22.60, so the search finds 22 and rounds to 23) to ``done`` and ten
+periods beyond. At every clock edge, rising and falling, from the reset edge
+on, it reads the value that each output held since the previous edge and
+counts every unknown (X or Z) bit of ``code``, ``rep_rst``, ``rep_int``,
+``chop``, ``strobe``, ``rep_half``, ``cal_pd`` and ``done``. Because the first
+count is taken before any clock edge has acted in reset, a reset that is not
+asynchronous shows up as unknowns. The figure is ``unknowns``. If ``done``
+does not rise within 200 periods, the test prints why and ends without the
+figure, so the row fails.
 
 Running
 -------
@@ -139,18 +175,18 @@ with the small cases in ``tests/cases/sar_run/``.
 Results
 -------
 
-The figures below come from the two ``signoff sim`` commands above. The whole
-``signoff run`` of the configuration in CI on 2026-12-24 gave the same 0 errors
-and 0 unknowns, and caught the planted fault below.
+The figures below come from
+``signoff sim signoff/santrimfilter.toml sar_bench sar_reset --out build/new/sar``
+on the rounding search. The whole ``signoff run`` was not rerun.
 
-========== ================= ====== ==============================
-Row        Limit             Figure CPU time (user + system)
-========== ================= ====== ==============================
-sar_bench  0 errors          0      1.6 s (37 calibrations)
-sar_reset  0 unknowns        0      1.3 s (206 clock edges)
-========== ================= ====== ==============================
+========== ================= ====== ====================================
+Row        Limit             Figure CPU time (user + system, by hand)
+========== ================= ====== ====================================
+sar_bench  0 errors          0      0.4 s (78 calibrations)
+sar_reset  0 unknowns        0      0.2 s (214 clock edges)
+========== ================= ====== ====================================
 
-Every calibration ended on its expected code with ``done`` on edge 84.
+Every calibration ended on its expected code with ``done`` on edge 88.
 
 Planted fault
 -------------
@@ -158,6 +194,9 @@ Planted fault
 ``tests/faults/sar_chop_on_rising_edge.patch`` clocks the ``chop`` register
 on the rising edge. ``chop`` then stays low through every window and rises
 on its closing edge, so the replica cell's offset is no longer cancelled.
+The patch was regenerated for the rounding search. Applied to a copy of the
+RTL (``git apply --check`` passes with no offset), it makes sar_bench report
+1341 errors through ``tests/sar/run.py bench``. On the five-step search,
 ``signoff run signoff/santrimfilter.toml --only faults`` caught it on
-sar_bench with 523 errors. Run alone, that check first runs every row of the
-specification on a clean copy, so it is not a quick run.
+sar_bench with 523 errors. That check was not rerun here, because it first
+runs every row of the specification on a clean copy.

@@ -103,47 +103,35 @@ removal checks of the asynchronous reset count as setup and hold.
 Results
 -------
 
-From ``signoff sim signoff/santrimfilter.toml sar_flow --out /tmp/flow-run``,
-which met all three rows. ``make sar_flow`` gave the same figures.
+From ``make sar_flow`` on the SAR with its rounding step, which meets all
+three rows. The ``signoff sim`` bench was not rerun on it.
 
 =================== ============ =========== ==========================================
 Figure              Value        Limit       Set by
 =================== ============ =========== ==========================================
 violations          0            at most 0   0 DRC, 0 antenna (nets and pins)
-setup_slack_ns      12.0266 ns   at least 0  slow, chop register to the chop output
-hold_slack_ns       0.1785 ns    at least 0  fast, state[3] to state[2]
+setup_slack_ns      12.0336 ns   at least 0  slow, chop register to the chop output
+hold_slack_ns       0.1868 ns    at least 0  fast, done register to itself
 =================== ============ =========== ==========================================
 
 ====== ============ ===========
 Corner Setup (ns)   Hold (ns)
 ====== ============ ===========
-slow   12.0266      0.8193
-fast   13.8740      0.1785
+slow   12.0336      0.7969
+fast   13.8749      0.1868
 ====== ============ ===========
 
 The worst setup path is the half-cycle path from the falling-edge chop register
 to its output port, which has half the period less the 10 ns output delay.
-The worst hold path is a direct register-to-register step of the state machine.
+The worst hold path is a direct register-to-register step, here the hold of
+``done``.
 
-================================== ======= ============
-Cells of the routed block          Count   Area (um2)
-================================== ======= ============
-Registers                          25      630.60
-Combinational cells and inverters  57      404.14
-Timing repair buffers              19      180.17
-Clock buffers                      4       78.83
-Tap cells                          46      57.56
-Total without fill                 151     1351.30
-================================== ======= ============
+Yosys maps the RTL to 116 cells of 1290 um2, with 27 registers (the rounding
+step adds ``rep_half`` and ``rounding``). The flow reports a design area of
+1618 um2 at 40% utilization of the core. The tools used 152.3 s of CPU.
 
-The die is 67.61 um square (4571 um2), and the core of 3390 um2 is 40% used.
-Yosys maps the RTL to 87 cells of 1066 um2, and the flow adds the taps and
-the clock, port and repair buffers.
-
-The sign-off run took 1 min 51 s of wall time and 150.8 s of CPU (140.5 s
-user, 10.3 s system), of which the script reports 148.8 s for the flow and the
-timing and antenna sessions. ``make sar_flow`` took 1 min 53 s and 151.8 s of
-CPU. Both ran while other jobs shared the machine.
+The five-step SAR gave 12.0266 ns of setup and 0.1785 ns of hold slack, with
+87 cells of 1066 um2 after Yosys and 151 cells of 1351 um2 routed, without fill.
 
 Notes on the RTL
 ----------------

@@ -59,9 +59,7 @@ ss_hot and ff_cold bound the RC spread that the trim must cover, and ss_cold set
 
 ## Calibration
 
-Raise rst_n with clk running. The SAR powers up the replica and the comparator (cal_pd falls) and holds the replica bank in reset for 64 periods (3.2 us), which covers the reference's start-up and the replica's settling. It then runs five steps of four periods, MSB first, starting from code 10000. In each step the replica bank is reset to vcmr, the replica cell integrates vinp - vinn = 0.18 V onto two copies of the C1a bank for exactly one period, its input and output connections are swapped at mid-window (chopping, so the cell's offset cancels), and the comparator is strobed on the edge that closes the window. A replica swing above vthp - vthn = 0.54 V means Gm/C is too high, so the trial bit is kept. After the fifth step the code is held, cal_pd rises and done rises, 84 periods (4.2 us) after rst_n.
-
-The threshold ratio of 3.00 lies half a node step below Gm T / C_rep at the typical code, so the search leaves an error of plus or minus half a step.
+Raise rst_n with clk running. The SAR powers up the replica and the comparator (cal_pd falls) and holds the replica bank in reset for 64 periods (3.2 us), which covers the reference's start-up and the replica's settling. It then runs five bit steps of four periods, MSB first, starting from code 10000, and one rounding step. In each step the replica bank is reset to vcmr, the replica cell integrates vinp - vinn = 0.18 V onto two copies of the C1a bank for exactly one period, its input and output connections are swapped at mid-window (chopping, so the cell's offset cancels), and the comparator is strobed on the edge that closes the window. A replica swing above vthp - vthn = 0.54 V means Gm/C is too high, so the trial bit is kept. The bit steps end on the last code below the crossing. The rounding step repeats the comparison at that code with a half-unit trial capacitor (one C1a unit a side) added to the replica alone, and raises the code by one, up to 31, if the swing still exceeds the threshold. The code is then the nearest one to the crossing, within plus or minus half a step at every code. After the sixth step the code is held, cal_pd rises and done rises, 88 periods (4.4 us) after rst_n.
 
 | Edge of clk after rst_n rises | Action |
 |---|---|
@@ -156,7 +154,7 @@ The swing of the replica is proportional to Gm/C, so an error in the swing, as a
 | Comparator offset | no correction | 1.354 mV sigma, threshold sampled on capacitors | 0.25% sigma | schematic, CI run (comparator, 30 samples) |
 | Replica cell offset | unchopped residue -34.3 to +7.6 mV | chopped residue +0.10 to +0.34 mV | 0.02% sigma | extracted, CI run (replica_offset, 5 samples) |
 | Divider threshold ratio | no correction | 3.000 nominal, 0.38% sigma | 0.38% sigma | model testbench, 10 samples |
-| Quantisation, the SAR stops below the crossing | no correction | half a node step on average, 2.24% steps at tt | +1.22% mean, 0.71% sigma | model |
+| Quantisation | the five-step SAR stops below the crossing: +1.22% mean, 0.71% sigma (model, tt) | the SAR rounds to the nearest code, within half a 2.24% step at tt | not rerun with rounding | model |
 | Replica against filter, Gm (1.10% sigma a cell) and banks (under 0.01%) | | | 2.82% sigma | model, from cell_gm and model samples |
 | Systematic, nominal die unquantised | | | +0.23% (tt), -1.08% (ss_cold), +1.78% (ss_hot), -0.55% (ff_cold) | model |
 | Total from 10 MHz | 7.0 to 12.3 MHz untrimmed | | +1.53% mean, 2.99% sigma at tt | model |
