@@ -231,9 +231,10 @@ README's results). Both the model's trim and the calibrate codes in this table
 come from the five-step search, which ends below the crossing. The model
 trims to the same code at tt and ss_hot and one code lower at ss_cold and
 ff_cold. At ff_cold its unquantised code is 26.97 and at ss_cold 3.68, so the
-rounding search of the model gives 27 and 4 from the same crossings, the
-codes on which the transistor SAR ended there. The model bench has not been
-rerun with the rounding search. Note that the model's trim is no row. The row
+rounding search of the model gives 27 and 4 from the same crossings. The
+transistor circuit with the rounding search ends on 27 and 5 (sar_cal note),
+so at ss_cold its crossing lies above 4.5, about one code above the model's.
+The model bench has not been rerun with the rounding search. Note that the model's trim is no row. The row
 compares the filter at fixed codes.
 
 Yield

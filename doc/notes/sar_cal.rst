@@ -188,6 +188,37 @@ sar_reset  0 unknowns        0      0.2 s (214 clock edges)
 
 Every calibration ended on its expected code with ``done`` on edge 88.
 
+Calibration with rounding
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The whole circuit was calibrated with the rounding search by
+``signoff sim signoff/santrimfilter.toml calibrate --corner CORNER --samples 0``
+(schematic blocks with the drawn gm_cell extracted). The five-step figures at
+tt come from the same command on the five-step search, and those at the
+other corners from the last whole sign-off run in CI.
+
+======== =============== =============== ================= =================
+Corner   Five-step code  Rounding code   Five-step f3db    Rounding f3db
+======== =============== =============== ================= =================
+tt       12              12              10.032 MHz        10.032 MHz
+ss_cold  4               5               9.781 MHz         9.503 MHz
+ss_hot   2               2               10.157 MHz        10.157 MHz
+ff_cold  27              27              9.943 MHz         9.943 MHz
+======== =============== =============== ================= =================
+
+``done`` now rises at 4.462 us in the bench, 0.2 us later than before, and
+every other figure of the bench at tt is unchanged. At ss_cold the replica
+still exceeded the threshold at code 4 with the half unit added, so its
+crossing lies between 4.5 and 5, and the code was raised to 5. The filter
+at that crossing would sit between 9.503 and 9.642 MHz, so the transistor
+circuit's systematic error at ss_cold is -3.6% to -5.0%, against -1.08% in the
+model, whose crossing there is 3.68 (model note). The five-step search hid
+this by ending a code below the crossing. The filter now lands at 9.503 MHz,
+0.03% inside the 9.5 MHz limit of f3db_trimmed. The padding of the filter
+nodes is to be re-centred on the new cell, and the threshold ratio and the
+padding were left as they are here, so the ss_cold margin stays open until
+then.
+
 Planted fault
 -------------
 
