@@ -206,6 +206,24 @@ ss_hot   2               2               10.157 MHz        10.157 MHz
 ff_cold  27              27              9.943 MHz         9.943 MHz
 ======== =============== =============== ================= =================
 
+The five mismatch samples of the row f3db_trimmed_mismatch
+(``signoff sim signoff/santrimfilter.toml calibrate --corner tt --samples 5 -j 2``)
+are the same dies as in the filter note's mismatch run, whose figures come
+from the five-step search.
+
+======== =============== =============== ================= =================
+Sample   Five-step code  Rounding code   Five-step f3db    Rounding f3db
+======== =============== =============== ================= =================
+1        11              12              10.360 MHz        10.116 MHz
+2        12              12              10.369 MHz        10.369 MHz
+3        12              13              10.185 MHz        9.952 MHz
+4        11              11              10.125 MHz        10.125 MHz
+5        12              13              9.939 MHz         9.712 MHz
+======== =============== =============== ================= =================
+
+The row is met with 9.712 to 10.369 MHz. Three of the five dies round up,
+and their mean moves from 10.196 to 10.055 MHz.
+
 ``done`` now rises at 4.462 us in the bench, 0.2 us later than before, and
 every other figure of the bench at tt is unchanged. At ss_cold the replica
 still exceeded the threshold at code 4 with the half unit added, so its

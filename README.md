@@ -50,6 +50,8 @@ Every figure below comes from the whole `signoff run` of both configurations on 
 | replica_residue_chopped and _unchopped (project rows, stretch), 5 samples | reported | +0.10 to +0.34 mV chopped, -34.3 to +7.6 mV unchopped | | reported |
 | cell_excess_phase (gm_cell configuration), 10 MHz | at most 0.2 deg | 0.153 deg (ss_hot) | 0.084 | met |
 
+The SAR has since been changed to round to the nearest code, and the whole run above has not been repeated on it. The calibrate bench alone with the rounding search (`signoff sim`, each corner and the five mismatch samples) ends on the same codes at tt, ss_hot and ff_cold. At ss_cold it ends on code 5 at 9.503 MHz, and the five samples lie between 9.712 and 10.369 MHz. sar_bench and sar_reset give 0 and 0, and the routed SAR has 0 violations with 12.034 ns of setup and 0.187 ns of hold slack (`make sar_flow`). The SAR note has the details.
+
 model_f3db compares the Python model, built from block benches at the same corner, with the transistor filter. The SAR rows come from Icarus and from the OpenROAD flow on sky130hd. At the bias that bias_ref gives at ss_hot (2.12 uA) the cell's excess phase in place is 0.362 degree, above the plan's 0.2 (model bench of the same run, pending). The datasheet (`doc/datasheet.md`) gives every row with its source, the trim errors and the model's yield.
 
 The gm_cell configuration (`signoff/gm_cell.toml`) ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, 13531 um2, and both of its planted faults caught. The santrimfilter configuration ends SIGNOFF OPEN: the only row that fails is noise, which is on the pending list, and both of its planted faults are caught. That whole `.ci/run` took 19 min 49 s on 8 cores (101 min 33 s of user CPU, 61 s of system), including the package installs. One calibrate run on the drawn cell takes about 4 minutes of wall time while the other benches share the machine.

@@ -79,8 +79,8 @@ Every row of the specification, with its limit. "Worst" is the worst corner, "tt
 | Row | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
 | f3db_trimmed_tt | 9.5 to 10.5 MHz | 10.032 MHz (code 12) | | extracted, CI run | met |
-| f3db_trimmed | 9.5 to 10.5 MHz | 10.032 MHz | 9.781 MHz (ss_cold, code 4) | extracted, CI run | met |
-| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 9.939 to 10.369 MHz | 10.369 MHz (sample 2) | extracted, CI run | met |
+| f3db_trimmed | 9.5 to 10.5 MHz | 10.032 MHz | 9.503 MHz (ss_cold, code 5) | extracted, signoff sim calibrate at each corner | met |
+| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 9.712 to 10.369 MHz | 10.369 MHz (sample 2) | extracted, signoff sim calibrate | met |
 | f3db_untrimmed, middle code (stretch) | reported | 9.165 MHz | 6.999 (ss_hot) to 12.263 MHz (ff_cold) | extracted, CI run | reported |
 | group_delay, DC to 7 MHz | at most 8% | 2.061% | 3.102% (ss_hot) | extracted, CI run | met |
 | replica_swing | at least 0.5 V | 0.522 V | 0.510 V (ss_cold) | extracted, CI run | met |
@@ -120,15 +120,15 @@ The plot is written by `doc/plot_corners.py` from the calibrate testbench of the
 
 ## Frequency before and after trim
 
-Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capacitors, so it spreads from 7.0 to 12.3 MHz over the corners at the middle code. After trim every corner lands within 9.5 to 10.5 MHz.
+Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capacitors, so it spreads from 7.0 to 12.3 MHz over the corners at the middle code. After trim every corner lands within 9.5 to 10.5 MHz. The trimmed figures come from the calibrate bench alone with the rounding search, run by `signoff sim` at each corner, and the whole sign-off has not been repeated on it. At ss_cold the rounding search ends a code higher than the five-step search did (9.781 MHz on code 4), and 9.503 MHz is only 0.03% inside the limit until the filter nodes' padding is re-centred (SAR note).
 
 | Corner | Middle code (16) | Trim code | Trimmed | Source |
 |---|---|---|---|---|
-| tt | 9.165 MHz | 12 | 10.032 MHz | extracted, CI run |
-| ss_cold | 7.250 MHz | 4 | 9.781 MHz | extracted, CI run |
-| ss_hot | 6.999 MHz | 2 | 10.157 MHz | extracted, CI run |
-| ff_cold | 12.263 MHz | 27 | 9.943 MHz | extracted, CI run |
-| tt, 5 mismatch samples | 9.031 to 9.462 MHz | 11 or 12 | 9.939 to 10.369 MHz | extracted, CI run |
+| tt | 9.165 MHz | 12 | 10.032 MHz | extracted, signoff sim calibrate |
+| ss_cold | 7.250 MHz | 5 | 9.503 MHz | extracted, signoff sim calibrate |
+| ss_hot | 6.999 MHz | 2 | 10.157 MHz | extracted, signoff sim calibrate |
+| ff_cold | 12.263 MHz | 27 | 9.943 MHz | extracted, signoff sim calibrate |
+| tt, 5 mismatch samples | 9.031 to 9.462 MHz | 11 to 13 | 9.712 to 10.369 MHz | extracted, signoff sim calibrate |
 
 Under mismatch the trim is not yet good enough. The replica sees its own cell and bank, but not the Gm mismatch of the eight filter cells, which the filter's sensitivities multiply. Four of 30 transistor dies of `make mismatch` (20 at tt, 5 each at ss_hot and ff_cold) trim above 10.5 MHz (filter note). The model's 1000 dies a corner (`make yield`, model note) agree:
 
