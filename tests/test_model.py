@@ -584,6 +584,24 @@ def test_corner_run_counts_its_dies():
     assert again["f3db_hz"] == result["f3db_hz"]
 
 
+def test_yield_tables_name_every_term():
+    spec = importlib.util.spec_from_file_location("model_tables", ROOT / "doc" / "model_tables.py")
+    tables = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(tables)
+    assert list(tables.TERM_NAMES) == list(trim_yield.TERMS)
+
+
+def test_rounding_centres_the_quantisation_of_a_corner():
+    design = _design()
+    result = trim_yield.corner_run(design, _spreads(cell_gm=0.01, comparator_offset_v=2e-3), dies=100, seed=3)
+    code = result["nominal_code"]
+    step_pct = (design.filter.f3db(code) / design.filter.f3db(code + 1) - 1) * 100
+
+    # A search that ends below the crossing gives half a step of mean and up to a whole step.
+    assert abs(result["terms_mean_pct"]["quantisation"]) < 0.1 * step_pct
+    assert result["terms_worst_pct"]["quantisation"] < 0.55 * step_pct
+
+
 def _sample_runs(root, gm_figure="gm_replica_us"):
     for sample in (1, 2):
         folder = root / "cell_gm" / "spec" / "cell_gm" / f"tt_sample_{sample}"
