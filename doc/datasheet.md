@@ -59,9 +59,7 @@ ss_hot and ff_cold bound the RC spread that the trim must cover, and ss_cold set
 
 ## Calibration
 
-Raise rst_n with clk running. The SAR powers up the replica and the comparator (cal_pd falls) and holds the replica bank in reset for 64 periods (3.2 us), which covers the reference's start-up and the replica's settling. It then runs five steps of four periods, MSB first, starting from code 10000. In each step the replica bank is reset to vcmr, the replica cell integrates vinp - vinn = 0.18 V onto two copies of the C1a bank for exactly one period, its input and output connections are swapped at mid-window (chopping, so the cell's offset cancels), and the comparator is strobed on the edge that closes the window. A replica swing above vthp - vthn = 0.54 V means Gm/C is too high, so the trial bit is kept. After the fifth step the code is held, cal_pd rises and done rises, 84 periods (4.2 us) after rst_n.
-
-The threshold ratio of 3.00 lies half a node step below Gm T / C_rep at the typical code, so the search leaves an error of plus or minus half a step.
+Raise rst_n with clk running. The SAR powers up the replica and the comparator (cal_pd falls) and holds the replica bank in reset for 64 periods (3.2 us), which covers the reference's start-up and the replica's settling. It then runs five bit steps of four periods, MSB first, starting from code 10000, and one rounding step. In each step the replica bank is reset to vcmr, the replica cell integrates vinp - vinn = 0.18 V onto two copies of the C1a bank for exactly one period, its input and output connections are swapped at mid-window (chopping, so the cell's offset cancels), and the comparator is strobed on the edge that closes the window. A replica swing above vthp - vthn = 0.54 V means Gm/C is too high, so the trial bit is kept. The bit steps end on the last code below the crossing. The rounding step repeats the comparison at that code with a half-unit trial capacitor (one C1a unit a side) added to the replica alone, and raises the code by one, up to 31, if the swing still exceeds the threshold. The code is then the nearest one to the crossing, within plus or minus half a step at every code. After the sixth step the code is held, cal_pd rises and done rises, 88 periods (4.4 us) after rst_n.
 
 | Edge of clk after rst_n rises | Action |
 |---|---|
@@ -81,8 +79,8 @@ Every row of the specification, with its limit. "Worst" is the worst corner, "tt
 | Row | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
 | f3db_trimmed_tt | 9.5 to 10.5 MHz | 10.032 MHz (code 12) | | extracted, CI run | met |
-| f3db_trimmed | 9.5 to 10.5 MHz | 10.032 MHz | 9.781 MHz (ss_cold, code 4) | extracted, CI run | met |
-| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 9.939 to 10.369 MHz | 10.369 MHz (sample 2) | extracted, CI run | met |
+| f3db_trimmed | 9.5 to 10.5 MHz | 10.032 MHz | 9.503 MHz (ss_cold, code 5) | extracted, signoff sim calibrate at each corner | met |
+| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 9.712 to 10.369 MHz | 10.369 MHz (sample 2) | extracted, signoff sim calibrate | met |
 | f3db_untrimmed, middle code (stretch) | reported | 9.165 MHz | 6.999 (ss_hot) to 12.263 MHz (ff_cold) | extracted, CI run | reported |
 | group_delay, DC to 7 MHz | at most 8% | 2.061% | 3.102% (ss_hot) | extracted, CI run | met |
 | replica_swing | at least 0.5 V | 0.522 V | 0.510 V (ss_cold) | extracted, CI run | met |
@@ -122,15 +120,15 @@ The plot is written by `doc/plot_corners.py` from the calibrate testbench of the
 
 ## Frequency before and after trim
 
-Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capacitors, so it spreads from 7.0 to 12.3 MHz over the corners at the middle code. After trim every corner lands within 9.5 to 10.5 MHz.
+Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capacitors, so it spreads from 7.0 to 12.3 MHz over the corners at the middle code. After trim every corner lands within 9.5 to 10.5 MHz. The trimmed figures come from the calibrate bench alone with the rounding search, run by `signoff sim` at each corner, and the whole sign-off has not been repeated on it. At ss_cold the rounding search ends a code higher than the five-step search did (9.781 MHz on code 4), and 9.503 MHz is only 0.03% inside the limit until the filter nodes' padding is re-centred (SAR note).
 
 | Corner | Middle code (16) | Trim code | Trimmed | Source |
 |---|---|---|---|---|
-| tt | 9.165 MHz | 12 | 10.032 MHz | extracted, CI run |
-| ss_cold | 7.250 MHz | 4 | 9.781 MHz | extracted, CI run |
-| ss_hot | 6.999 MHz | 2 | 10.157 MHz | extracted, CI run |
-| ff_cold | 12.263 MHz | 27 | 9.943 MHz | extracted, CI run |
-| tt, 5 mismatch samples | 9.031 to 9.462 MHz | 11 or 12 | 9.939 to 10.369 MHz | extracted, CI run |
+| tt | 9.165 MHz | 12 | 10.032 MHz | extracted, signoff sim calibrate |
+| ss_cold | 7.250 MHz | 5 | 9.503 MHz | extracted, signoff sim calibrate |
+| ss_hot | 6.999 MHz | 2 | 10.157 MHz | extracted, signoff sim calibrate |
+| ff_cold | 12.263 MHz | 27 | 9.943 MHz | extracted, signoff sim calibrate |
+| tt, 5 mismatch samples | 9.031 to 9.462 MHz | 11 to 13 | 9.712 to 10.369 MHz | extracted, signoff sim calibrate |
 
 Under mismatch the trim is not yet good enough. The replica sees its own cell and bank, but not the Gm mismatch of the eight filter cells, which the filter's sensitivities multiply. Four of 30 transistor dies of `make mismatch` (20 at tt, 5 each at ss_hot and ff_cold) trim above 10.5 MHz (filter note). The model's 1000 dies a corner (`make yield`, model note) agree:
 
@@ -156,7 +154,7 @@ The swing of the replica is proportional to Gm/C, so an error in the swing, as a
 | Comparator offset | no correction | 1.354 mV sigma, threshold sampled on capacitors | 0.25% sigma | schematic, CI run (comparator, 30 samples) |
 | Replica cell offset | unchopped residue -34.3 to +7.6 mV | chopped residue +0.10 to +0.34 mV | 0.02% sigma | extracted, CI run (replica_offset, 5 samples) |
 | Divider threshold ratio | no correction | 3.000 nominal, 0.38% sigma | 0.38% sigma | model testbench, 10 samples |
-| Quantisation, the SAR stops below the crossing | no correction | half a node step on average, 2.24% steps at tt | +1.22% mean, 0.71% sigma | model |
+| Quantisation | the five-step SAR stops below the crossing: +1.22% mean, 0.71% sigma (model, tt) | the SAR rounds to the nearest code, within half a 2.24% step at tt | not rerun with rounding | model |
 | Replica against filter, Gm (1.10% sigma a cell) and banks (under 0.01%) | | | 2.82% sigma | model, from cell_gm and model samples |
 | Systematic, nominal die unquantised | | | +0.23% (tt), -1.08% (ss_cold), +1.78% (ss_hot), -0.55% (ff_cold) | model |
 | Total from 10 MHz | 7.0 to 12.3 MHz untrimmed | | +1.53% mean, 2.99% sigma at tt | model |
