@@ -5,61 +5,185 @@ The gm_cell with its CMFB is drawn by ``layout/gm_cell.tcl``, a Magic script tha
 places the kit's device generators (the procedures behind Magic's device menu)
 and draws every wire itself. ``make layout`` runs it and writes
 ``build/layout/gm_cell.gds``, which ``signoff/santrimfilter.toml`` names as the
-cell's layout, so every filter bench simulates the extracted cell.
+cell's layout, so every filter testbench simulates the extracted cell.
 
-Magic extracts every gate stripe as a device of its own, 291 in all with the
-dummies. ``make layout`` then runs ``signoff extract`` and
-``layout/merge_fingers.py``, which writes the fingers of each device back as one
-device with the summed width and junctions and nf set to the finger count, drops
-the dummies whose terminals all sit on one net, and keeps every extracted
-capacitor. The filter benches simulate that netlist (64 devices and resistors,
-the same count as the schematic). On the cell_vs_plain bench at tt it gave the
-same figures to five digits as Magic's own netlist, in 20 s of CPU against
-168 s. The gm_cell configuration itself simulates Magic's netlist.
+Magic extracts every gate stripe as a device of its own. ``make layout`` then
+runs ``signoff extract`` and ``layout/merge_fingers.py``, which writes the
+fingers of each device back as one device with the summed width and junctions
+and nf set to the finger count, drops the dummies whose terminals all sit on one
+net, and keeps every extracted capacitor. ``layout/add_wells.py`` then adds the
+follower wells' junctions (below) and writes ``build/layout/gm_cell_merged.spice``,
+which the filter testbenches simulate. The gm_cell configuration itself
+simulates Magic's netlist.
+
+.. figure:: ../figures/gm_cell_layout.png
+
+   The drawn cell (GDS of ``make layout``, drawn by ``doc/plot_layout.py``), p
+   side on the left. Bottom row: nfets, poly resistors and the deep n-well.
+   Top row: pfets and MIM capacitors. The channel between them holds the
+   metal3 tracks.
 
 Arrangement
 -----------
 
-The cell is two rows of devices facing one routing channel. The bottom row holds
-the nfets, the poly resistors and the deep n-well. The top row holds the pfets,
-each run in one n-well, and the MIM capacitors. Symmetric devices are placed as
-mirror images about the middle of the cell, with the p side on the left.
+The cell is two mirror-image halves about one vertical axis, the p side on the
+left and the n side on the right. Each half is drawn once, as one cell for the
+bottom row and one for the top row, and placed twice, the p side mirrored. The
+script lists the p side's devices from the axis outward and finds each device's
+twin in the schematic (same model and sizes, every net swapped to the other
+side), so the two halves are exact mirror images by construction. The script
+stops if a device has no twin or is in no row. Devices that have no twin (bias,
+power-down switches, start-up clamp, CMFB loads and xrcm) are placed beyond the
+p side's outer end.
 
-Inside each device, the gates are joined by a metal1 bar on the channel side,
-the sources by a metal1 bar on the far side and the drains by a metal2 bar
-across the middle. A source on the row's supply is tied straight to the row's
-tap strip. Every other terminal is brought to the channel by a metal2 stub.
-In the channel each net has one metal3 track, and the stubs of the top row
-cross the tracks on metal4 so that they never meet those of the bottom row.
+Each row faces the channel. Inside each device the gates are joined by a
+metal1 bar on the channel side, the sources by a metal1 bar on the far side and
+the drains by a metal2 bar across the middle. Every terminal that is not on the
+row's supply is brought to the channel by a metal2 stub.
 
-===================================== ==============================================
-Devices                               Arrangement
-===================================== ==============================================
-xm1p, xm1n (input followers)          common centroid ABBA, four isolated p-wells
-xlsp, xlsn (level shifters)           isolated p-wells in the same deep n-well
-xrdp, xrdn (degeneration)             common centroid ABBA, two segments each
-xm2, xm9 (feedback and output copy)   interdigitated B A B A B, dummies at both ends
-xpfp, xpfn (positive feedback)        side by side, dummies at both ends
-===================================== ==============================================
+========================================= ============================ ===========================
+Devices (p side, from the axis outward)   Row                          Distance from the axis
+========================================= ============================ ===========================
+xclp (lead), xcbp (shifter bypass)        top, MIM                     1.0 to 19.4 um
+xrdp2, xrdp1 (degeneration)               bottom, poly                 0.9 to 5.6 um
+xm1p (follower), xlsp (level shifter)     bottom, deep n-well          11.3 to 19.8 um
+xlkp, xsdp, xsgp                          bottom                       26.6 to 35.4 um
+xpfn, xm2p, xm9p with dummies             bottom, ring                 40.5 to 105.5 um
+xrgp (gate stopper)                       top, poly                    22.8 to 26.0 um
+xipp (follower source)                    top                          30.6 to 63.5 um
+xcnp, CMFB half (xtca, xca1, xca2)        bottom, CMFB in a ring       110.6 to 137.9 um
+xsup, xcpp, xobp, xoap                    top                          67.7 to 135.8 um
+========================================= ============================ ===========================
+
+The copy array of each side holds its feedback device (xm2p, two units of five
+fingers), its output copy (xm9p, three units of five fingers) and the
+cross-coupled copy whose gate is on the same net (xpfn, gate gp, one finger),
+with a dummy at each end. The copy sits at the end of the array nearest the
+axis, because its drain belongs to the other side and must cross the axis.
+
+Common centroid was dropped where it conflicts with the mirror halves.
+
+- The followers are placed one a side, next to the axis, each in one isolated
+  p-well. An ABBA row would give xp one span over the whole quad and xn half of
+  it, and a cross quad needs a second row of deep n-well. The followers'
+  centroids are 26 um apart, so a gradient of 1 mV/mm would give 0.03 mV,
+  against about 1.4 mV of random offset for W L = 8 um2 (AVt near 4 mV um).
+- The degeneration string runs xp, xrdp1, xrdp2, xm, xrdn1, xrdn2, xn, mirrored
+  about the axis with its midpoint xm on the axis. Only the string's total
+  resistance sets Gm, because xm connects to nothing else, so how the total
+  splits between the sides does not matter.
+- The feedback devices and output copies keep equal unit sizes and dummies at
+  both ends of the array.
+
+Tracks
+------
+
+In the channel each net has a metal3 track. Stubs from the bottom row reach
+their track on metal2, and stubs from the top row land on metal2 above the
+tracks and cross them on metal4. The tracks are assigned by hand, one net pair
+at a time, in the order of the table at the top of the script. The two nets of
+a pair that stays on its own side (sp/sn, cnp/cnn, outp/outn, cpp/cpn) share one
+track, the p net left of the axis and the n net right of it. The pairs that
+cross the axis (xp/xn to the lead capacitors, dp/dn and gp/gn to the
+cross-coupled copies) get a track each. Since the halves are mirror images,
+both nets of every pair have the same length. The script stops if two nets on
+one track overlap or if a net has no track.
+
+===== ============================= ==================================
+Track Nets                          Note
+===== ============================= ==================================
+0     vss                           shield, whole width
+1, 2  xp, xn                        cross the axis
+3     vss                           shield
+4     dp                            crosses the axis
+5     vdd                           shield
+6     dn                            crosses the axis
+7     vss                           shield
+8, 9  gp, gn                        cross the axis
+10    vss                           shield
+11    sp / sn
+12    cnp / cnn
+13    outp / outn
+14    vss                           shield
+15    cpp / cpn
+16    rdp / rdn
+17    xm
+18    tca / tcb
+19    inp / inn
+20-30 vcm, sen, vcmfb, cmg, kick,    shared nets
+      ib, pd, pdb, vcn, vcp, vbp
+31    vdd                           shield
+===== ============================= ==================================
+
+The vss tracks are joined on metal4 at the left end of the channel, and the vdd
+tracks at the right end. Every port and the inner nets that the stability
+testbench drives (sp, sn, gp, gn, vcmfb and cmg) are labelled on their tracks in
+the top cell, so they keep their names after extraction.
+
+Rings and rails
+---------------
+
+Each copy array and each CMFB half sits in a ring of substrate taps (p+
+diffusion with licon, li and metal1) on vss, 0.7 um clear of its units. The
+ring's bottom side is the row's tap strip.
+
+A metal2 rail 2.2 um wide runs along the far edge of each row, vss under the
+bottom row and vdd over the top row. Every unit whose source is on the row's
+supply has its own strap from its source via to the rail, so each unit of
+xipp (one unit of 25 fingers), xoap and the copy arrays reaches the rail
+directly. The rails are labelled vss and vdd, and the supply stubs of every
+group also reach the shield tracks.
+
+Well junctions
+--------------
 
 The followers and the level shifters have their bodies on their sources. Each
-sits in a p-well of its own, with a tap strip tied to its source bar, and the
-wells are separated by n-well walls inside one deep n-well whose ring is on vdd.
-Dummies have gate, drain and source on the row's supply.
+sits in an isolated p-well of its own, inside one deep n-well on vdd for each
+side. Magic gives the p-well only a flat area capacitance of 120 aF/um2 to the
+deep n-well and no perimeter term, about a third of the kit's diode
+``sky130_fd_pr__model__parasitic__diode_pw2dn`` at the operating bias. The
+script therefore computes each well's area and perimeter from the drawing and
+writes them to ``build/layout/gm_cell_wells.spice`` as instances of that diode
+(anode on the well, cathode on vdd).
 
-Every port and the inner nets that the stability testbench drives (sp, sn, gp,
-gn, vcmfb and cmg) are labelled on their metal3 tracks in the top cell, so they
-keep their names after extraction.
+============ =========== ============== ============================
+Well         Area        Perimeter      Junction at 1.3 V, tt
+============ =========== ============== ============================
+xp, xn       38.6 um2    24.9 um        16.9 fF
+sp, sn       26.9 um2    21.1 um        12.8 fF
+============ =========== ============== ============================
+
+The junction cannot be in ``spice/gm_cell.spice``, because Magic extracts no
+such diode and LVS would then fail. The diodes reach the simulations in two ways.
+
+- The gm_cell configuration: ``benches/cell_phase.sp`` includes the wells file
+  inside a small subcircuit and joins it to the cell's inner nets by their
+  hierarchical names (``xcell.xp`` and so on). The diode follows the corner's
+  process, temperature and bias.
+- The filter configuration: ``layout/add_wells.py`` writes each junction into
+  the merged netlist as a fixed capacitor, from the kit's tt junction
+  parameters at 1.3 V of reverse bias (the follower source sits near 0.48 V at
+  tt, the shifter source near 0.63 V). signoff turns a kit diode in a cell
+  netlist into the combined library's subcircuit, whose series resistance comes
+  out near 2e-11 ohm at these areas, and the cell_vs_plain transient then
+  stopped at tt with a too small timestep. The capacitor does not follow the
+  corner (the kit moves it by about 21% at ff and ss).
+
+Magic's flat term stays in both netlists (4.6 fF on xp and 3.2 fF on sp), so the
+wells are counted about a quarter high. The filter configuration still matches
+the merged netlist against ``spice/gm_cell.spice``, since it only adds
+capacitors.
 
 Sizes
 -----
 
 The script reads W, L and nf of every transistor, the length of every resistor
 and the size of every MIM capacitor from ``spice/gm_cell.spice``. To change a
-size, you edit the device line there and rerun ``make layout``. The table at the
-top of the script only sets the order of the units in each row. A device listed
-k times is drawn as k units of nf/k fingers, so nf must stay a multiple of k
-(the script stops with an error otherwise).
+size, you edit the device line there and rerun ``make layout``. The tables at
+the top of the script only set the order of the units in each row. A device
+listed k times is drawn as k units of nf/k fingers, so nf must stay a multiple
+of k (the script stops with an error otherwise). The script prints the finger
+widths of every ring array, and each group's extent from the axis.
 
 The kit's generator draws res_high_po only in its fixed widths, so the
 schematic's resistors use the width-specific models that Magic extracts.
@@ -73,58 +197,127 @@ xrgp, xrgn,     res_high_po w=2 l=1 (363 ohm)           res_high_po_2p85 l=1.93
 xrcm
 =============== ======================================= ============================================
 
-The lengths give the same resistance at tt within 0.05% (a plain ngspice
-operating point of both forms), and the two forms stay within 0.8% of each other
-at ss_cold, ss_hot and ff_cold. The
-degeneration segments have less area than the old strips, so their mismatch is
-about 1.5 times larger.
+The lengths give the same resistance at tt within 0.05%, and the two forms stay
+within 0.8% of each other at ss_cold, ss_hot and ff_cold.
 
 Checking
 --------
 
 ``signoff run signoff/gm_cell.toml`` judges the cell alone: DRC in KLayout and
 Magic, LVS in netgen, extraction with capacitance only, and the excess phase of
-the short-circuit transconductance at 10 MHz at every corner. Its testbench
-(``benches/cell_phase.sp``) holds both outputs at 1.10 V through 0 V sources,
-drives the inputs at 1.10 V common mode through 200 ohm a side and feeds 2.5 uA
-into ib. The row judges the magnitude, and the signed value is printed as
-``excess_phase_deg`` (positive for a lag).
+the short-circuit transconductance at 10 MHz at every corner, with the well
+junctions counted. Its testbench (``benches/cell_phase.sp``) holds both outputs
+at 1.10 V through 0 V sources, drives the inputs at 1.10 V common mode through
+200 ohm a side and feeds 2.5 uA into ib. The row judges the magnitude, and the
+signed value is printed as ``excess_phase_deg`` (positive for a lag).
 
 Two faults are planted, each as a patch that signoff applies to a copy before it
 rebuilds the layout. ``tests/faults/layout_missing_source_via.patch`` leaves out
 the via from each source bar to its stub, and LVS must fail on it.
 ``tests/faults/lead_cap_digits_swapped.patch`` enters the phase-lead capacitors
-at 4.2 um instead of 2.4 um a side, and the excess-phase row must fail on it
-(about a degree of lead at tt).
+at 1.25 um instead of 2.15 um a side, and the excess-phase row must fail on it.
 
 Results
 -------
 
 From ``signoff run signoff/gm_cell.toml`` on the layout as committed, which ends
-SIGNOFF PASS with both faults caught.
+SIGNOFF PASS with both faults caught (the lead capacitor fault at 0.44 to
+0.75 degree). The old figures are from the drawing of the previous script
+(packed tracks, 2.4 um lead capacitors), extracted the same way, and its excess
+phase is from that script's own sign-off run, without the well junctions.
 
-========================= ============================
-Figure                    Value
-========================= ============================
-DRC errors, KLayout       0
-DRC errors, Magic         0
-LVS                       match
-Area                      13531 um2 (319.6 x 42.2 um)
-Wiring capacitance        1217 fF in all
-========================= ============================
+========================= ======================== ========================
+Figure                    Previous drawing         This drawing
+========================= ======================== ========================
+DRC errors, KLayout       0                        0
+DRC errors, Magic         0                        0
+LVS                       match                    match
+Area                      13531 um2 (319.6 x 42.2) 17664 um2 (326.9 x 49.9)
+Wiring capacitance        1217 fF in all           1330 fF in all
+========================= ======================== ========================
 
-========= ================================
-Corner    Excess phase, extracted (deg)
-========= ================================
-tt        +0.084
-ss_cold   -0.106
-ss_hot    +0.153
-ff_cold   +0.145
-========= ================================
+Each net's capacitance below is the sum of its extracted capacitors to every
+other net, shields included (Magic, capacitance only).
 
-The first drawing, with the earlier cell (0.5 pF shifter bypass, 50 fF of lead),
-missed the row at three corners (-0.221 to +0.249 degree). The wiring adds lag,
-because the channel is as long as the cell and each signal net (xp, xn, dp, dn,
-gp, gn, sp, sn) carries 50 to 70 fF of track and stub capacitance, and the lag of
-the follower loop rose by 0.3 degree from -20 C to 85 C. The smaller bypass and
-lead of the present cell (see the gm_cell note) hold every corner.
+========= ================= ================
+Net       Previous (fF)     This drawing (fF)
+========= ================= ================
+outp      31.3              39.9
+outn      76.7              39.7
+xp        54.3              40.0
+xn        51.4              40.1
+dp        56.9              57.9
+dn        60.1              58.2
+gp        53.9              47.9
+gn        63.0              48.2
+sp        44.1              36.2
+sn        42.9              36.2
+cnp       30.0              23.9
+cnn       24.9              23.8
+cpp       44.8              42.8
+cpn       40.4              42.3
+========= ================= ================
+
+================ ===================================== ======================================
+Corner           Excess phase, previous drawing (deg)   Excess phase, extracted with wells (deg)
+================ ===================================== ======================================
+tt               +0.084                                +0.065
+ss_cold          -0.106                                -0.117
+ss_hot           +0.153                                +0.098
+ff_cold          +0.145                                +0.155
+================ ===================================== ======================================
+
+On the filter configuration, the cell_vs_plain testbench at tt on the merged
+netlist with the junction capacitors (``signoff sim`` of that bench alone) gives
+an HD3 gain of 30.2 dB (cell -51.9 dBc, plain pair -21.6 dBc). No other filter
+testbench was rerun on this drawing.
+
+Open items
+----------
+
+- The feedback device sits 53 to 69 um from the axis, against about 30 um for
+  the follower loop. The rest of the loop (follower, shifter, lead and bypass
+  capacitors) lies within 20 um. The copy array is 65 um long because the
+  feedback device and its output copy share it, and placing the array nearer
+  the axis lengthens xp instead.
+- The cross-coupled copies (xpfp, xpfn) have one finger of 0.84 um against the
+  2 um fingers of the devices they copy. Equal fingers need the feedback
+  devices and output copies in 0.84 um fingers (61 fingers a side), which more
+  than doubles the array.
+- dp and dn stay near 58 fF, because each runs from its follower across the
+  axis to the other side's copy.
+
+Design failures
+---------------
+
+First drawing of the mirrored cell
+  The supply rails ended 5 nm short of the supply stubs, and each unit's rail
+  via sat 0.1 um from its source via, so KLayout and Magic found metal2 spacing
+  errors along the top row. The rails now end on the via centre line, and each
+  unit's rail strap joins its own source via. That drawing also left 6.4 um
+  between the halves for the spacing of the two deep n-wells, and its xp and dp
+  tracks ran 10 um further out. The degeneration resistors now sit on the axis
+  and the deep n-wells beside them.
+
+Lead capacitor with the wells counted
+  With 2.4 um lead capacitors and the junctions counted, the shorter xp wiring
+  left the cell leading by 0.255 degree at ss_cold (tt -0.045, ff_cold +0.075).
+  The lead capacitors were re-centred to 2.15 um a side, 2.2 um gave -0.144 to
+  +0.140 degree, and 2.15 um was kept so that the planted fault stays a digit
+  swap.
+
+Arrangement trials
+  Moving xsgp and xlkp beyond the copy array put the feedback device 8 um nearer
+  the axis, but sp grew from 36 to 50 fF and ff_cold lagged 0.207 degree. Placing
+  the cross-coupled copy between the two feedback units lengthened dp and gave
+  0.170 degree at ff_cold. Both were undone.
+
+Kit diode in a transient
+  With the kit's diode subcircuit in the merged netlist, the cell_vs_plain
+  transient stopped at tt with a too small timestep near 99 ns. The same
+  diode without its series resistance ran, so the filter's netlist carries the
+  junctions as capacitors (above).
+
+The first drawing of the previous script, with the earlier cell (0.5 pF shifter
+bypass, 50 fF of lead), missed the excess-phase row at three corners (-0.221 to
++0.249 degree), because its channel was as long as the cell.

@@ -67,7 +67,7 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | Fault | Where | Caught by |
 |---|---|---|
 | `layout_missing_source_via.patch` | Magic script of the gm_cell | lvs (gm_cell configuration) |
-| `lead_cap_digits_swapped.patch` | gm_cell schematic, lead capacitors 4.2 um instead of 2.4 um | cell_excess_phase (gm_cell configuration) |
+| `lead_cap_digits_swapped.patch` | gm_cell schematic, lead capacitors 1.25 um instead of 2.15 um | cell_excess_phase (gm_cell configuration) |
 | `bank_units_from_one.patch` | bank generator, one unit fewer in every bit, which the model's bank steps follow | bank_step_min |
 | `sar_chop_on_rising_edge.patch` | SAR, chop register on the rising edge | sar_bench |
 
@@ -93,7 +93,7 @@ make linearity  # the model's HD3 and IM3 against amplitude, beside the hd3, im3
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file. Leaf blocks are listed as cells in `signoff/santrimfilter.toml`, and the parents (biquad, filter, replica, santrimfilter) are included by the benches. Files that a script writes name their generator on their first line. |
-| layout/ | `gm_cell.tcl`, the Magic script that draws the gm_cell, and `merge_fingers.py`, which merges the fingers of its extracted netlist for the filter benches. |
+| layout/ | `gm_cell.tcl`, the Magic script that draws the gm_cell, `merge_fingers.py`, which merges the fingers of its extracted netlist for the filter benches, and `add_wells.py`, which adds the follower wells' junctions to that netlist. |
 | rtl/ | `sar_cal.sv`, the calibration SAR, and `sar_cal_cosim.sv`, its wrapper with one input and one output vector for d_cosim. |
 | flow/ | `sar_flow.py`, which runs the SAR through OpenROAD-flow-scripts on sky130hd and reads its figures, with the flow's configuration, the SDC and the timing and antenna scripts. |
 | benches/ | ngspice decks, one per bench, and the Python measurement code (`measure.py`, `harmonics.py`, `calibrate.py`, `cell_gm.py`, `model.py`). |
