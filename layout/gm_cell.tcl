@@ -11,6 +11,7 @@ addpath [file join $out cells]
 #   ring     a seq with a substrate tap ring around it
 #   dnw      isolated p-wells in one deep n-well, each unit's body on its source
 #   res      poly resistors side by side
+#   stack    long poly resistors laid across the row, one above the other
 #   mim      MIM capacitors
 # A device that appears k times is drawn as k units of nf/k fingers each.
 # dummy:NAME is a unit shaped like NAME's, with every terminal on the row's supply.
@@ -19,31 +20,37 @@ addpath [file join $out cells]
 # xsup gets one finger a unit, because below L = 0.26 um the generator
 # puts the gate contacts of a multi-finger device on alternate ends.
 set half_bottom {
-    {res {xrdp2 xrdp1}}
-    {dnw {xm1p xlsp}}
-    {seq {xlkp xsdp xsgp}}
+    {res {xrdp3 xrdp2 xrdp1}}
+    {dnw {xm1p}}
+    {seq {xsdp xsgp}}
     {ring {dummy:xm2p xpfn xm2p xm2p xm9p xm9p xm9p dummy:xm9p}}
+    {res {xrs2p_1 xrs2p_2 xrs9p_1 xrs9p_2 xrs9p_3}}
+    {res {xrsfn_1 xrsfn_2 xrsfn_3 xrsfn_4 xrsfn_5 xrsfn_6 xrsfn_7 xrsfn_8 xrsfn_9 xrsfn_10 xrsfn_11 xrsfn_12}}
     {seq {xcnp}}
     {ring {dummy:xca1 xca1 xca2 dummy:xca1 xtca}}
 }
 set half_top {
     {mim {xclp xcbp}}
-    {res {xrgp}}
     {seq {xipp}}
+    {res {xrsip xrgp}}
+    {stack {xlsp_1 xlsp_2 xlkp_1 xlkp_2 xlkp_3 xlkp_4 xlkp_5 xlkp_6 xlkp_7}}
     {seq {xsup xsup xcpp xobp xoap}}
 }
 
 # Devices that have no twin, placed beyond the p side's outer edge
 set shared_bottom {
     {res {xrcm}}
-    {seq {xksn xmb6 xmb3 xmb1 xmb0 xpdn xsbn xscn}}
+    {seq {xksn xmb6 xmb3 xmb1 xmb0 xpdn xsbn xscn xmbk}}
 }
 set shared_top {
-    {seq {xksp xclf xcls xskk xscm xscp xsbp xpdp xmb5 xmb4 xmb2}}
+    {seq {xksp xclf xcls xskk xscm xscp xsbp xpdp xmb5 xmb4 xmb2 xsbi xmbi}}
+    {res {xrsib_10 xrsib_9 xrsib_8 xrsib_7 xrsib_6 xrsib_5 xrsib_4 xrsib_3 xrsib_2 xrsib_1}}
 }
 
-# Nets of the two sides
-set net_pairs {xp xn dp dn sp sn gp gn cnp cnn outp outn cpp cpn inp inn rdp rdn tca tcb}
+# Nets of the two sides differ in their last p or n (xp and xn, rfp3 and rfn3). These
+# pairs are named otherwise, and these look like pairs but are shared.
+set extra_pairs {tca tcb}
+set shared_nets {vcn vcp}
 
 # Channel tracks from the bottom row up, one net pair at a time. Nets on one line share
 # a track, the p side left of the axis and the n side right of it. vss and vdd tracks
@@ -65,7 +72,10 @@ set track_table {
     {outp outn}
     vss
     {cpp cpn}
-    {rdp rdn}
+    {s2p s2n}
+    {s9p s9n}
+    {sfn sfp}
+    {sip sin}
     xm
     {tca tcb}
     {inp inn}
@@ -80,6 +90,8 @@ set track_table {
     vcn
     vcp
     vbp
+    vbi
+    sib
     vdd
 }
 
@@ -158,11 +170,28 @@ proc read_schematic {path} {
 set devices [read_schematic $schematic]
 puts "gm_cell: [dict size $devices] devices read from spice/gm_cell.spice"
 
+# Count each net's device terminals, bodies left out
+set terminals [dict create]
+dict for {name device} $devices {
+    set nets [dict get $device nets]
+    if {[string match *fet* [dict get $device model]]} {set nets [lrange $nets 0 2]}
+    if {[string match *res* [dict get $device model]]} {set nets [lrange $nets 0 1]}
+    foreach net $nets {dict incr terminals $net}
+}
+
 # Net of the other side
 proc twin_net {net} {
-    set at [lsearch -exact $::net_pairs $net]
-    if {$at < 0} {return $net}
-    return [lindex $::net_pairs [expr {$at ^ 1}]]
+    set at [lsearch -exact $::extra_pairs $net]
+    if {$at >= 0} {return [lindex $::extra_pairs [expr {$at ^ 1}]]}
+    if {$net in $::shared_nets} {return $net}
+    for {set i [expr {[string length $net] - 1}]} {$i >= 0} {incr i -1} {
+        set letter [string index $net $i]
+        if {$letter ni {p n}} continue
+        set other [string replace $net $i $i [expr {$letter eq "p" ? "n" : "p"}]]
+        if {[dict exists $::terminals $other]} {return $other}
+        return $net
+    }
+    return $net
 }
 
 # Find the device of the other side: same model and sizes, every net swapped
@@ -184,8 +213,14 @@ proc find_twin {name} {
         }
     }
 
-    # Two-terminal devices may have their ends the other way round
+    # Two-terminal devices may have their ends the other way round. Among parallel units,
+    # the one named like the device is its twin.
     set found [expr {[llength $exact] > 0 ? $exact : $reversed}]
+    if {[llength $found] > 1} {
+        set letter [lindex [regexp -inline {([pn])[^pn]*$} $name] 1]
+        set named [regsub {[pn]([^pn]*)$} $name [expr {$letter eq "p" ? "n" : "p"}]\\1]
+        if {$named in $found} {set found [list $named]}
+    }
     if {[llength $found] != 1} {error "$name: [llength $found] mirror devices in the schematic ($found)"}
     return [lindex $found 0]
 }
@@ -229,15 +264,20 @@ proc generate {kind args} {
     return $name
 }
 
-# Rectangles of one cell, by layer
+# Rectangles of one cell, by layer, in internal units. Magic saves a cell with no
+# half-lambda edges in whole lambda and leaves out its magscale line.
 proc read_mag {path} {
     set handle [open $path]
     set layers [dict create]
     set layer ""
+    set scale 2
     foreach line [split [read $handle] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {2 * $numerator / $denominator}]
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend layers $layer [list $a $b $c $d]
+            dict lappend layers $layer [lmap value [list $a $b $c $d] {expr {$value * $scale}}]
         }
     }
     close $handle
@@ -437,7 +477,7 @@ proc unit_sequence {row kind x names ring} {
     stub $supply [expr {$start + 80}] [at $row 41]
     via1 [expr {$start + 80}] [at $row 41] h v
 
-    # Substrate ring: the tap strip, two sides and a strip on the channel side
+    # Close a substrate ring with two sides and a strip on the channel side
     if {$ring} {
         set ring_top [expr {$height + [u 0.5]}]
         tap_box $row $kind $start 0 [expr {$start + 82}] [expr {$ring_top + 82}]
@@ -510,11 +550,18 @@ proc deep_well {row x names} {
     return [list [expr {$x1 + [u 0.4]}] [expr {$vtop + [u 0.4]}]]
 }
 
-# Poly resistors side by side, both ends brought toward the channel
+# Poly resistors side by side. An end on the row's supply goes down to the rail. Neighbours
+# that share a net have it on the same end and are joined there on m1. Every other end is
+# brought toward the channel, except a net that only the two neighbours use.
 proc resistors {row x names} {
-    global devices
+    global devices terminals
+    set supply [expr {[dict get $::rows $row kind] eq "n" ? "vss" : "vdd"}]
     set height 0
+    set before {}
+    set index 0
     foreach name $names {
+        set next [lindex $names [incr index]]
+        set next_nets [expr {$next eq "" ? {} : [lrange [dict get $devices $next nets] 0 1]}]
         set model [dict get $devices $name model]
         set l [dict get $devices $name params l]
         set w [expr {[string range $model end-3 end-3] + [string range $model end-1 end] / 100.0}]
@@ -526,19 +573,149 @@ proc resistors {row x names} {
         set xc [expr {$x + $half_w + [u 0.2]}]
         set vc [expr {[u 0.5] + $reach}]
         place $row $cell $xc $vc
-        lassign [dict get $devices $name nets] near far
         set near_v [expr {$vc + ([lindex [lindex $pads end] 1] + $reach) / 2}]
         set far_v [expr {$vc + ([lindex [lindex $pads 0] 1] + [lindex [lindex $pads 0] 3]) / 2}]
-        via1 $xc [at $row $near_v] v v
-        stub $near $xc [at $row $near_v]
+
+        # Choose the ends: a net shared with the neighbour where it has it, else the supply far
+        lassign [dict get $devices $name nets] near far
+        lassign [concat $before {{} {} {}}] before_x before_near before_far
+        if {$near in [list $before_near $before_far] || $far in [list $before_near $before_far]} {
+            if {$far eq $before_near || $near eq $before_far} {lassign [list $far $near] near far}
+        } elseif {$near eq $supply} {
+            lassign [list $far $near] near far
+        }
+
+        # Join the near end to the neighbour's, or bring it to the channel
+        set joined [expr {[llength $before] > 0 && [lindex $before 1] eq $near}]
+        if {$joined} {
+            rect m1 [lindex $before 0] [at $row [expr {$near_v - 30}]] $xc [at $row [expr {$near_v + 30}]]
+        }
+        set local [expr {[dict get $terminals $near] == 2 && ($joined || $near in $next_nets)}]
+        if {!$local} {
+            via1 $xc [at $row $near_v] v v
+            stub $near $xc [at $row $near_v]
+        }
+
+        # Take the far end to the rail, to the neighbour or to the channel beside the resistor
         set side [expr {$xc + $half_w + [u 0.45]}]
-        rect m1 $xc [at $row [expr {$far_v - 30}]] [expr {$side + 36}] [at $row [expr {$far_v + 30}]]
-        via1 $side [at $row $far_v] h v
-        stub $far $side [at $row $far_v]
+        set joined [expr {[llength $before] > 0 && [lindex $before 2] eq $far}]
+        if {$far eq $supply} {
+            via1 $xc [at $row $far_v] h v
+            rect m2 [expr {$xc - 26}] [at $row 0] [expr {$xc + 26}] [at $row $far_v]
+        } else {
+            if {$joined} {
+                rect m1 [lindex $before 0] [at $row [expr {$far_v - 30}]] $xc [at $row [expr {$far_v + 30}]]
+            }
+            set local [expr {[dict get $terminals $far] == 2 && ($joined || $far in $next_nets)}]
+            if {!$local} {
+                rect m1 $xc [at $row [expr {$far_v - 30}]] [expr {$side + 36}] [at $row [expr {$far_v + 30}]]
+                via1 $side [at $row $far_v] h v
+                stub $far $side [at $row $far_v]
+            }
+        }
+        set before [list $xc $near $far]
         set height [expr {max($height, $vc + $reach + [u 0.3])}]
         set x [expr {$side + [u 1.0]}]
     }
     return [list $x $height]
+}
+
+# Long poly resistors laid across the row and stacked from its far edge, both ends chained
+# like resistors above. Each end that leaves the stack gets a lane of its own beyond the ends.
+proc resistor_stack {row x names} {
+    global devices terminals
+    set supply [expr {[dict get $::rows $row kind] eq "n" ? "vss" : "vdd"}]
+
+    # Choose each resistor's left and right net, and which ends leave the stack
+    set ends {}
+    set before {}
+    set index 0
+    foreach name $names {
+        set next [lindex $names [incr index]]
+        set next_nets [expr {$next eq "" ? {} : [lrange [dict get $devices $next nets] 0 1]}]
+        lassign [dict get $devices $name nets] left right
+        lassign [concat $before {{} {}}] before_left before_right
+        if {$left in [list $before_left $before_right] || $right in [list $before_left $before_right]} {
+            if {$right eq $before_left || $left eq $before_right} {lassign [list $right $left] left right}
+        } elseif {$left eq $supply} {
+            lassign [list $right $left] left right
+        }
+        set item [list $name]
+        foreach net [list $left $right] shared [list $before_left $before_right] {
+            set joined [expr {$net eq $shared}]
+            set local [expr {[dict get $terminals $net] == 2 && ($joined || $net in $next_nets)}]
+            lappend item $net $joined [expr {!$local}]
+        }
+        lappend ends $item
+        set before [list $left $right]
+    }
+
+    # Count the lanes and size the stack from its first resistor
+    set left_lanes 0
+    set right_lanes 0
+    foreach item $ends {
+        lassign $item name left left_joined left_out right right_joined right_out
+        incr left_lanes $left_out
+        incr right_lanes $right_out
+    }
+    set lane [u 0.8]
+    set first [lindex $names 0]
+    set model [dict get $devices $first model]
+    set w [expr {[string range $model end-3 end-3] + [string range $model end-1 end] / 100.0}]
+    set cell [generate $model w $w l [dict get $devices $first params l] guard 0]
+    set layers [dict get $::cell_geometry $cell]
+    set pads [lsort -integer -index 1 [lmap r [dict get $layers viali] {set r}]]
+    set reach [expr {([lindex [lindex $pads end] 1] + [lindex [lindex $pads end] 3]) / 2}]
+    set extent 0
+    set length 0
+    dict for {layer rects} $layers {
+        if {$layer eq "checkpaint"} continue
+        foreach r $rects {
+            set extent [expr {max($extent, abs([lindex $r 0]), abs([lindex $r 2]))}]
+            set length [expr {max($length, abs([lindex $r 1]), abs([lindex $r 3]))}]
+        }
+    }
+    set xc [expr {$x + [u 0.3] + $left_lanes * $lane + [u 0.4] + $length}]
+    set pitch [expr {2 * $extent + [u 1.2]}]
+    set left_x [expr {$xc - $reach}]
+    set right_x [expr {$xc + $reach}]
+
+    # Place and wire each resistor
+    set v [expr {[u 0.6] + $extent}]
+    set left_lane [expr {$xc - $length - [u 0.4]}]
+    set right_lane [expr {$xc + $length + [u 0.4]}]
+    set previous_v {}
+    foreach item $ends {
+        lassign $item name left left_joined left_out right right_joined right_out
+        set model [dict get $devices $name model]
+        set w [expr {[string range $model end-3 end-3] + [string range $model end-1 end] / 100.0}]
+        set cell [generate $model w $w l [dict get $devices $name params l] guard 0]
+        getcell $cell 90 child 0 0 parent $xc [at $row $v]
+        foreach net [list $left $right] joined [list $left_joined $right_joined] out [list $left_out $right_out] \
+                end [list $left_x $right_x] side {-1 1} {
+            if {$joined} {
+                rect m1 [expr {$end - 30}] [at $row $previous_v] [expr {$end + 30}] [at $row $v]
+            }
+            if {!$out} continue
+            if {$side < 0} {
+                set lane_x $left_lane
+                set left_lane [expr {$left_lane - $lane}]
+            } else {
+                set lane_x $right_lane
+                set right_lane [expr {$right_lane + $lane}]
+            }
+            rect m1 $end [at $row [expr {$v - 30}]] [expr {$lane_x - $side * 36}] [at $row [expr {$v + 30}]]
+            via1 $lane_x [at $row $v] h v
+            if {$net eq $supply} {
+                rect m2 [expr {$lane_x - 26}] [at $row 0] [expr {$lane_x + 26}] [at $row $v]
+            } else {
+                stub $net $lane_x [at $row $v]
+            }
+        }
+        set previous_v $v
+        set v [expr {$v + $pitch}]
+    }
+    return [list [expr {$right_lane + [u 0.3]}] [expr {$v - $pitch + $extent + [u 0.6]}]]
 }
 
 # MIM capacitors, both plates brought out on the channel side
@@ -591,6 +768,7 @@ proc draw_row {row groups} {
             ring {lassign [unit_sequence $row $kind $x $names 1] x top}
             dnw {lassign [deep_well $row $x $names] x top}
             res {lassign [resistors $row $x $names] x top}
+            stack {lassign [resistor_stack $row $x $names] x top}
             mim {lassign [capacitors $row $x $names] x top}
         }
         set height [expr {max($height, $top)}]
@@ -618,13 +796,13 @@ proc main {} {
     global track_table track_pitch track_width stub axis_gap shared_gap rail_width
     set rows [dict create bottom {sense 1 kind n} top {sense -1 kind p}]
 
-    # Half rows and shared rows
+    # Draw the half rows and the shared rows
     lassign [row_cell gm_cell_half_bottom bottom $half_bottom] half_bottom_width half_bottom_height half_bottom_stubs
     lassign [row_cell gm_cell_half_top top $half_top] half_top_width half_top_height half_top_stubs
     lassign [row_cell gm_cell_shared_bottom bottom $shared_bottom] shared_bottom_width shared_bottom_height shared_bottom_stubs
     lassign [row_cell gm_cell_shared_top top $shared_top] shared_top_width shared_top_height shared_top_stubs
 
-    # Stubs in cell coordinates: the axis at x = 0, the p side mirrored to the left
+    # Move the stubs to cell coordinates, the axis at x = 0 and the p side mirrored left
     set half [expr {$axis_gap / 2}]
     set half_width [expr {max($half_bottom_width, $half_top_width)}]
     set shared_x [expr {-$half - $half_width - $shared_gap - max($shared_bottom_width, $shared_top_width)}]
@@ -643,7 +821,7 @@ proc main {} {
         }
     }
 
-    # Span of each net in the channel
+    # Find each net's span in the channel
     set spans [dict create]
     foreach item [concat $placed_stubs(bottom) $placed_stubs(top)] {
         lassign $item net x
@@ -655,7 +833,7 @@ proc main {} {
         }
     }
 
-    # Tracks as the table gives them. Supplies run the whole width.
+    # Lay the tracks out as the table gives them, supplies over the whole width
     set track_spans {}
     set index 0
     foreach line $track_table {
@@ -697,7 +875,7 @@ proc main {} {
     getcell gm_cell_half_top child 0 0 parent $half $top_shift
     getcell gm_cell_shared_top child 0 0 parent $shared_x $top_shift
 
-    # Supply rails along both far edges, reached by a via at every unit
+    # Draw the supply rails along both far edges
     rect m2 $left [expr {-$rail_width + 41}] $right 41
     box values $left [expr {-$rail_width + 41}] [expr {$left + 200}] 41
     label vss c metal2
@@ -705,7 +883,7 @@ proc main {} {
     box values $left [expr {$top_shift - 41}] [expr {$left + 200}] [expr {$top_shift + $rail_width - 41}]
     label vdd c metal2
 
-    # Tracks with their labels
+    # Draw the tracks with their labels
     set track_y [dict create]
     foreach item $track_spans {
         lassign $item net index a b
@@ -725,7 +903,7 @@ proc main {} {
         foreach y $ys {via3 $x $y}
     }
 
-    # Stubs from below on m2 to the lowest track of their net
+    # Bring the bottom stubs up on m2 to the lowest track of their net
     foreach item $placed_stubs(bottom) {
         lassign $item net x y
         set ty [lindex [lsort -integer [dict get $track_y $net]] 0]

@@ -44,34 +44,44 @@ row's supply is brought to the channel by a metal2 stub.
 ========================================= ============================ ===========================
 Devices (p side, from the axis outward)   Row                          Distance from the axis
 ========================================= ============================ ===========================
-xclp (lead), xcbp (shifter bypass)        top, MIM                     1.0 to 19.4 um
-xrdp2, xrdp1 (degeneration)               bottom, poly                 0.9 to 5.6 um
-xm1p (follower), xlsp (level shifter)     bottom, deep n-well          11.3 to 19.8 um
-xlkp, xsdp, xsgp                          bottom                       26.6 to 35.4 um
-xpfn, xm2p, xm9p with dummies             bottom, ring                 40.5 to 105.5 um
-xrgp (gate stopper)                       top, poly                    22.8 to 26.0 um
-xipp (follower source)                    top                          30.6 to 63.5 um
-xcnp, CMFB half (xtca, xca1, xca2)        bottom, CMFB in a ring       110.6 to 137.9 um
-xsup, xcpp, xobp, xoap                    top                          67.7 to 135.8 um
+xclp (lead), xcbp (shifter bypass)        top, MIM                     1.0 to 28.1 um
+xrdp3, xrdp2, xrdp1 (degeneration)        bottom, poly                 0.9 to 12.8 um
+xm1p (follower)                           bottom, deep n-well          18.5 to 28.6 um
+xsdp, xsgp                                bottom                       35.3 to 39.3 um
+xpfn, xm2p, xm9p with dummies             bottom, ring                 44.4 to 86.0 um
+xipp (follower source)                    top                          33.0 to 49.5 um
+xrsip, xrgp                               top, poly                    52.2 to 58.3 um
+xrs2p, xrs9p, then xrsfn (12 in series)   bottom, poly                 89.6 to 140.9 um
+xlsp, xlkp (level shifter, 9 in series)   top, stack                   61.5 to 126.3 um
+xcnp, CMFB half (xtca, xca1, xca2)        bottom, CMFB in a ring       142.9 to 173.2 um
+xsup, xcpp, xobp, xoap                    top                          128.3 to 197.8 um
 ========================================= ============================ ===========================
 
 The copy array of each side holds its feedback device (xm2p, two units of five
 fingers), its output copy (xm9p, three units of five fingers) and the
 cross-coupled copy whose gate is on the same net (xpfn, gate gp, one finger),
-with a dummy at each end. The copy sits at the end of the array nearest the
-axis, because its drain belongs to the other side and must cross the axis.
+with a dummy at each end. Their source resistors sit in the next group, the
+parallel units of one device side by side and the cross-coupled copy's twelve
+units in series. The cross-coupled copy sits at the end of the array nearest
+the axis, because its drain belongs to the other side and must cross it.
+
+Poly resistors stand across the row, except the level shifter's nine units of
+56 um, which are laid along it one above the other (a stack), so that the top
+row stays 19 um high. Neighbours in a series string share a net on one end and
+are joined there on metal1, and a net that only the two of them use gets no
+stub. An end on the row's supply goes straight down to the rail.
 
 Common centroid was dropped where it conflicts with the mirror halves.
 
-- The followers are placed one a side, next to the axis, each in one isolated
+- The followers are placed one a side, near the axis, each in one isolated
   p-well. An ABBA row would give xp one span over the whole quad and xn half of
   it, and a cross quad needs a second row of deep n-well. The followers'
-  centroids are 26 um apart, so a gradient of 1 mV/mm would give 0.03 mV,
-  against about 1.4 mV of random offset for W L = 8 um2 (AVt near 4 mV um).
-- The degeneration string runs xp, xrdp1, xrdp2, xm, xrdn1, xrdn2, xn, mirrored
-  about the axis with its midpoint xm on the axis. Only the string's total
-  resistance sets Gm, because xm connects to nothing else, so how the total
-  splits between the sides does not matter.
+  centroids are 47 um apart, so a gradient of 1 mV/mm would give 0.05 mV,
+  against about 0.8 mV of random offset for W L = 24 um2 (AVt near 4 mV um).
+- The degeneration string runs xp, xrdp1, xrdp2, xrdp3, xm, xrdn3, xrdn2,
+  xrdn1, xn, mirrored about the axis with its midpoint xm on the axis. Gm
+  follows the string's total resistance. The centre tap xm carries only the
+  cascode bias diode's 1 uA, which splits evenly between the sides.
 - The feedback devices and output copies keep equal unit sizes and dummies at
   both ends of the array.
 
@@ -87,7 +97,9 @@ track, the p net left of the axis and the n net right of it. The pairs that
 cross the axis (xp/xn to the lead capacitors, dp/dn and gp/gn to the
 cross-coupled copies) get a track each. Since the halves are mirror images,
 both nets of every pair have the same length. The script stops if two nets on
-one track overlap or if a net has no track.
+one track overlap or if a net has no track. A net of the n side is the p net's
+name with its last p turned to n (rfp3 and rfn3), except tca and tcb, and vcn
+and vcp, which are both shared.
 
 ===== ============================= ==================================
 Track Nets                          Note
@@ -106,13 +118,17 @@ Track Nets                          Note
 13    outp / outn
 14    vss                           shield
 15    cpp / cpn
-16    rdp / rdn
-17    xm
-18    tca / tcb
-19    inp / inn
-20-30 vcm, sen, vcmfb, cmg, kick,    shared nets
-      ib, pd, pdb, vcn, vcp, vbp
-31    vdd                           shield
+16    s2p / s2n                     feedback device sources
+17    s9p / s9n                     output copy sources
+18    sfn / sfp                     cross-coupled copy sources
+19    sip / sin                     follower source resistors
+20    xm                            degeneration centre tap
+21    tca / tcb
+22    inp / inn
+23-35 vcm, sen, vcmfb, cmg, kick,    shared nets
+      ib, pd, pdb, vcn, vcp, vbp,
+      vbi, sib
+36    vdd                           shield
 ===== ============================= ==================================
 
 The vss tracks are joined on metal4 at the left end of the channel, and the vdd
@@ -130,16 +146,15 @@ ring's bottom side is the row's tap strip.
 A metal2 rail 2.2 um wide runs along the far edge of each row, vss under the
 bottom row and vdd over the top row. Every unit whose source is on the row's
 supply has its own strap from its source via to the rail, so each unit of
-xipp (one unit of 25 fingers), xoap and the copy arrays reaches the rail
-directly. The rails are labelled vss and vdd, and the supply stubs of every
+xoap, the dummies and the bias devices reaches the rail directly, as does every
+resistor end on the row's supply (the source resistors of the copies). The rails are labelled vss and vdd, and the supply stubs of every
 group also reach the shield tracks.
 
 Well junctions
 --------------
 
-The followers and the level shifters have their bodies on their sources. Each
-sits in an isolated p-well of its own, inside one deep n-well on vdd for each
-side. Magic gives the p-well only a flat area capacitance of 120 aF/um2 to the
+The followers have their bodies on their sources. Each sits in an isolated
+p-well of its own, inside one deep n-well on vdd for each side. Magic gives the p-well only a flat area capacitance of 120 aF/um2 to the
 deep n-well and no perimeter term, about a third of the kit's diode
 ``sky130_fd_pr__model__parasitic__diode_pw2dn`` at the operating bias. The
 script therefore computes each well's area and perimeter from the drawing and
@@ -149,9 +164,12 @@ writes them to ``build/layout/gm_cell_wells.spice`` as instances of that diode
 ============ =========== ============== ============================
 Well         Area        Perimeter      Junction at 1.3 V, tt
 ============ =========== ============== ============================
-xp, xn       38.6 um2    24.9 um        16.9 fF
-sp, sn       26.9 um2    21.1 um        12.8 fF
+xp, xn       81.5 um2    38.5 um        31.8 fF
 ============ =========== ============== ============================
+
+The previous cell also had its nfet level shifters in wells (sp and sn,
+26.9 um2 and 21.1 um, 12.8 fF), and its followers' wells were 38.6 um2 and
+24.9 um (16.9 fF).
 
 The junction cannot be in ``spice/gm_cell.spice``, because Magic extracts no
 such diode and LVS would then fail. The diodes reach the simulations in two ways.
@@ -162,15 +180,15 @@ such diode and LVS would then fail. The diodes reach the simulations in two ways
   process, temperature and bias.
 - The filter configuration: ``layout/add_wells.py`` writes each junction into
   the merged netlist as a fixed capacitor, from the kit's tt junction
-  parameters at 1.3 V of reverse bias (the follower source sits near 0.48 V at
-  tt, the shifter source near 0.63 V). signoff turns a kit diode in a cell
+  parameters at 1.3 V of reverse bias (the previous cell's follower source sat
+  near 0.48 V at tt). signoff turns a kit diode in a cell
   netlist into the combined library's subcircuit, whose series resistance comes
   out near 2e-11 ohm at these areas, and the cell_vs_plain transient then
   stopped at tt with a too small timestep. The capacitor does not follow the
   corner (the kit moves it by about 21% at ff and ss).
 
-Magic's flat term stays in both netlists (4.6 fF on xp and 3.2 fF on sp), so the
-wells are counted about a quarter high. The filter configuration still matches
+Magic's flat term stays in both netlists (9.8 fF on xp), so the wells are
+counted about a quarter high. The filter configuration still matches
 the merged netlist against ``spice/gm_cell.spice``, since it only adds
 capacitors.
 
@@ -186,19 +204,8 @@ of k (the script stops with an error otherwise). The script prints the finger
 widths of every ring array, and each group's extent from the axis.
 
 The kit's generator draws res_high_po only in its fixed widths, so the
-schematic's resistors use the width-specific models that Magic extracts.
-
-=============== ======================================= ============================================
-Device          Before                                  Drawn
-=============== ======================================= ============================================
-xrdp            res_high_po w=2 l=17.4 (3.03 kohm)      xrdp1, xrdp2: res_high_po_1p41 l=5.36 in series
-xrdn            res_high_po w=2 l=17.4                  xrdn1, xrdn2: res_high_po_1p41 l=5.36 in series
-xrgp, xrgn,     res_high_po w=2 l=1 (363 ohm)           res_high_po_2p85 l=1.93
-xrcm
-=============== ======================================= ============================================
-
-The lengths give the same resistance at tt within 0.05%, and the two forms stay
-within 0.8% of each other at ss_cold, ss_hot and ff_cold.
+schematic's resistors use the width-specific models that Magic extracts
+(res_high_po_0p35, _1p41 and _2p85).
 
 Checking
 --------
@@ -215,77 +222,98 @@ Two faults are planted, each as a patch that signoff applies to a copy before it
 rebuilds the layout. ``tests/faults/layout_missing_source_via.patch`` leaves out
 the via from each source bar to its stub, and LVS must fail on it.
 ``tests/faults/lead_cap_digits_swapped.patch`` enters the phase-lead capacitors
-at 1.25 um instead of 2.15 um a side, and the excess-phase row must fail on it.
+at 9.5 um instead of 5.9 um a side, and the excess-phase row must fail on it.
 
 Results
 -------
 
-From ``signoff run signoff/gm_cell.toml`` on the layout as committed, which ends
-SIGNOFF PASS with both faults caught (the lead capacitor fault at 0.44 to
-0.75 degree). The old figures are from the drawing of the previous script
-(packed tracks, 2.4 um lead capacitors), extracted the same way, and its excess
-phase is from that script's own sign-off run, without the well junctions.
+Two cells were drawn by this script. The present schematic is the degenerated
+cell (``spice/gm_cell.spice`` from branch cell at 74231a3, with the lead
+capacitors re-centred from 5.5 um to 5.9 um a side). The previous cell is the
+one before it, drawn and signed off at commit 2895627 of this branch. The old
+figures are from the drawing of the script before that (packed tracks, 2.4 um
+lead capacitors), extracted the same way, and its excess phase is from that
+script's own sign-off run, without the well junctions. Every figure below comes
+from ``signoff run signoff/gm_cell.toml`` on the extracted layout, except the
+net capacitances, which are read from the same extraction.
 
-========================= ======================== ========================
-Figure                    Previous drawing         This drawing
-========================= ======================== ========================
-DRC errors, KLayout       0                        0
-DRC errors, Magic         0                        0
-LVS                       match                    match
-Area                      13531 um2 (319.6 x 42.2) 17664 um2 (326.9 x 49.9)
-Wiring capacitance        1217 fF in all           1330 fF in all
-========================= ======================== ========================
+========================= ======================== ======================== ========================
+Figure                    Old drawing              Previous cell            Degenerated cell
+========================= ======================== ======================== ========================
+Verdict                   SIGNOFF PASS             SIGNOFF PASS             SIGNOFF OPEN
+DRC errors, both decks    0                        0                        0
+LVS                       match                    match                    match
+Area                      13531 um2 (319.6 x 42.2) 17664 um2 (326.9 x 49.9) 35624 um2 (482.6 x 70.1)
+Wiring capacitance        1217 fF                  1330 fF                  1877 fF
+Source-via fault          caught (LVS)             caught (LVS)             caught (LVS)
+Lead capacitor fault      caught                   caught (0.44 to 0.75     open, the row fails
+                                                   degree)                  without it
+========================= ======================== ======================== ========================
 
 Each net's capacitance below is the sum of its extracted capacitors to every
 other net, shields included (Magic, capacitance only).
 
-========= ================= ================
-Net       Previous (fF)     This drawing (fF)
-========= ================= ================
-outp      31.3              39.9
-outn      76.7              39.7
-xp        54.3              40.0
-xn        51.4              40.1
-dp        56.9              57.9
-dn        60.1              58.2
-gp        53.9              47.9
-gn        63.0              48.2
-sp        44.1              36.2
-sn        42.9              36.2
-cnp       30.0              23.9
-cnn       24.9              23.8
-cpp       44.8              42.8
-cpn       40.4              42.3
-========= ================= ================
+========= ================= ================= =================
+Net (fF)  Old drawing       Previous cell     Degenerated cell
+========= ================= ================= =================
+outp      31.3              39.9              39.5
+outn      76.7              39.7              39.0
+xp        54.3              40.0              62.4
+xn        51.4              40.1              62.5
+dp        56.9              57.9              90.2
+dn        60.1              58.2              90.0
+gp        53.9              47.9              42.4
+gn        63.0              48.2              42.7
+sp        44.1              36.2              56.1
+sn        42.9              36.2              55.6
+cnp       30.0              23.9              32.1
+cnn       24.9              23.8              32.1
+cpp       44.8              42.8              47.1
+cpn       40.4              42.3              46.1
+========= ================= ================= =================
 
-================ ===================================== ======================================
-Corner           Excess phase, previous drawing (deg)   Excess phase, extracted with wells (deg)
-================ ===================================== ======================================
-tt               +0.084                                +0.065
-ss_cold          -0.106                                -0.117
-ss_hot           +0.153                                +0.098
-ff_cold          +0.145                                +0.155
-================ ===================================== ======================================
+================ ==================== ===================== =====================
+Excess phase     Old drawing, no      Previous cell,        Degenerated cell,
+(deg)            wells                with wells            with wells
+================ ==================== ===================== =====================
+tt               +0.084               +0.065                +0.048
+ss_cold          -0.106               -0.117                -0.789
+ss_hot           +0.153               +0.098                -0.444
+ff_cold          +0.145               +0.155                +0.643
+================ ==================== ===================== =====================
+
+The degenerated cell misses the row (at most 0.2 degree) at three corners, and
+the row and the lead capacitor fault stand on the pending list. The cell itself
+spreads too far between the corners for any lead capacitor. Its schematic with
+the drawn wells, run alone (``signoff sim ... --schematic``), lags -1.72,
+-2.54, -2.57 and -0.91 degree at tt, ss_cold, ss_hot and ff_cold, a spread of
+1.66 degree. On the drawing the spread is 1.43 degree. The lead capacitors were
+re-centred on the first drawing of this cell, where 5.5 um gave -0.23 to
++1.01 degree and 5.9 um -0.73 to +0.71 degree.
 
 On the filter configuration, the cell_vs_plain testbench at tt on the merged
-netlist with the junction capacitors (``signoff sim`` of that bench alone) gives
-an HD3 gain of 30.2 dB (cell -51.9 dBc, plain pair -21.6 dBc). No other filter
-testbench was rerun on this drawing.
+netlist with the junction capacitors (``signoff sim`` of that bench alone)
+gives an HD3 gain of 30.2 dB for the previous cell and 16.8 dB for the
+degenerated cell (at least 10 dB). No other filter testbench was rerun on
+either drawing.
 
 Open items
 ----------
 
-- The feedback device sits 53 to 69 um from the axis, against about 30 um for
-  the follower loop. The rest of the loop (follower, shifter, lead and bypass
-  capacitors) lies within 20 um. The copy array is 65 um long because the
-  feedback device and its output copy share it, and placing the array nearer
-  the axis lengthens xp instead.
-- The cross-coupled copies (xpfp, xpfn) have one finger of 0.84 um against the
-  2 um fingers of the devices they copy. Equal fingers need the feedback
-  devices and output copies in 0.84 um fingers (61 fingers a side), which more
-  than doubles the array.
-- dp and dn stay near 58 fF, because each runs from its follower across the
-  axis to the other side's copy.
+- The degenerated cell misses cell_excess_phase (above).
+- The follower loop is not within 30 um. On the degenerated cell the feedback
+  device sits 53 to 63 um from the axis and the level shifter's stack 61 to
+  126 um, while the follower, the lead and bypass capacitors and the follower
+  source lie within 50 um. The copy array is 42 um long because the feedback
+  device and its output copy share it, and the shifter is nine resistors of
+  56 um.
+- The cross-coupled copies (xpfp, xpfn) have one finger of 0.583 um against the
+  1.4 um fingers of the devices they copy (0.84 against 2 um on the previous
+  cell). Equal fingers need the feedback devices and output copies in fingers
+  of the copy's width, which is a change of the schematic.
+- dp and dn carry 90 fF on the degenerated cell, because each runs from its
+  follower across the axis to the other side's copy and out to the level
+  shifter's stack.
 
 Design failures
 ---------------
@@ -299,14 +327,14 @@ First drawing of the mirrored cell
   tracks ran 10 um further out. The degeneration resistors now sit on the axis
   and the deep n-wells beside them.
 
-Lead capacitor with the wells counted
+Lead capacitor with the wells counted (previous cell)
   With 2.4 um lead capacitors and the junctions counted, the shorter xp wiring
   left the cell leading by 0.255 degree at ss_cold (tt -0.045, ff_cold +0.075).
   The lead capacitors were re-centred to 2.15 um a side, 2.2 um gave -0.144 to
   +0.140 degree, and 2.15 um was kept so that the planted fault stays a digit
   swap.
 
-Arrangement trials
+Arrangement trials (previous cell)
   Moving xsgp and xlkp beyond the copy array put the feedback device 8 um nearer
   the axis, but sp grew from 36 to 50 fF and ff_cold lagged 0.207 degree. Placing
   the cross-coupled copy between the two feedback units lengthened dp and gave
@@ -317,6 +345,22 @@ Kit diode in a transient
   transient stopped at tt with a too small timestep near 99 ns. The same
   diode without its series resistance ran, so the filter's netlist carries the
   junctions as capacitors (above).
+
+Generated cell read at half size (degenerated cell)
+  Magic saves a generated cell with no half-lambda edge in whole lambda and
+  leaves out its magscale line. The script read xmbk's cell (W = 4.73 um) at
+  half size and placed it across its tap strip, so DRC failed on 20 rules and
+  LVS found ib shorted to vss. The reader now scales by the magscale line.
+
+Level shifter standing across the row (degenerated cell)
+  The nine 56 um units of the level shifter first stood across the top row like
+  the other resistors, which made the row 57 um high and the cell 112 um. Every
+  other device of that row then reached the channel through 40 um of stub, and
+  the cell lagged +0.53 degree at tt and +1.01 degree at ff_cold with the
+  cell's own 5.5 um lead capacitors. The units are now stacked along the row.
+  The first stack put its lanes 0.5 um apart, which left the metal4 crossings
+  0.17 um apart, and the lanes are now 0.8 um apart. Moving xipp in front of the
+  stack cut dp from 100 to 90 fF.
 
 The first drawing of the previous script, with the earlier cell (0.5 pF shifter
 bypass, 50 fF of lead), missed the excess-phase row at three corners (-0.221 to
