@@ -54,7 +54,7 @@ xrsip, xrgp                               top, poly                    52.2 to 5
 xrs2p, xrs9p, then xrsfn (12 in series)   bottom, poly                 89.6 to 140.9 um
 xlsp, xlkp (level shifter, 9 in series)   top, stack                   61.5 to 126.3 um
 xcnp, CMFB half (xtca, xca1, xca2)        bottom, CMFB in a ring       142.9 to 173.2 um
-xsup, xcpp, xobp, xoap                    top                          128.3 to 197.8 um
+xsup, xcpp, xobp, xoap                    top                          128.3 to 249.8 um
 ========================================= ============================ ===========================
 
 The copy array of each side holds its feedback device (xm2p, two units of five
@@ -228,7 +228,7 @@ Results
 -------
 
 Two cells were drawn by this script. The present schematic is the degenerated
-cell (``spice/gm_cell.spice`` from branch cell at 74231a3, with the lead
+cell (``spice/gm_cell.spice`` from branch cell at 998d5ee, with the lead
 capacitors re-centred from 5.5 um to 5.9 um a side). The previous cell is the
 one before it, drawn and signed off at commit 2895627 of this branch. The old
 figures are from the drawing of the script before that (packed tracks, 2.4 um
@@ -243,8 +243,8 @@ Figure                    Old drawing              Previous cell            Dege
 Verdict                   SIGNOFF PASS             SIGNOFF PASS             SIGNOFF OPEN
 DRC errors, both decks    0                        0                        0
 LVS                       match                    match                    match
-Area                      13531 um2 (319.6 x 42.2) 17664 um2 (326.9 x 49.9) 35624 um2 (482.6 x 70.1)
-Wiring capacitance        1217 fF                  1330 fF                  1877 fF
+Area                      13531 um2 (319.6 x 42.2) 17664 um2 (326.9 x 49.9) 43624 um2 (588.4 x 70.1)
+Wiring capacitance        1217 fF                  1330 fF                  2168 fF
 Source-via fault          caught (LVS)             caught (LVS)             caught (LVS)
 Lead capacitor fault      caught                   caught (0.44 to 0.75     open, the row fails
                                                    degree)                  without it
@@ -268,18 +268,18 @@ sp        44.1              36.2              56.1
 sn        42.9              36.2              55.6
 cnp       30.0              23.9              32.1
 cnn       24.9              23.8              32.1
-cpp       44.8              42.8              47.1
-cpn       40.4              42.3              46.1
+cpp       44.8              42.8              63.3
+cpn       40.4              42.3              62.3
 ========= ================= ================= =================
 
 ================ ==================== ===================== =====================
 Excess phase     Old drawing, no      Previous cell,        Degenerated cell,
 (deg)            wells                with wells            with wells
 ================ ==================== ===================== =====================
-tt               +0.084               +0.065                +0.048
-ss_cold          -0.106               -0.117                -0.789
-ss_hot           +0.153               +0.098                -0.444
-ff_cold          +0.145               +0.155                +0.643
+tt               +0.084               +0.065                +0.052
+ss_cold          -0.106               -0.117                -0.787
+ss_hot           +0.153               +0.098                -0.439
+ff_cold          +0.145               +0.155                +0.646
 ================ ==================== ===================== =====================
 
 The degenerated cell misses the row (at most 0.2 degree) at three corners, and
@@ -288,12 +288,14 @@ spreads too far between the corners for any lead capacitor. Its schematic with
 the drawn wells, run alone (``signoff sim ... --schematic``), lags -1.72,
 -2.54, -2.57 and -0.91 degree at tt, ss_cold, ss_hot and ff_cold, a spread of
 1.66 degree. On the drawing the spread is 1.43 degree. The lead capacitors were
-re-centred on the first drawing of this cell, where 5.5 um gave -0.23 to
-+1.01 degree and 5.9 um -0.73 to +0.71 degree.
+re-centred on the first drawing of this cell (its schematic at 74231a3), where
+5.5 um gave -0.23 to +1.01 degree and 5.9 um -0.73 to +0.71 degree. The later
+size changes up to 998d5ee needed no change to the script and moved the
+excess phase by less than 0.01 degree.
 
 On the filter configuration, the cell_vs_plain testbench at tt on the merged
 netlist with the junction capacitors (``signoff sim`` of that bench alone)
-gives an HD3 gain of 30.2 dB for the previous cell and 16.8 dB for the
+gives an HD3 gain of 30.2 dB for the previous cell and 16.0 dB for the
 degenerated cell (at least 10 dB). No other filter testbench was rerun on
 either drawing.
 
