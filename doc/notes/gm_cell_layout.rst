@@ -147,15 +147,17 @@ A metal2 rail 2.2 um wide runs along the far edge of each row, vss under the
 bottom row and vdd over the top row. Every unit whose source is on the row's
 supply has its own strap from its source via to the rail, so each unit of
 xoap, the dummies and the bias devices reaches the rail directly, as does every
-resistor end on the row's supply (the source resistors of the copies). The rails are labelled vss and vdd, and the supply stubs of every
-group also reach the shield tracks.
+resistor end on the row's supply (the source resistors of the copies). The
+rails are labelled vss and vdd, and the supply stubs of every group also reach
+the shield tracks.
 
 Well junctions
 --------------
 
 The followers have their bodies on their sources. Each sits in an isolated
-p-well of its own, inside one deep n-well on vdd for each side. Magic gives the p-well only a flat area capacitance of 120 aF/um2 to the
-deep n-well and no perimeter term, about a third of the kit's diode
+p-well of its own, inside one deep n-well on vdd for each side. Magic gives the
+p-well only a flat area capacitance of 120 aF/um2 to the deep n-well and no
+perimeter term, about a third of the kit's diode
 ``sky130_fd_pr__model__parasitic__diode_pw2dn`` at the operating bias. The
 script therefore computes each well's area and perimeter from the drawing and
 writes them to ``build/layout/gm_cell_wells.spice`` as instances of that diode
@@ -180,17 +182,16 @@ such diode and LVS would then fail. The diodes reach the simulations in two ways
   process, temperature and bias.
 - The filter configuration: ``layout/add_wells.py`` writes each junction into
   the merged netlist as a fixed capacitor, from the kit's tt junction
-  parameters at 1.3 V of reverse bias (the previous cell's follower source sat
-  near 0.48 V at tt). signoff turns a kit diode in a cell
+  parameters at 1.3 V of reverse bias (the follower source sits near 0.55 V at
+  tt, which changes the junction by 1%). signoff turns a kit diode in a cell
   netlist into the combined library's subcircuit, whose series resistance comes
   out near 2e-11 ohm at these areas, and the cell_vs_plain transient then
   stopped at tt with a too small timestep. The capacitor does not follow the
   corner (the kit moves it by about 21% at ff and ss).
 
 Magic's flat term stays in both netlists (9.8 fF on xp), so the wells are
-counted about a quarter high. The filter configuration still matches
-the merged netlist against ``spice/gm_cell.spice``, since it only adds
-capacitors.
+counted about a quarter high. The filter configuration still matches the
+merged netlist against ``spice/gm_cell.spice``, since it only adds capacitors.
 
 Sizes
 -----
