@@ -18,8 +18,8 @@ simulates Magic's netlist.
 
 .. figure:: ../figures/gm_cell_layout.png
 
-   The drawn cell (GDS of ``make layout``, drawn by ``doc/plot_layout.py``), p
-   side on the left. Bottom row: nfets, poly resistors and the deep n-well.
+   The drawn degenerated cell (schematic from branch cell at 998d5ee), from the
+   GDS of ``make layout``, drawn by ``doc/plot_layout.py``, p side on the left. Bottom row: nfets, poly resistors and the deep n-well.
    Top row: pfets and MIM capacitors. The channel between them holds the
    metal3 tracks.
 
@@ -78,6 +78,8 @@ Common centroid was dropped where it conflicts with the mirror halves.
   it, and a cross quad needs a second row of deep n-well. The followers'
   centroids are 47 um apart, so a gradient of 1 mV/mm would give 0.05 mV,
   against about 0.8 mV of random offset for W L = 24 um2 (AVt near 4 mV um).
+  The followers have no dummies, since each sits alone in its well and both
+  see the same well edges.
 - The degeneration string runs xp, xrdp1, xrdp2, xrdp3, xm, xrdn3, xrdn2,
   xrdn1, xn, mirrored about the axis with its midpoint xm on the axis. Gm
   follows the string's total resistance. The centre tap xm carries only the
