@@ -109,19 +109,15 @@ def passive_biquad(text):
 
 
 def replica_bank_node(text, sizes):
-    """The filter node whose bank the replica's two banks copy, from the replica netlist."""
-    found = set()
-    for line in joined_lines(text):
-        words = line.split()
-        if words and words[0].lower().startswith("xc") and "cap_bank" in [word.lower() for word in words]:
-            values = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            try:
-                found.add((spice_number(values["cfix"]), spice_number(values["cunit"])))
-            except KeyError as missing:
-                raise BenchError(f"the replica bank {words[0]} sets no {missing.args[0]}") from None
-    if len(found) != 1:
-        raise BenchError(f"the replica has {len(found)} kinds of bank, expected one")
-    bank = found.pop()
+    """The filter node whose bank the replica's two banks copy, from the defaults of the replica subcircuit."""
+    header = next((line for line in joined_lines(text) if line.lower().startswith(".subckt replica ")), None)
+    if header is None:
+        raise BenchError("the replica netlist has no .subckt replica")
+    values = dict(word.lower().split("=", 1) for word in header.split() if "=" in word)
+    try:
+        bank = (spice_number(values["cfix"]), spice_number(values["cunit"]))
+    except KeyError as missing:
+        raise BenchError(f"the replica sets no {missing.args[0]}") from None
     nodes = [node for node, size in sizes.items() if all(abs(a / b - 1) < 1e-6 for a, b in zip(size, bank))]
     if len(nodes) != 1:
         raise BenchError(f"the replica's bank matches {len(nodes)} filter nodes, expected one")

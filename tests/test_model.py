@@ -729,6 +729,8 @@ def test_the_replica_bank_is_found_among_the_nodes():
     sizes = bench.bank_sizes((ROOT / "spice" / "filter.spice").read_text())
     assert bench.replica_bank_node((ROOT / "spice" / "replica.spice").read_text(), sizes) == "c1b"
     with pytest.raises(bench.BenchError):
+        bench.replica_bank_node(".subckt replica p n cfix=1p cunit=1f\n.ends replica\n", sizes)
+    with pytest.raises(bench.BenchError):
         bench.replica_bank_node("xca p n cap_bank cfix=1p cunit=1f\n", sizes)
 
 
