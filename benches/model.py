@@ -108,20 +108,16 @@ def passive_biquad(text):
     return re.sub(r"^(\.ends biquad\w*)\s*$", lambda match: probes + "\n" + match.group(1), result, flags=re.M)
 
 
-def replica_bank_node(text, sizes):
-    """The filter node whose bank the replica's two banks copy, from the defaults of the replica subcircuit."""
+def replica_bank_sizes(text):
+    """cfix and cunit of each of the replica's two banks, from the defaults of the replica subcircuit."""
     header = next((line for line in joined_lines(text) if line.lower().startswith(".subckt replica ")), None)
     if header is None:
         raise BenchError("the replica netlist has no .subckt replica")
     values = dict(word.lower().split("=", 1) for word in header.split() if "=" in word)
     try:
-        bank = (spice_number(values["cfix"]), spice_number(values["cunit"]))
+        return spice_number(values["cfix"]), spice_number(values["cunit"])
     except KeyError as missing:
         raise BenchError(f"the replica sets no {missing.args[0]}") from None
-    nodes = [node for node, size in sizes.items() if all(abs(a / b - 1) < 1e-6 for a, b in zip(size, bank))]
-    if len(nodes) != 1:
-        raise BenchError(f"the replica's bank matches {len(nodes)} filter nodes, expected one")
-    return nodes[0]
 
 
 # ngspice output
@@ -264,10 +260,10 @@ wrdata buffer.txt real(gain) imag(gain)
 """
 
 
-def passive_deck(header, netlist, folder, vdd, vcm, sizes):
-    """Every node's passives in place, the cells taken out, and each bank alone, at all 32 codes."""
+def passive_deck(header, netlist, folder, vdd, vcm, sizes, replica_sizes):
+    """Every node's passives in place, the cells taken out, each bank alone and one of the replica's, at all 32 codes."""
     banks = []
-    for node, (fixed, unit) in sizes.items():
+    for node, (fixed, unit) in list(sizes.items()) + [("replica", replica_sizes)]:
         banks += [f"xbank_{node} {node}_p {node}_n code0 code1 code2 code3 code4 vdd 0 cap_bank "
                   f"cfix={fixed:.6g} cunit={unit:.6g}",
                   f"vb{node}p {node}_p 0 dc {vcm:.6f} ac 0.5",
@@ -283,6 +279,8 @@ def passive_deck(header, netlist, folder, vdd, vcm, sizes):
             steps.append(f"let node_{node}_{code} = -(i({sense}p) - i({sense}n)) / 2")
             steps.append(f"let bank_{node}_{code} = -(i(vb{node}p) - i(vb{node}n)) / 2")
             names += [f"node_{node}_{code}", f"bank_{node}_{code}"]
+        steps.append(f"let bank_replica_{code} = -(i(vbreplicap) - i(vbreplican)) / 2")
+        names.append(f"bank_replica_{code}")
         steps.append("print " + " ".join(names))
         steps.append("destroy")
 
@@ -544,7 +542,12 @@ def main():
     # Measure every node's passives and banks at every code
     (folder / "biquad_passive.spice").write_text(passive_biquad((ROOT / "spice" / "biquad.spice").read_text()))
     sizes = bank_sizes((ROOT / "spice" / "filter.spice").read_text())
-    values, seconds["passive"] = run(folder, "passive", passive_deck(header, netlist, folder, vdd, vcm, sizes))
+    replica_sizes = replica_bank_sizes((ROOT / "spice" / "replica.spice").read_text())
+    values, seconds["passive"] = run(folder, "passive",
+                                     passive_deck(header, netlist, folder, vdd, vcm, sizes, replica_sizes))
+    omega = 2 * math.pi * REFERENCE_HZ
+    replica_bank = [float(value.imag / omega) for value in
+                    needed(values, [f"bank_replica_{code}" for code in range(CODES)], "passive")]
     damped = cell_gm.damped_biquads((ROOT / "spice" / "filter.spice").read_text())
     nodes, extra_spread = node_parameters(values, damped)
 
@@ -564,7 +567,7 @@ def main():
         "buffer": {"gain": buffer_gain, "pole_hz": buffer_pole},
         "replica": {"window_s": PERIOD, "codes": list(REPLICA_CODES), "swing_v": swings,
                     "offset_swing_v": float(np.mean(offsets)),
-                    "bank_node": replica_bank_node((ROOT / "spice" / "replica.spice").read_text(), sizes)},
+                    "bank_f": replica_bank},
         "divider": divider,
     }
     design = model.build(parameters.save(data, folder / "params.json"))

@@ -63,7 +63,7 @@ def build(values):
     if len(kept) < 3:
         raise ModelError(f"only {len(kept)} replica swings lie within {LINEAR_SWING} times the threshold")
     replica, error = replicas.fit([code for code, _ in kept], [swing for _, swing in kept], cell.gm, cell.go,
-                                  bank[simulated.get("bank_node", "c1a")].capacitance, simulated["window_s"], vin)
+                                  simulated["bank_f"], simulated["window_s"], vin)
     return Design(values["corner"], filter_model, replica, threshold, error)
 
 

@@ -140,10 +140,9 @@ def validate(data):
         "codes": [int(code) for code in codes],
         "swing_v": _numbers(_section(replica, "swing_v", "replica"), "replica.swing_v", len(codes), _positive),
         "offset_swing_v": _number(_section(replica, "offset_swing_v", "replica"), "replica.offset_swing_v"),
-        "bank_node": replica.get("bank_node", "c1a"),
+        "bank_f": _rising(_numbers(_section(replica, "bank_f", "replica"), "replica.bank_f", CODES, _positive),
+                          "replica.bank_f"),
     }
-    if checked["replica"]["bank_node"] not in NODES:
-        raise ParameterError(f"replica.bank_node names no node: {checked['replica']['bank_node']!r}")
     if len(codes) < 3:
         raise ParameterError("replica.codes needs three codes or more to fit the replica")
 

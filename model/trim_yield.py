@@ -109,8 +109,8 @@ def spreads_from_runs(cell_gm_run, comparator_run, model_run):
         raise YieldError("the model bench needs two samples or more")
     node = {name: relative_sigma([[sample["nodes"][name]["bank_f"][SPREAD_CODE] + sample["nodes"][name]["extra_f"]
                                    for sample in samples]]) for name in parameters.NODES}
-    # The replica holds two C1a banks, each drawn on its own.
-    bank = relative_sigma([[sample["nodes"][sample["replica"].get("bank_node", "c1a")]["bank_f"][SPREAD_CODE] for sample in samples]])
+    # The replica holds two banks, each drawn on its own.
+    bank = relative_sigma([[sample["replica"]["bank_f"][SPREAD_CODE] for sample in samples]])
     ratio = [(sample["divider"]["vthp_v"] - sample["divider"]["vthn_v"])
              / (sample["divider"]["vinp_v"] - sample["divider"]["vinn_v"]) for sample in samples]
     replica_offset = [sample["replica"]["offset_swing_v"] for sample in samples]

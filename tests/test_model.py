@@ -332,7 +332,7 @@ def _parameters():
         "nodes": {name: copy.deepcopy(node) for name in parameters.NODES},
         "buffer": {"gain": 0.876, "pole_hz": 91e6},
         "replica": {"window_s": 50e-9, "codes": [0, 8, 16, 24, 31], "swing_v": [0.74, 0.6, 0.5, 0.42, 0.38],
-                    "offset_swing_v": 1e-4},
+                    "offset_swing_v": 1e-4, "bank_f": list(bank)},
         "divider": {"vinp_v": 1.19, "vinn_v": 1.01, "vthp_v": 1.17, "vthn_v": 0.63, "vcm_v": 1.1, "vcmr_v": 0.9},
     }
 
@@ -725,13 +725,13 @@ def test_the_bench_reads_the_damped_biquads_and_cells_from_the_filter():
         bench.cell_gm.damped_biquads(text.replace("biquad_rd", "biquad_xx", 1))
 
 
-def test_the_replica_bank_is_found_among_the_nodes():
-    sizes = bench.bank_sizes((ROOT / "spice" / "filter.spice").read_text())
-    assert bench.replica_bank_node((ROOT / "spice" / "replica.spice").read_text(), sizes) == "c1b"
+def test_the_replica_bank_comes_from_its_subcircuit():
+    assert bench.replica_bank_sizes((ROOT / "spice" / "replica.spice").read_text()) == \
+        pytest.approx((2.648e-12, 101e-15), rel=1e-9, abs=0)
     with pytest.raises(bench.BenchError):
-        bench.replica_bank_node(".subckt replica p n cfix=1p cunit=1f\n.ends replica\n", sizes)
+        bench.replica_bank_sizes(".subckt replica p n cunit=1f\n.ends replica\n")
     with pytest.raises(bench.BenchError):
-        bench.replica_bank_node("xca p n cap_bank cfix=1p cunit=1f\n", sizes)
+        bench.replica_bank_sizes("xca p n cap_bank cfix=1p cunit=1f\n")
 
 
 def test_passive_biquads_probe_both_sections():
