@@ -225,16 +225,20 @@ The row is met with 9.712 to 10.369 MHz. Three of the five dies round up,
 and their mean moves from 10.196 to 10.055 MHz.
 
 ``done`` now rises at 4.462 us in the bench, 0.2 us later than before, and
-every other figure of the bench at tt is unchanged. At ss_cold the replica
-still exceeded the threshold at code 4 with the half unit added, so its
-crossing lies between 4.5 and 5, and the code was raised to 5. The filter
-at that crossing would sit between 9.503 and 9.642 MHz, so the transistor
-circuit's systematic error at ss_cold is -3.6% to -5.0%, against -1.08% in the
-model, whose crossing there is 3.68 (model note). The five-step search hid
-this by ending a code below the crossing. The filter now lands at 9.503 MHz,
-0.03% inside the 9.5 MHz limit of f3db_trimmed. The padding of the filter
-nodes is to be re-centred on the new cell, and the threshold ratio and the
-padding were left as they are here, so the ss_cold margin stays open until
+every other figure of the bench at tt is unchanged. The bench simulates
+5.65 us instead of 5.45 us, and its run at tt took 171 s of wall time against
+138 s for the five-step search (with the SAR flow running beside it), inside
+the plan's 5 minutes.
+
+At ss_cold the replica still exceeded the threshold at code 4 with the half
+unit added, so its crossing lies between 4.5 and 5, and the code was raised to
+5. The filter at that crossing would sit between 9.503 and 9.642 MHz, so the
+transistor circuit's systematic error at ss_cold is -3.6% to -5.0%, against
+-1.08% in the model, whose crossing there is 3.68 (model note). The five-step
+search hid this by ending a code below the crossing. The filter now lands at
+9.503 MHz, 0.03% inside the 9.5 MHz limit of f3db_trimmed. The padding of the
+filter nodes is to be re-centred on the new cell, and the threshold ratio and
+the padding were left as they are here, so the ss_cold margin stays open until
 then.
 
 Planted fault
