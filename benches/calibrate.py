@@ -217,7 +217,8 @@ def main():
     print("calibrate: transient with the SAR acting", file=sys.stderr)
     values, _ = ngspice(folder, "transient", transient_deck(header, netlist, vdd))
     needed = ["op_vcm", "op_n1p_a", "op_n1n_a", "op_n1p_b", "op_n1n_b", "op_fp", "op_fn", "t_done", "t_strobe",
-              "t_rounding", "t_half_on", "t_half_off", "swing", "swing_rounding", "i_vdd", "i_vref"] + [f"level{bit}" for bit in range(5)]
+              "t_rounding", "t_half_on", "t_half_off", "swing", "swing_rounding", "i_vdd", "i_vref"]
+    needed += [f"level{bit}" for bit in range(5)]
     missing = [name for name in needed if name not in values]
     if missing:
         raise BenchError(f"the transient measured nothing for {', '.join(missing)}")
