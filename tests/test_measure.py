@@ -187,6 +187,19 @@ def test_operating_point_check_refuses_a_latched_filter(node, volts):
         calibrate.check_operating_point(RUNNING | {node: volts})
 
 
+# Times of the calibrate run at tt, in seconds
+ROUNDING = {"t_strobe": 4.1622e-6, "t_half_on": 4.2622e-6, "t_rounding": 4.3622e-6, "t_half_off": 4.4622e-6,
+            "t_done": 4.4622e-6}
+
+
+@pytest.mark.parametrize("changes", [{"t_half_on": 4.0e-6}, {"t_half_off": 4.3e-6}, {"t_half_on": 4.4e-6},
+                                     {"t_done": 4.4e-6}])
+def test_rounding_check_refuses_a_misplaced_half_unit(changes):
+    calibrate.check_rounding_step(ROUNDING)
+    with pytest.raises(calibrate.BenchError):
+        calibrate.check_rounding_step(ROUNDING | changes)
+
+
 def test_calibrate_fails_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(calibrate.BenchError):
