@@ -14,9 +14,9 @@ Two biquads of four identical transconductors each set the response. Every trans
  vref --> ref_divider --> vcm, vinp/vinn, vcmr, vthp/vthn   |
  bias_ref --> one bias current per block                    |
           +---- calibration (powered down after done) ------|----------------+
-          |  rep_switch (chopped) --> gm_cell --> cap_bank (2 x C1a) --> comparator --> comp
+          |  rep_switch (chopped) --> gm_cell --> cap_bank (2 x C1a) + half unit --> comparator --> comp
           +-------------------------------------------------------------------+
- clk, rst_n --> sar_cal (SystemVerilog) --> code[4:0], rep_rst, rep_int, chop, strobe, cal_pd, done
+ clk, rst_n --> sar_cal (SystemVerilog) --> code[4:0], rep_rst, rep_int, chop, strobe, rep_half, cal_pd, done
 ```
 
 ## Sources of the figures
@@ -64,13 +64,14 @@ Raise rst_n with clk running. The SAR powers up the replica and the comparator (
 | Edge of clk after rst_n rises | Action |
 |---|---|
 | 1 | cal_pd falls, rep_rst rises, the wait starts |
-| 65 + 4s (s = 0 to 4) | rep_rst falls, rep_int rises (window opens) |
+| 65 + 4s (s = 0 to 5) | rep_rst falls, rep_int rises (window opens) |
 | falling edge after 65 + 4s | chop rises |
 | 66 + 4s | rep_int falls, strobe rises |
-| 68 + 4s | the trial bit takes the comparator's decision |
-| 84 | cal_pd and done rise |
+| 68 + 4s (s = 0 to 4) | the trial bit takes the comparator's decision |
+| 84 | rep_half rises for the rounding step |
+| 88 | the code rises by one if the comparator is still high (not past 31), rep_half falls, cal_pd and done rise |
 
-The whole sequence is checked in ngspice with the SAR co-simulated (calibrate testbench, every corner), and the SAR's timing by the Icarus testbench (sar_bench, all 32 codes, reset mid-search, a comparator that never or always trips).
+The whole sequence is checked in ngspice with the SAR co-simulated (calibrate testbench, every corner), and the SAR's timing by the Icarus testbench (sar_bench, crossings either side of the half step at every code and at both ends, reset mid-search and in the rounding step, a comparator that never or always trips).
 
 ## Performance
 
