@@ -177,9 +177,10 @@ Model against transistors
 
 The figures below come from
 ``signoff sim signoff/santrimfilter.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2``,
-the first step of ``make yield``, on the drawn gm_cell. Each corner used
-between 94 and 110 s of ngspice CPU time (126 to 167 s in an earlier run while
-the machine was busier), about 2 minutes of wall time.
+the first step of ``make yield``, on the drawn gm_cell, with the rounding
+search and the replica's half unit in place. Each corner used between 71 and
+88 s of ngspice CPU time (94 to 167 s in earlier runs while the machine was
+busier), about 2 minutes of wall time.
 
 ================================ ======== ======== ======== ========
 Figure                           tt       ss_cold  ss_hot   ff_cold
@@ -193,7 +194,7 @@ Code 31, transistors (MHz)       6.933    5.487    5.272    9.305
 ``f3db_err_pct``                 0.078    0.247    0.348    0.152
 DC delay at code 12, model (ns)  38.68    47.63    50.89    28.98
 DC delay, transistors (ns)       38.71    47.75    51.08    28.98
-ngspice CPU time (s)             101      110      94       99
+ngspice CPU time (s)             75       85       71       88
 ================================ ======== ======== ======== ========
 
 The row is met at every corner, with at most 0.35% of its 3% used. The
@@ -217,25 +218,28 @@ Buffer gain                      0.876    0.868    0.869    0.883
 Buffer pole (MHz)                93       109      72       117
 Node C1a at code 12 (pF)         2.293    2.579    2.617    2.031
 Threshold ratio                  3.000    3.000    3.000    3.000
-Replica t_loss (ns)              0.34     1.14     0.69     0.24
-Replica C_x (fF)                 273      215      250      287
-Replica fit error (%)            0.17     0.05     0.12     0.04
-Trimmed code, model              12       3        2        26
-Trimmed -3 dB, model (MHz)       10.035   10.095   10.180   10.114
-Trimmed code, calibrate          12       4        2        27
-Trimmed -3 dB, calibrate (MHz)   10.032   9.781    10.157   9.943
+Replica t_loss (ns)              0.34     1.14     0.69     0.25
+Replica C_x (fF)                 275      217      253      288
+Replica fit error (%)            0.17     0.05     0.11     0.04
+Crossing code, model             12.028   3.661    1.988    26.946
+Trimmed code, model              12       4        2        27
+Trimmed -3 dB, model (MHz)       10.035   9.799    10.180   9.941
+Trimmed code, calibrate          12       5        2        27
+Trimmed -3 dB, calibrate (MHz)   10.032   9.503    10.157   9.943
 ================================ ======== ======== ======== ========
 
-The calibrate figures are those of the last whole sign-off run in CI (the
-README's results). Both the model's trim and the calibrate codes in this table
-come from the five-step search, which ends below the crossing. The model
-trims to the same code at tt and ss_hot and one code lower at ss_cold and
-ff_cold. At ff_cold its unquantised code is 26.97 and at ss_cold 3.68, so the
-rounding search of the model gives 27 and 4 from the same crossings. The
-transistor circuit with the rounding search ends on 27 and 5 (sar_cal note),
-so at ss_cold its crossing lies above 4.5, about one code above the model's.
-The model bench has not been rerun with the rounding search. Note that the model's trim is no row. The row
-compares the filter at fixed codes.
+Every figure but the replica's matches the run on the five-step search to
+the last digit shown. The half unit hangs on the bank through its open switch
+while it is not used, which adds about 2 fF to C_x, and the crossings moved by
+up to 0.03 of a code (26.97 to 26.95 at ff_cold, 3.68 to 3.66 at ss_cold). The
+calibrate figures come from ``signoff sim`` of the calibrate bench alone with
+the rounding search (sar_cal note). With the five-step search the model
+trimmed to codes 12, 3, 2 and 26 and the calibrate bench to 12, 4, 2 and 27.
+Both now round, and they agree at tt, ss_hot and ff_cold. At ss_cold the
+transistor circuit ends on code 5, so its crossing lies above 4.5, about one
+code above the model's 3.66, and that difference is not explained by the
+model. Note that the model's trim is no row. The row compares the filter at
+fixed codes.
 
 Yield
 -----
