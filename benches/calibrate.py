@@ -88,11 +88,13 @@ meas tran op_n1n_b find v(xtop.xcore.xfilt.xbq2.n1n) at=0
 meas tran op_fp find v(xtop.xcore.fp) at=0
 meas tran op_fn find v(xtop.xcore.fn) at=0
 meas tran t_done when v(done)={vdd / 2:g} rise=1
+meas tran t_strobe_first when v(xtop.strobe)={vdd / 2:g} rise=1
 meas tran t_strobe when v(xtop.strobe)={vdd / 2:g} rise=5
 meas tran t_rounding when v(xtop.strobe)={vdd / 2:g} rise=6
 meas tran t_half_on when v(xtop.rep_half)={vdd / 2:g} rise=1
 meas tran t_half_off when v(xtop.rep_half)={vdd / 2:g} fall=1
 let replica_out = v(xtop.xcore.rp) - v(xtop.xcore.rn)
+meas tran swing_first find replica_out at=$&t_strobe_first
 meas tran swing find replica_out at=$&t_strobe
 meas tran swing_rounding find replica_out at=$&t_rounding
 let window_start = t_done + 50e-9
@@ -216,8 +218,9 @@ def main():
 
     print("calibrate: transient with the SAR acting", file=sys.stderr)
     values, _ = ngspice(folder, "transient", transient_deck(header, netlist, vdd))
-    needed = ["op_vcm", "op_n1p_a", "op_n1n_a", "op_n1p_b", "op_n1n_b", "op_fp", "op_fn", "t_done", "t_strobe",
-              "t_rounding", "t_half_on", "t_half_off", "swing", "swing_rounding", "i_vdd", "i_vref"]
+    needed = ["op_vcm", "op_n1p_a", "op_n1n_a", "op_n1p_b", "op_n1n_b", "op_fp", "op_fn", "t_done", "t_strobe_first",
+              "t_strobe", "t_rounding", "t_half_on", "t_half_off", "swing_first", "swing", "swing_rounding", "i_vdd",
+              "i_vref"]
     needed += [f"level{bit}" for bit in range(5)]
     missing = [name for name in needed if name not in values]
     if missing:
@@ -235,6 +238,7 @@ def main():
     print(f"code = {code}")
     print(f"done_us = {values['t_done'] * 1e6:.4f}")
     print(f"replica_swing_v = {values['swing']:.4f}")
+    print(f"replica_swing_first_v = {values['swing_first']:.4f}")
     print(f"replica_swing_rounding_v = {values['swing_rounding']:.4f}")
     print(f"f3db_mhz = {measure.f3db(frequency, trimmed) / 1e6:.4f}")
     print(f"f3db_untrimmed_mhz = {measure.f3db(frequency, untrimmed) / 1e6:.4f}")
