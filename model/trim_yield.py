@@ -95,10 +95,11 @@ def spreads_from_runs(cell_gm_run, comparator_run, model_run):
     # comparator offset
     offsets = []
     comparators = sample_folders(comparator_run, "comparator")
+    # The comparator bench's post step reads the threshold and prints the offset.
     for folder in comparators:
-        values = figures(folder / "run.log")
+        values = figures(folder / "post.log")
         if "offset_mv" not in values:
-            raise YieldError(f"{folder / 'run.log'} has no offset_mv")
+            raise YieldError(f"{folder / 'post.log'} has no offset_mv")
         offsets.append(values["offset_mv"] * 1e-3)
     if len(offsets) < 2:
         raise YieldError("the comparator offset needs two samples or more")

@@ -611,7 +611,7 @@ def _sample_runs(root, gm_figure="gm_replica_us"):
         (folder / "command.log").write_text("\n".join(lines) + "\n")
         folder = root / "comparator" / "spec" / "comparator" / f"tt_sample_{sample}"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"offset_mv = {(-1) ** sample * 1.5}\n")
+        (folder / "post.log").write_text(f"offset_mv = {(-1) ** sample * 1.5}\n")
         folder = root / "model_samples" / "spec" / "model" / f"tt_sample_{sample}"
         folder.mkdir(parents=True)
         data = _consistent_parameters()[0]

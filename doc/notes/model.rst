@@ -292,14 +292,14 @@ Mismatch spreads
 Term                                                        Sigma                   Source at tt
 ==========================================================  ======================  ======================
 Cell Gm in place (eight filter cells and the replica cell)  1.104 %                 cell_gm, 10 samples
-Replica bank (two C1a banks)                                0.003 %                 model, 10 samples
+Replica bank (two C1a banks)                                0.006 %                 model, 10 samples
 Node c1a at code 12                                         0.008 %                 model, 10 samples
 Node c2a at code 12                                         0.003 %                 model, 10 samples
 Node c1b at code 12                                         0.005 %                 model, 10 samples
-Node c2b at code 12                                         0.005 %                 model, 10 samples
+Node c2b at code 12                                         0.006 %                 model, 10 samples
 Divider ratio                                               0.3828 %                model, 10 samples
 Comparator offset                                           1.354 mV (mean -0.065)  comparator, 30 samples
-Replica offset after chopping                               0.089 mV                model, 10 samples
+Replica offset after chopping                               0.049 mV                model, 10 samples
 ==========================================================  ======================  ======================
 
 Trimmed -3 dB frequency
@@ -310,14 +310,14 @@ Trimmed -3 dB frequency
 ==========================  ======  =======  ======  =======
 Figure                      tt      ss_cold  ss_hot  ff_cold
 ==========================  ======  =======  ======  =======
-Nominal code                12      3        2       26
-Nominal -3 dB (MHz)         10.035  10.095   10.180  10.114
-Mean (MHz)                  10.153  10.050   10.358  10.039
-Sigma (%)                   2.99    2.91     3.19    2.91
-Lowest (MHz)                9.028   9.028    9.140   8.948
-Highest (MHz)               11.176  11.025   11.247  10.925
-Within 9.5 to 10.5 MHz (%)  86.2    90.7     65.7    91.1
-Dies on code 0              0       0        2       0
+Nominal code                12      4        2       27
+Nominal -3 dB (MHz)         10.035  9.799    10.180  9.941
+Mean (MHz)                  10.036  9.899    10.191  9.957
+Sigma (%)                   2.96    2.91     3.10    2.89
+Lowest (MHz)                9.010   8.835    9.140   8.948
+Highest (MHz)               10.932  10.756   11.162  10.925
+Within 9.5 to 10.5 MHz (%)  90.7    89.6     81.4    92.2
+Dies on code 0              0       0        0       0
 Dies on code 31             0       0        0       0
 ==========================  ======  =======  ======  =======
 
@@ -326,46 +326,53 @@ Residual error
 
 Each entry is the mean and the sigma of the term in percent of the -3 dB frequency.
 
-======================================  ============  ============  ============  ============
-Term                                    tt            ss_cold       ss_hot        ff_cold
-======================================  ============  ============  ============  ============
-Systematic (nominal die, unquantised)   +0.23         -1.08         +1.78         -0.55
-Quantisation (code below the crossing)  +1.22 / 0.71  +1.54 / 0.86  +1.69 / 1.02  +0.87 / 0.51
-Comparator offset                       +0.00 / 0.25  +0.00 / 0.24  +0.00 / 0.26  +0.00 / 0.25
-Replica cell offset after chopping      -0.00 / 0.02  -0.00 / 0.02  -0.00 / 0.02  -0.00 / 0.02
-Replica against filter (Gm and banks)   +0.10 / 2.82  +0.09 / 2.74  +0.10 / 2.85  +0.10 / 2.82
-Divider ratio                           -0.02 / 0.38  -0.02 / 0.37  -0.02 / 0.39  -0.02 / 0.38
-Total, from 10 MHz                      +1.53 / 2.99  +0.50 / 2.91  +3.58 / 3.19  +0.39 / 2.91
-======================================  ============  ============  ============  ============
+==================================================  ============  ============  ============  ============
+Term                                                tt            ss_cold       ss_hot        ff_cold
+==================================================  ============  ============  ============  ============
+Systematic (nominal die, unquantised)               +0.28         -1.03         +1.84         -0.50
+Filter cells (Gm and node capacitance)              +0.02 / 2.56  +0.02 / 2.50  +0.02 / 2.59  +0.02 / 2.57
+Replica cell (Gm, banks and offset after chopping)  +0.07 / 1.12  +0.07 / 1.08  +0.08 / 1.15  +0.07 / 1.12
+Divider ratio                                       -0.02 / 0.38  -0.02 / 0.37  -0.02 / 0.39  -0.02 / 0.38
+Comparator offset                                   +0.00 / 0.25  +0.00 / 0.24  +0.00 / 0.26  +0.00 / 0.25
+Quantisation (nearest code)                         +0.00 / 0.68  -0.05 / 0.86  -0.01 / 0.92  +0.00 / 0.49
+Total, from 10 MHz                                  +0.36 / 2.96  -1.01 / 2.91  +1.91 / 3.10  -0.43 / 2.89
+==================================================  ============  ============  ============  ============
 
 .. end of the yield tables
 
 .. image:: ../figures/trim_histogram.png
 
-The histogram is written by ``doc/plot_trim_histogram.py`` from the same run.
+The histogram is written by ``doc/plot_trim_histogram.py``. It still shows the
+earlier run on the five-step search, because matplotlib was not installed
+when the tables were rewritten, so the last step of ``make yield`` failed and
+was not repeated.
 
-The tables above and the histogram come from the five-step search, with the
-earlier split, in which the replica and the filter cells were one term and the
-replica offset another. ``make yield`` has not been rerun with the rounding
-search and the split above, so the quantisation means of +0.9% to +1.7% in
-the table are those of the search that ends below the crossing. The tables
-were made by one ``make yield`` run (JOBS=2) on the committed circuit with the
-drawn gm_cell. It took 22 minutes of wall time and 40 minutes
-of CPU time, nearly all of it in ngspice. The model's 1000 dies took about
-30 s a corner.
+The tables above come from one ``make yield`` run (JOBS=2) with the rounding
+search, on the committed circuit with the drawn gm_cell. Its first run stopped
+in the yield script, which read the comparator's offset from the log of the
+simulation while the comparator bench prints it from its post step (fixed by
+reading ``post.log``). The script and the table writer were then run again on
+the same simulations (``python3 -m model.trim_yield build/yield`` and
+``python3 doc/model_tables.py yield build/yield/yield.json doc/notes/model.rst``).
+The simulations took about 19 minutes of wall time, and the model's 1000 dies
+about 23 s a corner.
 
-The trim misses 9.5 to 10.5 MHz on 14% of the dies at tt and on 34% at
-ss_hot. Almost all of the random error is the replica against the filter,
-2.8% sigma, because the replica cannot see the Gm mismatch of the eight filter
-cells, which the filter's sensitivities (up to 1.4% for 1% of one cell, filter
-note) multiply. The transistor mismatch run of the filter note agrees: 2.7%
-sigma over 20 dies at tt, against 2.99% here. The comparator offset (0.25%
-sigma) and the replica's offset after chopping (0.02%) stay inside their
-budgets, the divider ratio adds 0.38%, and the banks vary by under 0.01% over
-the samples. At
-ss_hot the systematic error of +1.8% and a mean quantisation of +1.7% (the
-steps are largest near code 0) shift the distribution up, so most of the misses
-there are fast dies. Two dies at ss_hot end on code 0 and none on code 31.
+With the rounding search the quantisation term is centred at every corner
+(within 0.05% of zero, against +0.9% to +1.7% of mean with the five-step
+search), and its sigma is 0.5% to 0.9%. The share within 9.5 to 10.5 MHz rose
+from 86.2% to 90.7% at tt, from 65.7% to 81.4% at ss_hot and from 91.1% to
+92.2% at ff_cold, and fell from 90.7% to 89.6% at ss_cold, where the systematic
+error is -1.0% and the rounding no longer offsets it. No die ends on code 0 or
+31.
+
+The random error is mostly the filter cells, 2.56% sigma at tt, because the
+replica cannot see the Gm mismatch of the eight filter cells, which the
+filter's sensitivities (up to 1.4% for 1% of one cell, filter note) multiply.
+The replica cell adds 1.12% (its Gm, with the banks and the offset after
+chopping below 0.01%), the divider ratio 0.38% and the comparator offset
+0.25%. At ss_hot the systematic error of +1.8% remains, so most of the misses
+there are fast dies. The systematic errors span -1.03% (ss_cold) to +1.84%
+(ss_hot), and the padding of the filter nodes is to centre their midpoint.
 
 Linearity
 ---------
