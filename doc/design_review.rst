@@ -47,7 +47,7 @@ First review
      - serious
      - Threshold ratio 3.00 half a node step below Gm T/C_rep (3.03).
      - f3db_trimmed at ss_hot; sar_bench
-     - Threshold ratio exactly 3 by unit counts in the divider. The model's five-step SAR left +0.9% to +1.7% of mean quantisation error at the four corners (``make yield``), because the search ends below the crossing. The SAR now rounds with a half-unit trial capacitor in the replica alone (sar_cal and replica notes). sar_bench ends on the nearest code for crossings either side of every half step and at both ends (0 errors, ``signoff sim``), and the calibrate bench ends on the same codes as before at tt, ss_hot and ff_cold. At ss_cold it ends on code 5 at 9.503 MHz (code 4 at 9.781 MHz before), 0.03% inside the limit, because the transistor replica's crossing there lies above 4.5, about one code above the model's, until the padding is re-centred (sar_cal note). ``make yield`` has not been rerun with the rounding.
+     - Threshold ratio exactly 3 by unit counts in the divider. The model's five-step SAR left +0.9% to +1.7% of mean quantisation error at the four corners (``make yield``), because the search ends below the crossing. The SAR now rounds with a half-unit trial capacitor in the replica alone (sar_cal and replica notes). sar_bench ends on the nearest code for crossings either side of every half step and at both ends (0 errors, ``signoff sim``), and the calibrate bench ends on the same codes as before at tt, ss_hot and ff_cold. At ss_cold it ends on code 5 at 9.503 MHz (code 4 at 9.781 MHz before), 0.03% inside the limit, because the transistor replica's crossing there lies above 4.5, about one code above the model's, until the padding is re-centred (sar_cal note). With the rounding ``make yield`` gives a mean quantisation within 0.05% of zero at every corner (model note).
    * - R6
      - With 0.1 V of replica input, 1 mV of cell offset moves f3db by 1%, and the offset keeps integrating during the hold.
      - serious

@@ -131,20 +131,20 @@ Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capac
 | ff_cold | 12.263 MHz | 27 | 9.943 MHz | extracted, signoff sim calibrate |
 | tt, 5 mismatch samples | 9.031 to 9.462 MHz | 11 to 13 | 9.712 to 10.369 MHz | extracted, signoff sim calibrate |
 
-Under mismatch the trim is not yet good enough. The replica sees its own cell and bank, but not the Gm mismatch of the eight filter cells, which the filter's sensitivities multiply. Four of 30 transistor dies of `make mismatch` (20 at tt, 5 each at ss_hot and ff_cold) trim above 10.5 MHz (filter note). The model's 1000 dies a corner (`make yield`, model note) agree:
+Under mismatch the trim is not yet good enough. The replica sees its own cell and bank, but not the Gm mismatch of the eight filter cells, which the filter's sensitivities multiply. Four of 30 transistor dies of `make mismatch` (20 at tt, 5 each at ss_hot and ff_cold) trimmed above 10.5 MHz with the five-step search (filter note), and `make mismatch` has not been run with the rounding search. The model's 1000 dies a corner (`make yield` with the rounding search, model note) agree:
 
 | Figure, 1000 model dies a corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Nominal die, code and -3 dB | 12, 10.035 MHz | 3, 10.095 MHz | 2, 10.180 MHz | 26, 10.114 MHz |
-| Mean of the trimmed -3 dB | 10.153 MHz | 10.050 MHz | 10.358 MHz | 10.039 MHz |
-| Sigma | 2.99% | 2.91% | 3.19% | 2.91% |
-| Lowest to highest | 9.03 to 11.18 MHz | 9.03 to 11.03 MHz | 9.14 to 11.25 MHz | 8.95 to 10.93 MHz |
-| Within 9.5 to 10.5 MHz | 86.2% | 90.7% | 65.7% | 91.1% |
-| Dies on code 0 or 31 | 0 | 0 | 2 on code 0 | 0 |
+| Nominal die, code and -3 dB | 12, 10.035 MHz | 4, 9.799 MHz | 2, 10.180 MHz | 27, 9.941 MHz |
+| Mean of the trimmed -3 dB | 10.036 MHz | 9.899 MHz | 10.191 MHz | 9.957 MHz |
+| Sigma | 2.96% | 2.91% | 3.10% | 2.89% |
+| Lowest to highest | 9.01 to 10.93 MHz | 8.84 to 10.76 MHz | 9.14 to 11.16 MHz | 8.95 to 10.93 MHz |
+| Within 9.5 to 10.5 MHz | 90.7% | 89.6% | 81.4% | 92.2% |
+| Dies on code 0 or 31 | 0 | 0 | 0 | 0 |
 
 ![Trim histogram of the model](figures/trim_histogram.png)
 
-The histogram is written by `doc/plot_trim_histogram.py` from the same `make yield` run (model, with its parameters from the model testbench on the extracted gm_cell).
+The histogram is written by `doc/plot_trim_histogram.py` from `make yield` and still shows the run on the five-step search, because it was not redrawn (model note).
 
 ## Offsets and trim errors
 
@@ -153,14 +153,15 @@ The swing of the replica is proportional to Gm/C, so an error in the swing, as a
 | Term | Before correction | After correction | Trimmed -3 dB error (model, tt) | Source |
 |---|---|---|---|---|
 | Comparator offset | no correction | 1.354 mV sigma, threshold sampled on capacitors | 0.25% sigma | schematic, CI run (comparator, 30 samples) |
-| Replica cell offset | unchopped residue -34.3 to +7.6 mV | chopped residue +0.10 to +0.34 mV | 0.02% sigma | extracted, CI run (replica_offset, 5 samples) |
+| Replica cell offset | unchopped residue -34.3 to +7.6 mV | chopped residue +0.10 to +0.34 mV | included in the replica cell below | extracted, CI run (replica_offset, 5 samples) |
 | Divider threshold ratio | no correction | 3.000 nominal, 0.38% sigma | 0.38% sigma | model testbench, 10 samples |
-| Quantisation | the five-step SAR stops below the crossing: +1.22% mean, 0.71% sigma (model, tt) | the SAR rounds to the nearest code, within half a 2.24% step at tt | not rerun with rounding | model |
-| Replica against filter, Gm (1.10% sigma a cell) and banks (under 0.01%) | | | 2.82% sigma | model, from cell_gm and model samples |
-| Systematic, nominal die unquantised | | | +0.23% (tt), -1.08% (ss_cold), +1.78% (ss_hot), -0.55% (ff_cold) | model |
-| Total from 10 MHz | 7.0 to 12.3 MHz untrimmed | | +1.53% mean, 2.99% sigma at tt | model |
+| Quantisation | the five-step SAR stops below the crossing: +1.22% mean, 0.71% sigma (model, tt) | the SAR rounds to the nearest code, within half a 2.24% step at tt | +0.00% mean, 0.68% sigma | model (`make yield`) |
+| Filter cells, Gm (1.10% sigma a cell) and node capacitance, which the replica cannot see | | | 2.56% sigma | model, from cell_gm and model samples |
+| Replica cell, Gm, banks and offset after chopping | | | 1.12% sigma | model, from cell_gm and model samples |
+| Systematic, nominal die unquantised | | | +0.28% (tt), -1.03% (ss_cold), +1.84% (ss_hot), -0.50% (ff_cold) | model |
+| Total from 10 MHz | 7.0 to 12.3 MHz untrimmed | | +0.36% mean, 2.96% sigma at tt | model |
 
-The model's other corners split the same way (model note). Every random term but the replica against the filter stays within the plan's budget, and that term alone takes most of the dies outside 9.5 to 10.5 MHz.
+The model's other corners split the same way (model note). Every random term but the filter cells stays within the plan's budget, and that term alone takes most of the dies outside 9.5 to 10.5 MHz. The trimmed figures of the model come from one `make yield` run with the rounding search.
 
 The model predicts the filter's -3 dB frequency at codes 0, 12 and 31 within 0.35% of the transistors at every corner (model_f3db, CI run), so its yield figures rest on the same cells, banks and replica as the transistor circuit. Its spreads are measured at tt and used at every corner.
 
