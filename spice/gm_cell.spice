@@ -15,7 +15,6 @@ xsgp gp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xsgn gn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * follower drains low in power-down
-* A floating follower drain would turn the level shifter on into the grounded feedback gate.
 xsdp dp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsdn dn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -25,38 +24,63 @@ xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 
 * cascode gates, 2.5 uA each
 * vcp near vdd-1.5 V keeps about 0.2 V across each output source.
-* vcn near 1.03 V puts the output copy's drain near 0.35 V, close to the feedback device's
-* own drain voltage, so the copy ratio holds over the whole swing. At 0.2 V the copy sat at
-* the edge of saturation and its falling ratio set the cell's HD3. Much higher, and the
+* vcn near 1.15 V puts the output copy's drain near 0.43 V, within 0.1 V of the feedback
+* device's own drain, so the copy ratio holds over the whole swing. Much higher, and the
 * replica's cascodes leave saturation at the bottom of its ramp.
 xmb3 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmb5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb6 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmb6 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* follower current sources, 25 units (62.5 uA)
-xipp dp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=7.54 as=7.54 pd=59.5 ps=59.5
-xipn dn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=7.54 as=7.54 pd=59.5 ps=59.5
+* follower source bias, 6.25 uA, ten resistor units in series
+* The follower sources are degenerated for noise, so their diode carries the same
+* resistor unit at a tenth of the current.
+xmbk vbi ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmbi vbi vbi sib vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrsib_1 vdd rib1 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsib_2 rib1 rib2 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsib_3 rib2 rib3 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsib_4 rib3 rib4 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsib_5 rib4 rib5 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsib_6 rib5 rib6 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsib_7 rib6 rib7 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsib_8 rib7 rib8 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsib_9 rib8 rib9 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsib_10 rib9 sib vss sky130_fd_pr__res_high_po_1p41 l=17
+xsbi vbi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* follower current sources, ten times the diode, one resistor unit each
+xrsip sip vdd vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsin sin vdd vss sky130_fd_pr__res_high_po_1p41 l=17
+xipp dp vbi sip vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=7.54 as=7.54 pd=59.5 ps=59.5
+xipn dn vbi sin vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=7.54 as=7.54 pd=59.5 ps=59.5
 
 * input followers
 * Bodies are tied to the sources in a deep n-well, so the follower sources track the inputs without body effect.
-xm1p dp inp xp xp sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-xm1n dn inn xn xn sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+xm1p dp inp xp xp sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xm1n dn inn xn xn sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
-* degeneration, 2 x 3 kohm
+* degeneration, 6 x 1 kohm on wide poly for matching
 * The output copies are 1.5 times the feedback devices, so each follower branch
-* carries only two thirds of the output signal current.
-xrdp1 xp rdp vss sky130_fd_pr__res_high_po_1p41 l=5.36
-xrdp2 rdp xm vss sky130_fd_pr__res_high_po_1p41 l=5.36
-xrdn1 xm rdn vss sky130_fd_pr__res_high_po_1p41 l=5.36
-xrdn2 rdn xn vss sky130_fd_pr__res_high_po_1p41 l=5.36
+* carries only two thirds of the output signal current. A damping resistor of
+* four of these units is about 1/Gm.
+xrdp1 xp rdp1 vss sky130_fd_pr__res_high_po_2p85 l=7.5
+xrdp2 rdp1 rdp2 vss sky130_fd_pr__res_high_po_2p85 l=7.5
+xrdp3 rdp2 xm vss sky130_fd_pr__res_high_po_2p85 l=7.5
+xrdn3 xm rdn2 vss sky130_fd_pr__res_high_po_2p85 l=7.5
+xrdn2 rdn2 rdn1 vss sky130_fd_pr__res_high_po_2p85 l=7.5
+xrdn1 rdn1 xn vss sky130_fd_pr__res_high_po_2p85 l=7.5
 
-* level shifters, 5 uA
-* The shift holds the follower drains near 1.2 V, so the followers stay saturated over the full swing.
-xlsp vdd dp sp sp sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlsn vdd dn sn sn sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlkp sp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlkn sn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* resistive level shifters, half the feedback gate voltage
+* A resistor shift leaves the follower drains near 1.0 V, where an nfet shifter held them
+* near 1.3 V at ss_cold, so the follower sources gain room for their degeneration. The sink
+* is a resistor because a 5 uA nfet sink there gave a third of the cell's noise.
+xlsp dp sp vss sky130_fd_pr__res_high_po_0p35 l=57
+xlsn dn sn vss sky130_fd_pr__res_high_po_0p35 l=57
+xlkp_1 sp lkp vss sky130_fd_pr__res_high_po_0p35 l=57
+xlkp_2 lkp vss vss sky130_fd_pr__res_high_po_0p35 l=57
+xlkn_1 sn lkn vss sky130_fd_pr__res_high_po_0p35 l=57
+xlkn_2 lkn vss vss sky130_fd_pr__res_high_po_0p35 l=57
 
 * gate stoppers, about 360 ohm
 * The follower loop and the common-mode loop each pass through one of these
@@ -65,19 +89,56 @@ xrgp sp gp vss sky130_fd_pr__res_high_po_2p85 l=1.93
 xrgn sn gn vss sky130_fd_pr__res_high_po_2p85 l=1.93
 xrcm vcmfb cmg vss sky130_fd_pr__res_high_po_2p85 l=1.93
 
-* feedback devices, Ip less the signal current
-xm2p xp gp vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=10 ad=1.74 as=2.03 pd=14.03 ps=16.32
-xm2n xn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=10 ad=1.74 as=2.03 pd=14.03 ps=16.32
+* feedback devices, Ip less the signal current, two resistor units in parallel
+* Output copies, cross-coupled copies and feedback devices share one resistor unit, so
+* their current ratios are set by unit counts: 2 in parallel here, 3 for the copies, 12 in
+* series for the cross-coupled copies (1/24).
+xm2p xp gp s2p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xm2n xn gn s2n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xrs2p_1 s2p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrs2p_2 s2p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrs2n_1 s2n vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrs2n_2 s2n vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
 
 * positive feedback, cross-coupled copies
-* W=0.84 against 20 (4.2%) pulls each follower's current by the other side's signal and
-* cancels the residual follower source impedance, so the resistor sees the input within 0.5%.
-xpfp dp gn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpfn dn gp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* One twenty-fourth of the feedback device pulls each follower's current by the other side's
+* signal and cancels the residual follower source impedance.
+xpfp dp gn sfp vss sky130_fd_pr__nfet_01v8_lvt w=1.67 l=1 ad=0.48 as=0.48 pd=3.92 ps=3.92
+xpfn dn gp sfn vss sky130_fd_pr__nfet_01v8_lvt w=1.67 l=1 ad=0.48 as=0.48 pd=3.92 ps=3.92
+xrsfp_1 sfp rfp1 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfp_2 rfp1 rfp2 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfp_3 rfp2 rfp3 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfp_4 rfp3 rfp4 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfp_5 rfp4 rfp5 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfp_6 rfp5 rfp6 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfp_7 rfp6 rfp7 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfp_8 rfp7 rfp8 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfp_9 rfp8 rfp9 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfp_10 rfp9 rfp10 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfp_11 rfp10 rfp11 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfp_12 rfp11 vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfn_1 sfn rfn1 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfn_2 rfn1 rfn2 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfn_3 rfn2 rfn3 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfn_4 rfn3 rfn4 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfn_5 rfn4 rfn5 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfn_6 rfn5 rfn6 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfn_7 rfn6 rfn7 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfn_8 rfn7 rfn8 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfn_9 rfn8 rfn9 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfn_10 rfn9 rfn10 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfn_11 rfn10 rfn11 vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfn_12 rfn11 vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
 
-* output copies, 1.5 times the feedback devices, and cascodes
-xm9p cnp gp vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=15 ad=4.64 as=4.64 pd=36.6 ps=36.6
-xm9n cnn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=15 ad=4.64 as=4.64 pd=36.6 ps=36.6
+* output copies, 1.5 times the feedback devices, three units in parallel, and cascodes
+xm9p cnp gp s9p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xm9n cnn gn s9n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xrs9p_1 s9p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrs9p_2 s9p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrs9p_3 s9p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrs9n_1 s9n vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrs9n_2 s9n vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrs9n_3 s9n vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
 xcnp outp vcn cnp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 xcnn outn vcn cnn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 xcpp outp vcp cpp vdd sky130_fd_pr__pfet_01v8 w=64 l=0.75 nf=12 ad=9.28 as=10.05 pd=74.7 ps=80.3
