@@ -30,28 +30,28 @@ xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xmb3 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmb5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb6 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmb6 vcn vcn xm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * follower source bias, 6.25 uA, ten resistor units in series
 * The follower sources are degenerated for noise, so their diode carries the same
 * resistor unit at a tenth of the current.
-xmbk vbi ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmbk vbi ib vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.18 ps=10.18
 xmbi vbi vbi sib vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrsib_1 vdd rib1 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrsib_2 rib1 rib2 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrsib_3 rib2 rib3 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrsib_4 rib3 rib4 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrsib_5 rib4 rib5 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrsib_6 rib5 rib6 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrsib_7 rib6 rib7 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrsib_8 rib7 rib8 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrsib_9 rib8 rib9 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrsib_10 rib9 sib vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsib_1 vdd rib1 vss sky130_fd_pr__res_high_po_1p41 l=14
+xrsib_2 rib1 rib2 vss sky130_fd_pr__res_high_po_1p41 l=14
+xrsib_3 rib2 rib3 vss sky130_fd_pr__res_high_po_1p41 l=14
+xrsib_4 rib3 rib4 vss sky130_fd_pr__res_high_po_1p41 l=14
+xrsib_5 rib4 rib5 vss sky130_fd_pr__res_high_po_1p41 l=14
+xrsib_6 rib5 rib6 vss sky130_fd_pr__res_high_po_1p41 l=14
+xrsib_7 rib6 rib7 vss sky130_fd_pr__res_high_po_1p41 l=14
+xrsib_8 rib7 rib8 vss sky130_fd_pr__res_high_po_1p41 l=14
+xrsib_9 rib8 rib9 vss sky130_fd_pr__res_high_po_1p41 l=14
+xrsib_10 rib9 sib vss sky130_fd_pr__res_high_po_1p41 l=14
 xsbi vbi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * follower current sources, ten times the diode, one resistor unit each
-xrsip sip vdd vss sky130_fd_pr__res_high_po_1p41 l=17
-xrsin sin vdd vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsip sip vdd vss sky130_fd_pr__res_high_po_1p41 l=14
+xrsin sin vdd vss sky130_fd_pr__res_high_po_1p41 l=14
 xipp dp vbi sip vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=7.54 as=7.54 pd=59.5 ps=59.5
 xipn dn vbi sin vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=7.54 as=7.54 pd=59.5 ps=59.5
 
@@ -75,12 +75,20 @@ xrdn1 rdn1 xn vss sky130_fd_pr__res_high_po_2p85 l=7.5
 * A resistor shift leaves the follower drains near 1.0 V, where an nfet shifter held them
 * near 1.3 V at ss_cold, so the follower sources gain room for their degeneration. The sink
 * is a resistor because a 5 uA nfet sink there gave a third of the cell's noise.
-xlsp dp sp vss sky130_fd_pr__res_high_po_0p35 l=57
-xlsn dn sn vss sky130_fd_pr__res_high_po_0p35 l=57
-xlkp_1 sp lkp vss sky130_fd_pr__res_high_po_0p35 l=57
-xlkp_2 lkp vss vss sky130_fd_pr__res_high_po_0p35 l=57
-xlkn_1 sn lkn vss sky130_fd_pr__res_high_po_0p35 l=57
-xlkn_2 lkn vss vss sky130_fd_pr__res_high_po_0p35 l=57
+xlsp_1 dp lsp vss sky130_fd_pr__res_high_po_0p35 l=28
+xlsp_2 lsp sp vss sky130_fd_pr__res_high_po_0p35 l=28
+xlsn_1 dn lsn vss sky130_fd_pr__res_high_po_0p35 l=28
+xlsn_2 lsn sn vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkp_1 sp lkp1 vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkp_2 lkp1 lkp2 vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkp_3 lkp2 lkp3 vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkp_4 lkp3 lkp4 vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkp_5 lkp4 vss vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkn_1 sn lkn1 vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkn_2 lkn1 lkn2 vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkn_3 lkn2 lkn3 vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkn_4 lkn3 lkn4 vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkn_5 lkn4 vss vss sky130_fd_pr__res_high_po_0p35 l=28
 
 * gate stoppers, about 360 ohm
 * The follower loop and the common-mode loop each pass through one of these
@@ -93,8 +101,8 @@ xrcm vcmfb cmg vss sky130_fd_pr__res_high_po_2p85 l=1.93
 * Output copies, cross-coupled copies and feedback devices share one resistor unit, so
 * their current ratios are set by unit counts: 2 in parallel here, 3 for the copies, 12 in
 * series for the cross-coupled copies (1/24).
-xm2p xp gp s2p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-xm2n xn gn s2n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xm2p xp gp s2p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xm2n xn gn s2n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=5.8 as=6.38 pd=45.8 ps=50.38
 xrs2p_1 s2p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
 xrs2p_2 s2p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
 xrs2n_1 s2n vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
@@ -103,8 +111,8 @@ xrs2n_2 s2n vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
 * positive feedback, cross-coupled copies
 * One twenty-fourth of the feedback device pulls each follower's current by the other side's
 * signal and cancels the residual follower source impedance.
-xpfp dp gn sfp vss sky130_fd_pr__nfet_01v8_lvt w=1.67 l=1 ad=0.48 as=0.48 pd=3.92 ps=3.92
-xpfn dn gp sfn vss sky130_fd_pr__nfet_01v8_lvt w=1.67 l=1 ad=0.48 as=0.48 pd=3.92 ps=3.92
+xpfp dp gn sfp vss sky130_fd_pr__nfet_01v8_lvt w=0.83 l=0.5 ad=0.48 as=0.48 pd=3.92 ps=3.92
+xpfn dn gp sfn vss sky130_fd_pr__nfet_01v8_lvt w=0.83 l=0.5 ad=0.48 as=0.48 pd=3.92 ps=3.92
 xrsfp_1 sfp rfp1 vss sky130_fd_pr__res_high_po_1p41 l=10.1
 xrsfp_2 rfp1 rfp2 vss sky130_fd_pr__res_high_po_1p41 l=10.1
 xrsfp_3 rfp2 rfp3 vss sky130_fd_pr__res_high_po_1p41 l=10.1
@@ -131,8 +139,8 @@ xrsfn_11 rfn10 rfn11 vss sky130_fd_pr__res_high_po_1p41 l=10.1
 xrsfn_12 rfn11 vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
 
 * output copies, 1.5 times the feedback devices, three units in parallel, and cascodes
-xm9p cnp gp s9p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
-xm9n cnn gn s9n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xm9p cnp gp s9p vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=15 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xm9n cnn gn s9n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=15 ad=8.7 as=9.28 pd=68.7 ps=73.28
 xrs9p_1 s9p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
 xrs9p_2 s9p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
 xrs9p_3 s9p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
@@ -172,14 +180,14 @@ xsup outp kick vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 xsun outn kick vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8
 
 * phase lead, about 25 fF across the degeneration
-xclp xp xn sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-xcln xn xp sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xclp xp xn sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcln xn xp sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 
 * shifter bypass, 0.25 pF
 * Bypass each shifter so that the feedback gate pole does not ring in the follower loop.
 * The bypass also slows the loop, so it is kept to the size that leaves about 15% of Gm
 * peaking near 80 MHz. With 0.5 pF the lag at 10 MHz moved 0.3 degree between -20 C and 85 C,
 * more than the lead capacitor can follow.
-xcbp dp sp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcbn dn sn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcbp dp sp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcbn dn sn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends gm_cell
