@@ -57,8 +57,8 @@ xipn dn vbi sin vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=7.54 as=7.54 pd=59
 
 * input followers
 * Bodies are tied to the sources in a deep n-well, so the follower sources track the inputs without body effect.
-xm1p dp inp xp xp sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xm1n dn inn xn xn sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xm1p dp inp xp xp sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xm1n dn inn xn xn sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * degeneration, 6 x 1 kohm on wide poly for matching
 * The output copies are 1.5 times the feedback devices, so each follower branch
@@ -83,12 +83,16 @@ xlkp_1 sp lkp1 vss sky130_fd_pr__res_high_po_0p35 l=28
 xlkp_2 lkp1 lkp2 vss sky130_fd_pr__res_high_po_0p35 l=28
 xlkp_3 lkp2 lkp3 vss sky130_fd_pr__res_high_po_0p35 l=28
 xlkp_4 lkp3 lkp4 vss sky130_fd_pr__res_high_po_0p35 l=28
-xlkp_5 lkp4 vss vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkp_5 lkp4 lkp5 vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkp_6 lkp5 lkp6 vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkp_7 lkp6 vss vss sky130_fd_pr__res_high_po_0p35 l=28
 xlkn_1 sn lkn1 vss sky130_fd_pr__res_high_po_0p35 l=28
 xlkn_2 lkn1 lkn2 vss sky130_fd_pr__res_high_po_0p35 l=28
 xlkn_3 lkn2 lkn3 vss sky130_fd_pr__res_high_po_0p35 l=28
 xlkn_4 lkn3 lkn4 vss sky130_fd_pr__res_high_po_0p35 l=28
-xlkn_5 lkn4 vss vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkn_5 lkn4 lkn5 vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkn_6 lkn5 lkn6 vss sky130_fd_pr__res_high_po_0p35 l=28
+xlkn_7 lkn6 vss vss sky130_fd_pr__res_high_po_0p35 l=28
 
 * gate stoppers, about 360 ohm
 * The follower loop and the common-mode loop each pass through one of these
@@ -103,50 +107,50 @@ xrcm vcmfb cmg vss sky130_fd_pr__res_high_po_2p85 l=1.93
 * series for the cross-coupled copies (1/24).
 xm2p xp gp s2p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=5.8 as=6.38 pd=45.8 ps=50.38
 xm2n xn gn s2n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=10 ad=5.8 as=6.38 pd=45.8 ps=50.38
-xrs2p_1 s2p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrs2p_2 s2p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrs2n_1 s2n vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrs2n_2 s2n vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrs2p_1 s2p vss vss sky130_fd_pr__res_high_po_1p41 l=15
+xrs2p_2 s2p vss vss sky130_fd_pr__res_high_po_1p41 l=15
+xrs2n_1 s2n vss vss sky130_fd_pr__res_high_po_1p41 l=15
+xrs2n_2 s2n vss vss sky130_fd_pr__res_high_po_1p41 l=15
 
 * positive feedback, cross-coupled copies
 * One twenty-fourth of the feedback device pulls each follower's current by the other side's
 * signal and cancels the residual follower source impedance.
 xpfp dp gn sfp vss sky130_fd_pr__nfet_01v8_lvt w=0.83 l=0.5 ad=0.48 as=0.48 pd=3.92 ps=3.92
 xpfn dn gp sfn vss sky130_fd_pr__nfet_01v8_lvt w=0.83 l=0.5 ad=0.48 as=0.48 pd=3.92 ps=3.92
-xrsfp_1 sfp rfp1 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfp_2 rfp1 rfp2 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfp_3 rfp2 rfp3 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfp_4 rfp3 rfp4 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfp_5 rfp4 rfp5 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfp_6 rfp5 rfp6 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfp_7 rfp6 rfp7 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfp_8 rfp7 rfp8 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfp_9 rfp8 rfp9 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfp_10 rfp9 rfp10 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfp_11 rfp10 rfp11 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfp_12 rfp11 vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfn_1 sfn rfn1 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfn_2 rfn1 rfn2 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfn_3 rfn2 rfn3 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfn_4 rfn3 rfn4 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfn_5 rfn4 rfn5 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfn_6 rfn5 rfn6 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfn_7 rfn6 rfn7 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfn_8 rfn7 rfn8 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfn_9 rfn8 rfn9 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfn_10 rfn9 rfn10 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfn_11 rfn10 rfn11 vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrsfn_12 rfn11 vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrsfp_1 sfp rfp1 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfp_2 rfp1 rfp2 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfp_3 rfp2 rfp3 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfp_4 rfp3 rfp4 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfp_5 rfp4 rfp5 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfp_6 rfp5 rfp6 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfp_7 rfp6 rfp7 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfp_8 rfp7 rfp8 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfp_9 rfp8 rfp9 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfp_10 rfp9 rfp10 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfp_11 rfp10 rfp11 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfp_12 rfp11 vss vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfn_1 sfn rfn1 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfn_2 rfn1 rfn2 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfn_3 rfn2 rfn3 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfn_4 rfn3 rfn4 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfn_5 rfn4 rfn5 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfn_6 rfn5 rfn6 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfn_7 rfn6 rfn7 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfn_8 rfn7 rfn8 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfn_9 rfn8 rfn9 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfn_10 rfn9 rfn10 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfn_11 rfn10 rfn11 vss sky130_fd_pr__res_high_po_1p41 l=15
+xrsfn_12 rfn11 vss vss sky130_fd_pr__res_high_po_1p41 l=15
 
 * output copies, 1.5 times the feedback devices, three units in parallel, and cascodes
 xm9p cnp gp s9p vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=15 ad=8.7 as=9.28 pd=68.7 ps=73.28
 xm9n cnn gn s9n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=15 ad=8.7 as=9.28 pd=68.7 ps=73.28
-xrs9p_1 s9p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrs9p_2 s9p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrs9p_3 s9p vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrs9n_1 s9n vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrs9n_2 s9n vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
-xrs9n_3 s9n vss vss sky130_fd_pr__res_high_po_1p41 l=10.1
+xrs9p_1 s9p vss vss sky130_fd_pr__res_high_po_1p41 l=15
+xrs9p_2 s9p vss vss sky130_fd_pr__res_high_po_1p41 l=15
+xrs9p_3 s9p vss vss sky130_fd_pr__res_high_po_1p41 l=15
+xrs9n_1 s9n vss vss sky130_fd_pr__res_high_po_1p41 l=15
+xrs9n_2 s9n vss vss sky130_fd_pr__res_high_po_1p41 l=15
+xrs9n_3 s9n vss vss sky130_fd_pr__res_high_po_1p41 l=15
 xcnp outp vcn cnp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 xcnn outn vcn cnn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 xcpp outp vcp cpp vdd sky130_fd_pr__pfet_01v8 w=64 l=0.75 nf=12 ad=9.28 as=10.05 pd=74.7 ps=80.3
@@ -180,8 +184,8 @@ xsup outp kick vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 xsun outn kick vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8
 
 * phase lead, about 25 fF across the degeneration
-xclp xp xn sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-xcln xn xp sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xclp xp xn sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+xcln xn xp sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * shifter bypass, 0.25 pF
 * Bypass each shifter so that the feedback gate pole does not ring in the follower loop.
