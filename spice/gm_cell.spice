@@ -18,9 +18,9 @@ xsgn gn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xsdp dp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsdn dn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pfet unit bias, 2.5 uA in W=2 L=1 (Vov near 0.2 V)
+* pfet unit bias, 2.5 uA in W=6 L=3 (Vov near 0.2 V)
 xmb1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cascode gates
 * vcp near vdd-1.5 V keeps about 0.2 V across each output source.
@@ -29,7 +29,7 @@ xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * 1 uA that xmb6 puts into the centre tap splits evenly and only shifts the common mode.
 xmb3 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmb5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xmb5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=3 ad=0.70 as=0.70 pd=5.38 ps=5.38
 xmb6 vcn vcn xm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * follower source bias, 5.9 uA, ten resistor units in series
@@ -161,10 +161,11 @@ xcpp outp vcp cpp vdd sky130_fd_pr__pfet_01v8 w=64 l=0.75 nf=12 ad=9.28 as=10.05
 xcpn outn vcp cpn vdd sky130_fd_pr__pfet_01v8 w=64 l=0.75 nf=12 ad=9.28 as=10.05 pd=74.7 ps=80.3
 
 * output sources, 26 fixed units and 12 under common-mode control
-* The follower sources and the output sources take their bias from different mirrors, so
-* the controlled part is wide enough to cover their spread over the corners.
-xoap cpp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=7.80 as=8.07 pd=62.8 ps=64.6
-xoan cpn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=7.80 as=8.07 pd=62.8 ps=64.6
+* The follower sources and the output sources take their bias from different mirrors. At
+* L=1 the fixed units drifted 4% against the output copies over the corners, which moved
+* the output common mode by up to 15 mV, so they and their diode are L=3.
+xoap cpp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=156 l=3 nf=26 ad=23.49 as=24.36 pd=168.7 ps=174.9
+xoan cpn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=156 l=3 nf=26 ad=23.49 as=24.36 pd=168.7 ps=174.9
 xobp cpp cmg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=7.54 pd=60.48 ps=65.46
 xobn cpn cmg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=7.54 pd=60.48 ps=65.46
 
