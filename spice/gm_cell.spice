@@ -18,9 +18,9 @@ xsgn gn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xsdp dp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsdn dn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pfet unit bias, 2.5 uA in W=6 L=3 (Vov near 0.2 V)
+* pfet unit bias, 2.5 uA in W=4 L=2 (Vov near 0.2 V)
 xmb1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gates
 * vcp near vdd-1.5 V keeps about 0.2 V across each output source.
@@ -29,30 +29,30 @@ xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps
 * 1 uA that xmb6 puts into the centre tap splits evenly and only shifts the common mode.
 xmb3 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmb5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=3 ad=0.70 as=0.70 pd=5.38 ps=5.38
+xmb5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
 xmb6 vcn vcn xm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * follower source bias, 5.9 uA, ten resistor units in series
 * The follower sources are degenerated for noise, so their diode carries ten of the same
-* resistor unit at a tenth of the current. At ss_cold vbi sits near 0.2 V, so xmbk is
+* resistor unit at a tenth of the current. At ss_cold vbi sits near 0.15 V, so xmbk is
 * close to the edge of saturation there.
 xmbk vbi ib vss vss sky130_fd_pr__nfet_01v8 w=4.73 l=2 ad=1.37 as=1.37 pd=10.2 ps=10.2
 xmbi vbi vbi sib vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xrsib_1 vdd rib1 vss sky130_fd_pr__res_high_po_1p41 l=14
-xrsib_2 rib1 rib2 vss sky130_fd_pr__res_high_po_1p41 l=14
-xrsib_3 rib2 rib3 vss sky130_fd_pr__res_high_po_1p41 l=14
-xrsib_4 rib3 rib4 vss sky130_fd_pr__res_high_po_1p41 l=14
-xrsib_5 rib4 rib5 vss sky130_fd_pr__res_high_po_1p41 l=14
-xrsib_6 rib5 rib6 vss sky130_fd_pr__res_high_po_1p41 l=14
-xrsib_7 rib6 rib7 vss sky130_fd_pr__res_high_po_1p41 l=14
-xrsib_8 rib7 rib8 vss sky130_fd_pr__res_high_po_1p41 l=14
-xrsib_9 rib8 rib9 vss sky130_fd_pr__res_high_po_1p41 l=14
-xrsib_10 rib9 sib vss sky130_fd_pr__res_high_po_1p41 l=14
+xrsib_1 vdd rib1 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_2 rib1 rib2 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_3 rib2 rib3 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_4 rib3 rib4 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_5 rib4 rib5 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_6 rib5 rib6 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_7 rib6 rib7 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_8 rib7 rib8 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_9 rib8 rib9 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_10 rib9 sib vss sky130_fd_pr__res_high_po_1p41 l=12
 xsbi vbi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* follower current sources, ten times the diode, one resistor unit each (0.2 V)
-xrsip sip vdd vss sky130_fd_pr__res_high_po_1p41 l=14
-xrsin sin vdd vss sky130_fd_pr__res_high_po_1p41 l=14
+* follower current sources, ten times the diode, one resistor unit each (0.19 V)
+xrsip sip vdd vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsin sin vdd vss sky130_fd_pr__res_high_po_1p41 l=12
 xipp dp vbi sip vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 xipn dn vbi sin vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 
@@ -163,9 +163,10 @@ xcpn outn vcp cpn vdd sky130_fd_pr__pfet_01v8 w=64 l=0.75 nf=12 ad=9.28 as=10.05
 * output sources, 26 fixed units and 12 under common-mode control
 * The follower sources and the output sources take their bias from different mirrors. At
 * L=1 the fixed units drifted 4% against the output copies over the corners, which moved
-* the output common mode by up to 15 mV, so they and their diode are L=3.
-xoap cpp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=156 l=3 nf=26 ad=23.49 as=24.36 pd=168.7 ps=174.9
-xoan cpn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=156 l=3 nf=26 ad=23.49 as=24.36 pd=168.7 ps=174.9
+* the output common mode by up to 15 mV. At L=3 their larger Vdsat cost 1.7 dB of the
+* filter's HD3 at ss_hot, so they and their diode are L=2.
+xoap cpp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 nf=26 ad=15.66 as=16.24 pd=116.6 ps=120.9
+xoan cpn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=2 nf=26 ad=15.66 as=16.24 pd=116.6 ps=120.9
 xobp cpp cmg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=7.54 pd=60.48 ps=65.46
 xobn cpn cmg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=7.54 pd=60.48 ps=65.46
 
