@@ -1,4 +1,4 @@
-* gm_cell, super-source-follower transconductor with positive-feedback boost
+* gm_cell, degenerated super-source-follower transconductor
 .subckt gm_cell inp inn outp outn vcm ib pd vdd vss
 
 * bias diode, 2.5 uA from the reference
@@ -34,7 +34,7 @@ xmb6 vcn vcn xm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 
 * follower source bias, 5.9 uA, ten resistor units in series
 * The follower sources are degenerated for noise, so their diode carries ten of the same
-* resistor unit at a tenth of the current. At ss_cold vbi sits near 0.15 V, so xmbk is
+* resistor unit at a tenth of the current. At ss_cold vbi sits near 0.18 V, so xmbk is
 * close to the edge of saturation there.
 xmbk vbi ib vss vss sky130_fd_pr__nfet_01v8 w=4.73 l=2 ad=1.37 as=1.37 pd=10.2 ps=10.2
 xmbi vbi vbi sib vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -76,7 +76,7 @@ xrdn1 rdn1 xn vss sky130_fd_pr__res_high_po_2p85 l=7.5
 * resistive level shifters, 2 of 9 units, so the follower drain sits at 1.29 times the feedback gate
 * A resistor shift leaves the follower drains near 1.0 V, where an nfet shifter held them
 * near 1.3 V at ss_cold, so the follower sources gain room for their degeneration. The sink
-* is a resistor because a 5 uA nfet sink there gave a third of the cell's noise.
+* is a resistor because a 5 uA nfet sink there gave a quarter of the cell's noise.
 xlsp_1 dp lsp vss sky130_fd_pr__res_high_po_0p35 l=56
 xlsp_2 lsp sp vss sky130_fd_pr__res_high_po_0p35 l=56
 xlsn_1 dn lsn vss sky130_fd_pr__res_high_po_0p35 l=56
@@ -106,7 +106,7 @@ xrcm vcmfb cmg vss sky130_fd_pr__res_high_po_2p85 l=1.93
 * feedback devices, Ip less the signal current, two resistor units in parallel
 * Output copies, cross-coupled copies and feedback devices share one resistor unit, so
 * their current ratios are set by unit counts: 2 in parallel here, 3 for the copies, 12 in
-* series for the cross-coupled copies (1/24). The drop is about 0.14 V at rest and 0.25 V
+* series for the cross-coupled copies (1/24). The drop is about 0.13 V at rest and 0.24 V
 * at the 0.61 Vpp peak. L=0.35 keeps the gate capacitance, and with it the follower loop's
 * lag at 10 MHz, low.
 xm2p xp gp s2p vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=10 ad=2.03 as=2.44 pd=16.90 ps=20.28
@@ -171,7 +171,7 @@ xobp cpp cmg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=7.54 pd
 xobn cpn cmg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=7.54 pd=60.48 ps=65.46
 
 * common-mode feedback, differential-difference pairs, 2 x 5 uA
-* W=4 L=0.5 pairs hold the common-mode error near 2 mV with three loops on one node.
+* W=4 L=0.5 pairs, sized for three loops on one node
 xtca tca ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
 xtcb tcb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
 xca1 sen outp tca vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
