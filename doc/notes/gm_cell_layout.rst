@@ -94,8 +94,8 @@ Two faults are planted, each as a patch that signoff applies to a copy before it
 rebuilds the layout. ``tests/faults/layout_missing_source_via.patch`` leaves out
 the via from each source bar to its stub, and LVS must fail on it.
 ``tests/faults/lead_cap_digits_swapped.patch`` enters the phase-lead capacitors
-at 4.2 um instead of 2.4 um a side, and the excess-phase row must fail on it
-(about a degree of lead at tt).
+5.4 um wide instead of 4.5 um, and the excess-phase row must fail on it (about
+half a degree more lead at tt on the schematic).
 
 Results
 -------
