@@ -581,6 +581,7 @@ def main():
     print(f"gm_us = {cell['gm_s'] * 1e6:.3f}")
     print(f"gm_10meg_us = {abs(cell_model.transconductance(2j * math.pi * REFERENCE_HZ)) * 1e6:.3f}")
     print(f"excess_phase_deg = {cell['excess_phase_deg']:.4f}")
+    print(f"excess_phase_mag_deg = {abs(cell['excess_phase_deg']):.4f}")
     print(f"follower_mhz = {cell['follower_hz'] / 1e6:.2f}")
     print(f"follower_q = {cell['follower_q']:.3f}")
     print(f"gm_fit_err_pct = {fit_error * 100:.3f}")
