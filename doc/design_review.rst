@@ -202,3 +202,101 @@ The change to the gm_cell (cascode bias, positive-feedback copies, fixed output 
      - Not fixed. The branch current at ff_cold is 58.6 uA against a 59.4 uA peak at 0.6 Vpp, because the low resistor corner raises Gm to 300 uS. A larger follower current would cost about 0.4 mW over the eight filter cells. Every row is taken at 0.5 Vpp, where 13% of the branch current is left.
      - the gm_cell note's current budget
      - Open, recorded in the gm_cell note and on the pending list.
+
+Review of the complete specification
+------------------------------------
+
+The whole specification was reviewed after it landed: CI on a clean clone, the drawn gm_cell (placement, extraction, the kit's well-diode model, cell_phase at every corner), the model and its yield script (a 200-seed lone cell, a common-mode Gm sweep, five mutations of the script), the benches with a per-device noise breakdown of the whole filter, and published figures of merit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - Noise is 369 uVrms against 200. By device role the feedback devices give 30%, the follower sources 27%, the output copies 18%, the degeneration 7.5%, the output pfet sources 8% and the followers 5%, and each biquad's damping cell as much as any other cell.
+     - serious
+     - The second design: a degenerated cell (feedback devices, output copies and cross-coupled copies on one resistor unit, degenerated follower sources, a resistive level shifter), node 1 of each biquad damped by a res_high_po resistor of four degeneration units instead of a cell, and the high-Q biquad first.
+     - noise row; ``make noise_breakdown``; the noise deck's operating-point check
+     - STATUS_D1
+   * - D2
+     - The trim puts 66% (ss_hot) to 91% of the model's dies within 9.5 to 10.5 MHz and 4 of 30 transistor dies outside. The SAR ends below the crossing (+1.2% to +1.7% mean), and the filter cells' own Gm mismatch gives 2.6% sigma that the replica cannot see.
+     - serious
+     - A rounding search with a half-unit trial capacitor in the replica bank, the padding centred on the corners' systematic errors, a cell Gm sigma of at most 0.5%, and the yield split into filter cells, replica cell, divider, comparator, quantisation and systematic error.
+     - ``make mismatch``; ``make yield``; model_trim_code in the model bench; the row cell_gm_sigma
+     - STATUS_D2
+   * - D3
+     - The drawn cell met 0.2 degree only by cancellation of long critical tracks, and the follower p-well to deep n-well junction was counted as 6.9 fF a side against 27 fF from the kit's diode model.
+     - serious
+     - Mirror-image half cells with hand-assigned tracks in symmetric pairs and shields, the well junctions added to the simulated netlists from the drawn areas (gm_cell layout note), the lead capacitor re-centred.
+     - cell_excess_phase with the junctions; cell_excess_phase_in_place; the planted lead-capacitor fault
+     - STATUS_D3
+   * - D4
+     - The model's HD3 is 7.5 dB optimistic without a common-mode path, and five mutations of the yield script passed every test.
+     - serious
+     - Taken up with the model's common-mode path and statistics tests, which follow this change. The model now follows the damping resistors and the biquad order, and prints its own trim code.
+     - ``make linearity``; pytest; model_f3db
+     - STATUS_D4
+   * - D5
+     - The tracks were packed by an algorithm (outn 76.7 fF against 31.3 fF on outp), the positive-feedback copies sat far from their arrays, there were no guard rings and one supply via per row group.
+     - moderate
+     - Tracks assigned by hand a net pair at a time, the cross-coupled copies inside the arrays they copy, tap rings around the copy arrays and the CMFB halves, supply rails with a strap at every unit.
+     - LVS; cell_excess_phase; output capacitance balance in the gm_cell layout note
+     - STATUS_D5
+   * - D6
+     - The noise deck had no operating-point check, hd3 held code 12 at every corner, and replica_swing was read at the fifth strobe, after the SAR had steered it.
+     - minor
+     - The noise deck checks every node's common mode at its operating point and fails beyond 100 mV. hd3 runs at each corner's trimmed code. The calibrate bench also prints the swing at the first strobe, at the middle code.
+     - noise, hd3 and calibrate benches
+     - STATUS_D6
+
+Review of the second design
+---------------------------
+
+The plan's second design was read by one reviewer who had the specification and the plan only, with numpy on the prototype's poles. Each finding was fixed in the plan before any circuit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - With a resistor for the damping cell, Q is Gm R_d sqrt(C1/C2), so the cell's drift from its 1/R law moves the trimmed frequency by about twice the drift where the replica cannot see it.
+     - serious
+     - A biquad takes the resistor only where Gm R_d holds within +-0.5% of its typical value at every corner.
+     - the row cell_gm_rd; the row cell_gm_law; f3db_trimmed
+     - STATUS_E1
+   * - E2
+     - Source resistors sized at rest drop 0.25 to 0.33 V at the branch peak, so the feedback device leaves saturation each cycle at ss_cold.
+     - serious
+     - Every source resistor is sized at the branch's peak at 0.61 Vpp, and the gm_cell note tables each device's headroom at that peak at ss_cold.
+     - hd3 at ss_cold; the headroom table; the row cell_branch_peak
+     - STATUS_E2
+   * - E3
+     - Degenerated output copies raise their drains and leave the replica's cascodes about 0.1 V at the 0.63 V bottom of its ramp.
+     - serious
+     - The output cascode gate follows the degeneration's centre tap, and the cell's output current is held within 1% down to the ramp's bottom at every corner.
+     - replica_slope at every corner; replica_swing
+     - STATUS_E3
+   * - E4
+     - A threshold lowered by half a step and a padding that re-centres are the same correction, and neither rounds where the step runs from 2.2% to 3.0%.
+     - moderate
+     - The SAR rounds with a half-unit trial capacitor in the replica bank alone, and the padding centres the corners' systematic errors.
+     - sar_bench; ``make yield``; ``make mismatch``
+     - STATUS_E4
+   * - E5
+     - Node 2 of the high-Q biquad, not node 1, peaks at 1.21 times the input at 11.9 MHz and 1.13 times at 8 MHz, so putting it first drives the next cells with 0.57 to 0.60 Vpp.
+     - moderate
+     - The order is chosen by the noise and hd3 benches, with the branch peak at 0.61 Vpp within 90% at every corner and HD3 at 8 MHz recorded.
+     - hd3_8m (reported row); cell_branch_peak; noise
+     - STATUS_E5
