@@ -109,13 +109,13 @@ cwo1 o1 vss 4f $ wire load
 cwo2 o2 vss 4f $ wire load
 
 * store the preamplifier offset, each input device diode-connected
-* Pass the top plates through full transmission gates, because the
-* preamplifier outputs sit at 1.1 V to 1.26 V, where an nfet alone has
-* little overdrive left.
-xtpp gp topon o1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least injection
-xtpn gn topon o2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtqp gp toponb o1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtqn gn toponb o2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Use lvt devices on both sides of the top-plate gates. The preamplifier outputs
+* sit near 0.82 V at ss_cold, where a standard nfet and pfet at 1.62 V are both
+* near threshold, so the gates kept each decision's charge (comparator note).
+xtpp gp topon o1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the tap switches, a 22 ns time constant at ss_cold
+xtpn gn topon o2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtqp gp toponb o1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt pfet minimum length
+xtqn gn toponb o2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bottom plate switches
 * The taps hold the bottom plates between decisions, so the bank sees only
