@@ -77,22 +77,66 @@ to five digits (-0.857 and -0.221 mV).
 
 A run takes about 9 s of CPU time on one thread.
 
+The search starts from the operating point, where the gates sit on the
+preamplifier drains, and its late steps all lie within a few mV of the
+threshold, so this testbench cannot show a gate that keeps charge from one
+decision to the next. The ``comparator_bank`` testbench judges the comparator
+on the source that it has in place. Two replica banks, at code 0, then 12,
+then 31, are driven from a 300 ohm source at 0.89 V common mode through the
+output gates of rep_switch, and those gates open on the edge that strobes the
+comparator, so the bank floats while the comparator decides. The strobe is
+high for 100 ns and low for 100 ns, as the SAR drives it. At each code, 12
+decisions near the threshold, 0.75 mV apart, each follow one 150 mV or 63 mV
+away from it. ``benches/bank_threshold.py`` takes the bank 20 ns after each
+strobe less the taps just before it and prints ``trip_code0_mv``,
+``trip_code12_mv``, ``trip_code31_mv`` and ``trip_worst_mv``. Each trip is
+the midpoint between the highest input decided low and the lowest decided
+high, and the reader fails when the decisions do not bracket the threshold or
+are not monotonic. The opening output gates lift the bank by 2 mV to 3.5 mV,
+depending on the decision before, so the inputs land 0.65 mV to 1.13 mV apart instead of on the 0.75 mV grid. A
+run takes about 2.5 min of CPU time, so the testbench runs outside the rows::
+
+    signoff sim signoff/santrimfilter.toml comparator_bank --corner CORNER
+
 Results
 -------
 
-Nominal runs at 0.93 V input common mode:
+Nominal runs at 0.93 V input common mode, schematic (``signoff sim
+signoff/santrimfilter.toml comparator --corner CORNER --samples 0``), with
+the lvt top-plate gates described under design failures:
 
 =================== ====== ======= ======= =======
 Figure              tt     ss_cold ss_hot  ff_cold
 =================== ====== ======= ======= =======
-offset_mv           -0.02  +0.15   -0.20   +0.07
-decide_ns           5.40   7.64    8.04    3.71
-tap_error_uv        105    61      97      84
+offset_mv           -0.10  -0.03   -0.22   -0.12
+decide_ns           5.40   7.63    8.05    3.71
+tap_error_uv        101    93      95      81
+=================== ====== ======= ======= =======
+
+Trip points on the replica bank, schematic (``comparator_bank``):
+
+=================== ====== ======= ======= =======
+Figure              tt     ss_cold ss_hot  ff_cold
+=================== ====== ======= ======= =======
+trip_code0_mv       -0.68  -0.71   -0.99   -1.78
+trip_code12_mv      -0.51  +0.09   -0.76   -0.88
+trip_code31_mv      -1.13  -0.32   -0.03   -1.65
+=================== ====== ======= ======= =======
+
+The supply current was taken on the circuit before the top-plate gates were
+changed, which did not change the bias:
+
+=================== ====== ======= ======= =======
+Figure              tt     ss_cold ss_hot  ff_cold
+=================== ====== ======= ======= =======
 supply current, uA  37.5   23      22      61
 =================== ====== ======= ======= =======
 
 The supply current is taken while ``strobe`` is low. At tt its average over
 a strobe period is 41 uA.
+
+The common-mode table and the table of other figures below were made on the
+circuit with standard top-plate gates and were not rerun.
 
 Threshold against input common mode, taps at 0.90 V:
 
@@ -103,9 +147,10 @@ tt           -0.07 mV -0.02 mV -0.03 mV 0.05 mV
 ss_cold      +0.24 mV +0.15 mV +0.04 mV 0.20 mV
 ============ ======== ======== ======== ========
 
-Over 30 mismatch samples at tt the offset has a sigma of 1.35 mV and a mean
-of -0.07 mV (from -3.75 to +2.22 mV). In these samples ``decide_ns`` lies
-between 5.30 and 5.45 and ``tap_error_uv`` between 88 and 116.
+Over 30 mismatch samples at tt (``--samples 30``) the offset has a sigma of
+1.28 mV and a mean of -0.29 mV (from -2.59 to +2.66 mV). In these samples
+``decide_ns`` lies between 5.32 and 5.48 and ``tap_error_uv`` between 90 and
+111. The standard top-plate gates gave a sigma of 1.35 mV.
 
 Other figures, from separate runs:
 
@@ -126,6 +171,54 @@ diode loads.
 
 Design failures
 ---------------
+
+Offset storage open at ss_cold.
+  The top plates were first tied to the preamplifier drains by minimum
+  standard transmission gates (0.42 um nfet and pfet). The drains sit near
+  0.82 V at ss_cold, where at 1.62 V both devices are close to threshold, so
+  the top plates never reached the drains and each decision left part of its
+  gate charge behind. The calibrate transient at ss_cold, rerun by hand with
+  the comparator's nodes saved (schematic blocks, drawn gm_cell extracted),
+  showed the gates 4.4 mV, 8.5 mV, 10.8 mV, 13.6 mV and 15.5 mV apart before
+  strobes 2 to 6, while the drains stood 47 mV apart. The comparator kept a
+  bit with the bank 8.2 mV and 16.2 mV below the threshold and dropped one
+  23.5 mV below. At tt the gates reached the drains with a time constant of
+  about 30 ns. The comparator testbench could not show it, because its gates
+  start on the drains and its late steps are too small to move them.
+
+  Both devices of each top-plate gate are now lvt (1 um nfet, 2 um pfet).
+  The time constant at ss_cold is about 22 ns, together with the tap
+  switches and the preamplifier, and in the same transient the gates stand
+  0.24 mV to 0.31 mV apart before every strobe. On the earlier circuit,
+  ``comparator_bank`` gave -0.70 mV, -0.61 mV and -1.23 mV at tt (codes 0,
+  12 and 31), and at ss_cold it decided high 4.2 mV to 5.1 mV below the
+  threshold and low at inputs up to 3 mV higher, so its reader failed. The
+  calibrate bench gave:
+
+  ======== ============ ================ ============ ================
+  Corner   Code before  f3db before      Code after   f3db after
+  ======== ============ ================ ============ ================
+  tt       11           10.280 MHz       11           10.280 MHz
+  ss_cold  5            9.185 MHz        3            9.715 MHz
+  ss_hot   1            10.006 MHz       1            10.006 MHz
+  ff_cold  26           10.454 MHz       26           10.454 MHz
+  ======== ============ ================ ============ ================
+
+  In the transients rerun after the change, each corner's trip point lies
+  between the decisions nearest the threshold: -1.46 mV and +4.80 mV at tt,
+  -0.76 mV and +7.41 mV at ss_cold, -1.37 mV and +6.99 mV at ss_hot, and
+  -6.04 mV and -1.40 mV at ff_cold.
+
+  The remaining trip of up to -1.8 mV on the bank (results), which the
+  earlier circuit had at tt as well, does not follow the bank's common mode.
+  At ff_cold, code 31 moved from -1.65 mV to -0.70 mV with the source at
+  0.90 V instead of 0.89 V, and codes 0 and 12 by less than 0.05 mV. In the
+  ff_cold transient the preamplifier outputs are still settling when the
+  latch fires. They swing 29 mV apart as the bottom plates move and recover
+  with a time constant of about 1 ns, so 1.8 ns later, at an input of
+  -1.40 mV, they stand at -1.0 mV against about +7.5 mV when settled. A
+  later firing point would reduce this but would add about twice as much
+  delay at ss_hot, where ``decide_ns`` is already 8.05 ns. It was not tried.
 
 Threshold moving with the common mode.
   The first circuit had four input devices on one StrongARM tail, with

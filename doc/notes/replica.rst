@@ -178,3 +178,24 @@ gm_cell and rep_switch notes: lvt output switches of twice the width, the bank
 held in reset through the SAR's wait, and the cascode bias that keeps the
 output copies saturated. The calibration at ss_hot, which carries this
 transient, still trims within the specification (f3db_trimmed).
+
+On the degenerated gm_cell, with the comparator's lvt top-plate gates, the
+replica_slope bench gives:
+
+=========================== ============ ============ ============ ============
+Figure                      tt           ss_cold      ss_hot       ff_cold
+=========================== ============ ============ ============ ============
+``slope_err_pct``           4.05         3.98         3.67         4.14
+``upper_slope_err_pct``     0.43         0.60         1.36         0.85
+``ramp_ns`` (to 0.6 V)      55.2         68.8         73.0         40.9
+``bank_cm_err_mv``          -3.1         -9.9         -4.1         -7.9
+=========================== ============ ============ ============ ============
+
+At ss_hot the segment slopes from 0.1 V up are 8.357, 8.352, 8.336, 8.300
+and 8.239 V/us, so the ramp bends gradually from 0.3 V on rather than at the
+bottom of the output range. To test the range, vcmr and the threshold centre
+were moved together by one unit of the divider (10 mV) with
+``spice/gen_ref_divider.py``, and the divider was regenerated for each run. At ss_hot ``upper_slope_err_pct`` became
+1.40 with vcmr at 0.91 V and 1.32 with vcmr at 0.89 V (ss_cold 0.56 and
+0.64), so the low side of the ramp is not what bends it, and the divider was
+returned to 0.90 V. The cause of the bend has not been traced.

@@ -241,6 +241,13 @@ filter nodes is to be re-centred on the new cell, and the threshold ratio and
 the padding were left as they are here, so the ss_cold margin stays open until
 then.
 
+Most of that error was the comparator's. Its top-plate gates did not conduct
+at ss_cold, so the stored offset drifted from decision to decision and the
+comparator tripped 16 mV to 24 mV below the threshold in place (comparator note,
+design failures). With lvt top-plate gates the calibrate bench at ss_cold
+(schematic blocks, drawn gm_cell extracted) ends on code 3 at 9.715 MHz, and
+the other corners keep their codes (tt 11, ss_hot 1, ff_cold 26).
+
 Planted fault
 -------------
 
