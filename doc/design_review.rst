@@ -23,7 +23,7 @@ First review
      - serious
      - The replica output common mode is its own tap (vcmr = 0.90 V) and the threshold (1.17/0.63 V) is centred on it, so both comparator pairs sit at 0.90 V. The comparator joins each input with the opposite reference on one drain, so both drains see the same gate voltages at the threshold.
      - comparator bench; calibrate at every corner
-     - Met. The comparator samples the threshold on capacitors and moves them to the bank, so the bank's common mode cancels (0.05 mV of threshold movement over 0.90 to 0.95 V at tt). Offset sigma 1.35 mV over 30 samples at tt (comparator bench). f3db_trimmed is met at every corner (9.78 to 10.16 MHz, calibrate bench of the CI run on the drawn cell).
+     - Met. The comparator samples the threshold on capacitors and moves them to the bank, so the bank's common mode cancels (0.05 mV of threshold movement over 0.90 to 0.95 V at tt). Offset sigma 1.28 mV over 30 samples at tt (comparator bench). f3db_trimmed is met at every corner (9.78 to 10.16 MHz, calibrate bench of the CI run on the drawn cell). On the degenerated cell the stored offset did not settle at ss_cold, so the comparator tripped 16 to 24 mV below the threshold in place; with lvt top-plate gates it trips within 1.8 mV of it on the replica bank at codes 0, 12 and 31 at every corner (comparator_bank, comparator note), and the calibrate bench trims ss_cold to 9.715 MHz (code 3) against 9.185 MHz before.
    * - R2
      - At 0.6 V differential about 1.10 V the replica's output pfet enters triode at ss_cold and 1.62 V, so the ramp is compressed at the threshold and the filter trims high.
      - serious

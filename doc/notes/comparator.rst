@@ -123,6 +123,14 @@ trip_code12_mv      -0.51  +0.09   -0.76   -0.88
 trip_code31_mv      -1.13  -0.32   -0.03   -1.65
 =================== ====== ======= ======= =======
 
+Each trip lies within half its bracket of the value above, and the brackets
+are 0.65 mV to 1.13 mV wide except at ff_cold, code 0 (1.87 mV). The deck run
+by hand at ff_cold with source steps of 0.25 mV instead of 0.75 mV gave
+-1.35 mV, -1.50 mV and -1.58 mV at codes 0, 12 and 31, within brackets of
+0.49 mV to 0.72 mV. Code 12 differs from the coarse run by more than the
+brackets allow, so the trip still depends on the decisions before it by
+about 0.5 mV.
+
 The supply current was taken on the circuit before the top-plate gates were
 changed, which did not change the bias:
 
