@@ -23,12 +23,13 @@ xmb1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gates
-* vcp near vdd-1.5 V keeps about 0.2 V across each output source.
+* vcp comes from an hvt diode. Its higher threshold lets it run wider at less overdrive,
+* whose smaller rise with temperature keeps the pfet cascodes out of triode at ss_hot.
 * vcn is one lvt Vgs above the degeneration's centre tap, so the output copy's drain sits
 * at the feedback device's own drain voltage at every corner and the copy ratio holds. The
 * 1 uA that xmb6 puts into the centre tap splits evenly and only shifts the common mode.
 xmb3 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmb4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xmb5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
 xmb6 vcn vcn xm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
