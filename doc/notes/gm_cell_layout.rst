@@ -232,14 +232,15 @@ Results
 -------
 
 Two cells were drawn by this script. The present schematic is the degenerated
-cell (``spice/gm_cell.spice`` from branch cell at 998d5ee, with the lead
-capacitors re-centred from 5.5 um to 5.9 um a side). The previous cell is the
-one before it, drawn and signed off at commit 2895627 of this branch. The old
-figures are from the drawing of the script before that (packed tracks, 2.4 um
-lead capacitors), extracted the same way, and its excess phase is from that
-script's own sign-off run, without the well junctions. Every figure below comes
-from ``signoff run signoff/gm_cell.toml`` on the extracted layout, except the
-net capacitances, which are read from the same extraction.
+cell (``spice/gm_cell.spice`` from branch phase at a60ec29, with 4.5 um lead
+capacitors and the hvt cascode diode). The previous cell is the one before it,
+drawn and signed off at commit 2895627 of branch cell. The old figures are from
+the drawing of the script before that (packed tracks, 2.4 um lead capacitors),
+extracted the same way, and its excess phase is from that script's own sign-off
+run, without the well junctions. Every figure of the degenerated cell below
+comes from ``signoff run signoff/gm_cell.toml`` on the present drawing, except
+the net capacitances, which are read from the netlist that the same run
+extracts.
 
 ========================= ======================== ======================== ========================
 Figure                    Old drawing              Previous cell            Degenerated cell
@@ -247,8 +248,8 @@ Figure                    Old drawing              Previous cell            Dege
 Verdict                   SIGNOFF PASS             SIGNOFF PASS             SIGNOFF OPEN
 DRC errors, both decks    0                        0                        0
 LVS                       match                    match                    match
-Area                      13531 um2 (319.6 x 42.2) 17664 um2 (326.9 x 49.9) 43624 um2 (588.4 x 70.1)
-Wiring capacitance        1217 fF                  1330 fF                  2168 fF
+Area                      13531 um2 (319.6 x 42.2) 17664 um2 (326.9 x 49.9) 39416 um2 (531.5 x 70.1)
+Wiring capacitance        1217 fF                  1330 fF                  2001 fF
 Source-via fault          caught (LVS)             caught (LVS)             caught (LVS)
 Lead capacitor fault      caught                   caught (0.44 to 0.75     open, the row fails
                                                    degree)                  without it
@@ -260,48 +261,58 @@ other net, shields included (Magic, capacitance only).
 ========= ================= ================= =================
 Net (fF)  Old drawing       Previous cell     Degenerated cell
 ========= ================= ================= =================
-outp      31.3              39.9              39.5
-outn      76.7              39.7              39.0
-xp        54.3              40.0              62.4
-xn        51.4              40.1              62.5
-dp        56.9              57.9              90.2
-dn        60.1              58.2              90.0
+outp      31.3              39.9              39.8
+outn      76.7              39.7              39.3
+xp        54.3              40.0              61.3
+xn        51.4              40.1              61.4
+dp        56.9              57.9              89.8
+dn        60.1              58.2              89.6
 gp        53.9              47.9              42.4
-gn        63.0              48.2              42.7
+gn        63.0              48.2              42.6
 sp        44.1              36.2              56.1
 sn        42.9              36.2              55.6
 cnp       30.0              23.9              32.1
 cnn       24.9              23.8              32.1
-cpp       44.8              42.8              63.3
-cpn       40.4              42.3              62.3
+cpp       44.8              42.8              54.6
+cpn       40.4              42.3              53.7
 ========= ================= ================= =================
 
 ================ ==================== ===================== =====================
 Excess phase     Old drawing, no      Previous cell,        Degenerated cell,
 (deg)            wells                with wells            with wells
 ================ ==================== ===================== =====================
-tt               +0.084               +0.065                +0.052
-ss_cold          -0.106               -0.117                -0.787
-ss_hot           +0.153               +0.098                -0.439
-ff_cold          +0.145               +0.155                +0.646
+tt               +0.084               +0.065                +0.453
+ss_cold          -0.106               -0.117                -0.338
+ss_hot           +0.153               +0.098                +0.057
+ff_cold          +0.145               +0.155                +0.945
 ================ ==================== ===================== =====================
 
 The degenerated cell misses the row (at most 0.2 degree) at three corners, and
-the row and the lead capacitor fault stand on the pending list. The cell itself
-spreads too far between the corners for any lead capacitor. Its schematic with
-the drawn wells, run alone (``signoff sim ... --schematic``), lags -1.72,
--2.54, -2.57 and -0.91 degree at tt, ss_cold, ss_hot and ff_cold, a spread of
-1.66 degree. On the drawing the spread is 1.43 degree. The lead capacitors were
-re-centred on the first drawing of this cell (its schematic at 74231a3), where
-5.5 um gave -0.23 to +1.01 degree and 5.9 um -0.73 to +0.71 degree. The later
-size changes up to 998d5ee needed no change to the script and moved the
-excess phase by less than 0.01 degree.
+the row and the lead capacitor fault stand on the pending list. Its schematic
+with the drawn wells, run alone (``signoff sim ... cell_phase --schematic``),
+gives -1.321, -2.077, -2.070 and -0.625 degree at tt, ss_cold, ss_hot and
+ff_cold. The drawing adds 1.6 to 2.1 degree of lag, mostly from the wiring of
+dp, gp and sp to the shields, and narrows the spread from 1.45 to 1.28 degree.
+Without the lead capacitors the drawn cell lags 2.87 to 3.55 degree, and the
+lead moves with the MIM corner, so no lead capacitor holds all four corners
+(the gm_cell note gives the trials). With bias_ref's own current in place of
+2.5 uA, the model bench of the santrimfilter configuration gives +0.391,
+-0.414, +0.318 and +0.505 degree on the same drawing.
+
+The hvt cascode diode (xmb4) is drawn by the kit's generator like the other
+transistors. Its hvtp layer passes DRC and LVS in the run above.
+
+The planted lead capacitor fault now patches line 197 of the schematic, one
+line further down than before, because the cascode bias comment grew by a
+line.
 
 On the filter configuration, the cell_vs_plain testbench at tt on the merged
 netlist with the junction capacitors (``signoff sim`` of that bench alone)
-gives an HD3 gain of 30.2 dB for the previous cell and 16.0 dB for the
-degenerated cell (at least 10 dB). No other filter testbench was rerun on
-either drawing.
+gives an HD3 gain of 30.2 dB for the previous cell and 16.55 dB for the
+degenerated cell (at least 10 dB), with HD3 of -38.64 dBc for the cell and
+-22.09 dBc for the plain pair. The filter testbenches run on the present
+drawing are listed in the gm_cell note (hd3 and stability at every corner,
+noise at tt, model at every corner).
 
 Open items
 ----------
