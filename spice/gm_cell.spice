@@ -23,8 +23,8 @@ xmb1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gates
-* vcp comes from an hvt diode. Its higher threshold lets it run wider at less overdrive,
-* whose smaller rise with temperature keeps the pfet cascodes out of triode at ss_hot.
+* vcp comes from an hvt diode. Its higher threshold allows a wide diode at low overdrive,
+* whose smaller rise with temperature leaves the pfet cascodes room at ss_hot.
 * vcn is one lvt Vgs above the degeneration's centre tap, so the output copy's drain sits
 * at the feedback device's own drain voltage at every corner and the copy ratio holds. The
 * 1 uA that xmb6 puts into the centre tap splits evenly and only shifts the common mode.
