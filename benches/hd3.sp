@@ -18,15 +18,15 @@ rcelsius celsius 0 1meg
 op
 let supply = v(vdd)
 let die = v(celsius)
-let trim_code = 11
+let trim_code = 12
 if supply < 1.7
-  let trim_code = 5
+  let trim_code = 4
   if die > 50
-    let trim_code = 1
+    let trim_code = 2
   end
 end
 if supply > 1.9
-  let trim_code = 26
+  let trim_code = 27
 end
 let level0 = supply * (trim_code - 2 * floor(trim_code / 2))
 let level1 = supply * (floor(trim_code / 2) - 2 * floor(trim_code / 4))

@@ -96,15 +96,16 @@ def source_ohm(fixture):
 
 
 def passive_biquad(text):
-    """Both biquads with their cells taken out and a probe source on each side of both nodes."""
+    """The biquads with their cells taken out and a probe source on each side of both nodes."""
     result, found = cell_gm.rewrite(text, lambda *groups: [])
-    if found != 7:
-        raise BenchError(f"expected seven gm_cell instances in the two biquads, found {found}")
+    ends = re.findall(r"^\.ends (biquad\w*)\s*$", result, re.M)
+    if not ends or any(end not in ("biquad", "biquad_rd") for end in ends):
+        raise BenchError(f"the biquad netlist ends {', '.join(ends) or 'no subcircuit'}, not biquad or biquad_rd")
+    expected = sum(4 if end == "biquad" else 3 for end in ends)
+    if found != expected:
+        raise BenchError(f"expected {expected} gm_cell instances in the biquads, found {found}")
     probes = "\n".join(f"vprobe{node}{side} {net}{side} vcm dc 0 ac {level}"
                        for node, net in (("1", "n1"), ("2", "out")) for side, level in (("p", 0.5), ("n", -0.5)))
-    ends = re.findall(r"^\.ends (biquad\w*)\s*$", result, re.M)
-    if sorted(ends) != ["biquad", "biquad_rd"]:
-        raise BenchError(f"the biquad netlist ends {', '.join(ends) or 'no subcircuit'}, not biquad and biquad_rd")
     return re.sub(r"^(\.ends biquad\w*)\s*$", lambda match: probes + "\n" + match.group(1), result, flags=re.M)
 
 

@@ -55,14 +55,18 @@ vhalf half 0 0
 vpd pd 0 0
 xrep vcm vcm vcm vcmr rst int chop half pd b10 rp rn d0 d1 d2 d3 d4 vdd vss replica
 
-* common-mode breaks on node 1, vcmfb to cmg in gm1 and gm4 (a resistor damps each node 1)
+* common-mode breaks on node 1, vcmfb to cmg in gm1, gm2 and gm4
 vc11 xf.xbq1.xgm1.cmg xf.xbq1.xgm1.vcmfb dc 0 ac 0
+vc12 xf.xbq1.xgm2.cmg xf.xbq1.xgm2.vcmfb dc 0 ac 0
 vc14 xf.xbq1.xgm4.cmg xf.xbq1.xgm4.vcmfb dc 0 ac 0
 vc21 xf.xbq2.xgm1.cmg xf.xbq2.xgm1.vcmfb dc 0 ac 0
+vc22 xf.xbq2.xgm2.cmg xf.xbq2.xgm2.vcmfb dc 0 ac 0
 vc24 xf.xbq2.xgm4.cmg xf.xbq2.xgm4.vcmfb dc 0 ac 0
 ic11 0 xf.xbq1.xgm1.cmg dc 0 ac 0
+ic12 0 xf.xbq1.xgm2.cmg dc 0 ac 0
 ic14 0 xf.xbq1.xgm4.cmg dc 0 ac 0
 ic21 0 xf.xbq2.xgm1.cmg dc 0 ac 0
+ic22 0 xf.xbq2.xgm2.cmg dc 0 ac 0
 ic24 0 xf.xbq2.xgm4.cmg dc 0 ac 0
 
 * common-mode breaks on node 2 (gm3 alone) and in the replica cell
@@ -74,16 +78,16 @@ ic23 0 xf.xbq2.xgm3.cmg dc 0 ac 0
 icr 0 xrep.xgm.cmg dc 0 ac 0
 
 * follower break, shifter to feedback gate on one side of the damping cell
-vf xf.xbq1.xgm4.gp xf.xbq1.xgm4.sp dc 0 ac 0
-if 0 xf.xbq1.xgm4.gp dc 0 ac 0
+vf xf.xbq1.xgm2.gp xf.xbq1.xgm2.sp dc 0 ac 0
+if 0 xf.xbq1.xgm2.gp dc 0 ac 0
 
 .control
-save v(xf.xbq1.xgm1.cmg) v(xf.xbq1.xgm3.cmg) v(xf.xbq1.xgm4.cmg)
-+ v(xf.xbq1.xgm1.vcmfb) v(xf.xbq1.xgm3.vcmfb) v(xf.xbq1.xgm4.vcmfb)
-+ v(xf.xbq2.xgm1.cmg) v(xf.xbq2.xgm3.cmg) v(xf.xbq2.xgm4.cmg)
-+ v(xf.xbq2.xgm1.vcmfb) v(xf.xbq2.xgm3.vcmfb) v(xf.xbq2.xgm4.vcmfb)
-+ v(xrep.xgm.cmg) v(xrep.xgm.vcmfb) v(xf.xbq1.xgm4.gp) v(xf.xbq1.xgm4.sp)
-+ vc11#branch vc13#branch vc14#branch vc21#branch vc23#branch vc24#branch
+save v(xf.xbq1.xgm1.cmg) v(xf.xbq1.xgm2.cmg) v(xf.xbq1.xgm3.cmg) v(xf.xbq1.xgm4.cmg)
++ v(xf.xbq1.xgm1.vcmfb) v(xf.xbq1.xgm2.vcmfb) v(xf.xbq1.xgm3.vcmfb) v(xf.xbq1.xgm4.vcmfb)
++ v(xf.xbq2.xgm1.cmg) v(xf.xbq2.xgm2.cmg) v(xf.xbq2.xgm3.cmg) v(xf.xbq2.xgm4.cmg)
++ v(xf.xbq2.xgm1.vcmfb) v(xf.xbq2.xgm2.vcmfb) v(xf.xbq2.xgm3.vcmfb) v(xf.xbq2.xgm4.vcmfb)
++ v(xrep.xgm.cmg) v(xrep.xgm.vcmfb) v(xf.xbq1.xgm2.gp) v(xf.xbq1.xgm2.sp)
++ vc11#branch vc12#branch vc13#branch vc14#branch vc21#branch vc22#branch vc23#branch vc24#branch
 + vcr#branch vf#branch v(rp) v(rn) v(fp) v(fn) v(vcmr)
 
 * check the operating point of the replica and the filter output
@@ -93,45 +97,45 @@ print v(rp) v(rn) v(fp) v(fn) v(vcmr)
 * Each loop is broken on its own, with every other loop closed, so that no
 * injection leaks into another loop's reading.
 
-* node 1 of biquad 1, two cells, voltage then current
-foreach k 11 14
+* node 1 of biquad 1, three cells, voltage then current
+foreach k 11 12 14
   alter vc$k ac = 1
 end
 ac dec 20 10k 3g
-let tv = -(v(xf.xbq1.xgm1.vcmfb) + v(xf.xbq1.xgm4.vcmfb))
-+ / (v(xf.xbq1.xgm1.cmg) + v(xf.xbq1.xgm4.cmg))
+let tv = -(v(xf.xbq1.xgm1.vcmfb) + v(xf.xbq1.xgm2.vcmfb) + v(xf.xbq1.xgm4.vcmfb))
++ / (v(xf.xbq1.xgm1.cmg) + v(xf.xbq1.xgm2.cmg) + v(xf.xbq1.xgm4.cmg))
 set voltage = $curplot
-foreach k 11 14
+foreach k 11 12 14
   alter vc$k ac = 0
   alter ic$k ac = 1
 end
 ac dec 20 10k 3g
-let returned = -(i(vc11) + i(vc14))
-let ti = -returned / (returned + 2)
+let returned = -(i(vc11) + i(vc12) + i(vc14))
+let ti = -returned / (returned + 3)
 let tv = {$voltage}.tv
 wrdata cmfb_biquad1_node1.txt real(tv) imag(tv) real(ti) imag(ti)
-foreach k 11 14
+foreach k 11 12 14
   alter ic$k ac = 0
 end
 
-* node 1 of biquad 2, two cells
-foreach k 21 24
+* node 1 of biquad 2, three cells
+foreach k 21 22 24
   alter vc$k ac = 1
 end
 ac dec 20 10k 3g
-let tv = -(v(xf.xbq2.xgm1.vcmfb) + v(xf.xbq2.xgm4.vcmfb))
-+ / (v(xf.xbq2.xgm1.cmg) + v(xf.xbq2.xgm4.cmg))
+let tv = -(v(xf.xbq2.xgm1.vcmfb) + v(xf.xbq2.xgm2.vcmfb) + v(xf.xbq2.xgm4.vcmfb))
++ / (v(xf.xbq2.xgm1.cmg) + v(xf.xbq2.xgm2.cmg) + v(xf.xbq2.xgm4.cmg))
 set voltage = $curplot
-foreach k 21 24
+foreach k 21 22 24
   alter vc$k ac = 0
   alter ic$k ac = 1
 end
 ac dec 20 10k 3g
-let returned = -(i(vc21) + i(vc24))
-let ti = -returned / (returned + 2)
+let returned = -(i(vc21) + i(vc22) + i(vc24))
+let ti = -returned / (returned + 3)
 let tv = {$voltage}.tv
 wrdata cmfb_biquad2_node1.txt real(tv) imag(tv) real(ti) imag(ti)
-foreach k 21 24
+foreach k 21 22 24
   alter ic$k ac = 0
 end
 
@@ -177,10 +181,10 @@ let tv = {$voltage}.tv
 wrdata cmfb_replica.txt real(tv) imag(tv) real(ti) imag(ti)
 alter icr ac = 0
 
-* follower loop of the feedback cell
+* follower loop of the damping cell
 alter vf ac = 1
 ac dec 20 10k 3g
-let tv = -v(xf.xbq1.xgm4.sp) / v(xf.xbq1.xgm4.gp)
+let tv = -v(xf.xbq1.xgm2.sp) / v(xf.xbq1.xgm2.gp)
 set voltage = $curplot
 alter vf ac = 0
 alter if ac = 1

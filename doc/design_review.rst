@@ -223,37 +223,37 @@ The whole specification was reviewed after it landed: CI on a clean clone, the d
      - serious
      - The second design: a degenerated cell (feedback devices, output copies and cross-coupled copies on one resistor unit, degenerated follower sources, a resistive level shifter), node 1 of each biquad damped by a res_high_po resistor of four degeneration units instead of a cell, and the high-Q biquad first.
      - noise row; ``make noise_breakdown``; the noise deck's operating-point check
-     - STATUS_D1
+     - Open. The product filter gives NOISE_UV (noise bench, CI run, drawn cell), on the pending list. ``make noise_breakdown`` prints each cell position's and each device role's share, and the noise deck fails when a node's common mode sits more than 100 mV from vcm (NODE_MV in the CI run). The degenerated cell with resistor damping and the high-Q biquad first gave 188.3 uVrms, but it is not the product cell (E1, gm_cell note, commit 4936cec).
    * - D2
      - The trim puts 66% (ss_hot) to 91% of the model's dies within 9.5 to 10.5 MHz and 4 of 30 transistor dies outside. The SAR ends below the crossing (+1.2% to +1.7% mean), and the filter cells' own Gm mismatch gives 2.6% sigma that the replica cannot see.
      - serious
      - A rounding search with a half-unit trial capacitor in the replica bank, the padding centred on the corners' systematic errors, a cell Gm sigma of at most 0.5%, and the yield split into filter cells, replica cell, divider, comparator, quantisation and systematic error.
      - ``make mismatch``; ``make yield``; model_trim_code in the model bench; the row cell_gm_sigma
-     - STATUS_D2
+     - Partly done. The search rounds (sar_bench 0 errors) and the comparator's offset storage now settles at every corner (comparator note), so the corners' systematic errors showed and the padding was re-centred (filter note). The model bench prints model_trim_code and model_crossing_code, and ``make yield`` splits the error as asked. The product cell's Gm spread is unchanged (about 1.1%), and ``make mismatch`` and ``make yield`` are listed on the pending list with their last figures. The degenerated cell reached 0.465% over 24 samples.
    * - D3
      - The drawn cell met 0.2 degree only by cancellation of long critical tracks, and the follower p-well to deep n-well junction was counted as 6.9 fF a side against 27 fF from the kit's diode model.
      - serious
      - Mirror-image half cells with hand-assigned tracks in symmetric pairs and shields, the well junctions added to the simulated netlists from the drawn areas (gm_cell layout note), the lead capacitor re-centred.
      - cell_excess_phase with the junctions; cell_excess_phase_in_place; the planted lead-capacitor fault
-     - STATUS_D3
+     - Open for the landed layout. The mirror-image redraw with the well junctions counted passed its configuration (gm_cell layout note, commit 2895627) but is not landed, because its device order gives the fixed mismatch samples other dies and one trims out of range (pending gm_cell_redraw). The row cell_excess_phase_in_place is new and open at ss_hot (0.333 degree, model bench).
    * - D4
      - The model's HD3 is 7.5 dB optimistic without a common-mode path, and five mutations of the yield script passed every test.
      - serious
      - Taken up with the model's common-mode path and statistics tests, which follow this change. The model now follows the damping resistors and the biquad order, and prints its own trim code.
      - ``make linearity``; pytest; model_f3db
-     - STATUS_D4
+     - Partly done. The model follows resistor-damped biquads and measures the replica's own bank. The common-mode path and the statistics tests that catch the five mutations are not built (pending model_linearity).
    * - D5
      - The tracks were packed by an algorithm (outn 76.7 fF against 31.3 fF on outp), the positive-feedback copies sat far from their arrays, there were no guard rings and one supply via per row group.
      - moderate
      - Tracks assigned by hand a net pair at a time, the cross-coupled copies inside the arrays they copy, tap rings around the copy arrays and the CMFB halves, supply rails with a strap at every unit.
      - LVS; cell_excess_phase; output capacitance balance in the gm_cell layout note
-     - STATUS_D5
+     - Done in the redraw, which is not landed (D3): outp 39.9 fF against outn 39.7 fF. The landed drawing keeps 31.3 against 76.7 fF.
    * - D6
      - The noise deck had no operating-point check, hd3 held code 12 at every corner, and replica_swing was read at the fifth strobe, after the SAR had steered it.
      - minor
      - The noise deck checks every node's common mode at its operating point and fails beyond 100 mV. hd3 runs at each corner's trimmed code. The calibrate bench also prints the swing at the first strobe, at the middle code.
      - noise, hd3 and calibrate benches
-     - STATUS_D6
+     - Done. The noise deck checks its operating point, hd3 runs at each corner's trimmed code (12, 4, 2 and 27 at tt, ss_cold, ss_hot and ff_cold), and the calibrate bench prints replica_swing_first_v (CI run).
 
 Review of the second design
 ---------------------------
@@ -275,28 +275,28 @@ The plan's second design was read by one reviewer who had the specification and 
      - serious
      - A biquad takes the resistor only where Gm R_d holds within +-0.5% of its typical value at every corner.
      - the row cell_gm_rd; the row cell_gm_law; f3db_trimmed
-     - STATUS_E1
+     - Measured on the degenerated cell: Gm R_d within 0.20% of its typical value at tt, ss_cold and ff_cold but -0.78% at ss_hot (cell_gm_rd bench, schematic). With that cell's excess phase the trim spread over about 10% between the corners, so neither resistor damping nor the cell is in the product (pending cell_second_design).
    * - E2
      - Source resistors sized at rest drop 0.25 to 0.33 V at the branch peak, so the feedback device leaves saturation each cycle at ss_cold.
      - serious
      - Every source resistor is sized at the branch's peak at 0.61 Vpp, and the gm_cell note tables each device's headroom at that peak at ss_cold.
      - hd3 at ss_cold; the headroom table; the row cell_branch_peak
-     - STATUS_E2
+     - Met on the degenerated cell, whose note tabled each device's headroom at the 0.61 Vpp peak at ss_cold (commit 4936cec), with hd3 at ss_cold of -49.1 dBc in its filter. The product cell is unchanged.
    * - E3
      - Degenerated output copies raise their drains and leave the replica's cascodes about 0.1 V at the 0.63 V bottom of its ramp.
      - serious
      - The output cascode gate follows the degeneration's centre tap, and the cell's output current is held within 1% down to the ramp's bottom at every corner.
      - replica_slope at every corner; replica_swing
-     - STATUS_E3
+     - Open. On the degenerated cell the output current stayed within 1% down to 0.607 V at ss_hot, but the replica_slope bench gave 1.36% at ss_hot above 0.2 V, and moving vcmr by 10 mV changed it by 0.04%. The product keeps its listed replica_slope item.
    * - E4
      - A threshold lowered by half a step and a padding that re-centres are the same correction, and neither rounds where the step runs from 2.2% to 3.0%.
      - moderate
      - The SAR rounds with a half-unit trial capacitor in the replica bank alone, and the padding centres the corners' systematic errors.
      - sar_bench; ``make yield``; ``make mismatch``
-     - STATUS_E4
+     - Done. The last comparison adds a half-unit trial capacitor in the replica alone (sar_bench, calibrate bench at every corner), and the padding was centred once on the model's systematic errors and once on the calibrate bench's corners (filter note). ``make yield`` and ``make mismatch`` are listed to be rerun.
    * - E5
      - Node 2 of the high-Q biquad, not node 1, peaks at 1.21 times the input at 11.9 MHz and 1.13 times at 8 MHz, so putting it first drives the next cells with 0.57 to 0.60 Vpp.
      - moderate
      - The order is chosen by the noise and hd3 benches, with the branch peak at 0.61 Vpp within 90% at every corner and HD3 at 8 MHz recorded.
      - hd3_8m (reported row); cell_branch_peak; noise
-     - STATUS_E5
+     - Recorded. The product keeps the low-Q biquad first. The hd3_8m row reports HD3 at 8 MHz (HD38M in the CI run), and the high-Q-first filter of the degenerated cell met the branch peak at 0.61 Vpp (0.893 at ff_cold) and the noise bench.

@@ -36,17 +36,17 @@ xm1n dn inn xn xn sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd
 xrdp xp xm vss sky130_fd_pr__res_high_po w=2 l=2.55
 xrdn xm xn vss sky130_fd_pr__res_high_po w=2 l=2.55
 
-* split tails, 70 uA each
-xtlp xp vtl vss vss sky130_fd_pr__nfet_01v8_lvt w=17.6 l=1 nf=8 ad=2.55 as=3.19 pd=21.6 ps=27.0
-xtln xn vtl vss vss sky130_fd_pr__nfet_01v8_lvt w=17.6 l=1 nf=8 ad=2.55 as=3.19 pd=21.6 ps=27.0
+* split tails, 67 uA each
+xtlp xp vtl vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=1 nf=8 ad=2.44 as=3.05 pd=21.4 ps=26.8
+xtln xn vtl vss vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=1 nf=8 ad=2.44 as=3.05 pd=21.4 ps=26.8
 
 * drain diodes
 xldp dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=32 ad=9.28 as=9.57 pd=96.64 ps=99.63
 xldn dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=32 ad=9.28 as=9.57 pd=96.64 ps=99.63
 
-* output sinks and cascodes, 88 uA each
-xm9p cnp vtl vss vss sky130_fd_pr__nfet_01v8_lvt w=22 l=1 nf=10 ad=3.19 as=3.83 pd=24.4 ps=29.2
-xm9n cnn vtl vss vss sky130_fd_pr__nfet_01v8_lvt w=22 l=1 nf=10 ad=3.19 as=3.83 pd=24.4 ps=29.2
+* output sinks and cascodes, 84 uA each
+xm9p cnp vtl vss vss sky130_fd_pr__nfet_01v8_lvt w=21 l=1 nf=10 ad=3.05 as=3.65 pd=24.2 ps=29.0
+xm9n cnn vtl vss vss sky130_fd_pr__nfet_01v8_lvt w=21 l=1 nf=10 ad=3.05 as=3.65 pd=24.2 ps=29.0
 xcnp outp vcn cnp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 xcnn outn vcn cnn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 xcpp outp vcp cpp vdd sky130_fd_pr__pfet_01v8 w=64 l=0.75 nf=12 ad=9.28 as=10.05 pd=74.7 ps=80.3

@@ -1,5 +1,5 @@
 * replica integrator
-.subckt replica vinp vinn vcm vcmr rst int chop half pd ib p n d0 d1 d2 d3 d4 vdd vss cfix=2.446p cunit=101f
+.subckt replica vinp vinn vcm vcmr rst int chop half pd ib p n d0 d1 d2 d3 d4 vdd vss cfix=2.648p cunit=101f
 
 * MIM side and switch finger of one bank unit, as cap_bank sizes them
 .param side_unit = {sqrt(cunit/2e-15)-0.15}

@@ -5,6 +5,7 @@ import dataclasses
 import importlib.util
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -422,11 +423,10 @@ def test_bank_sizes_follow_the_filter_netlist():
     text = (ROOT / "spice" / "filter.spice").read_text()
     sizes = bench.bank_sizes(text)
     assert set(sizes) == set(parameters.NODES)
-    # The high-Q biquad comes first, so its banks are c1a and c2a.
-    assert sizes["c1a"][0] == pytest.approx(3.431e-12, rel=1e-9, abs=0)
-    assert sizes["c2b"][1] == pytest.approx(325.7e-15, rel=1e-9, abs=0)
+    assert sizes["c1a"][0] == pytest.approx(2.641e-12, rel=1e-9, abs=0)
+    assert sizes["c2b"][1] == pytest.approx(115.3e-15, rel=1e-9, abs=0)
     with pytest.raises(bench.BenchError):
-        bench.bank_sizes(text.replace("c2unit=115.6f", ""))
+        bench.bank_sizes(text.replace("c2unit=115.3f", ""))
     with pytest.raises(bench.BenchError):
         bench.bank_sizes("* no biquads\n")
 
@@ -716,13 +716,13 @@ def test_parameters_tie_the_damped_biquads_to_their_resistors():
 
 def test_the_bench_reads_the_damped_biquads_and_cells_from_the_filter():
     text = (ROOT / "spice" / "filter.spice").read_text()
-    assert bench.cell_gm.damped_biquads(text) == ["bq1", "bq2"]
-    assert bench.cell_gm.filter_cells(text) == [(1, 1), (1, 3), (1, 4), (2, 1), (2, 3), (2, 4)]
-    undamped = text.replace("biquad_rd", "biquad")
-    assert bench.cell_gm.damped_biquads(undamped) == []
-    assert len(bench.cell_gm.filter_cells(undamped)) == 8
+    assert bench.cell_gm.damped_biquads(text) == []
+    assert len(bench.cell_gm.filter_cells(text)) == 8
+    damped = re.sub(r"\bbiquad$", "biquad_rd", text, count=1, flags=re.M)
+    assert bench.cell_gm.damped_biquads(damped) == ["bq1"]
+    assert bench.cell_gm.filter_cells(damped) == [(1, 1), (1, 3), (1, 4), (2, 1), (2, 2), (2, 3), (2, 4)]
     with pytest.raises(bench.BenchError):
-        bench.cell_gm.damped_biquads(text.replace("biquad_rd", "biquad_xx", 1))
+        bench.cell_gm.damped_biquads(re.sub(r"\bbiquad$", "biquad_xx", text, count=1, flags=re.M))
 
 
 def test_the_replica_bank_comes_from_its_subcircuit():
@@ -734,7 +734,20 @@ def test_the_replica_bank_comes_from_its_subcircuit():
         bench.replica_bank_sizes("xca p n cap_bank cfix=1p cunit=1f\n")
 
 
-def test_passive_biquads_probe_both_sections():
-    text = bench.passive_biquad((ROOT / "spice" / "biquad.spice").read_text())
-    assert text.count("vprobe1p n1p vcm dc 0 ac 0.5") == 2
-    assert "xrdp_1 n1p rdp" in text
+DAMPED_BIQUAD = """.subckt biquad_rd inp inn outp outn vcm ib1 ib3 ib4 vdd vss
+xgm1 inp inn n1p n1n vcm ib1 vss vdd vss gm_cell
+xrd n1p n1n vss sky130_fd_pr__res_high_po_2p85 l=30
+xgm3 n1p n1n outp outn vcm ib3 vss vdd vss gm_cell
+xgm4 outp outn n1n n1p vcm ib4 vss vdd vss gm_cell
+.ends biquad_rd
+"""
+
+
+def test_passive_biquads_probe_every_section():
+    text = (ROOT / "spice" / "biquad.spice").read_text()
+    assert bench.passive_biquad(text).count("vprobe1p n1p vcm dc 0 ac 0.5") == 1
+    both = bench.passive_biquad(text + DAMPED_BIQUAD)
+    assert both.count("vprobe1p n1p vcm dc 0 ac 0.5") == 2
+    assert "xrd n1p n1n vss" in both and "gm_cell" not in both
+    with pytest.raises(bench.BenchError):
+        bench.passive_biquad(text + DAMPED_BIQUAD.replace("xgm4 outp", "* xgm4 outp"))

@@ -11,15 +11,22 @@ Node capacitance
 =========== ============ ============= ===========
 Node        Bank cfix    Bank cunit    Padding
 =========== ============ ============= ===========
-C1a         2.648 pF     101.0 fF      0.316 pF
-C2a         8.534 pF     325.7 fF      0.991 pF
-C1b         3.431 pF     131.0 fF      0.407 pF
-C2b         3.027 pF     115.6 fF      0.362 pF
+C1a         2.641 pF     100.7 fF      0.315 pF
+C2a         8.512 pF     324.9 fF      0.988 pF
+C1b         3.422 pF     130.7 fF      0.406 pF
+C2b         3.019 pF     115.3 fF      0.361 pF
 =========== ============ ============= ===========
 
 The padding is the systematic shift designed out. On the bare banks a typical die trimmed to code 13 and 11.08 MHz, because the replica integrates about 3% less than Gm T/C (the input taps dip at the window start and at the chop swap, and the cell outputs dump their charge at the swap) and because the cells' Gm rises by a few percent above 10 MHz. Padding of 10.8% at code 13 gave 9.93 MHz at tt, but then ss_cold trimmed to 9.36 MHz and ff_cold to 9.96 MHz. The padding was cut to 7.8%, which centres the corners: 10.25 MHz at tt (code 13), 9.70 at ss_cold (code 6), 10.20 at ss_hot (code 4) and 10.19 at ff_cold (code 27), from the whole signoff run on the schematic.
 
 With the output copies out of triode (see the gm_cell note) the cells' Gm rose by about 2% at tt and 6% at ff_cold, and every bank and padding capacitor of the filter and the replica (two C1a banks) was scaled by 1.071, which keeps the proportions of the trim. The table gives the scaled values. A first attempt instead cut only the padding to raise the trimmed frequency. That changed the ratio of fixed to switched capacitance of the filter nodes against the replica's bank, so the filter's frequency no longer followed the replica from code to code, and ss_hot, which trims near code 2, came out 10% fast. With the padding scaled with the banks, the drawn cell and the whole circuit trim to 10.03 MHz at tt (code 12), 9.78 at ss_cold (code 4), 10.16 at ss_hot (code 2) and 9.94 at ff_cold (code 27) (the whole signoff run in CI, on the drawn cell).
+
+The search now rounds to the nearest code, and the comparator's offset storage settles at every corner (comparator note), so the trim no longer ends below the crossing and the corners' systematic errors show. The model bench at the four corners, with its filter corrected by its own error against the transistors at codes 0, 12 and 31, put the filter at its replica's crossing at -0.92% (tt), -2.40% (ss_cold), +0.39% (ss_hot) and -1.52% (ff_cold). Every bank and padding capacitor of the filter, but not the replica's banks, was scaled by 0.990 to move the midpoint of those errors onto 10 MHz. The calibrate bench then trimmed the four corners to 10.137 (tt, code 12), 9.882 (ss_cold, code 4), 10.268 (ss_hot, code 2) and 10.046 MHz (ff_cold, code 27), and the five mismatch samples to 9.813 to 10.480 MHz. Those include each die's own quantisation, and their midpoint lay 0.75% high, so the scale was raised to 0.9974, which moves every trimmed frequency down by 0.75% without changing a code, since the replica is not scaled. The calibrate bench then gives 10.058 (tt, code 12), 9.807 (ss_cold, code 4), 10.185 (ss_hot, code 2) and 9.969 MHz (ff_cold, code 27), and 9.738 to 10.397 MHz over the five samples (``signoff sim`` of each corner and of the samples, drawn cell). The table gives the scaled values, so a filter node's bank is no longer an exact copy of the replica's, and the model bench measures the replica's own bank. The crossings lie at codes 2.3 (ss_hot) to 27.3 (ff_cold), with the typical die at 12.4, which leaves a little over two codes at the bottom and three and a half at the top.
+
+Resistor damping trial
+----------------------
+
+A filter of six cells was built and run with the degenerated cell of the gm_cell note: node 1 of each biquad damped by a res_high_po resistor of four degeneration units (about 1/Gm) in place of its second cell, and the high-Q biquad first. With the cell's Gm R_d within 0.2% of its typical value at tt, ss_cold and ff_cold the response held its shape, the model followed it within 0.71% at codes 0, 12 and 31, and the noise bench gave 188 uVrms at tt against 369 uVrms here. The noise breakdown of that filter puts 3.4% on the two damping resistors, against 9.5% to 14.3% on each cell position it replaced. The damping is not used here, because that cell's excess phase spread the trimmed -3 dB frequency over about 10% between the corners (gm_cell note). The model, the cell_gm bench and the noise breakdown handle a damped biquad (an instance of biquad_rd) wherever the filter netlist names one, and the stability bench would need its node-1 loops cut to two cells.
 
 Cells in place
 --------------

@@ -1,50 +1,0 @@
-Excess phase of one gm_cell at 10 MHz, schematic with estimated wiring
-
-xcell inp inn outp outn vcm ib pd vdd 0 gm_cell
-
-* supply, reference and bias
-vsup vdd 0 {vdd}
-vcm vcm 0 1.1
-vpd pd 0 0
-ibias vdd ib {ibias}
-.param ibias=2.5u
-
-* differential drive at 1.10 V common mode, 200 ohm a side
-vinp inp_source 0 dc 1.1 ac 0.5
-vinn inn_source 0 dc 1.1 ac -0.5
-rinp inp_source inp 200
-rinn inn_source inn 200
-
-* estimated wiring and follower well junctions of the drawn cell
-* Only the schematic has these nets, so this deck is not run on the extracted cell.
-cwxp xcell.xp 0 50f
-cwxn xcell.xn 0 50f
-cwdp xcell.dp 0 50f
-cwdn xcell.dn 0 50f
-cwgp xcell.gp 0 50f
-cwgn xcell.gn 0 50f
-cjxp xcell.xp vdd 27f
-cjxn xcell.xn vdd 27f
-
-* outputs held at 1.10 V, current sensed in 0 V sources
-vhold hold 0 1.1
-vsp outp hold 0
-vsn outn hold 0
-
-.control
-* short-circuit transconductance, well below and at 10 MHz
-ac lin 1 1k 1k
-let gm_low = (i(vsp) - i(vsn)) / 2
-set low = $curplot
-ac lin 1 10meg 10meg
-let gm_high = (i(vsp) - i(vsn)) / 2
-let gm_us = real({$low}.gm_low) * 1e6
-print gm_us
-
-* phase lag past the low-frequency phase, positive for a lag
-let excess_phase_deg = -cph(gm_high / {$low}.gm_low) * 180 / pi
-let excess_phase_mag_deg = abs(excess_phase_deg)
-print excess_phase_deg
-print excess_phase_mag_deg
-.endc
-.end

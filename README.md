@@ -1,18 +1,18 @@
 # santrimfilter
 
-santrimfilter is a calibrated fourth-order equiripple linear-phase Gm-C lowpass channel filter with a -3 dB frequency of 10 MHz, in SKY130. It sits between the down-conversion mixer and the ADC of an IEEE 802.11a/g direct-conversion receiver. Every transconductor is a super-source-follower degenerated cell whose small cross-coupled positive feedback cancels the follower's residual source impedance, so the input reaches the res_high_po degeneration almost unchanged and Gm follows 1/R. The cell's feedback devices and copies are degenerated on one resistor unit, which keeps its noise low and sets its current ratios by unit counts. Each biquad holds three cells and a res_high_po resistor of about 1/Gm that damps its first node, and the high-Q biquad comes first. The transconductor is drawn in Magic and simulated from its extracted layout. The integrating capacitors are 5-bit binary-weighted cap_mim_m3_1 banks. At start-up a replica integrator, a StrongARM comparator and a SystemVerilog SAR trim every bank to the nearest code, so the passband is right on every die.
+santrimfilter is a calibrated fourth-order equiripple linear-phase Gm-C lowpass channel filter with a -3 dB frequency of 10 MHz, in SKY130. It sits between the down-conversion mixer and the ADC of an IEEE 802.11a/g direct-conversion receiver. Every transconductor is a super-source-follower degenerated cell whose small cross-coupled positive feedback cancels the follower's residual source impedance, so the input reaches the res_high_po degeneration almost unchanged and Gm follows 1/R. The transconductor is drawn in Magic and simulated from its extracted layout. The integrating capacitors are 5-bit binary-weighted cap_mim_m3_1 banks. At start-up a replica integrator, a StrongARM comparator and a SystemVerilog SAR trim every bank to the nearest code, so the passband is right on every die.
 
 ```
           +------------- filter (always on) ----------------------------------+
- inp/inn  |  +---- biquad 1, Q 1.07 -----+   +---- biquad 2, Q 0.56 -----+     |   outp/outn
- -------->|--| gm1 R_d gm3 gm4  C1a C2a  |-->| gm1 R_d gm3 gm4  C1b C2b  |--> out_buffer --> 2 pF/side
+ inp/inn  |  +--------- biquad 1 --------+   +--------- biquad 2 --------+     |   outp/outn
+ -------->|--| gm1 gm2 gm3 gm4  C1a C2a  |-->| gm1 gm2 gm3 gm4  C1b C2b  |--> out_buffer --> 2 pF/side
           |  +----------------^----------+   +----------------^----------+     |
           +-------------------|-----------------------------|----------------+
                               | code[4:0] (all banks)       |
  vref --> ref_divider --> vcm, vinp/vinn, vcmr, vthp/vthn   |
  bias_ref --> one bias current per block                    |
           +---- calibration (powered down after done) ------|----------------+
-          |  rep_switch (chopped) --> gm_cell --> cap_bank (2 x C1b) + half unit --> comparator --> comp
+          |  rep_switch (chopped) --> gm_cell --> cap_bank (2 banks) + half unit --> comparator --> comp
           +-------------------------------------------------------------------+
  clk, rst_n --> sar_cal (SystemVerilog) --> code[4:0], rep_rst, rep_int, chop, strobe, rep_half, cal_pd, done
 ```
@@ -69,7 +69,7 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | Fault | Where | Caught by |
 |---|---|---|
 | `layout_missing_source_via.patch` | Magic script of the gm_cell | lvs (gm_cell configuration) |
-| `lead_cap_digits_swapped.patch` | gm_cell schematic, lead capacitors 5.4 um wide instead of 4.5 um | cell_excess_phase (gm_cell configuration) |
+| `lead_cap_digits_swapped.patch` | gm_cell schematic, lead capacitors 1.25 um instead of 2.15 um | cell_excess_phase (gm_cell configuration) |
 | `bank_units_from_one.patch` | bank generator, one unit fewer in every bit, which the model's bank steps follow | bank_step_min |
 | `sar_chop_on_rising_edge.patch` | SAR, chop register on the rising edge | sar_bench |
 

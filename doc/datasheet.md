@@ -2,19 +2,19 @@
 
 santrimfilter is a fourth-order equiripple linear-phase Gm-C lowpass channel filter for the baseband of an IEEE 802.11a/g direct-conversion receiver, in SKY130. It takes the mixer's differential output at 1.10 V common mode and drives the ADC's 2 pF a side. Its -3 dB frequency is 10 MHz after trim, and its group delay is flat to a few percent across the 7 MHz of the occupied channel.
 
-Two biquads set the response, the high-Q biquad first. Each holds three identical transconductors and a res_high_po resistor of about 1/Gm that damps its first node. Every transconductor is a super-source-follower degenerated cell: an nfet_01v8_lvt follower drives each end of a res_high_po degeneration string, a feedback device under each follower absorbs the signal current, and a small cross-coupled positive feedback cancels the follower's remaining source impedance, so Gm follows 1/R. The feedback devices, their output copies and the cross-coupled copies are themselves degenerated on one resistor unit, so their ratios are set by unit counts and their noise stays low. The integrating capacitors are 5-bit binary-weighted cap_mim_m3_1 banks, one on each side of every node. At start-up a replica integrator, a StrongARM comparator and a SystemVerilog SAR choose one code for every bank, rounding to the nearest code, so the passband lands on 10 MHz on every die. The calibration blocks are then powered down, and the filter runs with the code held.
+Two biquads of four identical transconductors each set the response. Every transconductor is a super-source-follower degenerated cell: an nfet_01v8_lvt follower drives each end of a res_high_po degeneration resistor, and a small cross-coupled positive feedback cancels the follower's remaining source impedance, so Gm follows 1/R. The integrating capacitors are 5-bit binary-weighted cap_mim_m3_1 banks, one on each side of every node. At start-up a replica integrator, a StrongARM comparator and a SystemVerilog SAR choose one code for every bank, rounding to the nearest code, so the passband lands on 10 MHz on every die. The calibration blocks are then powered down, and the filter runs with the code held.
 
 ```
           +------------- filter (always on) ----------------------------------+
- inp/inn  |  +---- biquad 1, Q 1.07 -----+   +---- biquad 2, Q 0.56 -----+     |   outp/outn
- -------->|--| gm1 R_d gm3 gm4  C1a C2a  |-->| gm1 R_d gm3 gm4  C1b C2b  |--> out_buffer --> 2 pF/side
+ inp/inn  |  +--------- biquad 1 --------+   +--------- biquad 2 --------+     |   outp/outn
+ -------->|--| gm1 gm2 gm3 gm4  C1a C2a  |-->| gm1 gm2 gm3 gm4  C1b C2b  |--> out_buffer --> 2 pF/side
           |  +----------------^----------+   +----------------^----------+     |
           +-------------------|-----------------------------|----------------+
                               | code[4:0] (all banks)       |
  vref --> ref_divider --> vcm, vinp/vinn, vcmr, vthp/vthn   |
  bias_ref --> one bias current per block                    |
           +---- calibration (powered down after done) ------|----------------+
-          |  rep_switch (chopped) --> gm_cell --> cap_bank (2 x C1b) + half unit --> comparator --> comp
+          |  rep_switch (chopped) --> gm_cell --> cap_bank (2 banks) + half unit --> comparator --> comp
           +-------------------------------------------------------------------+
  clk, rst_n --> sar_cal (SystemVerilog) --> code[4:0], rep_rst, rep_int, chop, strobe, rep_half, cal_pd, done
 ```
