@@ -201,7 +201,8 @@ Offset storage open at ss_cold.
   ``comparator_bank`` gave -0.70 mV, -0.61 mV and -1.23 mV at tt (codes 0,
   12 and 31), and at ss_cold it decided high 4.2 mV to 5.1 mV below the
   threshold and low at inputs up to 3 mV higher, so its reader failed. The
-  calibrate bench gave:
+  calibrate bench, run with the degenerated cell that the gm_cell note
+  records as its fourth noise design, gave:
 
   ======== ============ ================ ============ ================
   Corner   Code before  f3db before      Code after   f3db after
@@ -216,6 +217,9 @@ Offset storage open at ss_cold.
   between the decisions nearest the threshold: -1.46 mV and +4.80 mV at tt,
   -0.76 mV and +7.41 mV at ss_cold, -1.37 mV and +6.99 mV at ss_hot, and
   -6.04 mV and -1.40 mV at ff_cold.
+
+  On the present cell, with the rounding search, the fix and the re-centred
+  padding, the calibrate bench trims to codes 12, 4, 2 and 27 (filter note).
 
   The remaining trip of up to -1.8 mV on the bank (results), which the
   earlier circuit had at tt as well, does not follow the bank's common mode.

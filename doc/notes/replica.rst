@@ -179,8 +179,9 @@ held in reset through the SAR's wait, and the cascode bias that keeps the
 output copies saturated. The calibration at ss_hot, which carries this
 transient, still trims within the specification (f3db_trimmed).
 
-On the degenerated gm_cell, with the comparator's lvt top-plate gates, the
-replica_slope bench gives:
+The degenerated gm_cell of the fourth noise design (gm_cell note), which is not
+the product cell, was run the same way with the comparator's lvt top-plate
+gates. The replica_slope bench gave:
 
 =========================== ============ ============ ============ ============
 Figure                      tt           ss_cold      ss_hot       ff_cold
