@@ -50,6 +50,13 @@ cell_hd3_gain, the stretch rows) are therefore judged at every crossing as
 well, and a miss of one of them is recorded but is no failure of the
 specification.
 
+The hd3 testbench picks its code from the supply and the die temperature,
+which tell the sign-off corners apart. At a crossing it therefore takes the
+code of the sign-off corner with the same supply and the same side of 50 C
+(ff_hot_low_supply takes ss_hot's, the passives crossings tt's), not the code
+that the crossing itself trims to. The tables below were written before hd3
+ran at trimmed codes, at code 12 everywhere.
+
 A missed row does not stop the target. A run that gives no figure, or a log
 that holds no result for a testbench, fails it after the tables are written.
 
