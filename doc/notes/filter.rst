@@ -50,32 +50,32 @@ Mismatch run
 
 ``make mismatch`` calibrates 20 mismatch samples at tt and 5 each at ss_hot and ff_cold and lists every die's code and trimmed -3 dB frequency. ``JOBS`` sets how many run at a time (two by default). The samples use the same fixed seeds as the sign-off, so samples 1 to 5 at tt are the five of the row f3db_trimmed_mismatch.
 
-The figures below come from one ``make mismatch JOBS=5`` run on the final circuit, with the drawn gm_cell (its extracted netlist with the fingers merged). It took 37 minutes beside the crossings run. The nominal dies are in the first row.
+The figures below come from one ``make mismatch JOBS=6`` run with the rounding search, the comparator fix and the re-centred padding, on the drawn gm_cell (its extracted netlist with the fingers merged). It ran beside ``make yield``. The nominal dies are in the first row.
 
 ============ =========== ============== =========== ============== ============ ==============
 Sample       tt code     tt f3db (MHz)  ss_hot code ss_hot f3db    ff_cold code ff_cold f3db
 ============ =========== ============== =========== ============== ============ ==============
-nominal      12          10.032         2           10.157         27           9.943
-1            11          10.360         1           10.521         26           10.221
-2            12          10.369         2           10.564         27           10.258
-3            12          10.185         2           10.220         27           10.122
-4            11          10.125         1           10.323         25           10.148
-5            12          9.939          2           10.019         28           9.723
-6            11          10.513
-7            12          9.913
-8            12          9.989
-9            11          10.328
-10           12          9.911
-11           11          10.320
-12           10          10.581
-13           11          10.221
-14           12          10.041
-15           11          10.392
-16           13          9.600
-17           13          9.662
-18           12          9.846
-19           12          10.159
-20           12          10.270
+nominal      12          10.0581        2           10.1854        27           9.9689
+1            12          10.1427        2           10.2094        27           10.0725
+2            12          10.3971        2           10.5941        28           10.1100
+3            13          9.9780         2           10.2482        28           9.9777
+4            11          10.1516        1           10.3519        26           9.9962
+5            13          9.7378         2           10.0460        28           9.7486
+6            11          10.5416
+7            12          9.9384
+8            12          10.0160
+9            12          10.1050
+10           13          9.7062
+11           12          10.0996
+12           11          10.3499
+13           12          10.0001
+14           12          10.0677
+15           12          10.1705
+16           13          9.6251
+17           13          9.6880
+18           12          9.8717
+19           13          9.9495
+20           13          10.0562
 ============ =========== ============== =========== ============== ============ ==============
 
-The five samples of the sign-off row lie between 9.94 and 10.37 MHz, within 9.5 to 10.5 MHz and within +-3.7% of 10 MHz. At tt the 20 samples average 10.14 MHz with a sigma of 2.7%. Four of the 30 dies miss 10.5 MHz, all on the high side: tt samples 6 (10.513 MHz) and 12 (10.581 MHz) and ss_hot samples 1 (10.521 MHz) and 2 (10.564 MHz). At ss_hot the dies trim to codes 1 and 2, where half a node step is 1.6%, so the quantisation adds to the spread there. No die reaches code 0 or 31. The remaining spread is mostly each output copy's own mismatch against its feedback device, which the filter's sensitivities above multiply, and which the replica cell cannot see. Larger feedback devices and copies would reduce it at the cost of gate capacitance in the follower loop.
+The five samples of the sign-off row lie between 9.738 and 10.397 MHz. At tt the 20 samples average 10.03 MHz with a sigma of 2.4%, and the trim ends on codes 11 to 13. Two of the 30 dies miss 10.5 MHz, tt sample 6 (10.542 MHz) and ss_hot sample 2 (10.594 MHz), against four with the five-step search. No die reaches code 0 or 31. The remaining spread is mostly each output copy's mismatch against its feedback device, which the filter's sensitivities above multiply and which the replica cell cannot see. The degenerated cell of the gm_cell note spreads 0.47% against 1.1% here.

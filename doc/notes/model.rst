@@ -292,14 +292,14 @@ Mismatch spreads
 Term                                                        Sigma                   Source at tt
 ==========================================================  ======================  ======================
 Cell Gm in place (eight filter cells and the replica cell)  1.104 %                 cell_gm, 10 samples
-Replica bank (two C1a banks)                                0.006 %                 model, 10 samples
+Replica bank (two C1a banks)                                0.004 %                 model, 10 samples
 Node c1a at code 12                                         0.008 %                 model, 10 samples
-Node c2a at code 12                                         0.003 %                 model, 10 samples
-Node c1b at code 12                                         0.005 %                 model, 10 samples
+Node c2a at code 12                                         0.004 %                 model, 10 samples
+Node c1b at code 12                                         0.006 %                 model, 10 samples
 Node c2b at code 12                                         0.006 %                 model, 10 samples
 Divider ratio                                               0.3828 %                model, 10 samples
-Comparator offset                                           1.354 mV (mean -0.065)  comparator, 30 samples
-Replica offset after chopping                               0.049 mV                model, 10 samples
+Comparator offset                                           1.282 mV (mean -0.291)  comparator, 30 samples
+Replica offset after chopping                               0.142 mV                model, 10 samples
 ==========================================================  ======================  ======================
 
 Trimmed -3 dB frequency
@@ -311,12 +311,12 @@ Trimmed -3 dB frequency
 Figure                      tt      ss_cold  ss_hot  ff_cold
 ==========================  ======  =======  ======  =======
 Nominal code                12      4        2       27
-Nominal -3 dB (MHz)         10.035  9.799    10.180  9.941
-Mean (MHz)                  10.036  9.899    10.191  9.957
-Sigma (%)                   2.96    2.91     3.10    2.89
-Lowest (MHz)                9.010   8.835    9.140   8.948
-Highest (MHz)               10.932  10.756   11.162  10.925
-Within 9.5 to 10.5 MHz (%)  90.7    89.6     81.4    92.2
+Nominal -3 dB (MHz)         10.062  9.825    10.209  9.967
+Mean (MHz)                  10.057  9.923    10.215  9.973
+Sigma (%)                   2.99    2.91     3.08    2.89
+Lowest (MHz)                9.016   8.858    9.165   8.972
+Highest (MHz)               10.962  10.784   11.194  10.954
+Within 9.5 to 10.5 MHz (%)  89.6    90.6     80.7    92.1
 Dies on code 0              0       0        0       0
 Dies on code 31             0       0        0       0
 ==========================  ======  =======  ======  =======
@@ -329,13 +329,13 @@ Each entry is the mean and the sigma of the term in percent of the -3 dB frequen
 ==================================================  ============  ============  ============  ============
 Term                                                tt            ss_cold       ss_hot        ff_cold
 ==================================================  ============  ============  ============  ============
-Systematic (nominal die, unquantised)               +0.28         -1.03         +1.84         -0.50
+Systematic (nominal die, unquantised)               +0.54         -0.74         +2.14         -0.30
 Filter cells (Gm and node capacitance)              +0.02 / 2.56  +0.02 / 2.50  +0.02 / 2.59  +0.02 / 2.57
 Replica cell (Gm, banks and offset after chopping)  +0.07 / 1.12  +0.07 / 1.08  +0.08 / 1.15  +0.07 / 1.12
 Divider ratio                                       -0.02 / 0.38  -0.02 / 0.37  -0.02 / 0.39  -0.02 / 0.38
-Comparator offset                                   +0.00 / 0.25  +0.00 / 0.24  +0.00 / 0.26  +0.00 / 0.25
-Quantisation (nearest code)                         +0.00 / 0.68  -0.05 / 0.86  -0.01 / 0.92  +0.00 / 0.49
-Total, from 10 MHz                                  +0.36 / 2.96  -1.01 / 2.91  +1.91 / 3.10  -0.43 / 2.89
+Comparator offset                                   -0.04 / 0.24  -0.04 / 0.23  -0.04 / 0.25  -0.04 / 0.24
+Quantisation (nearest code)                         +0.01 / 0.68  -0.05 / 0.86  -0.02 / 0.91  +0.01 / 0.49
+Total, from 10 MHz                                  +0.57 / 2.99  -0.77 / 2.91  +2.15 / 3.08  -0.27 / 2.89
 ==================================================  ============  ============  ============  ============
 
 .. end of the yield tables

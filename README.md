@@ -23,44 +23,48 @@ Every figure below comes from the whole `signoff run` of both configurations on 
 
 | Row | Limit | Worst (corner) | tt | Status |
 |---|---|---|---|---|
-| f3db_trimmed_tt, -3 dB after calibration | 9.5 to 10.5 MHz | 10.032 MHz (tt, code 12) | 10.032 | met |
-| f3db_trimmed, every corner | 9.5 to 10.5 MHz | 9.781 MHz (ss_cold, code 4); ss_hot 10.157 (code 2), ff_cold 9.943 (code 27) | 10.032 | met |
-| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 10.369 MHz (tt sample 2) | 9.939 to 10.369 | met |
-| f3db_untrimmed, middle code (stretch) | reported | 6.999 to 12.263 MHz (ss_hot, ff_cold) | 9.165 | reported |
-| group_delay, DC to 7 MHz | at most 8% | 3.102% (ss_hot) | 2.061 | met |
-| replica_swing | at least 0.5 V | 0.510 V (ss_cold) | 0.522 | met |
-| power | at most 5.5 mW | 5.006 mW (tt) | 5.006 | met |
-| hd3, 1 MHz 0.5 Vpp | at most -42 dBc | -53.36 dBc (ss_hot) | -59.29 | met |
-| hd3_stretch | at most -55 dBc | -59.29 dBc (tt) | -59.29 | met (stretch) |
+| f3db_trimmed_tt, -3 dB after calibration | 9.5 to 10.5 MHz | 10.058 MHz (tt, code 12) | 10.058 | met |
+| f3db_trimmed, every corner | 9.5 to 10.5 MHz | 9.807 MHz (ss_cold, code 4); ss_hot 10.185 (code 2), ff_cold 9.969 (code 27) | 10.058 | met |
+| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 10.397 MHz (tt sample 2) | 9.738 to 10.397 | met |
+| f3db_untrimmed, middle code (stretch) | reported | 7.018 to 12.295 MHz (ss_hot, ff_cold) | 9.189 | reported |
+| group_delay, DC to 7 MHz | at most 8% | 3.101% (ss_hot) | 2.056 | met |
+| replica_swing | at least 0.5 V | 0.515 V (ss_hot) | 0.522 | met |
+| power | at most 5.5 mW | 5.005 mW (tt) | 5.005 | met |
+| hd3, 1 MHz 0.5 Vpp, at each corner's trimmed code | at most -42 dBc | -53.94 dBc (ss_hot, code 2) | -59.30 | met |
+| hd3_stretch | at most -55 dBc | -59.30 dBc (tt) | -59.30 | met (stretch) |
+| hd3_8m, 8 MHz 0.5 Vpp (project row, stretch) | reported | -58.01 dBc (ff_cold) | -59.42 | reported |
 | im3_stretch, 4.5 and 5.5 MHz | at most -50 dBc | -61.28 dBc (tt) | -61.28 | met (stretch) |
 | cell_hd3_gain, 5 MHz 0.6 Vpp | at least 10 dB | 29.82 dB (tt, drawn cell) | 29.82 | met |
-| noise, 100 kHz to 10 MHz | at most 200 uV | 369.4 uV (tt) | 369.4 | missed, pending |
+| noise, 100 kHz to 10 MHz | at most 200 uV | 369.1 uV (tt) | 369.1 | missed, pending |
 | cmfb_pm, worst of five loops | at least 45 deg | 54.7 deg (ff_cold) | 55.4 | met |
 | follower_pm | at least 45 deg | 62.3 deg (ff_cold) | 64.6 | met |
 | ref_startup, 1 us and 1 ms ramps | at most 2 us | 1.396 us (ss_cold, 1 us ramp) | 0.725 | met |
 | bank_span | at least 30% | 32.92% (ff_cold) | 33.57 | met |
 | bank_step_max | at most 2.5% | 2.287% (ss_cold) | 2.238 | met |
 | bank_step_min | at least 1.5% | 2.194% (ff_cold) | 2.238 | met |
-| comparator_offset, sigma of 30 samples | at most 3 mV | 1.354 mV (tt) | 1.354 | met |
-| model_f3db, model against transistors at codes 0, 12, 31 | at most 3% | 0.348% (ss_hot) | 0.078 | met |
+| comparator_offset, sigma of 30 samples | at most 3 mV | 1.282 mV (tt) | 1.282 | met |
+| model_f3db, model against transistors at codes 0, 12, 31 | at most 3% | 0.350% (ss_hot) | 0.078 | met |
 | sar_bench, sar_reset | 0 errors, 0 unknowns | 0 and 0 | | met |
-| sar_route, sar_setup, sar_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 12.027 ns (slow), 0.179 ns (fast) | | met |
+| sar_route, sar_setup, sar_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 12.034 ns (slow), 0.187 ns (fast) | | met |
 | filter_startup (project row), node common mode after a ramp | at most 100 mV from vcm | 14.94 mV (ss_hot) | 5.85 | met |
-| cell_gm_spread (project row, stretch), in-place Gm range of 5 samples | reported | 2.76% to 4.31% | | reported |
+| cell_gm_spread (project row, stretch), in-place Gm range of 5 samples | reported | 2.77% to 4.31% | | reported |
 | replica_residue_chopped and _unchopped (project rows, stretch), 5 samples | reported | +0.10 to +0.34 mV chopped, -34.3 to +7.6 mV unchopped | | reported |
 | cell_excess_phase (gm_cell configuration), 10 MHz | at most 0.2 deg | 0.153 deg (ss_hot) | 0.084 | met |
+| cell_excess_phase_in_place (project row), 10 MHz at bias_ref's own current | at most 0.2 deg | 0.362 deg (ss_hot) | 0.054 | missed, pending |
 
-The SAR has since been changed to round to the nearest code, and the whole run above has not been repeated on it. The calibrate bench alone with the rounding search (`signoff sim`, each corner and the five mismatch samples) ends on the same codes at tt, ss_hot and ff_cold. At ss_cold it ends on code 5 at 9.503 MHz, and the five samples lie between 9.712 and 10.369 MHz. sar_bench and sar_reset give 0 and 0, and the routed SAR has 0 violations with 12.034 ns of setup and 0.187 ns of hold slack (`make sar_flow`). The SAR note has the details.
+The SAR rounds to the nearest code with a half-unit trial capacitor in the replica, the comparator's offset storage settles at every corner, and the filter's capacitors were re-centred on both (filter, SAR and comparator notes). The noise testbench also breaks the noise down by cell position and device role (`make noise_breakdown`) and checks its operating point (5.8 mV worst node error).
 
-model_f3db compares the Python model, built from block benches at the same corner, with the transistor filter. The SAR rows come from Icarus and from the OpenROAD flow on sky130hd. At the bias that bias_ref gives at ss_hot (2.12 uA) the cell's excess phase in place is 0.362 degree, above the plan's 0.2 (model bench of the same run, pending). The datasheet (`doc/datasheet.md`) gives every row with its source, the trim errors and the model's yield.
+model_f3db compares the Python model, built from block benches at the same corner, with the transistor filter. The SAR rows come from Icarus and from the OpenROAD flow on sky130hd. At the bias that bias_ref gives at ss_hot (2.12 uA) the cell's excess phase in place is 0.362 degree, above the plan's 0.2 (cell_excess_phase_in_place, pending). The datasheet (`doc/datasheet.md`) gives every row with its source, the trim errors and the model's yield.
 
-The gm_cell configuration (`signoff/gm_cell.toml`) ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, 13531 um2, and both of its planted faults caught. The santrimfilter configuration ends SIGNOFF OPEN: the only row that fails is noise, which is on the pending list, and both of its planted faults are caught. That whole `.ci/run` took 19 min 49 s on 8 cores (101 min 33 s of user CPU, 61 s of system), including the package installs. One calibrate run on the drawn cell takes about 4 minutes of wall time while the other benches share the machine.
+The gm_cell configuration (`signoff/gm_cell.toml`) ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, 13531 um2, and both of its planted faults caught. The santrimfilter configuration ends SIGNOFF OPEN: the rows that fail are noise and cell_excess_phase_in_place, both on the pending list, and both of its planted faults are caught. That whole `.ci/run` took 20 min 20 s on 8 cores (92 min 25 s of user CPU, 79 s of system), including the package installs, while `make mismatch` and `make yield` shared the machine. One calibrate run on the drawn cell takes about 4 minutes of wall time while the other benches share the machine.
 
-Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of the corners) are recorded in the filter and crossings notes. Four of the 30 dies trim above 10.5 MHz, and every crossing calibrates within the specification. `make yield` (1000 model dies a corner) and `make linearity` are recorded in the model note. In the model, 86% of the dies trim within 9.5 to 10.5 MHz at tt and 66% at ss_hot, and its HD3 is 7.5 dB more optimistic than the hd3 bench.
+Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of the corners) are recorded in the filter and crossings notes. Two of the 30 dies trim above 10.5 MHz (four with the earlier five-step search), and every crossing calibrated within the specification when the crossings were last run, before the rounding search. `make yield` (1000 model dies a corner) and `make linearity` are recorded in the model note. In the model, 89.6% of the dies trim within 9.5 to 10.5 MHz at tt and 80.7% at ss_hot, against the 99% that the plan asks, and its HD3 is 7.5 dB more optimistic than the hd3 bench.
+
+The second design of the plan (a degenerated cell, resistor damping and the high-Q biquad first) was built and reached 188 uVrms, but its excess phase spread the trimmed frequency by about 10% between the corners, so it is recorded in the gm_cell and filter notes and not used (pending list).
 
 ![Trimmed and middle-code response at tt](doc/figures/response_tt.png)
 
-The plot is written by `doc/plot_response.py` from the calibrate bench at tt of the CI run above (drawn gm_cell, code 12).
+The plot is written by `doc/plot_response.py` from the calibrate bench at tt of the CI run above (drawn gm_cell, code 12, 10.058 MHz).
 
 ## Planted faults
 
@@ -86,6 +90,7 @@ make crossings  # the block benches at the crossings of the corners, outside CI
 make sar_flow   # the SAR through OpenROAD-flow-scripts on sky130hd (build/flow)
 make yield      # 1000 model dies a corner, spreads from the mismatch samples of the block benches, outside CI
 make linearity  # the model's HD3 and IM3 against amplitude, beside the hd3, im3 and noise benches, outside CI
+make noise_breakdown  # the noise of the filter at tt by cell position and device role, on the schematic cells
 ```
 
 `make` prints the trim code and the trimmed response (`f3db_mhz`, `gd_dev_pct`, `power_mw`) of the nominal die at tt, and leaves out the mismatch samples, which `make mismatch` runs. The drawing needs Magic with the sky130A technology under `PDK_ROOT`. `make sar_flow` needs OpenROAD-flow-scripts under `FLOW_HOME` with Yosys and OpenROAD, and prints the routed SAR's violations and its worst setup and hold slack (see the SAR flow note).

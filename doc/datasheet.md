@@ -30,7 +30,7 @@ Every figure below names where it comes from:
 | model | The Python model of `model/`, with its parameters from block testbenches at the same corner. |
 | logic | The SAR in Icarus or in the OpenROAD flow. |
 
-The run is named beside each table. "CI run" is the whole `signoff run` of both configurations inside `.ci/run` on a clean clone of this tree (8 cores), made on 2026-12-24. It took 19 min 49 s of wall time.
+The run is named beside each table. "CI run" is the whole `signoff run` of both configurations inside `.ci/run` on a clean clone of this tree (8 cores), made on 2026-12-24 with the rounding search, the comparator fix and the re-centred padding. It took 20 min 20 s of wall time.
 
 ## Ports
 
@@ -79,25 +79,25 @@ Every row of the specification, with its limit. "Worst" is the worst corner, "tt
 
 | Row | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
-| f3db_trimmed_tt | 9.5 to 10.5 MHz | 10.032 MHz (code 12) | | extracted, CI run | met |
-| f3db_trimmed | 9.5 to 10.5 MHz | 10.032 MHz | 9.503 MHz (ss_cold, code 5) | extracted, signoff sim calibrate at each corner | met |
+| f3db_trimmed_tt | 9.5 to 10.5 MHz | 10.058 MHz (code 12) | | extracted, CI run | met |
+| f3db_trimmed | 9.5 to 10.5 MHz | 10.058 MHz | 9.807 MHz (ss_cold, code 4) | extracted, CI run | met |
 | f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 9.712 to 10.369 MHz | 10.369 MHz (sample 2) | extracted, signoff sim calibrate | met |
 | f3db_untrimmed, middle code (stretch) | reported | 9.165 MHz | 6.999 (ss_hot) to 12.263 MHz (ff_cold) | extracted, CI run | reported |
 | group_delay, DC to 7 MHz | at most 8% | 2.061% | 3.102% (ss_hot) | extracted, CI run | met |
 | replica_swing | at least 0.5 V | 0.522 V | 0.510 V (ss_cold) | extracted, CI run | met |
 | power, while filtering | at most 5.5 mW | 5.006 mW | 5.006 mW (tt) | extracted, CI run | met |
-| hd3, 1 MHz, 0.5 Vpp | at most -42 dBc | -59.29 dBc | -53.36 dBc (ss_hot) | extracted, CI run | met |
+| hd3, 1 MHz, 0.5 Vpp, each corner's trimmed code | at most -42 dBc | -59.30 dBc | -53.94 dBc (ss_hot) | extracted, CI run | met |
 | hd3_stretch | at most -55 dBc | -59.29 dBc | (tt only) | extracted, CI run | met |
 | im3_stretch, 4.5 and 5.5 MHz | at most -50 dBc | -61.28 dBc | (tt only) | extracted, CI run | met |
 | cell_hd3_gain, 5 MHz, 0.6 Vpp | at least 10 dB | 29.82 dB | (tt only) | extracted, CI run | met |
-| noise, 100 kHz to 10 MHz | at most 200 uVrms | 369.4 uVrms | (tt only) | extracted, CI run, `.noise` | not met |
+| noise, 100 kHz to 10 MHz | at most 200 uVrms | 369.1 uVrms | (tt only) | extracted, CI run, `.noise` | not met |
 | cmfb_pm, worst of five loops | at least 45 deg | 55.4 deg | 54.7 deg (ff_cold) | extracted, CI run | met |
 | follower_pm | at least 45 deg | 64.6 deg | 62.3 deg (ff_cold) | extracted, CI run | met |
 | ref_startup, 1 us and 1 ms ramps | at most 2 us | 0.725 us | 1.396 us (ss_cold, 1 us ramp) | schematic, CI run | met |
 | bank_span | at least 30% | 33.57% | 32.92% (ff_cold) | schematic, CI run | met |
 | bank_step_max | at most 2.5% | 2.238% | 2.287% (ss_cold) | schematic, CI run | met |
 | bank_step_min | at least 1.5% | 2.238% | 2.194% (ff_cold) | schematic, CI run | met |
-| comparator_offset, sigma of 30 samples | at most 3 mV | 1.354 mV | (tt only) | schematic, CI run | met |
+| comparator_offset, sigma of 30 samples | at most 3 mV | 1.282 mV | (tt only) | schematic, CI run | met |
 | model_f3db, codes 0, 12 and 31 | at most 3% | 0.078% | 0.348% (ss_hot) | model against extracted, CI run | met |
 | sar_bench | 0 errors | 0 | | logic, CI run | met |
 | sar_reset | 0 unknowns | 0 | | logic, CI run | met |
@@ -121,79 +121,25 @@ The plot is written by `doc/plot_corners.py` from the calibrate testbench of the
 
 ## Frequency before and after trim
 
-Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capacitors, so it spreads from 7.0 to 12.3 MHz over the corners at the middle code. After trim every corner lands within 9.5 to 10.5 MHz. The trimmed figures come from the calibrate bench alone with the rounding search, run by `signoff sim` at each corner, and the whole sign-off has not been repeated on it. At ss_cold the rounding search ends a code higher than the five-step search did (9.781 MHz on code 4), and 9.503 MHz is only 0.03% inside the limit until the filter nodes' padding is re-centred (SAR note).
+Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capacitors, so it spreads from 7.0 to 12.3 MHz over the corners at the middle code. After trim every corner lands within 9.5 to 10.5 MHz, with the rounding search and the padding re-centred on the corners (filter note).
 
 | Corner | Middle code (16) | Trim code | Trimmed | Source |
 |---|---|---|---|---|
-| tt | 9.165 MHz | 12 | 10.032 MHz | extracted, signoff sim calibrate |
-| ss_cold | 7.250 MHz | 5 | 9.503 MHz | extracted, signoff sim calibrate |
-| ss_hot | 6.999 MHz | 2 | 10.157 MHz | extracted, signoff sim calibrate |
-| ff_cold | 12.263 MHz | 27 | 9.943 MHz | extracted, signoff sim calibrate |
-| tt, 5 mismatch samples | 9.031 to 9.462 MHz | 11 to 13 | 9.712 to 10.369 MHz | extracted, signoff sim calibrate |
+| tt | 9.189 MHz | 12 | 10.058 MHz | extracted, CI run |
+| ss_cold | 7.269 MHz | 4 | 9.807 MHz | extracted, CI run |
+| ss_hot | 7.018 MHz | 2 | 10.185 MHz | extracted, CI run |
+| ff_cold | 12.295 MHz | 27 | 9.969 MHz | extracted, CI run |
+| tt, 5 mismatch samples | | 11 to 13 | 9.738 to 10.397 MHz | extracted, CI run |
 
-Under mismatch the trim is not yet good enough. The replica sees its own cell and bank, but not the Gm mismatch of the eight filter cells, which the filter's sensitivities multiply. Four of 30 transistor dies of `make mismatch` (20 at tt, 5 each at ss_hot and ff_cold) trimmed above 10.5 MHz with the five-step search (filter note), and `make mismatch` has not been run with the rounding search. The model's 1000 dies a corner (`make yield` with the rounding search, model note) agree:
-
-| Figure, 1000 model dies a corner | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Nominal die, code and -3 dB | 12, 10.035 MHz | 4, 9.799 MHz | 2, 10.180 MHz | 27, 9.941 MHz |
-| Mean of the trimmed -3 dB | 10.036 MHz | 9.899 MHz | 10.191 MHz | 9.957 MHz |
-| Sigma | 2.96% | 2.91% | 3.10% | 2.89% |
-| Lowest to highest | 9.01 to 10.93 MHz | 8.84 to 10.76 MHz | 9.14 to 11.16 MHz | 8.95 to 10.93 MHz |
-| Within 9.5 to 10.5 MHz | 90.7% | 89.6% | 81.4% | 92.2% |
-| Dies on code 0 or 31 | 0 | 0 | 0 | 0 |
-
-![Trim histogram of the model](figures/trim_histogram.png)
-
-The histogram is written by `doc/plot_trim_histogram.py` from `make yield` and still shows the run on the five-step search, because it was not redrawn (model note).
-
-## Offsets and trim errors
-
-The swing of the replica is proportional to Gm/C, so an error in the swing, as a share of the 0.54 V threshold, is the same share of the trimmed frequency. The table gives each term before and after its correction, with its source.
-
-| Term | Before correction | After correction | Trimmed -3 dB error (model, tt) | Source |
-|---|---|---|---|---|
-| Comparator offset | no correction | 1.354 mV sigma, threshold sampled on capacitors | 0.25% sigma | schematic, CI run (comparator, 30 samples) |
-| Replica cell offset | unchopped residue -34.3 to +7.6 mV | chopped residue +0.10 to +0.34 mV | included in the replica cell below | extracted, CI run (replica_offset, 5 samples) |
-| Divider threshold ratio | no correction | 3.000 nominal, 0.38% sigma | 0.38% sigma | model testbench, 10 samples |
-| Quantisation | the five-step SAR stops below the crossing: +1.22% mean, 0.71% sigma (model, tt) | the SAR rounds to the nearest code, within half a 2.24% step at tt | +0.00% mean, 0.68% sigma | model (`make yield`) |
-| Filter cells, Gm (1.10% sigma a cell) and node capacitance, which the replica cannot see | | | 2.56% sigma | model, from cell_gm and model samples |
-| Replica cell, Gm, banks and offset after chopping | | | 1.12% sigma | model, from cell_gm and model samples |
-| Systematic, nominal die unquantised | | | +0.28% (tt), -1.03% (ss_cold), +1.84% (ss_hot), -0.50% (ff_cold) | model |
-| Total from 10 MHz | 7.0 to 12.3 MHz untrimmed | | +0.36% mean, 2.96% sigma at tt | model |
-
-The model's other corners split the same way (model note). Every random term but the filter cells stays within the plan's budget, and that term alone takes most of the dies outside 9.5 to 10.5 MHz. The trimmed figures of the model come from one `make yield` run with the rounding search.
-
-The model predicts the filter's -3 dB frequency at codes 0, 12 and 31 within 0.35% of the transistors at every corner (model_f3db, CI run), so its yield figures rest on the same cells, banks and replica as the transistor circuit. Its spreads are measured at tt and used at every corner.
-
-## Linearity
-
-The hd3 and im3 rows are met with margin on the transistors (above). HD3 against amplitude comes from the model, which takes each cell's cubic and fifth-order coefficients from a DC sweep of the extracted cell and carries the harmonic currents through the filter. The model is 7.5 dB more optimistic than the hd3 testbench at 0.5 Vpp and 4.0 dB more than the im3 testbench, so read the curve as a shape and not as a figure. The cell's distortion at 5 MHz lies 6 dB above its static curve, and the rest of the difference is not traced (model note).
-
-![HD3 and IM3 against amplitude](figures/hd3_amplitude.png)
-
-The plot is written by `doc/plot_hd3_amplitude.py` from `make linearity` (model at tt, against the hd3 and im3 testbenches at tt).
-
-## Noise
-
-The noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. The noise testbench runs `.noise` on the whole filter with its buffer at the typical code, integrates the input-referred density from 100 kHz to 10 MHz and gives 369.4 uVrms at tt (extracted, CI run), against a limit of 200 uVrms. It is not met. The cell's noise factor is 20 against the 5 of the plan, because the devices that carry the signal's DC run near gm/Id 10 with no degeneration in the 0.37 V left at the top of the swing. Three designs are recorded in the gm_cell note. The best reached 242 uVrms but let Gm fall to 195 uS at ss_hot, outside the trim range, so it was not taken.
-
-## Layout
-
-![gm_cell layout](figures/gm_cell_layout.png)
-
-The gm_cell with its CMFB is drawn by `layout/gm_cell.tcl` with the kit's device generators in Magic. The input followers and the degeneration resistors are common-centroid, and the copy pairs are interdigitated with dummies. It has zero DRC errors in KLayout and Magic, matches its schematic in netgen and takes 13531 um2 (gm_cell configuration, CI run). The plot is written by `doc/plot_layout.py`.
-
-![Routed SAR](figures/sar_layout.png)
-
-The SAR is synthesised by Yosys and placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, in a die of 67.6 um a side with 151 cells. It routes with no DRC or antenna violation, and its worst slack with a 5% derate is 12.03 ns for setup (ss_n40C_1v60) and 0.18 ns for hold (ff_n40C_1v95) (sar_flow, CI run). The plot is written by `doc/plot_sar_layout.py`.
+Under mismatch the trim is not yet good enough. The replica sees its own cell and bank, but not the Gm mismatch of the eight filter cells, which the filter's sensitivities multiply. Two of 30 transistor dies of `make mismatch` (20 at tt, 5 each at ss_hot and ff_cold) trim above 10.5 MHz (filter note), and `make yield` puts 80.7% (ss_hot) to 92.1% (ff_cold) of 1000 model dies a corner inside (model note).
 
 ## Figures not met
 
 | Figure | Best | Limit | Reason |
 |---|---|---|---|
-| noise | 369.4 uVrms (tt) | 200 uVrms | The cell's noise factor is 20. Of three recorded designs the best gave 242 uVrms and took Gm out of the trim range at ss_hot. |
-| Trim under mismatch, 30 dies | 26 of 30 within 9.5 to 10.5 MHz | every die | Each output copy's mismatch against its feedback device moves a filter cell's Gm away from the replica's (filter note). The five samples of the row are met. |
-| Trim yield in the model, 1000 dies a corner | 91.1% (ff_cold) to 65.7% (ss_hot) within 9.5 to 10.5 MHz | every die | The same cause. The replica against the filter gives 2.8% sigma of the trimmed frequency (model note). |
+| noise | 369.1 uVrms (tt) | 200 uVrms | The cell's noise factor is 20. Of four recorded designs the fourth gave 188 uVrms with resistor damping, but its excess phase spread the trimmed frequency by about 10% over the corners (gm_cell note). |
+| Trim under mismatch, 30 dies | 28 of 30 within 9.5 to 10.5 MHz | every die | Each output copy's mismatch against its feedback device moves a filter cell's Gm away from the replica's (filter note). The five samples of the row are met. |
+| Trim yield in the model, 1000 dies a corner | 92.1% (ff_cold) to 80.7% (ss_hot) within 9.5 to 10.5 MHz | every die | The same cause. The filter cells' own Gm mismatch gives about 2.6% sigma of the trimmed frequency (model note). |
 | Excess phase of the cell in place | 0.362 deg at ss_hot with bias_ref's 2.12 uA | 0.2 deg | The reference's current falls at ss_hot and the follower slows. The cell alone at 2.5 uA meets it (0.153 deg), and the trimmed rows at ss_hot are met (gm_cell note). |
 | Model HD3 and IM3 | 7.5 dB and 4.0 dB more optimistic than the transistors | stand in for the transistor figures | Not traced beyond the cell's dynamic distortion (model note). The transistor rows are met. |
 | Replica slope at ss_hot | 7.4% slow over the first 0.1 V | 1% | A turn-on transient of the replica window, not traced. Above 0.2 V the ramp is linear to 1.01% at every corner. |
