@@ -23,19 +23,20 @@ $(LOGIC): $(RTL)
 calibrate: $(LOGIC) layout
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
-# Draw the gm_cell with the kit's device generators, then extract it and merge its fingers
-# for the filter's benches, which run about four times faster on the merged netlist.
-layout: build/layout/gm_cell.gds build/layout/gm_cell_merged.spice
+# Draw the gm_cell and the comparator with the kit's device generators, then extract each and merge
+# its fingers for the filter's benches, which run about four times faster on the merged gm_cell.
+DRAWN := gm_cell comparator
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell)_merged.spice)
 
-build/layout/gm_cell_merged.spice: build/layout/gm_cell.gds layout/merge_fingers.py
-	signoff extract signoff/gm_cell.toml gm_cell
-	$(PYTHON) layout/merge_fingers.py build/extracted/gm_cell.spice $@
+build/layout/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
-build/layout/gm_cell.gds: layout/gm_cell.tcl spice/gm_cell.spice
+build/layout/%.gds: layout/%.tcl spice/%.spice
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gm_cell.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@grep "^gm_cell:" build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@grep "^$*:" build/layout/$*.log
 	@test -f $@
 
 # Calibrate 20 dies at tt and 5 each at ss_hot and ff_cold, JOBS at a time, then list every die's code and
@@ -59,6 +60,7 @@ test: $(LOGIC) layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	signoff run signoff/gm_cell.toml || status=1; \
+	signoff run signoff/comparator.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 

@@ -1,12 +1,11 @@
-"""Layout figure of the drawn gm_cell, from the GDS that make layout writes."""
+"""Layout figures of the drawn cells, from the GDS that make layout writes."""
 import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "build" / "layout" / "gm_cell.gds"
-TARGET = ROOT / "doc" / "figures" / "gm_cell_layout.png"
+CELLS = ("gm_cell", "comparator")
 
 # Layers shown, bottom first: (layer, datatype, colour, name)
 LAYERS = [
@@ -52,12 +51,16 @@ def draw(source, target, layers, width, margin, plain=False):
     return box
 
 
-def main():
-    if not SOURCE.exists():
-        sys.exit(f"plot_layout: {SOURCE.relative_to(ROOT)} is missing; run make layout first")
-    print(f"plot_layout: reading {SOURCE.relative_to(ROOT)}")
-    draw(SOURCE, TARGET, LAYERS, 1800, 2)
+def main(cells):
+    for cell in cells:
+        if cell not in CELLS:
+            sys.exit(f"plot_layout: {cell} is not a drawn cell ({', '.join(CELLS)})")
+        source = ROOT / "build" / "layout" / f"{cell}.gds"
+        if not source.exists():
+            sys.exit(f"plot_layout: {source.relative_to(ROOT)} is missing; run make layout first")
+        print(f"plot_layout: reading {source.relative_to(ROOT)}")
+        draw(source, ROOT / "doc" / "figures" / f"{cell}_layout.png", LAYERS, 1800, 2)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:] or CELLS)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merge the fingers of the extracted gm_cell for simulation.
+"""Merge the fingers of an extracted cell for simulation.
 
 Magic extracts every gate stripe as its own device. Fingers that share drain, gate,
 source, body, model and length are written back as one device with the summed width

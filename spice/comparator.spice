@@ -26,8 +26,6 @@ xd5p s1b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xd5n s1b s1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xd6p s2 s1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd6n s2 s1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-cws1 s1 vss 3f $ wire load
-cws2 s2 vss 3f $ wire load
 
 * select the taps, break before make
 xrf1p rfx s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -86,7 +84,6 @@ xc1n clkb en cs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xc2n cs fire vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsi3p clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 xsi3n clk clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-cwclk clk vss 5f $ wire load
 
 * bias the preamplifier tail
 xbs vbx pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -104,9 +101,6 @@ xpl1 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9
 xpl2 o2 o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
 xpc1 o1 o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the diode, about twice the gain
 xpc2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwpt pt vss 4f $ wire load
-cwo1 o1 vss 4f $ wire load
-cwo2 o2 vss 4f $ wire load
 
 * store the preamplifier offset, each input device diode-connected
 * Use lvt devices on both sides of the top-plate gates. The preamplifier outputs
@@ -130,30 +124,24 @@ xbinn bn inon inn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd
 xbinp bn inonb inn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
 
 * sampling capacitors, top plate on the gate
-xcsp gp bp sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, ten times the gate node
-xcsn gn bn sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-cwbp bp vss 25f $ bottom plate and wire
-cwbn bn vss 25f $ bottom plate and wire
-cwgp gp vss 5f $ wire load
-cwgn gn vss 5f $ wire load
+* Each is two 25.5 um units, because the kit draws a MIM at most 30 um on a side.
+xcsp1 gp bp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 $ 2.6 pF with xcsp2, ten times the gate node
+xcsp2 gp bp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xcsn1 gn bn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xcsn2 gn bn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
 * tail
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.4 pd=9.2 ps=11.6
-cwt tail vss 4f $ wire load
 
 * latch input pair, driven by the preamplifier (o1 high when inp loses)
 xinp p o2 tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ long, latch offset over preamplifier gain
 xinn q o1 tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3
-cwp p vss 4f $ wire load
-cwq q vss 4f $ wire load
 
 * regenerative latch, x falls when inp wins
 xlnx x y p vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xlny y x q vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xlpx x y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xlpy y x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-cwx x vss 3f $ wire load
-cwy y vss 3f $ wire load
 
 * precharge
 xrsx x clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -101,6 +101,10 @@ run takes about 2.5 min of CPU time, so the testbench runs outside the rows::
 Results
 -------
 
+The figures below were made on the schematic with its estimated wire loads,
+which it no longer has since the comparator was drawn. The drawn comparator's
+figures, against the schematic without them, are in the comparator layout note.
+
 Nominal runs at 0.93 V input common mode, schematic (``signoff sim
 signoff/santrimfilter.toml comparator --corner CORNER --samples 0``), with
 the lvt top-plate gates described under design failures:

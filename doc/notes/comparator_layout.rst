@@ -1,0 +1,158 @@
+Comparator layout
+=================
+
+The comparator is drawn by ``layout/comparator.tcl``, a Magic script built like
+the gm_cell's. It places the kit's device generators and draws every wire
+itself, and ``make layout`` runs it, extracts the cell with ``signoff extract``
+(capacitance only) and merges the fingers with ``layout/merge_fingers.py``.
+``signoff/santrimfilter.toml`` names the GDS and the merged netlist, so the
+comparator, calibrate and model benches simulate the drawn comparator.
+``signoff/comparator.toml`` judges the cell alone.
+
+.. image:: ../figures/comparator_layout.png
+
+The figure is written by ``python3 doc/plot_layout.py comparator`` from
+``build/layout/comparator.gds``.
+
+Arrangement
+-----------
+
+The cell is two rows of devices facing one routing channel, the nfets below
+and the pfets above. The logic (strobe buffer, delay chains, latch clock,
+top-plate and tap-select drivers) sits at the left end. The analog part starts
+at 140 um in both rows, so the four sampling capacitors line up across the
+channel, and the bottom-plate switches, the preamplifier, the top-plate gates
+and the latch follow to the right. Inside each device the wiring is the gm_cell's:
+a metal1 gate bar, a metal1 source bar, a metal2 drain bar, and a metal2 stub
+from every terminal not on the supply to the channel.
+
+======================================== ==============================================
+Devices                                  Arrangement
+======================================== ==============================================
+xcsp, xcsn (sampling capacitors)         two 25.5 um units a side, cross-quad: xcsp1 and
+                                         xcsn1 above the channel, xcsn2 and xcsp2 below
+xpa1, xpa2 (preamplifier pair, lvt)      common centroid ABBA, dummies at both ends
+xpl1, xpl2 (preamplifier loads, lvt)     common centroid ABBA, dummies, then xpc1 xpc2
+xinp, xinn (latch input pair, lvt)       common centroid ABBA, dummies at both ends
+xlnx, xlny and xlpx, xlpy (latch)        common centroid ABBA, dummies at both ends
+xtpp, xtpn and xtqp, xtqn (top plates)   side by side, dummies at both ends
+bottom-plate switches                    mirrored about the middle of their group
+======================================== ==============================================
+
+The capacitors hang past the far edge of their row, so the transistor rows stay
+about 5 um tall and every stub crosses only the channel. lvt devices sit in
+groups of their own to keep the lvtn implant away from the others. A device
+with L below 0.26 um is drawn one finger a unit (the generator alternates the
+gate contacts of such a device), and dummies have every terminal on the row's
+supply.
+
+The kit draws cap_mim_m3_1 at most 30 um on a side, so the schematic's
+36 um capacitors became two 25.5 um units in parallel, 2.64 pF a side against
+2.62 pF before (the kit's 2 fF/um2 and 0.19 fF/um).
+
+Tracks
+------
+
+Each net has one metal3 track in the channel. The tracks of the matched nets
+are assigned by hand in the script, the other nets are packed above them
+leftmost first (20 tracks in all). The sampling and latch nets are mirrored
+between the two supply tracks, so each side has the same neighbours:
+
+===== ========================
+Track Nets
+===== ========================
+0     vss
+1     bp, o1, xs
+2     inp, x, sp
+3     gp, p, outp
+4     gn, q, outn
+5     inn, y, sn
+6     bn, o2, ys
+7     vdd
+8     refp, refn
+9     pt, tail
+===== ========================
+
+A first assignment with each pair on neighbouring tracks put x beside vdd and
+y beside clk, and bn beside gp. It moved the extracted offset at tt to
+-12 mV. The mirrored order and shorter logic nets gave +0.3 mV.
+
+Extracted capacitance
+---------------------
+
+From ``make layout`` (``build/extracted/comparator.spice``), total wiring
+capacitance 1236 fF. Each figure is the sum of every extracted capacitor on the
+net, to ground and to other nets.
+
+=========== ========= ========= ==================
+Pair        Side p    Side n    Between the two
+=========== ========= ========= ==================
+gp / gn     157.1 fF  158.1 fF  14.4 fF
+bp / bn     190.2 fF  192.5 fF  2.9 fF
+o1 / o2     35.8 fF   34.4 fF   4.5 fF
+p / q       16.0 fF   14.4 fF   2.8 fF
+x / y       30.5 fF   27.8 fF   9.1 fF
+outp / outn 11.7 fF   11.1 fF   4.7 fF
+=========== ========= ========= ==================
+
+About 120 fF of each gate node is the top plate's fringe to the bottom-plate
+metal beyond the MIM layer, in parallel with its own sampling capacitor. The
+delay-chain nodes carry about 9 fF each, and s1, s2 and en about 40 fF.
+
+The schematic has lost its estimated wire loads (15 capacitors, 3 fF to
+25 fF), so a ``--schematic`` run now has none.
+
+Results
+-------
+
+========================================== ================ ================ ==================
+Figure                                     Schematic        Drawn            Run
+========================================== ================ ================ ==================
+comparator_offset, sigma of 30, tt         1.286 mV         1.140 mV         comparator bench
+offset mean of the 30 samples              -0.812 mV        +0.163 mV        comparator bench
+decide_ns, 1 mV overdrive, 30 samples      5.25 to 5.40     12.73 to 13.44   comparator bench
+comparator_decide, 10 mV, tt               4.85 ns          12.40 ns         comparator_decide
+comparator_decide, 10 mV, ss_hot           7.19 ns          18.42 ns         comparator_decide
+comparator_decide, 10 mV, ff_cold          3.35 ns          8.56 ns          comparator_decide
+calibrate, tt, code and f3db               12, 10.058 MHz   12, 10.058 MHz   calibrate bench
+replica_swing, tt                          0.5224 V         0.5178 V         calibrate bench
+========================================== ================ ================ ==================
+
+The comparator rows come from ``signoff sim signoff/santrimfilter.toml
+comparator --corner tt --samples 30 -j 2`` with and without ``--schematic``.
+The calibrate row comes from ``signoff sim signoff/santrimfilter.toml
+calibrate --corner tt --samples 0``, and its schematic column from the same
+configuration without the comparator's layout key. Both columns have the
+drawn gm_cell. The drawn comparator loads the replica bank with about 38 fF
+more a side, which lowers replica_swing by 4.6 mV at tt. Its other corners were
+not rerun (the CI run of record gave 0.515 V at ss_hot on the schematic
+comparator). The comparator_decide rows come from ``signoff run
+signoff/comparator.toml`` (drawn) and ``signoff sim signoff/comparator.toml
+comparator_decide --schematic`` (schematic).
+
+The drawn comparator decides too slowly. The delay chains that time the
+bottom plates and the latch were sized with wire loads of 3 fF, and their
+l = 1 um inverters now drive about 9 fF a node, so the chain from strobe to
+the latch clock takes about 8 ns more at tt. The row comparator_decide is
+therefore missed at tt and ss_hot and stays on the pending list. The chain
+has to be resized for the drawn loads, while the firing point is kept about
+2.5 ns after the bottom plates move, and the offset at every corner has to be
+checked again. That was not done.
+
+Checking
+--------
+
+``signoff run signoff/comparator.toml`` runs DRC in KLayout and Magic, LVS
+in netgen, extraction with capacitance only, and the row comparator_decide
+at tt, ss_hot and ff_cold. On the layout as committed it gave zero DRC errors
+in both tools, an LVS match, 27699 um2 and the planted fault caught, and ends
+SIGNOFF OPEN with comparator_decide on the pending list. It took 19 s of wall
+time with ``-j 2``. Its testbench (``benches/comparator_decide.sp``)
+drives the comparator as the comparator testbench does, with inputs 10 mV
+below, above and again below the 0.540 V threshold on three strobes, and
+prints the slower of the rising and falling decisions. A wrong decision
+leaves no edge, so the measure fails and the row with it.
+
+``tests/faults/layout_open_mim_top_plate.patch`` leaves out the via3 that
+joins each MIM's top plate to its pad, so gp, gn and vbx are open at the
+capacitors, and LVS must fail on it.

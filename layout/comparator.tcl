@@ -1,0 +1,548 @@
+# comparator layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set schematic [file join $root spice comparator.spice]
+set out [file join $root build layout]
+file mkdir [file join $out cells]
+addpath [file join $out cells]
+
+# Every size comes from the schematic. Only the arrangement below is set here.
+#   seq      units in one row, side by side, on one tap strip
+#   mim      MIM capacitors
+#   at       the next group starts at this x (um), to line the rows up
+# A device that appears k times is drawn as k units of nf/k fingers each.
+# dummy:NAME is a unit shaped like NAME's, with every terminal on the row's supply.
+# Devices below L = 0.26 um get one finger a unit, because the generator puts
+# the gate contacts of a multi-finger device on alternate ends there.
+# lvt devices sit in groups of their own, to keep the lvtn implant clear of the others.
+set bottom_row {
+    {seq {xsi1n xsg1n xsg2n xd1n xd2n xd3n xd4n xd5n xd6n xf1n xf2n xf2an xf2bn xf2cn xf2dn xf3n xf4n}}
+    {seq {xc1n xc2n xsi3n xsi3n}}
+    {seq {xt1n xt2n xtoin xto2n xto1n}}
+    {seq {xrf1n xrf2n xrfin xin1n xin2n xinin}}
+    {at 140}
+    {mim {xcsn2 xcsp2}}
+    {seq {dummy:xbrpn xbrpn xbipn xbipn xbinn xbinn xbrnn dummy:xbrnn}}
+    {seq {xbd xpt}}
+    {seq {dummy:xpa1 xpa1 xpa2 xpa2 xpa1 dummy:xpa1}}
+    {seq {dummy:xtpp xtpp xtpn dummy:xtpn}}
+    {seq {xtail xtail xtail xtail}}
+    {seq {dummy:xinp xinp xinn xinn xinp dummy:xinp}}
+    {seq {dummy:xlnx xlnx xlny xlny xlnx dummy:xlnx}}
+    {seq {xbxn xbyn xsrn1 xsrn2 xsrn4 xsrn3}}
+    {mim {xcb}}
+}
+set top_row {
+    {seq {xsi1p xsg1p xsg2p xd1p xd2p xd3p xd4p xd5p xd6p xf1p xf2p xf2ap xf2bp xf2cp xf2dp xf3p xf4p}}
+    {seq {xc1p xc2p xsi3p xsi3p}}
+    {seq {xt1p xt2p xtoip xto2p xto1p}}
+    {seq {xrf1p xrf2p xrfip xin1p xin1p xin2p xin2p xinip xinip}}
+    {at 140}
+    {mim {xcsp1 xcsn1}}
+    {seq {xbrpp xbrpp xbipp xbipp xbipp xbipp xbinp xbinp xbinp xbinp xbrnp xbrnp}}
+    {seq {xbs}}
+    {seq {dummy:xpl1 xpl1 xpl2 xpl2 xpl1 dummy:xpl1 xpc1 xpc2}}
+    {seq {dummy:xtqp xtqp xtqn dummy:xtqn}}
+    {seq {xrsx xrsp xrst xrsq xrsy}}
+    {seq {dummy:xlpx xlpx xlpy xlpy xlpx dummy:xlpx}}
+    {seq {xbxp xbyp xsrp1 xsrp2 xsrp4 xsrp3}}
+}
+
+# Channel tracks by hand, from the bottom row up, nets on one track left to right.
+# The sampling nets and the nets that follow them lie mirrored between the two supply
+# tracks, so each side sees the same neighbours. The logic nets are packed above.
+set hand_tracks {
+    {vss}
+    {bp o1 xs}
+    {inp x sp}
+    {gp p outp}
+    {gn q outn}
+    {inn y sn}
+    {bn o2 ys}
+    {vdd}
+    {refp refn}
+    {pt tail}
+}
+
+# Grid and rules, in Magic's internal units of 5 nm
+proc u {microns} {return [expr {int(round($microns * 200.0))}]}
+set gap_unit [u 0.6]
+set gap_group [u 2.0]
+set stub [u 0.28]
+set track_width [u 0.34]
+set track_pitch [u 0.7]
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Vias centred on (x, y). Each metal is stretched along the wire that it joins ("h" or "v").
+proc stretch {x y half long dir} {
+    if {$dir eq "h"} {
+        return [list [expr {$x - $half - $long}] [expr {$y - $half}] [expr {$x + $half + $long}] [expr {$y + $half}]]
+    }
+    return [list [expr {$x - $half}] [expr {$y - $half - $long}] [expr {$x + $half}] [expr {$y + $half + $long}]]
+}
+proc via1 {x y m1dir m2dir} {
+    rect m1 {*}[stretch $x $y 26 10 $m1dir]
+    rect m2 {*}[stretch $x $y 26 10 $m2dir]
+    rect via1 {*}[stretch $x $y 26 0 h]
+}
+proc via2 {x y} {
+    rect m2 {*}[stretch $x $y 28 10 v]
+    rect m3 [expr {$x - 38}] [expr {$y - 33}] [expr {$x + 38}] [expr {$y + 33}]
+    rect via2 {*}[stretch $x $y 28 0 h]
+}
+proc via3 {x y} {
+    rect m3 {*}[stretch $x $y 32 10 h]
+    rect m4 {*}[stretch $x $y 33 10 v]
+    rect via3 {*}[stretch $x $y 32 0 h]
+}
+proc mcon {x y} {
+    rect li {*}[stretch $x $y 17 0 h]
+    rect mcon {*}[stretch $x $y 17 0 h]
+    rect m1 {*}[stretch $x $y 17 6 h]
+}
+
+# Read the schematic
+proc read_schematic {path} {
+    set devices [dict create]
+    set inside 0
+    set handle [open $path]
+    set text [string map [list "\n+" " "] [read $handle]]
+    close $handle
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower [lindex [split $line $] 0]]]
+        if {[llength $words] == 0} continue
+        set first [lindex $words 0]
+        if {$first eq ".subckt" && [lindex $words 1] eq "comparator"} {set inside 1; continue}
+        if {$first eq ".ends"} {set inside 0; continue}
+        if {!$inside || ![string match x* $first]} continue
+        set model_at [lsearch -glob $words sky130_fd_pr__*]
+        set params [dict create nf 1]
+        foreach word [lrange $words [expr {$model_at + 1}] end] {
+            lassign [split $word =] key value
+            dict set params $key $value
+        }
+        dict set devices $first [dict create nets [lrange $words 1 [expr {$model_at - 1}]] \
+            model [lindex $words $model_at] params $params]
+    }
+    return $devices
+}
+set devices [read_schematic $schematic]
+puts "comparator: [dict size $devices] devices read from spice/comparator.spice"
+
+# Check that the rows hold every device
+set placed {}
+foreach group [concat $bottom_row $top_row] {
+    if {[lindex $group 0] eq "at"} continue
+    foreach name [lindex $group 1] {
+        if {![string match dummy:* $name]} {lappend placed $name}
+    }
+}
+foreach name [dict keys $devices] {
+    if {$name ni $placed} {puts stderr "comparator: $name is in no row"; exit 1}
+}
+foreach name [lsort -unique $placed] {
+    if {![dict exists $devices $name]} {puts stderr "comparator: $name is not in the schematic"; exit 1}
+}
+
+# Generate one kit cell and note its metal
+set cell_geometry [dict create]
+proc generate {kind args} {
+    global out cell_geometry
+    set name [magic::gencell_makecell sky130::$kind {*}$args]
+    if {![dict exists $cell_geometry $name]} {
+        set here [cellname list self]
+        load $name
+        save [file join $out cells $name]
+        load $here
+        dict set cell_geometry $name [read_mag [file join $out cells $name.mag]]
+    }
+    return $name
+}
+
+# Rectangles of one cell, by layer
+proc read_mag {path} {
+    set handle [open $path]
+    set layers [dict create]
+    set layer ""
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend layers $layer [list $a $b $c $d]
+        }
+    }
+    close $handle
+    return $layers
+}
+
+# Bounding box of the metal around each contact of a transistor cell
+proc mos_contacts {name} {
+    global cell_geometry
+    set layers [dict get $cell_geometry $name]
+    set diffusion {}
+    foreach layer {ndiff pdiff} {
+        if {[dict exists $layers $layer]} {lappend diffusion {*}[dict get $layers $layer]}
+    }
+    set top [lindex [lsort -integer [lmap r $diffusion {lindex $r 3}]] end]
+    set bottom [lindex [lsort -integer [lmap r $diffusion {lindex $r 1}]] 0]
+    set strips {}
+    set gates {}
+    foreach cut [dict get $layers viali] {
+        lassign $cut x1 y1 x2 y2
+        set box $cut
+        foreach r [dict get $layers metal1] {
+            lassign $r a b c d
+            if {$a <= $x2 && $c >= $x1 && $b <= $y2 && $d >= $y1} {
+                lassign $box p q s t
+                set box [list [expr {min($p, $a)}] [expr {min($q, $b)}] [expr {max($s, $c)}] [expr {max($t, $d)}]]
+            }
+        }
+        if {$y1 >= $top} {lappend gates $box} elseif {$y2 > $bottom} {lappend strips $box}
+    }
+    set strips [lsort -integer -index 0 $strips]
+    return [dict create strips $strips gates $gates top $top bottom $bottom]
+}
+
+# Stubs wait here until the channel is known: {net x y direction}
+set stubs {}
+proc stub {net x y} {
+    global stubs
+    lappend stubs [list $net $x $y]
+}
+
+# Row coordinates: v grows from the row's far edge toward the channel
+proc at {row v} {
+    return [expr {[dict get $::rows $row sense] * $v}]
+}
+
+# Place a kit cell with its origin at x and v, mirrored in the top row
+proc place {row name x v} {
+    if {[dict get $::rows $row sense] < 0} {
+        return [getcell $name v child 0 0 parent $x [at $row $v]]
+    }
+    return [getcell $name child 0 0 parent $x [at $row $v]]
+}
+
+# Row tap strip from x1 to x2, li and m1 on top
+set tap_top [u 0.41]
+set source_bar [list [u 0.5] [u 0.73]]
+set diffusion_start [u 0.9]
+proc tap_strip {row kind x1 x2 v0} {
+    set diff [expr {$kind eq "n" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "n" ? "psc" : "nsc"}]
+    rect $diff $x1 [at $row $v0] $x2 [at $row [expr {$v0 + 82}]]
+    rect $contact [expr {$x1 + 24}] [at $row [expr {$v0 + 24}]] [expr {$x2 - 24}] [at $row [expr {$v0 + 58}]]
+    rect li [expr {$x1 + 8}] [at $row [expr {$v0 + 8}]] [expr {$x2 - 8}] [at $row [expr {$v0 + 74}]]
+    rect mcon [expr {$x1 + 40}] [at $row [expr {$v0 + 24}]] [expr {$x2 - 40}] [at $row [expr {$v0 + 58}]]
+    rect m1 [expr {$x1 + 28}] [at $row [expr {$v0 + 18}]] [expr {$x2 - 28}] [at $row [expr {$v0 + 64}]]
+}
+
+# Size of one unit of an instance that appears count times
+proc unit_size {instance count} {
+    global devices
+    set params [dict get $devices $instance params]
+    set nf [dict get $params nf]
+    if {$nf % $count != 0} {error "$instance: nf=$nf does not split into $count units"}
+    set w [format %.3f [expr {double([dict get $params w]) / $nf}]]
+    return [list $w [dict get $params l] [expr {$nf / $count}]]
+}
+
+# One transistor unit with its left edge at x. Returns the right edge.
+proc mos_unit {row x v0 model w l nf nets tie stub_source} {
+    global diffusion_start source_bar
+    lassign $nets drain gate source
+    set name [generate $model w $w l $l nf $nf guard 0 topc 1 botc 0]
+    set contacts [mos_contacts $name]
+    set strips [dict get $contacts strips]
+    set top [dict get $contacts top]
+    set bottom [dict get $contacts bottom]
+    set first [lindex $strips 0]
+    set last [lindex $strips end]
+    set left [expr {[lindex $first 0] - 150}]
+    set xc [expr {$x - $left}]
+    set vc [expr {$v0 + $diffusion_start - $bottom}]
+    set vd [expr {$vc + ($top + $bottom) / 2}]
+
+    # Place the cell, mirrored in the top row
+    place $row $name $xc $vc
+
+    # Sources down to the bar, drains onto an m2 bar
+    lassign $source_bar sb0 sb1
+    set sbar0 [expr {$v0 + $sb0}]
+    set sbar1 [expr {$v0 + $sb1}]
+    set drains {}
+    set n 0
+    foreach strip $strips {
+        lassign $strip a b c d
+        set sx [expr {($a + $c) / 2}]
+        if {$n % 2 == 0} {
+            rect m1 [expr {$xc + $a}] [at $row $sbar0] [expr {$xc + $c}] [at $row [expr {$vc + $bottom}]]
+            set source_end [expr {$xc + $c}]
+        } else {
+            via1 [expr {$xc + $sx}] [at $row $vd] v h
+            lappend drains [expr {$xc + $sx}]
+        }
+        incr n
+    }
+    set sx [expr {$xc + ([lindex $first 0] + [lindex $first 2]) / 2}]
+    set source_via [expr {$sx - 120}]
+    rect m1 [expr {$source_via - 36}] [at $row $sbar0] $source_end [at $row $sbar1]
+    via1 $source_via [at $row [expr {($sbar0 + $sbar1) / 2}]] h v
+    rect m2 [lindex $drains 0] [at $row [expr {$vd - 26}]] [lindex $drains end] [at $row [expr {$vd + 26}]]
+    if {$tie} {
+        rect m1 [expr {$source_via - 36}] [at $row [expr {$v0 + 60}]] $source_end [at $row $sbar1]
+    }
+    if {$stub_source} {
+        stub $source $source_via [at $row [expr {($sbar0 + $sbar1) / 2}]]
+    }
+    stub $drain [lindex $drains end] [at $row $vd]
+
+    # Gate pads joined by an m1 bar
+    set gv0 1e9
+    set gv1 -1e9
+    set gx0 1e9
+    foreach pad [dict get $contacts gates] {
+        lassign $pad a b c d
+        set gv0 [expr {min($gv0, $b)}]
+        set gv1 [expr {max($gv1, $d)}]
+        set gx0 [expr {min($gx0, $a)}]
+    }
+    set gate_via [expr {$xc + [lindex $last 2] + 140}]
+    rect m1 [expr {$xc + $gx0}] [at $row [expr {$vc + $gv0}]] [expr {$gate_via + 36}] [at $row [expr {$vc + $gv1}]]
+    via1 $gate_via [at $row [expr {$vc + ($gv0 + $gv1) / 2}]] h v
+    stub $gate $gate_via [at $row [expr {$vc + ($gv0 + $gv1) / 2}]]
+    return [list [expr {$gate_via + 60}] [expr {$vc + $gv1}]]
+}
+
+# A row of transistor units on one tap strip
+proc unit_sequence {row kind x names} {
+    global devices gap_unit
+    set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
+    set counts [dict create]
+    foreach name $names {dict incr counts $name}
+    set start $x
+    set x [expr {$x + [u 0.9]}]
+    set height 0
+    foreach name $names {
+        if {[string match dummy:* $name]} {
+            set like [string range $name 6 end]
+            lassign [unit_size $like [dict get $counts $like]] w l nf
+            set model [dict get $devices $like model]
+            set nets [list $supply $supply $supply]
+            set tie 1
+        } else {
+            lassign [unit_size $name [dict get $counts $name]] w l nf
+            set model [dict get $devices $name model]
+            lassign [dict get $devices $name nets] drain gate source body
+            if {$body ne $supply} {error "$name: body $body is not $supply"}
+            set nets [list $drain $gate $source]
+            set tie [expr {$source eq $supply}]
+        }
+        lassign [mos_unit $row $x 0 $model $w $l $nf $nets $tie [expr {!$tie}]] x top
+        set height [expr {max($height, $top)}]
+        set x [expr {$x + $gap_unit}]
+    }
+    set end [expr {$x - $gap_unit}]
+    tap_strip $row $kind $start $end 0
+    stub $supply [expr {$start + 80}] [at $row 41]
+    via1 [expr {$start + 80}] [at $row 41] h v
+
+    # One n-well over a run of pfets and its tap
+    if {$kind eq "p"} {
+        rect nwell [expr {$start - 40}] [at $row -40] [expr {$end + 40}] [at $row [expr {$height + 40}]]
+    }
+    return [list $end $height]
+}
+
+# MIM capacitors, both plates brought out on the channel side
+proc capacitors {row x names} {
+    global devices
+    set height 0
+    foreach name $names {
+        set params [dict get $devices $name params]
+        set w [dict get $params w]
+        set l [dict get $params l]
+        set cell [generate [dict get $devices $name model] w $w l $l]
+        set layers [dict get $::cell_geometry $cell]
+        lassign [dict get $layers metal3] plate
+        set left [lindex [lsort -integer [lmap r [dict get $layers metal3] {lindex $r 0}]] 0]
+        set right [lindex [lsort -integer [lmap r [dict get $layers metal4] {lindex $r 2}]] end]
+        set half [u [expr {$l / 2.0 + 0.2}]]
+        set xc [expr {$x - $left}]
+        # Hang the plate past the row's far edge, so the transistor stubs stay short.
+        set vc [expr {[u 2.0] - $half}]
+        place $row $cell $xc $vc
+        lassign [dict get $devices $name nets] top bottom
+        set edge [expr {$vc + $half}]
+
+        # Bottom plate through an m3 tab, top plate through an m4 tab to a pad clear of the plate
+        set bx [expr {$xc + $left + 80}]
+        rect m3 [expr {$bx - 48}] [at $row $edge] [expr {$bx + 48}] [at $row [expr {$edge + 140}]]
+        via2 $bx [at $row [expr {$edge + 100}]]
+        stub $bottom $bx [at $row [expr {$edge + 100}]]
+        set tx [expr {$bx + [u 1.6]}]
+        rect m4 [expr {$tx - 40}] [at $row [expr {$edge - 100}]] [expr {$tx + 40}] [at $row [expr {$edge + 360}]]
+        via3 $tx [at $row [expr {$edge + 320}]]
+        rect m3 [expr {$tx - 48}] [at $row [expr {$edge + 278}]] [expr {$tx + 48}] [at $row [expr {$edge + 420}]]
+        via2 $tx [at $row [expr {$edge + 380}]]
+        stub $top $tx [at $row [expr {$edge + 380}]]
+        set height [expr {max($height, $edge + 460)}]
+        set x [expr {$xc + $right + [u 1.5]}]
+    }
+    return [list $x $height]
+}
+
+# Draw one row of groups
+proc draw_row {row groups} {
+    global gap_group
+    set x 0
+    set height 0
+    foreach group $groups {
+        lassign $group kind names
+        switch $kind {
+            seq {lassign [unit_sequence $row [dict get $::rows $row kind] $x $names] x top}
+            mim {lassign [capacitors $row $x $names] x top}
+            at {
+                if {$x > [u $names]} {error "$row row passes $names um"}
+                set x [u $names]
+                continue
+            }
+        }
+        set height [expr {max($height, $top)}]
+        set x [expr {$x + $gap_group}]
+    }
+    return [list $x $height]
+}
+
+proc main {} {
+    global bottom_row top_row hand_tracks rows stubs out track_base track_of track_pitch track_width stub
+    # Draw each row in a cell of its own, far edge at y = 0
+    set rows [dict create bottom {sense 1 kind n} top {sense -1 kind p}]
+    set row_stubs [dict create]
+    set row_height [dict create]
+    set width 0
+    foreach {row groups} [list bottom $bottom_row top $top_row] {
+        cellname create comparator_$row
+        load comparator_$row
+        snap internal
+        set stubs {}
+        lassign [draw_row $row $groups] row_width height
+        dict set row_stubs $row $stubs
+        dict set row_height $row $height
+        set width [expr {max($width, $row_width)}]
+        save [file join $out cells comparator_$row]
+        puts "comparator: $row row [format %.1f [expr {$row_width / 200.0}]] um wide, [llength $stubs] stubs"
+    }
+
+    # Pack the nets onto channel tracks, leftmost first
+    set bottom_top [dict get $row_height bottom]
+    set spans [dict create]
+    foreach {row shift} [list bottom 0 top 0] {
+        foreach item [dict get $row_stubs $row] {
+            lassign $item net x
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] a b
+                dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            } else {
+                dict set spans $net [list $x $x]
+            }
+        }
+    }
+    set track_end {}
+    set track_of [dict create]
+    foreach nets $hand_tracks {
+        set end -1e9
+        foreach net $nets {
+            if {![dict exists $spans $net]} {error "track net $net has no stub"}
+            lassign [dict get $spans $net] a b
+            if {$end + [u 1.2] >= $a} {error "track net $net overlaps the net before it"}
+            set end $b
+            dict set track_of $net [llength $track_end]
+        }
+        lappend track_end 1e9
+    }
+
+    # Pack the other nets, leftmost first
+    set order [lsort -integer -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
+    foreach item $order {
+        set net [lindex $item 0]
+        if {[dict exists $track_of $net]} continue
+        lassign [dict get $spans $net] a b
+        set chosen -1
+        for {set i 0} {$i < [llength $track_end]} {incr i} {
+            if {[lindex $track_end $i] + [u 1.2] < $a} {set chosen $i; break}
+        }
+        if {$chosen < 0} {
+            set chosen [llength $track_end]
+            lappend track_end 0
+        }
+        lset track_end $chosen $b
+        dict set track_of $net $chosen
+    }
+    set tracks [llength $track_end]
+    set track_base [expr {$bottom_top + [u 0.8]}]
+    set band [expr {$track_base + $tracks * $track_pitch + [u 0.6]}]
+    set channel_top [expr {$band + [u 1.8]}]
+    set top_shift [expr {$channel_top + [dict get $row_height top]}]
+    puts "comparator: [dict size $spans] nets on $tracks tracks"
+
+    cellname create comparator
+    load comparator
+    snap internal
+    getcell comparator_bottom child 0 0 parent 0 0
+    getcell comparator_top child 0 0 parent 0 $top_shift
+
+    # Tracks with their labels
+    proc track_y {net} {
+        return [expr {$::track_base + [dict get $::track_of $net] * $::track_pitch + $::track_width / 2}]
+    }
+    dict for {net span} $spans {
+        lassign $span a b
+        set b [expr {max($b, $a + [u 0.6])}]
+        set y [track_y $net]
+        rect m3 [expr {$a - 60}] [expr {$y - $track_width / 2}] [expr {$b + 60}] [expr {$y + $track_width / 2}]
+        box values [expr {$a - 60}] [expr {$y - $track_width / 2}] [expr {$a + 40}] [expr {$y + $track_width / 2}]
+        label $net c metal3
+    }
+
+    # Stubs from below on m2
+    foreach item [dict get $row_stubs bottom] {
+        lassign $item net x y
+        set ty [track_y $net]
+        rect m2 [expr {$x - $stub / 2}] $y [expr {$x + $stub / 2}] $ty
+        via2 $x $ty
+    }
+
+    # Stubs from above on m2, then m4 across the tracks. Neighbours alternate between two landings.
+    set landing 0
+    foreach item [lsort -integer -index 1 [dict get $row_stubs top]] {
+        lassign $item net x y
+        set y [expr {$y + $top_shift}]
+        set ty [track_y $net]
+        set by [expr {$band + $landing * [u 1.0]}]
+        set landing [expr {1 - $landing}]
+        rect m2 [expr {$x - $stub / 2}] $by [expr {$x + $stub / 2}] $y
+        via2 $x $by
+        via3 $x $by
+        rect m3 [expr {$x - 50}] [expr {$by - 50}] [expr {$x + 50}] [expr {$by + 50}]
+        rect m4 [expr {$x - 33}] $ty [expr {$x + 33}] $by
+        via3 $x $ty
+    }
+
+    select top cell
+    puts "comparator: rows and channel [format %.1f [expr {$width / 200.0}]] x [format %.1f [expr {($top_shift) / 200.0}]] um, MIMs past both rows"
+    gds write [file join $out comparator.gds]
+    puts "comparator: wrote build/layout/comparator.gds"
+}
+
+# Stop with an error status, so that make sees a failed drawing
+if {[catch main]} {
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt

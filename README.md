@@ -1,6 +1,6 @@
 # santrimfilter
 
-santrimfilter is a calibrated fourth-order equiripple linear-phase Gm-C lowpass channel filter with a -3 dB frequency of 10 MHz, in SKY130. It sits between the down-conversion mixer and the ADC of an IEEE 802.11a/g direct-conversion receiver. Every transconductor is a super-source-follower degenerated cell whose small cross-coupled positive feedback cancels the follower's residual source impedance, so the input reaches the res_high_po degeneration almost unchanged and Gm follows 1/R. The transconductor is drawn in Magic and simulated from its extracted layout. The integrating capacitors are 5-bit binary-weighted cap_mim_m3_1 banks. At start-up a replica integrator, a StrongARM comparator and a SystemVerilog SAR trim every bank to the nearest code, so the passband is right on every die.
+santrimfilter is a calibrated fourth-order equiripple linear-phase Gm-C lowpass channel filter with a -3 dB frequency of 10 MHz, in SKY130. It sits between the down-conversion mixer and the ADC of an IEEE 802.11a/g direct-conversion receiver. Every transconductor is a super-source-follower degenerated cell whose small cross-coupled positive feedback cancels the follower's residual source impedance, so the input reaches the res_high_po degeneration almost unchanged and Gm follows 1/R. The transconductor and the comparator are drawn in Magic and simulated from their extracted layouts. The integrating capacitors are 5-bit binary-weighted cap_mim_m3_1 banks. At start-up a replica integrator, a StrongARM comparator and a SystemVerilog SAR trim every bank to the nearest code, so the passband is right on every die.
 
 ```
           +------------- filter (always on) ----------------------------------+
@@ -73,6 +73,7 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | Fault | Where | Caught by |
 |---|---|---|
 | `layout_missing_source_via.patch` | Magic script of the gm_cell | lvs (gm_cell configuration) |
+| `layout_open_mim_top_plate.patch` | Magic script of the comparator, the sampling capacitors' top plates left open | lvs (comparator configuration) |
 | `lead_cap_digits_swapped.patch` | gm_cell schematic, lead capacitors 1.25 um instead of 2.15 um | cell_excess_phase (gm_cell configuration) |
 | `bank_units_from_one.patch` | bank generator, one unit fewer in every bit, which the model's bank steps follow | bank_step_min |
 | `sar_chop_on_rising_edge.patch` | SAR, chop register on the rising edge | sar_bench |
@@ -82,9 +83,9 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 You need ngspice 45 with XSPICE and d_cosim, Verilator, Magic, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest (matplotlib for `doc/plot_response.py`, and KLayout's Python for `doc/plot_layout.py`), and `signoff`, the project's sign-off tool. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
 
 ```
-make            # builds the SAR for d_cosim, draws the gm_cell and runs the calibration bench at typical
+make            # builds the SAR for d_cosim, draws the gm_cell and the comparator and runs the calibration bench at typical
 make test       # pytest, then signoff run on every configuration in signoff/
-make layout     # draws and extracts the gm_cell (build/layout/)
+make layout     # draws and extracts the gm_cell and the comparator (build/layout/)
 make mismatch   # 20 mismatch dies at tt and 5 each at ss_hot and ff_cold, outside CI (JOBS=2 by default)
 make crossings  # the block benches at the crossings of the corners, outside CI
 make sar_flow   # the SAR through OpenROAD-flow-scripts on sky130hd (build/flow)
@@ -100,12 +101,12 @@ make noise_breakdown  # the noise of the filter at tt by cell position and devic
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file. Leaf blocks are listed as cells in `signoff/santrimfilter.toml`, and the parents (biquad, filter, replica, santrimfilter) are included by the benches. Files that a script writes name their generator on their first line. |
-| layout/ | `gm_cell.tcl`, the Magic script that draws the gm_cell, `merge_fingers.py`, which merges the fingers of its extracted netlist for the filter benches, and `add_wells.py`, which adds the follower wells' junctions to that netlist. |
+| layout/ | `gm_cell.tcl` and `comparator.tcl`, the Magic scripts that draw the gm_cell and the comparator, `merge_fingers.py`, which merges the fingers of their extracted netlists for the benches, and `add_wells.py`, which adds the follower wells' junctions to that netlist. |
 | rtl/ | `sar_cal.sv`, the calibration SAR, and `sar_cal_cosim.sv`, its wrapper with one input and one output vector for d_cosim. |
 | flow/ | `sar_flow.py`, which runs the SAR through OpenROAD-flow-scripts on sky130hd and reads its figures, with the flow's configuration, the SDC and the timing and antenna scripts. |
 | benches/ | ngspice decks, one per bench, and the Python measurement code (`measure.py`, `harmonics.py`, `calibrate.py`, `cell_gm.py`, `model.py`). |
 | model/ | The Python model of the filter, its replica and SAR, and the `make yield` and `make linearity` scripts. |
-| signoff/ | The configurations (`santrimfilter.toml` for the whole circuit, `gm_cell.toml` for the drawn cell), the locked limits and the pending list. |
+| signoff/ | The configurations (`santrimfilter.toml` for the whole circuit, `gm_cell.toml` and `comparator.toml` for the drawn cells), the locked limits and the pending list. |
 | crossings/ | The configuration of the crossings and the script that writes their tables. |
 | doc/ | The design review table and a note for each block, with its design failures. |
 | tests/ | pytest tests of the measurement and netlist code, the SAR testbench and reset test in Icarus (`tests/sar/`), and the planted faults (`tests/faults/`). |
