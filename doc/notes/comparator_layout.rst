@@ -73,9 +73,11 @@ Track Nets
 9     pt, tail
 ===== ========================
 
-A first assignment with each pair on neighbouring tracks put x beside vdd and
-y beside clk, and bn beside gp. It moved the extracted offset at tt to
--12 mV. The mirrored order and shorter logic nets gave +0.3 mV.
+In a first drawing, with each pair on neighbouring tracks (x beside vdd, y
+beside clk, bn beside gp) and the capacitors inside the rows, the extracted
+offset at tt was -12 mV (comparator bench, no mismatch). The mirrored order,
+the capacitors past the rows and the logic moved next to the switches it drives
+gave +0.28 mV.
 
 Extracted capacitance
 ---------------------
