@@ -320,3 +320,43 @@ the four corners with the comparator fix, about 10%, which no padding can
 centre within 9.5 to 10.5 MHz with room for quantisation and mismatch. A loop
 about three times faster, or a lead that does not scale with the MIM corner,
 is needed.
+
+Limits of the follower loop
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+To find what a next cell must change, the lag of the degenerated cell was
+taken apart on its drawn and extracted netlist (commit 4936cec). The
+cell_phase bench of the gm_cell configuration ran at the four corners with
+three kinds of edit to the extracted netlist: the MIM lead across the
+degeneration cut to a sliver (w = 0.1 um), the extracted capacitances of the
+loop nets (dp, dn, sp, sn, gp, gn) scaled, and the bias current set per corner
+in proportion to absolute temperature over the degeneration resistance (1.897,
+2.558 and 2.503 uA at ss_cold, ss_hot and ff_cold against 2.5 uA at tt), as a
+constant-gm reference would give. An ideal capacitor across the degeneration
+stands for a lead drawn in metal beside the loop wiring, whose capacitance
+follows the wiring's and not the MIM corner. None of these edits is in a
+netlist of the repository.
+
+====================================================== ======== ======== ======== ========
+Excess phase at 10 MHz (deg), drawn cell               tt       ss_cold  ss_hot   ff_cold
+====================================================== ======== ======== ======== ========
+As drawn, MIM lead                                     +0.453   -0.338   +0.057   +0.945
+No lead                                                +2.970   +2.753   +3.291   +2.806
+No lead, no loop-net wiring                            +0.644   +0.419   +0.631   +0.723
+No lead, constant-gm bias                              +2.970   +3.300   +3.241   +2.803
+No lead, no loop-net wiring, constant-gm bias          +0.644   +0.687   +0.608   +0.722
+Constant-gm bias, 140 fF metal lead                    +0.048   +0.119   -0.079   +0.343
+Constant-gm bias, half the loop wiring, 80 fF lead     +0.114   +0.150   +0.001   +0.335
+====================================================== ======== ======== ======== ========
+
+The loop wiring gives about three quarters of the lag (2.1 to 2.7 degree),
+and the devices the rest. With the cell's bias fixed, the devices' part
+alone spreads by 0.3 degree between ss_cold and ff_cold, so no lead of any
+kind holds the four corners. With a constant-gm bias the devices' part holds
+0.61 to 0.72 degree and the wiring's part follows the resistor corner, so a
+metal lead holds three corners within 0.2 degree, but ff_cold stays about
+0.3 degree behind the others (0.04 degree of that comes from its 1.98 V
+supply). A cell whose loop is about three times faster than this one's is
+therefore still needed, for example with a gain stage between the follower
+drain and the feedback gates. Such a loop would also leave room for the
+larger feedback devices and copies that the product cell's Gm matching needs.
