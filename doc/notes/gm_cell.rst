@@ -364,7 +364,7 @@ larger feedback devices and copies that the product cell's Gm matching needs.
 A first try of such a stage on the same extracted netlist put an lvt pair
 with 2.5 kohm loads and an 80 uA tail between the follower drains and the
 shifter taps, coupled through 1 pF, with the shifter bypass removed. The lag
-at 10 MHz became a lead of 0.06 to 0.69 degree over the corners, but Gm peaked
+at 10 MHz became a lead of 0.10 to 0.69 degree over the corners, but Gm peaked
 5.5 times near 460 MHz, and the coupling corner lifted Gm by 3 to 5% between
 1 and 10 MHz at tt. The stage must therefore be coupled at DC and have its
 output pole well above the faster loop's crossing.
