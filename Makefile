@@ -27,9 +27,13 @@ calibrate: $(LOGIC) layout
 # for the filter's benches, which run about four times faster on the merged netlist.
 layout: build/layout/gm_cell.gds build/layout/gm_cell_merged.spice
 
-build/layout/gm_cell_merged.spice: build/layout/gm_cell.gds layout/merge_fingers.py
+# Magic leaves out the p-well to deep n-well junctions of the followers and shifters. The drawing
+# writes them as the kit's diodes for the gm_cell testbench, and the merged netlist gets them as
+# capacitors at tt.
+build/layout/gm_cell_merged.spice: build/layout/gm_cell.gds layout/merge_fingers.py layout/add_wells.py
 	signoff extract signoff/gm_cell.toml gm_cell
-	$(PYTHON) layout/merge_fingers.py build/extracted/gm_cell.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/gm_cell.spice build/layout/gm_cell_fingers.spice
+	$(PYTHON) layout/add_wells.py build/layout/gm_cell_wells.spice build/layout/gm_cell_fingers.spice $@
 
 build/layout/gm_cell.gds: layout/gm_cell.tcl spice/gm_cell.spice
 	mkdir -p build/layout

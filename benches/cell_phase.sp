@@ -2,6 +2,14 @@ Excess phase of one gm_cell at 10 MHz
 
 xcell inp inn outp outn vcm ib pd vdd 0 gm_cell
 
+* well junctions of the drawn cell, which Magic leaves out
+* The extraction must match spice/gm_cell.spice for LVS, so the junctions join the
+* cell's inner nets here, by their hierarchical names.
+.subckt follower_wells xp xn sp sn vdd
+.include $ROOT/build/layout/gm_cell_wells.spice
+.ends follower_wells
+xwells xcell.xp xcell.xn xcell.sp xcell.sn vdd follower_wells
+
 * supply, reference and bias
 vsup vdd 0 {vdd}
 vcm vcm 0 1.1

@@ -328,9 +328,11 @@ proc unit_sequence {row kind x names} {
     return [list $end $height]
 }
 
-# Isolated p-wells in one deep n-well, a body tie in each
+# Isolated p-wells in one deep n-well, a body tie in each. Each well's area and perimeter
+# are kept by its net for the junction diodes.
+set wells [dict create]
 proc deep_well {row x names} {
-    global devices
+    global devices wells
     set counts [dict create]
     foreach name $names {dict incr counts $name}
     set ring [u 1.03]
@@ -341,6 +343,7 @@ proc deep_well {row x names} {
     set island $inner
     set height 0
     set walls {}
+    set bodies {}
     foreach name $names {
         lassign [unit_size $name [dict get $counts $name]] w l nf
         lassign [dict get $devices $name nets] drain gate source body
@@ -349,6 +352,7 @@ proc deep_well {row x names} {
         tap_strip $row n $island $right $v0
         set height [expr {max($height, $top)}]
         lappend walls [expr {$right + $margin}]
+        lappend bodies $body
         set island [expr {$right + 2 * $margin + $wall}]
     }
     set walls [lrange $walls 0 end-1]
@@ -367,6 +371,17 @@ proc deep_well {row x names} {
     mcon $tap_x [at $row [expr {$vtop + 6}]]
     via1 $tap_x [at $row [expr {$vtop + 6}]] h v
     stub vdd $tap_x [at $row [expr {$vtop + 6}]]
+
+    # P-well islands inside the ring's n-well, in um
+    set lefts [concat [list [expr {$x0 + $ring}]] [lmap wx $walls {expr {$wx + $wall}}]]
+    set rights [concat $walls [list [expr {$x1 - $ring}]]]
+    set depth [expr {($vtop - $ring - [u 0.4] - $ring) / 200.0}]
+    foreach body $bodies left $lefts right $rights {
+        set width [expr {($right - $left) / 200.0}]
+        lassign {0 0} area perimeter
+        if {[dict exists $wells $body]} {lassign [dict get $wells $body] area perimeter}
+        dict set wells $body [list [expr {$area + $width * $depth}] [expr {$perimeter + 2 * ($width + $depth)}]]
+    }
     return [list [expr {$x1 + [u 0.4]}] [expr {$vtop + [u 0.4]}]]
 }
 
@@ -426,7 +441,8 @@ proc capacitors {row x names} {
         rect m3 [expr {$bx - 48}] [at $row $edge] [expr {$bx + 48}] [at $row [expr {$edge + 140}]]
         via2 $bx [at $row [expr {$edge + 100}]]
         stub $bottom $bx [at $row [expr {$edge + 100}]]
-        set tx [expr {$bx + [u 1.6]}]
+        # A plate under 2.4 um takes its top tab that much further in, so the tab stays on the plate
+        set tx [expr {$bx + [u [expr {1.6 - (2.4 - min($l, 2.4))}]]}]
         rect m4 [expr {$tx - 40}] [at $row [expr {$edge - 100}]] [expr {$tx + 40}] [at $row [expr {$edge + 360}]]
         via3 $tx [at $row [expr {$edge + 320}]]
         rect m3 [expr {$tx - 48}] [at $row [expr {$edge + 278}]] [expr {$tx + 48}] [at $row [expr {$edge + 420}]]
@@ -556,6 +572,16 @@ proc main {} {
         rect m4 [expr {$x - 33}] $ty [expr {$x + 33}] $by
         via3 $x $ty
     }
+
+    # Write the follower and shifter wells' junctions
+    set handle [open [file join $out gm_cell_wells.spice] w]
+    puts $handle "* p-well to deep n-well junctions of gm_cell, written by layout/gm_cell.tcl from the drawn wells"
+    foreach net [lsort [dict keys $::wells]] {
+        lassign [dict get $::wells $net] area perimeter
+        puts $handle [format "xwell_%s %s vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=%.3f perim=%.3f" $net $net $area $perimeter]
+        puts [format "gm_cell: well %s %.2f um2, %.2f um" $net $area $perimeter]
+    }
+    close $handle
 
     select top cell
     puts "gm_cell: [format %.1f [expr {$width / 200.0}]] x [format %.1f [expr {($top_shift) / 200.0}]] um"

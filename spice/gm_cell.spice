@@ -110,9 +110,9 @@ xskk kick pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xsup outp kick vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8
 xsun outn kick vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8
 
-* phase lead, about 25 fF across the degeneration
-xclp xp xn sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-xcln xn xp sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+* phase lead, about 21 fF across the degeneration
+xclp xp xn sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+xcln xn xp sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 
 * shifter bypass, 0.25 pF
 * Bypass each shifter so that the feedback gate pole does not ring in the follower loop.

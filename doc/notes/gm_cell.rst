@@ -36,14 +36,14 @@ Results
 
 Ideal 2.5 uA bias, outputs held at vcm (1.10 V). Gm and supply current are
 from the schematic (operating point and DC sweep of one cell). The excess phase
-is the cell_phase bench of the gm_cell configuration on the extracted cell,
-positive for a lag.
+is the cell_phase bench of the gm_cell configuration on the extracted cell with
+the drawn wells' junctions, positive for a lag.
 
 =================== ======== ======== ======== ========
 Figure              tt       ss_cold  ss_hot   ff_cold
 =================== ======== ======== ======== ========
 Gm (uS)             255      230      220      300
-Excess phase 10M    +0.084   -0.106   +0.153   +0.145
+Excess phase 10M    +0.038   -0.160   +0.066   +0.130
 Idd (uA)            329      321      331      325
 vcn (V)             1.033    1.062    1.097    0.978
 Copy drain cnp (V)  0.336    0.325    0.386    0.296
@@ -228,6 +228,17 @@ Excess phase over temperature
   were cut from 3.4 um to 2.4 um a side. The drawn cell is then within
   0.16 degree at every corner. Without any bypass the lag falls further, but
   Gm peaks by a factor of 68 near 300 MHz.
+
+Well junctions
+  Magic gives the isolated p-wells of the followers and level shifters only a
+  flat area capacitance to the deep n-well (about 7 fF a side). The drawing now
+  writes each well's area and perimeter, and the junctions enter the simulated
+  netlists as the kit's p-well to deep n-well diode (gm_cell configuration) or
+  as its capacitance at tt and 1.3 V reverse (merged netlist of the filter's
+  testbenches): 26.9 fF on xp and xn, 11.8 fF on sp and 12.8 fF on sn. With
+  them the 2.4 um lead capacitors led by 0.04 to 0.46 degree (cell_phase
+  bench, -0.455 degree at ss_cold), and they were cut to 1.8 um a side, which
+  gives the figures of the table above.
 
 plain_pair
 ----------

@@ -45,6 +45,8 @@ xpfp, xpfn (positive feedback)        side by side, dummies at both ends
 The followers and the level shifters have their bodies on their sources. Each
 sits in a p-well of its own, with a tap strip tied to its source bar, and the
 wells are separated by n-well walls inside one deep n-well whose ring is on vdd.
+Magic extracts these junctions as a flat area capacitance, so the script writes
+each well's drawn area and perimeter as the kit's diode for the testbenches.
 Dummies have gate, drain and source on the row's supply.
 
 Every port and the inner nets that the stability testbench drives (sp, sn, gp,
@@ -94,8 +96,7 @@ Two faults are planted, each as a patch that signoff applies to a copy before it
 rebuilds the layout. ``tests/faults/layout_missing_source_via.patch`` leaves out
 the via from each source bar to its stub, and LVS must fail on it.
 ``tests/faults/lead_cap_digits_swapped.patch`` enters the phase-lead capacitors
-at 4.2 um instead of 2.4 um a side, and the excess-phase row must fail on it
-(about a degree of lead at tt).
+at 8.1 um instead of 1.8 um a side, and the excess-phase row must fail on it.
 
 Results
 -------
@@ -116,11 +117,17 @@ Wiring capacitance        1217 fF in all
 ========= ================================
 Corner    Excess phase, extracted (deg)
 ========= ================================
-tt        +0.084
-ss_cold   -0.106
-ss_hot    +0.153
-ff_cold   +0.145
+tt        +0.038
+ss_cold   -0.160
+ss_hot    +0.066
+ff_cold   +0.130
 ========= ================================
+
+These include the wells' junctions, which the drawing writes to
+``build/layout/gm_cell_wells.spice`` from each isolated p-well's area and
+perimeter (follower wells 57.4 um2 and 43.4 um a side). Without them the same
+cell with its earlier 2.4 um lead capacitors gave +0.084, -0.106, +0.153 and
++0.145 degree.
 
 The first drawing, with the earlier cell (0.5 pF shifter bypass, 50 fF of lead),
 missed the row at three corners (-0.221 to +0.249 degree). The wiring adds lag,
