@@ -62,16 +62,17 @@ sources each give 29% of it, the output copies 16%, the degeneration about
 
 In place the cell takes its bias from bias_ref, which gives 2.545, 2.439,
 2.119 and 3.086 uA at tt, ss_cold, ss_hot and ff_cold. The model testbench
-measures the lone extracted cell at that bias, and its excess phase at 10 MHz
-is then +0.054, -0.111, +0.362 and -0.031 degree. The cell_phase deck at
-ss_hot with its source set to 2.119 uA, run by hand, gives 0.387 degree. The
-cell's lag at ss_hot is therefore about twice the plan's 0.2 degree once the
-reference's own current is counted, while the row above, at 2.5 uA, is met.
-The trimmed rows at ss_hot are met and the model carries the lag, but the
-budget is not, and the item stays on the pending list. A lead capacitor sized
-for the in-place spread (-0.11 to +0.36 degree) would still leave about
-0.24 degree at each end, so the fix lies in a reference that tracks the cell's
-bias at ss_hot.
+measures the lone extracted cell at that bias, with the wells' junctions at
+their tt capacitance, and its excess phase at 10 MHz is then +0.009, -0.118,
++0.363 and -0.101 degree. The cell_phase deck with its source set to those
+currents and the junctions as the kit's diodes, run by hand, gives +0.019,
+-0.146, +0.293 and -0.035 degree. The cell's lag at ss_hot is therefore well
+above the plan's 0.2 degree once the reference's own current is counted, while
+the row above, at 2.5 uA, is met. The trimmed rows at ss_hot are met and the
+model carries the lag, but the budget is not, and the item stays on the
+pending list. A lead capacitor sized for the in-place spread (-0.15 to +0.29
+degree) would still leave about 0.22 degree at each end, so the fix lies in a
+reference that tracks the cell's bias at ss_hot.
 
 Power-down with pd high draws 2.2 uA from vdd at tt, including the 2.5 uA
 bias source of the testbench, so the cell itself draws under 1 uA.
