@@ -36,14 +36,14 @@ Results
 
 Ideal 2.5 uA bias, outputs held at vcm (1.10 V). Gm and supply current are
 from the schematic (operating point and DC sweep of one cell). The excess phase
-is the cell_phase bench of the gm_cell configuration on the extracted cell,
-positive for a lag.
+is the cell_phase bench of the gm_cell configuration on the extracted cell with
+the drawn wells' junctions, positive for a lag.
 
 =================== ======== ======== ======== ========
 Figure              tt       ss_cold  ss_hot   ff_cold
 =================== ======== ======== ======== ========
 Gm (uS)             255      230      220      300
-Excess phase 10M    +0.084   -0.106   +0.153   +0.145
+Excess phase 10M    +0.038   -0.160   +0.066   +0.130
 Idd (uA)            329      321      331      325
 vcn (V)             1.033    1.062    1.097    0.978
 Copy drain cnp (V)  0.336    0.325    0.386    0.296
@@ -62,16 +62,17 @@ sources each give 29% of it, the output copies 16%, the degeneration about
 
 In place the cell takes its bias from bias_ref, which gives 2.545, 2.439,
 2.119 and 3.086 uA at tt, ss_cold, ss_hot and ff_cold. The model testbench
-measures the lone extracted cell at that bias, and its excess phase at 10 MHz
-is then +0.054, -0.111, +0.362 and -0.031 degree. The cell_phase deck at
-ss_hot with its source set to 2.119 uA, run by hand, gives 0.387 degree. The
-cell's lag at ss_hot is therefore about twice the plan's 0.2 degree once the
-reference's own current is counted, while the row above, at 2.5 uA, is met.
-The trimmed rows at ss_hot are met and the model carries the lag, but the
-budget is not, and the item stays on the pending list. A lead capacitor sized
-for the in-place spread (-0.11 to +0.36 degree) would still leave about
-0.24 degree at each end, so the fix lies in a reference that tracks the cell's
-bias at ss_hot.
+measures the lone extracted cell at that bias, with the wells' junctions at
+their tt capacitance, and its excess phase at 10 MHz is then +0.009, -0.118,
++0.363 and -0.101 degree. The cell_phase deck with its source set to those
+currents and the junctions as the kit's diodes, run by hand, gives +0.019,
+-0.146, +0.293 and -0.035 degree. The cell's lag at ss_hot is therefore well
+above the plan's 0.2 degree once the reference's own current is counted, while
+the row above, at 2.5 uA, is met. The trimmed rows at ss_hot are met and the
+model carries the lag, but the budget is not, and the item stays on the
+pending list. A lead capacitor sized for the in-place spread (-0.15 to +0.29
+degree) would still leave about 0.22 degree at each end, so the fix lies in a
+reference that tracks the cell's bias at ss_hot.
 
 Power-down with pd high draws 2.2 uA from vdd at tt, including the 2.5 uA
 bias source of the testbench, so the cell itself draws under 1 uA.
@@ -229,6 +230,17 @@ Excess phase over temperature
   0.16 degree at every corner. Without any bypass the lag falls further, but
   Gm peaks by a factor of 68 near 300 MHz.
 
+Well junctions
+  Magic gives the isolated p-wells of the followers and level shifters only a
+  flat area capacitance to the deep n-well (about 7 fF a side). The drawing now
+  writes each well's area and perimeter, and the junctions enter the simulated
+  netlists as the kit's p-well to deep n-well diode (gm_cell configuration) or
+  as its capacitance at tt and 1.3 V reverse (merged netlist of the filter's
+  testbenches): 26.9 fF on xp and xn, 11.8 fF on sp and 12.8 fF on sn. With
+  them the 2.4 um lead capacitors led by 0.04 to 0.46 degree (cell_phase
+  bench, -0.455 degree at ss_cold), and they were cut to 1.8 um a side, which
+  gives the figures of the table above.
+
 plain_pair
 ----------
 
@@ -320,3 +332,51 @@ the four corners with the comparator fix, about 10%, which no padding can
 centre within 9.5 to 10.5 MHz with room for quantisation and mismatch. A loop
 about three times faster, or a lead that does not scale with the MIM corner,
 is needed.
+
+Limits of the follower loop
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+To find what a next cell must change, the lag of the degenerated cell was
+taken apart on its drawn and extracted netlist (commit 4936cec). The
+cell_phase bench of the gm_cell configuration ran at the four corners with
+three kinds of edit to the extracted netlist: the MIM lead across the
+degeneration cut to a sliver (w = 0.1 um), the extracted capacitances of the
+loop nets (dp, dn, sp, sn, gp, gn) scaled, and the bias current set per corner
+in proportion to absolute temperature over the degeneration resistance (1.897,
+2.558 and 2.503 uA at ss_cold, ss_hot and ff_cold against 2.5 uA at tt), as a
+constant-gm reference would give. An ideal capacitor across the degeneration
+stands for a lead drawn in metal beside the loop wiring, whose capacitance
+follows the wiring's and not the MIM corner. None of these edits is in a
+netlist of the repository.
+
+====================================================== ======== ======== ======== ========
+Excess phase at 10 MHz (deg), drawn cell               tt       ss_cold  ss_hot   ff_cold
+====================================================== ======== ======== ======== ========
+As drawn, MIM lead                                     +0.453   -0.338   +0.057   +0.945
+No lead                                                +2.970   +2.753   +3.291   +2.806
+No lead, no loop-net wiring                            +0.644   +0.419   +0.631   +0.723
+No lead, constant-gm bias                              +2.970   +3.300   +3.241   +2.803
+No lead, no loop-net wiring, constant-gm bias          +0.644   +0.687   +0.608   +0.722
+Constant-gm bias, 140 fF metal lead                    +0.048   +0.119   -0.079   +0.343
+Constant-gm bias, half the loop wiring, 80 fF lead     +0.114   +0.150   +0.001   +0.335
+====================================================== ======== ======== ======== ========
+
+The loop wiring gives about three quarters of the lag (2.1 to 2.7 degree),
+and the devices the rest. With the cell's bias fixed, the devices' part
+alone spreads by 0.3 degree between ss_cold and ff_cold, so no lead of any
+kind holds the four corners. With a constant-gm bias the devices' part holds
+0.61 to 0.72 degree and the wiring's part follows the resistor corner, so a
+metal lead holds three corners within 0.2 degree, but ff_cold stays about
+0.3 degree behind the others (0.04 degree of that comes from its 1.98 V
+supply). A cell whose loop is about three times faster than this one's is
+therefore still needed, for example with a gain stage between the follower
+drain and the feedback gates. Such a loop would also leave room for the
+larger feedback devices and copies that the product cell's Gm matching needs.
+
+A first try of such a stage on the same extracted netlist put an lvt pair
+with 2.5 kohm loads and an 80 uA tail between the follower drains and the
+shifter taps, coupled through 1 pF, with the shifter bypass removed. The lag
+at 10 MHz became a lead of 0.10 to 0.69 degree over the corners, but Gm peaked
+5.5 times near 460 MHz, and the coupling corner lifted Gm by 3 to 5% between
+1 and 10 MHz at tt. The stage must therefore be coupled at DC and have its
+output pole well above the faster loop's crossing.
