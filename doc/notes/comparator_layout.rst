@@ -99,7 +99,8 @@ outp / outn 11.7 fF   11.1 fF   4.7 fF
 
 About 120 fF of each gate node is the top plate's fringe to the bottom-plate
 metal beyond the MIM layer, in parallel with its own sampling capacitor. The
-delay-chain nodes carry about 9 fF each, and s1, s2 and en about 40 fF.
+delay-chain nodes carry about 9 fF each, and s1, s2 and en about 40 fF (first
+drawing, before the chains were resized).
 
 The schematic has lost its estimated wire loads (15 capacitors, 3 fF to
 25 fF), so a ``--schematic`` run now has none.
@@ -110,36 +111,51 @@ Results
 ========================================== ================ ================ ==================
 Figure                                     Schematic        Drawn            Run
 ========================================== ================ ================ ==================
-comparator_offset, sigma of 30, tt         1.286 mV         1.140 mV         comparator bench
-offset mean of the 30 samples              -0.812 mV        +0.163 mV        comparator bench
-decide_ns, 1 mV overdrive, 30 samples      5.25 to 5.40     12.73 to 13.44   comparator bench
-comparator_decide, 10 mV, tt               4.85 ns          12.40 ns         comparator_decide
-comparator_decide, 10 mV, ss_hot           7.19 ns          18.42 ns         comparator_decide
-comparator_decide, 10 mV, ff_cold          3.35 ns          8.56 ns          comparator_decide
-calibrate, tt, code and f3db               12, 10.058 MHz   12, 10.058 MHz   calibrate bench
-replica_swing, tt                          0.5224 V         0.5178 V         calibrate bench
+comparator_offset, sigma of 30, tt         2.230 mV         1.877 mV         comparator bench
+offset mean of the 30 samples              -4.847 mV        +0.517 mV        comparator bench
+decide_ns, 1 mV overdrive, 30 samples      2.47 to 2.62     6.45 to 6.84     comparator bench
+comparator_decide, 10 mV, tt               1.98 ns          5.86 ns          comparator_decide
+comparator_decide, 10 mV, ss_hot           2.96 ns          8.64 ns          comparator_decide
+comparator_decide, 10 mV, ff_cold          1.37 ns          4.09 ns          comparator_decide
+calibrate, tt, code and f3db               12, 10.058 MHz   12, 10.038 MHz   calibrate bench
+replica_swing, tt                          0.5224 V         0.5195 V         calibrate bench
 ========================================== ================ ================ ==================
 
 The comparator rows come from ``signoff sim signoff/santrimfilter.toml
-comparator --corner tt --samples 30 -j 2`` with and without ``--schematic``.
-The calibrate row comes from ``signoff sim signoff/santrimfilter.toml
-calibrate --corner tt --samples 0``, and its schematic column from the same
-configuration without the comparator's layout key. Both columns have the
-drawn gm_cell. The drawn comparator loads the replica bank with about 38 fF
-more a side, which lowers replica_swing by 4.6 mV at tt. Its other corners were
-not rerun (the CI run of record gave 0.515 V at ss_hot on the schematic
-comparator). The comparator_decide rows come from ``signoff run
-signoff/comparator.toml`` (drawn) and ``signoff sim signoff/comparator.toml
-comparator_decide --schematic`` (schematic).
+comparator --corner tt --samples 30`` with and without ``--schematic``, and
+the comparator_decide rows from ``signoff run signoff/comparator.toml``
+(drawn) and ``signoff sim signoff/comparator.toml comparator_decide
+--schematic`` (schematic). The schematic column has no wiring at all, so its
+delay chains run about three times faster than drawn and it fires before the
+bottom plates settle, which shows in its offset mean. It is no longer a
+stand-in for the comparator. The calibrate rows come from ``signoff sim
+signoff/santrimfilter.toml calibrate --corner tt --samples 0``; the schematic
+column is the earlier run with the schematic comparator and its estimated wire
+loads, before the well junctions of the gm_cell were counted, and the drawn
+column has both. With the drawn comparator the four corners trim to codes 12,
+4, 2 and 27 and 10.038, 9.807, 10.194 and 9.934 MHz, with replica_swing 0.5195
+to 0.5448 V (calibrate bench at the four corners).
 
-The drawn comparator decides too slowly. The delay chains that time the
-bottom plates and the latch were sized with wire loads of 3 fF, and their
-l = 1 um inverters now drive about 9 fF a node, so the chain from strobe to
-the latch clock takes about 8 ns more at tt. The row comparator_decide is
-therefore missed at tt and ss_hot and stays on the pending list. The chain
-has to be resized for the drawn loads, while the firing point is kept about
-2.5 ns after the bottom plates move, and the offset at every corner has to be
-checked again. That was not done.
+The delay chains were first sized for wire loads of 3 fF, with l = 1 um
+inverters. Drawn, each chain node carries about 9 fF, and the first drawing
+decided in 12.40 ns at tt and 18.42 ns at ss_hot, against the plan's 10 ns.
+The bottom-plate chain is now twice as wide at minimum length (s2 about 1.4 ns
+after strobe at tt and 1.0 ns at ff_cold, still after the replica's output
+switches open at 0.5 ns), and the firing chain is l = 0.5 um and 0.3 um, which
+fires about 3.1 ns after the bottom plates move at tt and 4.6 ns at ss_hot.
+Firing 2.8 ns after them at tt, with the bottom-plate chain at its first width,
+left up to 3.1 mV of threshold error on the replica bank at ff_cold. Firing
+later costs decision time at ss_hot (9.7 ns at 3.7 ns after the plates), and
+the slower first drawing had given 1.140 mV of offset sigma against 1.877 mV
+now.
+
+The comparator_bank testbench (outside the rows) trips on the replica bank
+within 0.78 mV at tt, 0.70 mV at ss_hot and 1.99 mV at ff_cold over codes 0,
+12 and 31. At ss_cold one pair of its decisions is out of order by 0.01 mV
+(low at +1.56 mV, high at +1.55 mV), so its script stops there. The first
+drawing had the same kind of reversal at tt, ss_cold and ss_hot (0.02 to
+0.18 mV). A decision therefore still keeps about 0.01 to 0.2 mV of the one
+before it, far below the offset sigma, and the item is on the pending list.
 
 Checking
 --------
@@ -148,12 +164,11 @@ Checking
 in netgen, extraction with capacitance only, and the row comparator_decide
 at tt, ss_hot and ff_cold. On the layout as committed it gave zero DRC errors
 in both tools, an LVS match, 27699 um2 and the planted fault caught, and ends
-SIGNOFF OPEN with comparator_decide on the pending list. It took 19 s of wall
-time with ``-j 2``. Its testbench (``benches/comparator_decide.sp``)
-drives the comparator as the comparator testbench does, with inputs 10 mV
-below, above and again below the 0.540 V threshold on three strobes, and
-prints the slower of the rising and falling decisions. A wrong decision
-leaves no edge, so the measure fails and the row with it.
+SIGNOFF PASS. Its testbench (``benches/comparator_decide.sp``) drives the
+comparator as the comparator testbench does, with inputs 10 mV below, above
+and again below the 0.540 V threshold on three strobes, and prints the slower
+of the rising and falling decisions. A wrong decision leaves no edge, so the
+measure fails and the row with it.
 
 ``tests/faults/layout_open_mim_top_plate.patch`` leaves out the via3 that
 joins each MIM's top plate to its pad, so gp, gn and vbx are open at the
