@@ -74,7 +74,7 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 |---|---|---|
 | `layout_missing_source_via.patch` | Magic script of the gm_cell | lvs (gm_cell configuration) |
 | `layout_open_mim_top_plate.patch` | Magic script of the comparator, the sampling capacitors' top plates left open | lvs (comparator configuration) |
-| `lead_cap_digits_swapped.patch` | gm_cell schematic, lead capacitors 1.25 um instead of 2.15 um | cell_excess_phase (gm_cell configuration) |
+| `lead_cap_digits_swapped.patch` | gm_cell schematic, lead capacitors 8.1 um instead of 1.8 um a side | cell_excess_phase (gm_cell configuration) |
 | `bank_units_from_one.patch` | bank generator, one unit fewer in every bit, which the model's bank steps follow | bank_step_min |
 | `sar_chop_on_rising_edge.patch` | SAR, chop register on the rising edge | sar_bench |
 
