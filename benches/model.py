@@ -13,7 +13,7 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import model  # noqa: E402
 from model import cell as cells  # noqa: E402
-from model import distortion, noise, parameters  # noqa: E402
+from model import design_figures, distortion, noise, parameters  # noqa: E402
 from model import replica as replicas  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -627,6 +627,7 @@ def main():
         print(f"f3db_err_c{code}_pct = {(model_hz[-1] / transistor_hz[-1] - 1) * 100:.3f}")
         print(f"delay_model_c{code}_ns = {delay_model * 1e9:.3f}")
         print(f"delay_transistor_c{code}_ns = {delay_transistor * 1e9:.3f}")
+    design_figures.report(design, trim.code, temp)
     print(f"cpu_s = {sum(seconds.values()):.1f}")
     print(f"f3db_err_pct = {abs(worst_error_pct(model_hz, transistor_hz)):.3f}")
 
