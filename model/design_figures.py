@@ -17,37 +17,70 @@ NOISE_FACTOR_HZ = 1e6
 
 
 # poles of each biquad
-def section_determinant(filter_model, biquad, code, omega):
-    """Determinant of one biquad's two-node admittance matrix at s = j omega."""
+def section_determinant(filter_model, biquad, code, s):
+    """Determinant of one biquad's two-node admittance matrix at complex s.
+
+    The node losses rise as (f / f_ref)^2 on the axis, as in a series RC, and are
+    continued off it as -(s / w_ref)^2, so the determinant is analytic in s.
+    """
+    s = np.atleast_1d(np.asarray(s, dtype=complex))
+    matrix = filter_model.matrix(s, code)
+    for name in BIQUAD_NODES[biquad]:
+        node = filter_model.nodes[name]
+        ratio = s / (2 * math.pi * node.bank.reference_hz)
+        loss = node.bank.loss_at(code) + node.extra_g
+        matrix[:, INDEX[name], INDEX[name]] -= loss * (ratio ** 2 + np.abs(ratio) ** 2)
     first, second = (INDEX[name] for name in BIQUAD_NODES[biquad])
-    matrix = filter_model.matrix(1j * np.atleast_1d(np.asarray(omega, dtype=float)), code)
     return (matrix[:, first, first] * matrix[:, second, second]
             - matrix[:, first, second] * matrix[:, second, first])
 
 
-def biquad_pole(filter_model, biquad, code, iterations=50, tolerance=1e-12):
-    """w0 (rad/s) and Q of one biquad's pole pair.
-
-    The section's determinant is matched at its own w0 to a2 s^2 + a1 s + a0 with real
-    coefficients, a2 from the slope of its real part in omega^2, so a section whose
-    determinant is a quadratic in s (ideal cells, or cells with a zero alone) gives its
-    roots exactly. The follower loop and the switch losses enter through their values near w0.
-    """
+def axis_estimate(filter_model, biquad, code, iterations=50):
+    """w0 and Q from a quadratic in s matched to the determinant on the axis at w0."""
     omega = 2 * math.pi * filter_model.f3db(code)
     for _ in range(iterations):
         step = 1e-4 * omega
-        low, middle, high = section_determinant(filter_model, biquad, code, [omega - step, omega, omega + step])
+        low, middle, high = section_determinant(filter_model, biquad, code,
+                                                1j * np.array([omega - step, omega, omega + step]))
         curvature = -(high.real - low.real) / ((omega + step) ** 2 - (omega - step) ** 2)
         constant = middle.real + omega ** 2 * curvature
         damping = middle.imag / omega
         if curvature <= 0 or constant <= 0 or damping <= 0:
             raise ModelError(f"{biquad} has no damped pole pair near {omega / (2 * math.pi):.4g} Hz")
         updated = math.sqrt(constant / curvature)
-        converged = abs(updated / omega - 1) < tolerance
+        settled = abs(updated / omega - 1) < 1e-9
         omega = updated
-        if converged:
+        if settled:
             return omega, math.sqrt(constant * curvature) / damping
-    raise ModelError(f"the pole pair of {biquad} did not settle in {iterations} steps")
+    raise ModelError(f"the axis estimate of {biquad} did not settle in {iterations} steps")
+
+
+def biquad_pole(filter_model, biquad, code, iterations=100, tolerance=1e-12):
+    """w0 (rad/s) and Q of one biquad's pole pair, the root of its section determinant.
+
+    The secant search starts from the axis estimate, which is exact where the
+    determinant is a quadratic in s (ideal cells, or cells with the zero alone).
+    """
+    omega, quality = axis_estimate(filter_model, biquad, code)
+    if quality <= 0.5:
+        raise ModelError(f"{biquad} has real poles (Q {quality:.3f} on the axis)")
+    root = omega * complex(-1 / (2 * quality), math.sqrt(1 - 1 / (4 * quality ** 2)))
+    previous = root * (1 + 1e-4)
+    value, value_before = (section_determinant(filter_model, biquad, code, point)[0] for point in (root, previous))
+    for _ in range(iterations):
+        if value == 0:
+            break
+        if value == value_before:
+            raise ModelError(f"the pole search of {biquad} stalled near {abs(root) / (2 * math.pi):.4g} Hz")
+        root, previous = root - value * (root - previous) / (value - value_before), root
+        value, value_before = section_determinant(filter_model, biquad, code, root)[0], value
+        if abs(root - previous) < tolerance * abs(root):
+            break
+    else:
+        raise ModelError(f"the pole search of {biquad} did not settle in {iterations} steps")
+    if root.imag <= 0 or root.real >= 0:
+        raise ModelError(f"{biquad} has no stable complex pole pair")
+    return abs(root), abs(root) / (-2 * root.real)
 
 
 def biquad_poles(filter_model, code):

@@ -254,6 +254,38 @@ def test_a_biquad_with_a_zero_gives_the_roots_of_its_determinant(tau):
     assert quality == pytest.approx(abs(root) / (-2 * root.real), rel=1e-6)
 
 
+def test_a_biquad_with_a_follower_loop_gives_the_root_of_its_polynomial():
+    gm, loop_hz, loop_q = 250e-6, 300e6, 0.6
+    ideal = network.ideal_filter(gm=gm)
+    cell = cells.Cell(gm, follower_hz=loop_hz, follower_q=loop_q)
+    filter_model = network.Filter({name: cell for name in network.CELL_NAMES}, ideal.nodes)
+    first, second = (ideal.node_capacitance(name, 0) for name in ("c1a", "c2a"))
+    # Gm / den(s) in every cell; the determinant times den^2 is a polynomial of degree 6.
+    polynomial = np.polynomial.polynomial
+    loop = [1, 1 / (loop_q * 2 * math.pi * loop_hz), 1 / (2 * math.pi * loop_hz) ** 2]
+    node_1 = polynomial.polyadd(polynomial.polymul([0, first], loop), [gm])
+    node_2 = polynomial.polymul([0, second], loop)
+    roots = polynomial.polyroots(polynomial.polyadd(polynomial.polymul(node_1, node_2), [gm ** 2]))
+    prototype = network.PROTOTYPE[0][0] * 2 * math.pi * 10e6
+    root = min((value for value in roots if value.imag > 0), key=lambda value: abs(abs(value) - prototype))
+    w0, quality = design_figures.biquad_pole(filter_model, "bq1", 0)
+    assert w0 == pytest.approx(abs(root), rel=1e-9)
+    assert quality == pytest.approx(abs(root) / (-2 * root.real), rel=1e-9)
+    # The axis estimate is not exact here, since the determinant is no quadratic.
+    assert design_figures.axis_estimate(filter_model, "bq1", 0)[0] != pytest.approx(w0, rel=1e-4)
+
+
+def test_the_section_determinant_on_the_axis_is_the_nodal_one():
+    design = model.load(RUNS / "model_samples" / "spec" / "model" / "tt_sample_2" / "params.json")
+    omega = 2 * math.pi * np.array([1e6, 10e6, 30e6])
+    matrix = design.filter.matrix(1j * omega, CENTRE_CODE)
+    for biquad, (first, second) in design_figures.BIQUAD_NODES.items():
+        i, j = network.INDEX[first], network.INDEX[second]
+        expected = matrix[:, i, i] * matrix[:, j, j] - matrix[:, i, j] * matrix[:, j, i]
+        found = design_figures.section_determinant(design.filter, biquad, CENTRE_CODE, 1j * omega)
+        assert found == pytest.approx(expected, rel=1e-12)
+
+
 def test_a_damping_resistor_sets_q_as_the_damping_cell_did():
     gm = 250e-6
     ideal = network.ideal_filter(gm=gm)

@@ -167,10 +167,11 @@ You run it at one corner with::
 
     signoff sim signoff/santrimfilter.toml model --corner tt --out build/model-tt
 
-It prints the block figures, the model's trim at that corner, and for each
-code the model's and the transistors' -3 dB frequency and DC group delay. The
-row ``model_f3db`` holds ``f3db_err_pct``, the largest error of the model in
-percent of the transistor figure, to 3% at every corner.
+It prints the block figures, the model's trim at that corner, for each code
+the model's and the transistors' -3 dB frequency and DC group delay, and the
+design figures below. The row ``model_f3db`` holds ``f3db_err_pct``, the
+largest error of the model in percent of the transistor figure, to 3% at every
+corner.
 
 Model against transistors
 -------------------------
@@ -240,6 +241,103 @@ transistor circuit ends on code 5, so its crossing lies above 4.5, about one
 code above the model's 3.66, and that difference is not explained by the
 model. Note that the model's trim is no row. The row compares the filter at
 fixed codes.
+
+Design figures
+--------------
+
+The model testbench also prints design figures of the filter at the model's
+trimmed code (``model/design_figures.py``). They are no rows.
+
+============================  ===============================================================
+Figure                        Meaning
+============================  ===============================================================
+``bq1_w0_mhz``, ``bq2_...``   w0/2pi of each biquad's pole pair
+``bq1_w0_norm``, ``bq2_...``  w0 over the model's -3 dB frequency (prototype 1.0752, 1.5865)
+``bq1_q``, ``bq2_q``          Q of each pole pair (prototype 0.5573, 1.0652)
+``f3db_sens_NAME``            change of the -3 dB frequency in percent for 1% more of one
+                              element: a cell's Gm (``bq1_1`` to ``bq2_4``), a node's
+                              capacitance (``c1a`` to ``c2b``), a damping resistor
+                              (``rd_c1a``, ``rd_c1b``, where a biquad has one) or the
+                              source resistor (``source``)
+``cell_noise_factor``         e_n^2 Gm / 4kT of the lone cell at 1 MHz (cell_noise deck),
+                              at the corner's temperature
+``ktc_output_uv``             output noise from 1 kHz to 1 GHz of this filter with every
+                              cell at noise factor 1, the source left out
+``ktc_input_uv``              the same filter's input-referred noise from 100 kHz to 10 MHz,
+                              source included, as the noise row takes it
+``ktc_fixed_uv``              the part of ``ktc_input_uv`` that no cell makes (the source
+                              and any damping resistor)
+``noise_factor_allowed``      the cells' noise factor at which the input-referred noise
+                              reaches the noise row's 200 uVrms
+============================  ===============================================================
+
+The poles of a biquad are the roots of the determinant of its two nodes'
+admittance matrix, with everything that sits on those nodes. No cell feeds
+biquad 2 back into biquad 1, so the whole filter's determinant is the product
+of the two. The switch losses, which rise as the square of frequency on the
+axis, are continued off it as -(s/w_ref)^2, as for a series RC, so the
+determinant is analytic. The root search starts from a quadratic in s matched
+to the determinant on the axis at w0, which is already the root for ideal cells
+and for cells with the zero alone. The sensitivities come from the derivatives
+of the nodal equations. Only the slope of the response in frequency is taken by
+a difference, and the -3 dB frequency is referred to the gain at 10 kHz, as in
+the model's own search.
+
+The figures below come from
+``signoff sim signoff/santrimfilter.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2``
+on the committed circuit with the drawn gm_cell (model, 2.7 minutes of wall
+time). Every other figure of that run equals the yield run's first step.
+
+==================================  ========  ========  ========  ========
+Figure                              tt        ss_cold   ss_hot    ff_cold
+==================================  ========  ========  ========  ========
+Trimmed code, model                 12        4         2         27
+Trimmed -3 dB, model (MHz)          10.062    9.825     10.209    9.967
+Biquad 1 w0 (MHz)                   10.149    9.879     9.840     10.298
+Biquad 1 w0 over the -3 dB          1.009     1.006     0.964     1.033
+Biquad 1 Q                          0.570     0.574     0.575     0.567
+Biquad 2 w0 (MHz)                   15.415    14.928    15.332    15.455
+Biquad 2 w0 over the -3 dB          1.532     1.519     1.502     1.551
+Biquad 2 Q                          1.029     1.029     1.018     1.043
+Sensitivity to gm1 of each biquad   0.000     0.000     0.000     0.000
+Sensitivity to bq1 gm2              -1.292    -1.254    -1.272    -1.307
+Sensitivity to bq1 gm3 and gm4      +1.269    +1.239    +1.278    +1.273
+Sensitivity to bq2 gm2              -0.699    -0.687    -0.741    -0.680
+Sensitivity to bq2 gm3 and gm4      +0.241    +0.244    +0.270    +0.226
+Sensitivity to C1a                  +0.023    +0.018    -0.001    +0.035
+Sensitivity to C2a                  -1.258    -1.226    -1.262    -1.264
+Sensitivity to C1b                  +0.436    +0.418    +0.437    +0.436
+Sensitivity to C2b                  -0.235    -0.237    -0.261    -0.221
+Sensitivity to the source resistor  0.000     0.000     0.000     0.000
+Cell noise factor at 1 MHz          20.58     21.54     19.72     21.44
+Output noise at factor 1 (uV)       94.64     89.43     111.46    80.09
+Input noise at factor 1 (uV)        82.39     80.42     97.33     69.66
+of which source (uV)                8.10      7.44      8.85      7.44
+Noise factor the row allows         5.94      6.23      4.25      8.33
+Input noise of the cell (uV)        365.27    399.07    479.55    292.93
+==================================  ========  ========  ========  ========
+
+The sensitivities are percent per percent. The input cells set only the gain,
+and the cells' Gm add up to +1 and the nodes to -1, as they must. The
+sensitivity of the product filter is highest to gm2 of biquad 1 and to gm3 and
+gm4 of biquad 1 (1.24 to 1.31), so the root sum square over the eight cells is
+2.34 at tt (2.29 to 2.36 over the corners). No biquad of the product is damped
+by a resistor, so no ``rd_`` figure is printed. Where one is, its sensitivity is
+that of the damping cell with the sign turned (-1.36 for biquad 1 of the
+prototype).
+
+The poles sit lower than the prototype's relative to the -3 dB frequency, at tt
+by 6.2% in biquad 1 and 3.4% in biquad 2. The follower loop lifts every cell's
+Gm near the band edge (1.2% at 10 MHz, 3% at 16 MHz), and gm1 and gm3 of both
+biquads carry that lift into the numerator of the response. At 10 MHz the gain
+lies 5.7% above that of the poles and the buffer alone, and 0.7% above it once
+the four cells' lift is divided out. Q stays within 4.4% of the prototype's.
+
+With cells of noise factor 1 the filter's capacitors give 82.4 uVrms at the
+input at tt, 8.1 uVrms of it from the source, so the noise row allows a cell
+noise factor of 5.9. The cell has 20.6, which gives the model's 365 uVrms
+(pending noise). At ss_hot the capacitors allow 4.3, because Gm is lower and
+the die hotter.
 
 Yield
 -----
@@ -342,37 +440,86 @@ Total, from 10 MHz                                  +0.57 / 2.99  -0.77 / 2.91  
 
 .. image:: ../figures/trim_histogram.png
 
-The histogram is written by ``doc/plot_trim_histogram.py``. It still shows the
-earlier run on the five-step search, because matplotlib was not installed
-when the tables were rewritten, so the last step of ``make yield`` failed and
-was not repeated.
+The histogram is written by ``doc/plot_trim_histogram.py`` from the same run.
 
-The tables above come from one ``make yield`` run (JOBS=2) with the rounding
-search, on the committed circuit with the drawn gm_cell. Its first run stopped
-in the yield script, which read the comparator's offset from the log of the
-simulation while the comparator bench prints it from its post step (fixed by
-reading ``post.log``). The script and the table writer were then run again on
-the same simulations (``python3 -m model.trim_yield build/yield`` and
-``python3 doc/model_tables.py yield build/yield/yield.json doc/notes/model.rst``).
-The simulations took about 19 minutes of wall time, and the model's 1000 dies
-about 23 s a corner.
+The tables and the histogram come from one ``make yield`` run (JOBS=2) on the
+committed circuit with the drawn gm_cell and the rounding search. It took 14.5
+minutes of wall time and 24.5 minutes of CPU time, of which the model's 1000
+dies took about 23 s a corner. The spreads and every figure of the tables equal
+those of the previous run to the last digit shown, because the circuit, the
+samples' seeds and the dies' seed are the same.
 
-With the rounding search the quantisation term is centred at every corner
-(within 0.05% of zero, against +0.9% to +1.7% of mean with the five-step
-search), and its sigma is 0.5% to 0.9%. The share within 9.5 to 10.5 MHz rose
-from 86.2% to 90.7% at tt, from 65.7% to 81.4% at ss_hot and from 91.1% to
-92.2% at ff_cold, and fell from 90.7% to 89.6% at ss_cold, where the systematic
-error is -1.0% and the rounding no longer offsets it. No die ends on code 0 or
-31.
+The share within 9.5 to 10.5 MHz is 89.6% at tt, 90.6% at ss_cold, 80.7% at
+ss_hot and 92.1% at ff_cold, against the 99% that the plan asks (pending
+model_yield). The quantisation term is centred within 0.05% of zero at every
+corner, with a sigma of 0.5% to 0.9%. No die ends on code 0 or 31.
 
 The random error is mostly the filter cells, 2.56% sigma at tt, because the
-replica cannot see the Gm mismatch of the eight filter cells, which the
-filter's sensitivities (up to 1.4% for 1% of one cell, filter note) multiply.
-The replica cell adds 1.12% (its Gm, with the banks and the offset after
-chopping below 0.01%), the divider ratio 0.38% and the comparator offset
-0.25%. At ss_hot the systematic error of +1.8% remains, so most of the misses
-there are fast dies. The systematic errors span -1.03% (ss_cold) to +1.84%
-(ss_hot), and the padding of the filter nodes is to centre their midpoint.
+replica cannot see the Gm mismatch of the eight filter cells. The cells' Gm
+sigma of 1.104% times the root sum square of their sensitivities (2.34 at tt,
+design figures above) gives 2.59%, so the nodes add almost nothing. The replica
+cell adds 1.12% (its Gm, with the banks and the offset after chopping below
+0.01%), the divider ratio 0.38% and the comparator offset 0.24%. The systematic
+error runs from -0.74% (ss_cold) to +2.14% (ss_hot), so most of the misses at
+ss_hot are fast dies.
+
+Tests of the statistics
+-----------------------
+
+``tests/test_yield_statistics.py`` checks the yield script and the design
+figures against answers found without them, in a few seconds with fixed
+seeds:
+
+* Spreads from three sample runs of known sigma (``tests/cases/yield_runs``,
+  written by its ``generate.py``): cell Gm 1.0%, comparator offset 2.0 mV about
+  0.5 mV, one bank 1% and so the replica's two 0.707%, nodes 0.1% to 0.4%,
+  divider ratio 0.3%, replica offset 0.1 mV.
+* 4000 draws give each sigma asked for within 3% to 5%.
+* Without spread every die lies where the nominal die does: 100% inside at
+  10 MHz and none at 10.6 MHz, with the nominal die's systematic error.
+* A filter whose -3 dB frequency follows one cell's Gm: 2000 dies of 3% sigma
+  about 10.1 MHz and of 2% about 10.0 MHz put the share that the normal
+  distribution gives (88.3% and 98.8%) inside, within three binomial sigma,
+  and their sigma is right within 4%.
+* On an ideal filter whose banks all have one shape, a die with one cell 1%
+  fast moves by the sensitivity that the model testbench prints for it (gm2,
+  gm3 and gm4 of both biquads) within 0.01%, every node 2% larger moves it by
+  1/1.02, and the replica's Gm, its bank, the divider ratio, the comparator
+  offset and the replica offset move it by their exact shares. Each term
+  carries only its own cause, and the terms multiply to the die's error within
+  0.01%.
+* Ideal biquads give the prototype's w0 and Q, cells with a zero give the roots
+  of their quadratic determinant, cells with a follower loop the root of their
+  polynomial of degree six, and a damping resistor of 1/(1.02 Gm) raises Q by 2%.
+* The sensitivities match central differences within 0.0002 on a filter with
+  the parameter fixture's parasitics and the source, with and without a
+  damping resistor.
+* A flat density of noise factor 20 gives 20 at 27 and 85 C. The output noise of
+  ideal cells of noise factor 1 matches the state equations' Lyapunov solution
+  within 0.01% (0.2% over the budget's 1 kHz to 1 GHz), stays the same with Gm
+  doubled and falls by the square root of 2 with Gm and the capacitors doubled.
+  The allowed noise factor fills the limit.
+
+``tests/test_yield_faults.py`` copies the model package, these tests and their
+sample runs into a temporary folder, plants each fault below with ``patch``,
+and checks that the tests fail there and pass on the clean copy:
+
+========================================  ================================================  =========================================
+Fault (``tests/faults/``)                 What it plants in ``model/trim_yield.py``         Tests that fail
+========================================  ================================================  =========================================
+``yield_inside_share_inverted``           the share outside the limits taken as inside      no spread; normal share (both)
+``yield_cell_sigma_doubled``              twice the filter cells' Gm sigma in each draw     draws; normal share (both)
+``yield_node_mismatch_dropped``           the die's filter without its node draws           nodes
+``yield_trim_on_nominal_filter``          the die's trim read on the nominal filter         normal share, one cell fast, nodes, terms
+``yield_replica_term_on_die_filter``      the replica term taken on the die's filter        one cell fast, own cause, terms
+``yield_replica_bank_root_two_removed``   the replica bank without the 1/sqrt(2) of two     spreads of the sample runs
+========================================  ================================================  =========================================
+
+The older tests of ``tests/test_model.py`` (84) pass with each of these faults
+planted, except ``yield_replica_term_on_die_filter``, which their test of the
+terms' signs also catches. The replica term is meant to be taken on the nominal
+filter, so both ways of leaving the nominal filter wrongly are planted: the
+whole die read on it, and the replica term read on the die's filter.
 
 Linearity
 ---------
@@ -487,6 +634,8 @@ Limits of the model
   of single units (the steps) is left out.
 * The spreads are measured at tt and used at every corner.
 * Ten samples give each sigma to about 25%.
+* The noise budget takes every cell as flat at noise factor 1, and like the
+  model's noise it leaves out the buffer and the bias.
 * Only the cells' static odd terms of their input make distortion. Output
   conductance, the junctions of the bank switches and the buffer are linear in
   the model, and the cell's distortion does not rise with frequency.

@@ -68,7 +68,7 @@ The plot is written by `doc/plot_response.py` from the calibrate bench at tt of 
 
 ## Planted faults
 
-Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must fail its check.
+Each fault is a patch under `tests/faults/` that is applied to a copy of the project, and each must fail its check. signoff plants the four below.
 
 | Fault | Where | Caught by |
 |---|---|---|
@@ -76,6 +76,8 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | `lead_cap_digits_swapped.patch` | gm_cell schematic, lead capacitors 1.25 um instead of 2.15 um | cell_excess_phase (gm_cell configuration) |
 | `bank_units_from_one.patch` | bank generator, one unit fewer in every bit, which the model's bank steps follow | bank_step_min |
 | `sar_chop_on_rising_edge.patch` | SAR, chop register on the rising edge | sar_bench |
+
+The six `yield_*.patch` faults plant errors in the yield script (`model/trim_yield.py`): an inverted share inside the limits, twice the filter cells' Gm sigma, no node mismatch, the die's trim read on the nominal filter, the replica term taken on the die's filter, and the replica bank without its 1/sqrt(2). pytest (`tests/test_yield_faults.py`) applies each to a copy of the model package and checks that the known-answer tests of `tests/test_yield_statistics.py` fail on it and pass on the clean copy.
 
 ## Use
 

@@ -133,13 +133,41 @@ Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capac
 
 Under mismatch the trim is not yet good enough. The replica sees its own cell and bank, but not the Gm mismatch of the eight filter cells, which the filter's sensitivities multiply. Two of 30 transistor dies of `make mismatch` (20 at tt, 5 each at ss_hot and ff_cold) trim above 10.5 MHz (filter note), and `make yield` puts 80.7% (ss_hot) to 92.1% (ff_cold) of 1000 model dies a corner inside (model note).
 
+## Trim yield
+
+`make yield` trims 1000 model dies at each corner with the mismatch spreads measured at tt, and splits each die's error from 10 MHz into the terms below. The figures come from the model, from one `make yield` run (JOBS=2) on 2026-12-24 on the committed circuit with the drawn gm_cell, and equal those of its previous run. Each entry is the mean and the sigma of the term, in percent of the -3 dB frequency. The systematic error is that of the nominal die before quantisation.
+
+| Term | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Filter cells (Gm and node capacitance) | +0.02 / 2.56 | +0.02 / 2.50 | +0.02 / 2.59 | +0.02 / 2.57 |
+| Replica cell (Gm, banks and offset after chopping) | +0.07 / 1.12 | +0.07 / 1.08 | +0.08 / 1.15 | +0.07 / 1.12 |
+| Divider ratio | -0.02 / 0.38 | -0.02 / 0.37 | -0.02 / 0.39 | -0.02 / 0.38 |
+| Comparator offset | -0.04 / 0.24 | -0.04 / 0.23 | -0.04 / 0.25 | -0.04 / 0.24 |
+| Quantisation (nearest code) | +0.01 / 0.68 | -0.05 / 0.86 | -0.02 / 0.91 | +0.01 / 0.49 |
+| Systematic error | +0.54 | -0.74 | +2.14 | -0.30 |
+| Total | +0.57 / 2.99 | -0.77 / 2.91 | +2.15 / 3.08 | -0.27 / 2.89 |
+| Dies within 9.5 to 10.5 MHz | 89.6% | 90.6% | 80.7% | 92.1% |
+
+The spreads behind it were measured in the same run, on the schematic blocks and the drawn gm_cell at tt:
+
+| Spread | Sigma | Source |
+|---|---|---|
+| Cell Gm in place (eight filter cells and the replica cell) | 1.104% | cell_gm, 10 samples |
+| Divider ratio | 0.383% | model, 10 samples |
+| Comparator offset | 1.282 mV (mean -0.291 mV) | comparator, 30 samples |
+| Replica offset after chopping | 0.142 mV | model, 10 samples |
+| Replica bank (two C1a banks) | 0.004% | model, 10 samples |
+| Node capacitance at code 12 | 0.004% to 0.008% | model, 10 samples |
+
+The filter cells dominate because the replica cannot see their Gm mismatch, and the -3 dB frequency moves by up to 1.31% for 1% of one cell (gm2, gm3 and gm4 of biquad 1, model bench). The root sum square of the eight cells' sensitivities is 2.34 at tt, which with the 1.104% sigma gives 2.59%, beside the 2.56% of the yield run. The plan asks for 99% within the limits (model note).
+
 ## Figures not met
 
 | Figure | Best | Limit | Reason |
 |---|---|---|---|
-| noise | 369.1 uVrms (tt) | 200 uVrms | The cell's noise factor is 20. Of four recorded designs the fourth gave 188 uVrms with resistor damping, but its excess phase spread the trimmed frequency by about 10% over the corners (gm_cell note). |
+| noise | 369.1 uVrms (tt) | 200 uVrms | The cell's noise factor is 20.6 at 1 MHz, while the filter's capacitors allow 5.9 (model bench at tt, model note). Of four recorded designs the fourth gave 188 uVrms with resistor damping, but its excess phase spread the trimmed frequency by about 10% over the corners (gm_cell note). |
 | Trim under mismatch, 30 dies | 28 of 30 within 9.5 to 10.5 MHz | every die | Each output copy's mismatch against its feedback device moves a filter cell's Gm away from the replica's (filter note). The five samples of the row are met. |
-| Trim yield in the model, 1000 dies a corner | 92.1% (ff_cold) to 80.7% (ss_hot) within 9.5 to 10.5 MHz | every die | The same cause. The filter cells' own Gm mismatch gives about 2.6% sigma of the trimmed frequency (model note). |
+| Trim yield in the model, 1000 dies a corner | 92.1% (ff_cold) to 80.7% (ss_hot) within 9.5 to 10.5 MHz | every die | The same cause. The filter cells' own Gm mismatch gives 2.50% to 2.59% sigma of the trimmed frequency (Trim yield above). |
 | Excess phase of the cell in place | 0.362 deg at ss_hot with bias_ref's 2.12 uA | 0.2 deg | The reference's current falls at ss_hot and the follower slows. The cell alone at 2.5 uA meets it (0.153 deg), and the trimmed rows at ss_hot are met (gm_cell note). |
 | Model HD3 and IM3 | 7.5 dB and 4.0 dB more optimistic than the transistors | stand in for the transistor figures | Not traced beyond the cell's dynamic distortion (model note). The transistor rows are met. |
 | Replica slope at ss_hot | 7.4% slow over the first 0.1 V | 1% | A turn-on transient of the replica window, not traced. Above 0.2 V the ramp is linear to 1.01% at every corner. |
