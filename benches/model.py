@@ -34,6 +34,14 @@ vbias ib_ref ib 0"""
 NOISE_LOAD_OHM = 4e3
 G3_RANGE_V = 0.3
 
+# common mode of the lone cell
+COMMON_MODE_OFFSETS_V = (-0.04, -0.02, 0.0, 0.02, 0.04)
+COMMON_MODE_SWEEP = "ac dec 20 100k 100meg"
+GM_SLOPE_HZ = 100e3
+SENSITIVITY_STEP_V = 0.01
+FREE_RANGE_V = 0.45
+FREE_STEP_V = 0.05
+
 # replica sequence, as the SAR runs it
 PERIOD = 50e-9
 EDGE = 1e-9
@@ -237,6 +245,101 @@ gload outp outn outp outn {1 / NOISE_LOAD_OHM:g}
 noise v(outp,outn) vdrive dec 10 10k 100meg
 setplot noise1
 wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+def cell_common_mode_deck(header, netlist, vcm):
+    """Lone cell with its outputs held, their common mode and difference driven, as is the inputs' common mode."""
+    steps = []
+    for side, source in (("in", "vicm"), ("out", "vocm")):
+        for index, offset in enumerate(COMMON_MODE_OFFSETS_V):
+            steps += [f"alter {source} dc={offset:g}", f"ac lin 1 {GM_SLOPE_HZ:g} {GM_SLOPE_HZ:g}",
+                      f"let gm_{side}_{index} = real(i(vsp) - i(vsn)) / 2", f"print gm_{side}_{index}"]
+        steps.append(f"alter {source} dc=0")
+    steps += ["alter vdrive ac=0", "alter vocm ac=1"]
+    for index, swing in enumerate(sweep_grid()):
+        steps += [f"alter vodrive dc={swing:.6g}", f"ac lin 1 {GM_SLOPE_HZ:g} {GM_SLOPE_HZ:g}",
+                  f"let loop_{index} = -real(i(vsp) + i(vsn)) / 2", f"print loop_{index}"]
+    steps += ["alter vodrive dc=0", "alter vocm ac=0"]
+    offsets = COMMON_MODE_OFFSETS_V
+    step = (offsets[-1] - offsets[0]) / (len(offsets) - 1)
+    return f"""model: lone gm_cell common mode
+{calibrate.includes(header, netlist, ())}
+xcell inp inn outp outn vcm ib pd vdd 0 gm_cell
+
+* supply, common mode and bias from the reference, as in the filter
+vsup vdd 0 {{vdd}}
+vcm vcm 0 {vcm:.6f}
+vpd pd 0 0
+{BIAS}
+
+* differential and common-mode input about vcm, sensed in 0 V sources
+vdrive drive 0 dc 0 ac 0
+vicm icm vcm dc 0 ac 0
+einp inp_e icm drive 0 0.5
+einn inn_e icm drive 0 -0.5
+vip inp_e inp 0
+vin inn_e inn 0
+
+* outputs held about a common mode, both driven
+vocm ocm vcm dc 0 ac 0
+vodrive odrive 0 dc 0
+eop hold_p ocm odrive 0 0.5
+eon hold_n ocm odrive 0 -0.5
+vsp outp hold_p 0
+vsn outn hold_n 0
+
+.control
+op
+alter vocm ac=1
+{COMMON_MODE_SWEEP}
+let ycm_out = -(i(vsp) + i(vsn)) / 2
+wrdata common_output.txt real(ycm_out) imag(ycm_out)
+alter vocm ac=0
+alter vicm ac=1
+{COMMON_MODE_SWEEP}
+let ycm_in = (i(vip) + i(vin)) / 2
+let ycm_forward = (i(vsp) + i(vsn)) / 2
+wrdata common_input.txt real(ycm_in) imag(ycm_in) real(ycm_forward) imag(ycm_forward)
+alter vicm ac=0
+alter vdrive ac=1
+{chr(10).join(steps)}
+dc vdrive -{G3_RANGE_V + 0.1:g} {G3_RANGE_V + 0.1:g} {SENSITIVITY_STEP_V:g} vicm {offsets[0]:g} {offsets[-1]:g} {step:g}
+let id = (i(vsp) - i(vsn)) / 2
+wrdata sensitivity.txt id
+.endc
+.end
+"""
+
+
+def free_outputs_deck(header, netlist, vcm):
+    """Lone cell whose outputs' common mode is left to its CMFB, swept over differential input and output."""
+    span = f"-{FREE_RANGE_V:g} {FREE_RANGE_V:g} {FREE_STEP_V:g}"
+    return f"""model: lone gm_cell with free outputs
+{calibrate.includes(header, netlist, ())}
+xcell inp inn outp outn vcm ib pd vdd 0 gm_cell
+
+* supply, common mode and bias from the reference, as in the filter
+vsup vdd 0 {{vdd}}
+vcm vcm 0 {vcm:.6f}
+vpd pd 0 0
+{BIAS}
+
+* differential input about vcm
+vdrive drive 0 dc 0
+einp inp vcm drive 0 0.5
+einn inn vcm drive 0 -0.5
+
+* The floating source sets the outputs' difference only, so the CMFB alone sets their common mode.
+vfloat outp outn dc 0
+
+.control
+op
+dc vfloat {span} vdrive {span}
+let level = (v(outp) + v(outn)) / 2
+wrdata free.txt level
 .endc
 .end
 """
@@ -482,6 +585,80 @@ def cell_parameters(folder):
     }, fit_error, float(abs(y12[at_reference]) / abs(y21[at_reference]))
 
 
+def sweep_grid():
+    count = int(round(2 * FREE_RANGE_V / FREE_STEP_V)) + 1
+    return np.linspace(-FREE_RANGE_V, FREE_RANGE_V, count)
+
+
+def gm_slope(offsets, gm):
+    """dGm/dVcm at zero offset, from a quadratic through Gm at each common-mode offset."""
+    if len(offsets) != len(gm) or len(offsets) < 3:
+        raise BenchError("need Gm at three common-mode offsets or more")
+    return float(np.polynomial.polynomial.polyfit(offsets, gm, 2)[1])
+
+
+def free_level(path, grid):
+    """Outputs' common mode less its value at rest, one row for each differential input, from the 2-D sweep."""
+    table = measure.read_columns(path, 2)
+    count = len(grid)
+    if len(table) != count * count:
+        raise BenchError(f"the free-output sweep holds {len(table)} points, expected {count * count}")
+    output = table[:, 0].reshape(count, count)
+    if np.max(np.abs(output - grid[None, :])) > 1e-6:
+        raise BenchError("the free-output sweep does not step the output difference on the expected grid")
+    level = table[:, 1].reshape(count, count)
+    middle = count // 2
+    if abs(grid[middle]) > 1e-9:
+        raise BenchError("the free-output grid has no point at zero")
+    return level - level[middle, middle]
+
+
+def odd_sensitivity(path, offsets):
+    """Slopes of g1, g3 and g5 against the input common mode, from DC sweeps of the input at each offset."""
+    table = measure.read_columns(path, 2)
+    count = len(table) // len(offsets)
+    if count * len(offsets) != len(table) or count < 7:
+        raise BenchError(f"the sensitivity sweep holds {len(table)} points, not a sweep for each of "
+                         f"{len(offsets)} offsets")
+    voltage = table[:count, 0]
+    current = table[:, 1].reshape(len(offsets), count)
+    if np.max(np.abs(table[:, 0].reshape(len(offsets), count) - voltage[None, :])) > 1e-9:
+        raise BenchError("the sensitivity sweeps step the input differently")
+    slope = np.polynomial.polynomial.polyfit(offsets, current, 2)[1]
+    _, g3, g5 = odd_coefficients(voltage, slope, G3_RANGE_V)
+    return float(g3), float(g5)
+
+
+def common_mode_parameters(folder, values):
+    frequency, (output,) = complex_table(folder / "common_output.txt", 1)
+    frequency_i, (admittance, forward) = complex_table(folder / "common_input.txt", 2)
+    if not np.array_equal(frequency, frequency_i):
+        raise BenchError("the common-mode sweeps differ in frequency")
+    if output[0].real <= 0:
+        raise BenchError(f"the cell's outputs show {output[0].real * 1e6:.2f} uS of common-mode conductance, "
+                         f"no working CMFB")
+    gm_in = needed(values, [f"gm_in_{index}" for index in range(len(COMMON_MODE_OFFSETS_V))], "cell_common_mode")
+    gm_out = needed(values, [f"gm_out_{index}" for index in range(len(COMMON_MODE_OFFSETS_V))], "cell_common_mode")
+    grid = sweep_grid()
+    level = free_level(folder / "free.txt", grid)
+    loop = needed(values, [f"loop_{index}" for index in range(len(grid))], "cell_common_mode")
+    if abs(loop[len(grid) // 2] / output[0].real - 1) > 0.01:
+        raise BenchError(f"the loop conductance at rest, {loop[len(grid) // 2] * 1e6:.2f} uS, disagrees with the "
+                         f"common-mode sweep's {output[0].real * 1e6:.2f} uS")
+    g3_slope, g5_slope = odd_sensitivity(folder / "sensitivity.txt", COMMON_MODE_OFFSETS_V)
+    return {
+        "frequency_hz": frequency.tolist(),
+        "output_admittance_real_s": output.real.tolist(), "output_admittance_imag_s": output.imag.tolist(),
+        "input_admittance_real_s": admittance.real.tolist(), "input_admittance_imag_s": admittance.imag.tolist(),
+        "transconductance_real_s": forward.real.tolist(), "transconductance_imag_s": forward.imag.tolist(),
+        "gm_slope_input_s_per_v": gm_slope(COMMON_MODE_OFFSETS_V, gm_in),
+        "gm_slope_output_s_per_v": gm_slope(COMMON_MODE_OFFSETS_V, gm_out),
+        "g3_slope_input_a_per_v4": g3_slope, "g5_slope_input_a_per_v6": g5_slope,
+        "swing_input_v": grid.tolist(), "swing_output_v": grid.tolist(), "free_level_v": level.tolist(),
+        "loop_conductance_s": [float(value) for value in loop],
+    }
+
+
 def node_parameters(values, damped):
     omega = 2 * math.pi * REFERENCE_HZ
     nodes, spread = {}, 0.0
@@ -536,6 +713,11 @@ def main():
         raise BenchError(f"the bias reference gives {bias_ua:.3f} uA at the operating point, not its running current")
     _, seconds["cell_noise"] = run(folder, "cell_noise", cell_noise_deck(header, netlist, vcm))
     cell, fit_error, reverse_ratio = cell_parameters(folder)
+
+    # Measure the cell's common mode, held and free
+    values, seconds["cell_common_mode"] = run(folder, "cell_common_mode", cell_common_mode_deck(header, netlist, vcm))
+    _, seconds["free_outputs"] = run(folder, "free_outputs", free_outputs_deck(header, netlist, vcm))
+    cell["common_mode"] = common_mode_parameters(folder, values)
     _, seconds["buffer"] = run(folder, "buffer", buffer_deck(header, netlist, vcm))
     frequency, (gain,) = complex_table(folder / "buffer.txt", 1)
     buffer_gain, buffer_pole = single_pole(frequency, gain, FIT_TO_HZ)
@@ -593,6 +775,16 @@ def main():
     print(f"g3_ua_per_v3 = {cell['g3_a_per_v3'] * 1e6:.3f}")
     print(f"g5_ua_per_v5 = {cell['g5_a_per_v5'] * 1e6:.3f}")
     print(f"noise_1meg_nv = {float(cell_model.noise(1e6)) * 1e9:.2f}")
+    common_mode = cell_model.common_mode
+    print(f"cm_loop_us = {common_mode.output_admittance[0].real * 1e6:.2f}")
+    print(f"cm_forward_us = {common_mode.transconductance[0].real * 1e6:.3f}")
+    print(f"gm_slope_in_us_per_v = {common_mode.gm_slope_input * 1e6:.2f}")
+    print(f"gm_slope_out_us_per_v = {common_mode.gm_slope_output * 1e6:.3f}")
+    print(f"g3_slope_in_ua_per_v4 = {common_mode.g3_slope_input * 1e6:.2f}")
+    print(f"g5_slope_in_ua_per_v6 = {common_mode.g5_slope_input * 1e6:.1f}")
+    print(f"cm_loop_0v25_us = {float(common_mode.conductance(0.25)) * 1e6:.2f}")
+    print(f"cm_free_out_0v25_mv = {float(common_mode.level(0.0, 0.25)) * 1e3:.3f}")
+    print(f"cm_free_in_0v25_mv = {float(common_mode.level(0.25, 0.0)) * 1e3:.3f}")
     print(f"buffer_gain = {buffer_gain:.4f}")
     print(f"buffer_pole_mhz = {buffer_pole / 1e6:.2f}")
     for node in parameters.NODES:
@@ -611,6 +803,9 @@ def main():
     print(f"f3db_trimmed_mhz = {trim.f3db_hz / 1e6:.4f}")
     print(f"noise_uv = {noise.integrated(design.filter, 12, 100e3, 10e6, temp) * 1e6:.2f}")
     print(f"hd3_dbc = {distortion.dbc(distortion.hd3(design.filter, 12, 0.25, 1e6)):.2f}")
+    for node, level in distortion.node_common_mode(design.filter, 12, 0.25, 1e6).items():
+        if node != "in":
+            print(f"node_{node}_cm_2f_mv = {abs(level) * 1e3:.3f}")
     print(f"im3_dbc = {distortion.dbc(distortion.im3(design.filter, 12, 0.125, 4.5e6, 5.5e6)):.2f}")
 
     # Compare with the transistors at each checked code

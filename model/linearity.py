@@ -4,6 +4,7 @@ import argparse
 import json
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +48,12 @@ def sweep(design):
     return hd3, tone_vpp, im3
 
 
+def odd_terms_only(filter_model):
+    """The same filter with the common-mode path taken out of every cell."""
+    return replace(filter_model, cells={name: replace(cell, common_mode=None)
+                                        for name, cell in filter_model.cells.items()})
+
+
 def main():
     parser = argparse.ArgumentParser(description="model linearity against the transistor benches")
     parser.add_argument("folder", type=Path, help="the linearity run folder that make linearity fills")
@@ -56,9 +63,17 @@ def main():
     path = folder / "model" / "spec" / "model" / "tt" / "params.json"
     print(f"linearity: reading {path}", file=sys.stderr)
     design = designs.load(path)
+    if not design.filter.has_common_mode:
+        raise LinearityError(f"{path} carries no common-mode half-circuit: rerun the model bench")
     hd3, tone_vpp, im3 = sweep(design)
     model_hd3 = distortion.dbc(distortion.hd3(design.filter, CODE, BENCH_VPP / 2, TONE_HZ))
     model_im3 = distortion.dbc(distortion.im3(design.filter, CODE, BENCH_TONE_VPP / 2, *TWO_TONES_HZ))
+
+    # Repeat both with the odd terms alone, to show what the common-mode path adds
+    odd = odd_terms_only(design.filter)
+    odd_hd3 = distortion.dbc(distortion.hd3(odd, CODE, BENCH_VPP / 2, TONE_HZ))
+    odd_im3 = distortion.dbc(distortion.im3(odd, CODE, BENCH_TONE_VPP / 2, *TWO_TONES_HZ))
+    levels = distortion.node_common_mode(design.filter, CODE, BENCH_VPP / 2, TONE_HZ)
     model_noise = noise.integrated(design.filter, CODE, *NOISE_BAND_HZ, design.corner["temp_c"])
 
     transistor = folder / "transistor"
@@ -72,6 +87,10 @@ def main():
         "im3_dbc": im3,
         "g3_a_per_v3": design.filter.cells["bq1_1"].g3,
         "gm_s": design.filter.cells["bq1_1"].gm,
+        "gm_slope_input_s_per_v": design.filter.cells["bq1_1"].common_mode.gm_slope_input,
+        "gm_slope_output_s_per_v": design.filter.cells["bq1_1"].common_mode.gm_slope_output,
+        "node_common_mode_2f_mv": {name: abs(value) * 1e3 for name, value in levels.items() if name != "in"},
+        "odd_terms_only": {"hd3_dbc": odd_hd3, "im3_dbc": odd_im3},
         "model": {"hd3_dbc": model_hd3, "im3_dbc": model_im3, "noise_uv": model_noise * 1e6},
         "transistor": {"hd3_dbc": transistor_figure(transistor, "hd3", "hd3_dbc"),
                        "im3_dbc": transistor_figure(transistor, "im3", "im3_dbc"),
@@ -81,6 +100,9 @@ def main():
         print(f"hd3 at {vpp:.2f} Vpp: {value:.2f} dBc")
     for vpp, value in zip(tone_vpp, im3):
         print(f"im3 at {vpp:.3f} Vpp a tone: {value:.2f} dBc")
+    for name, value in record["node_common_mode_2f_mv"].items():
+        print(f"common mode of {name} at 2 MHz for {BENCH_VPP:g} Vpp: {value:.2f} mV")
+    print(f"odd terms alone: hd3 {odd_hd3:.2f} dBc, im3 {odd_im3:.2f} dBc")
     for name, unit in (("hd3_dbc", "dBc"), ("im3_dbc", "dBc"), ("noise_uv", "uV")):
         print(f"{name}: model {record['model'][name]:.2f} {unit}, transistors {record['transistor'][name]:.2f} {unit}")
     (folder / "linearity.json").write_text(json.dumps(record, indent=1) + "\n")

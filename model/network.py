@@ -139,6 +139,49 @@ class Filter:
             matrix[:, 0, 0] = 1
         return matrix
 
+    @property
+    def has_common_mode(self):
+        """True where every cell carries its common-mode half-circuit; a filter with only some of them can't solve it."""
+        present = [self.cells[entry[0]].common_mode is not None for entry in self.topology]
+        if any(present) and not all(present):
+            raise ModelError("only some of the cells carry a common-mode half-circuit")
+        return all(present)
+
+    def common_mode_matrix(self, s, code, loop=True):
+        """Nodal matrix of the common-mode half-circuit, per side, for each s.
+
+        Every passive on a node is taken to sit from each side to ground, so it counts twice
+        its differential value, and a damping resistor across the node not at all. The source
+        resistance holds the input's common mode. Without the loop, each cell's CMFB
+        conductance at rest is taken out of its output admittance, for a caller that adds
+        the conductance as it varies with the swing.
+        """
+        s = np.atleast_1d(np.asarray(s, dtype=complex))
+        size = len(NODES)
+        matrix = np.zeros((len(s), size, size), dtype=complex)
+        for name in NODES[1:]:
+            node = self.nodes[name]
+            matrix[:, INDEX[name], INDEX[name]] += 2 * (node.admittance(s, code) - node.damping_s)
+        for name, source, _, sink, _ in self.topology:
+            common_mode = self.cells[name].common_mode
+            a, b = INDEX[source], INDEX[sink]
+            matrix[:, b, b] += common_mode.output_admittance_at(s)
+            if not loop:
+                matrix[:, b, b] -= float(common_mode.conductance(0.0))
+            matrix[:, b, a] -= common_mode.transconductance_at(s)
+            matrix[:, a, a] += common_mode.input_admittance_at(s)
+        if self.source_ohm > 0:
+            matrix[:, 0, 0] += 1 / self.source_ohm
+        else:
+            matrix[:, 0, :] = 0
+            matrix[:, 0, 0] = 1
+        return matrix
+
+    def solve_common_mode(self, frequency, code, currents):
+        """Common-mode node voltages for common-mode currents injected per side, one column per node."""
+        s = 2j * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+        return np.linalg.solve(self.common_mode_matrix(s, code), currents[..., None])[..., 0]
+
     def solve(self, frequency, code, currents):
         """Node voltages for injected currents, one column of `currents` per node."""
         s = 2j * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))

@@ -57,6 +57,40 @@ def _rising(values, path):
     return values
 
 
+def _common_mode(data, path):
+    """The cell's common-mode half-circuit and its free outputs' level."""
+    checked = {}
+    frequency = _rising(_numbers(_section(data, "frequency_hz", path), f"{path}.frequency_hz", check=_positive),
+                        f"{path}.frequency_hz")
+    checked["frequency_hz"] = frequency
+    for key in ("output_admittance", "input_admittance", "transconductance"):
+        for part in ("real", "imag"):
+            name = f"{key}_{part}_s"
+            checked[name] = _numbers(_section(data, name, path), f"{path}.{name}", len(frequency))
+    if checked["output_admittance_real_s"][0] <= 0:
+        raise ParameterError(f"{path}.output_admittance_real_s must be positive at the lowest frequency, "
+                             f"as a working common-mode loop gives")
+    for key in ("gm_slope_input_s_per_v", "gm_slope_output_s_per_v", "g3_slope_input_a_per_v4",
+                "g5_slope_input_a_per_v6"):
+        checked[key] = _number(_section(data, key, path), f"{path}.{key}")
+    swing_input = _rising(_numbers(_section(data, "swing_input_v", path), f"{path}.swing_input_v"),
+                          f"{path}.swing_input_v")
+    swing_output = _rising(_numbers(_section(data, "swing_output_v", path), f"{path}.swing_output_v"),
+                           f"{path}.swing_output_v")
+    for name, values in (("swing_input_v", swing_input), ("swing_output_v", swing_output)):
+        if len(values) < 4 or not values[0] < 0 < values[-1]:
+            raise ParameterError(f"{path}.{name} must hold four values or more on both sides of zero")
+    rows = _section(data, "free_level_v", path)
+    if not isinstance(rows, list) or len(rows) != len(swing_input):
+        raise ParameterError(f"{path}.free_level_v must hold one row for each input swing")
+    checked["swing_input_v"], checked["swing_output_v"] = swing_input, swing_output
+    checked["free_level_v"] = [_numbers(row, f"{path}.free_level_v[{index}]", len(swing_output))
+                               for index, row in enumerate(rows)]
+    checked["loop_conductance_s"] = _numbers(_section(data, "loop_conductance_s", path), f"{path}.loop_conductance_s",
+                                             len(swing_output), _positive)
+    return checked
+
+
 def validate(data):
     """Check every key of a parameter set; return it with its numbers as floats."""
     checked = {}
@@ -92,6 +126,8 @@ def validate(data):
     density = _numbers(_section(noise, "density_v_per_rthz", "cell.noise"), "cell.noise.density_v_per_rthz",
                        len(frequency), _positive)
     entry["noise"] = {"frequency_hz": frequency, "density_v_per_rthz": density}
+    if "common_mode" in cell:
+        entry["common_mode"] = _common_mode(cell["common_mode"], "cell.common_mode")
     checked["cell"] = entry
 
     # nodes

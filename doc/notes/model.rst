@@ -95,6 +95,43 @@ linear network at the product's frequency. The fifth-order term is there
 because at the 0.25 V peak of the hd3 testbench it adds 4.5 dB to a cell's
 HD3 (-63.4 dBc from the whole DC curve, -67.9 dBc from g3 alone).
 
+Common-mode path
+^^^^^^^^^^^^^^^^
+
+The odd terms alone leave HD3 7.5 dB and IM3 4.0 dB below the transistor
+testbenches, because the CMFB of each cell turns the differential swing on its
+output node into common mode at 2f and DC, and the cells that read the node
+convert that common mode back into differential current. Each node therefore
+has a common-mode half-circuit, per side, beside its differential one::
+
+    Y_cm,node(s) = 2 (Y_node(s, code) - G_damping) + sum of the cells' Ycm_out, Ycm_in, Ycm_21
+    i_push(t)    = G(vo(t)) * L(vi(t), vo(t))                 (each cell into its output node)
+    i_cm(t)      = i_push(t) - G(vo(t)) v_cm(t) - (Ycm_out(s) - G(0)) v_cm
+
+L(vi, vo) is the common mode of a lone cell's free outputs, less its value at
+rest, at a differential input vi and output vo. It is 15.5 mV at vo = 0.25 V
+at tt and rises much faster than vo^2, because the CMFB's sense pairs steer
+beyond about 0.15 V. G(vo) is the CMFB loop's conductance at the outputs,
+186.5 uS at rest and 45 uS at vo = 0.25 V at tt, so the loop is weaker over
+most of each period than at rest. A node's passives count twice their
+differential value, because every bank unit, padding MIM and wire sits from
+each side to ground. The input's common mode is held by the source resistance.
+
+The node common modes are found over one common period of the tones. L and G
+are taken at every sample, and the node equations are solved for all harmonics
+at once, since G varies over the period. Each cell then adds::
+
+    i_mix(t) = (g1' vi + g3' vi^3 + g5' vi^5) v_cm,in(t) + g1,out' vi v_cm,out(t)
+
+to its differential current, where g1' is dGm/dVcm of the inputs and g3', g5'
+the same slopes of its odd terms. The product's harmonic of i_mix joins the odd
+terms' current at the cell's output. At the hd3 testbench's 0.5 Vpp and 1 MHz,
+the model puts 1.26, 3.21, 1.05 and 5.91 mV of common mode at 2 MHz on nodes
+c1a, c2a, c1b and c2b. A copy of the hd3 deck at tt that saved the four nodes
+(run once by hand, outside every target) gave 1.25, 3.43, 1.03 and 6.18 mV, and
+the phases relative to the square of each node's swing agree within 10
+degrees. With G held at its rest value the model put 5.7 mV on c2a.
+
 For noise, each cell's input density e_n(f) gives a current Y21 e_n at its
 output, and the source resistance adds 4kT 400 ohm. The output noise is
 referred to the input by ``|H|^2`` and integrated from 100 kHz to 10 MHz, as
@@ -120,6 +157,16 @@ Key                          Meaning                                            
 ``cell.g3_a_per_v3``         cubic term of a fifth-order fit within +-0.3 V        cell (DC sweep)
 ``cell.g5_a_per_v5``         fifth-order term of the same fit                      cell (DC sweep)
 ``cell.noise``               input-referred density, 10 kHz to 100 MHz             cell_noise
+``cell.common_mode.*``       Ycm_out, Ycm_in and Ycm_21 from 100 kHz to 100 MHz    cell_common_mode
+                             (real and imaginary lists)
+``..gm_slope_input_s_per_v`` dGm/dVcm of the inputs, Gm at 100 kHz at five common   cell_common_mode
+                             modes within +-40 mV, and ``gm_slope_output``
+                             likewise
+``..g3_slope_input_*``       slopes of g3 and of g5 (``g5_slope_input_*``)         cell_common_mode
+                             against the input common mode, from fifth-order fits  (DC sweeps)
+                             within +-0.3 V at each common mode
+``..loop_conductance_s``     G(vo) at 100 kHz at each differential output          cell_common_mode
+``..free_level_v``           L(vi, vo) on a 0.05 V grid within +-0.45 V            free_outputs
 ``nodes.*.bank_f``           bank alone at each of the 32 codes, 10 MHz            passive
 ``nodes.*.bank_loss_s``      bank conductance at each code, 10 MHz                 passive
 ``nodes.*.extra_f``, ``_s``  node in place less its bank alone                     passive
@@ -141,21 +188,27 @@ buffer take their 2.5 uA bias from bias_ref, as in the filter. With an ideal
 bias_ref, its Cout rose from 64 to 74 fF, and the model missed code 0 there by
 1.25%.
 
-=========== ==========================================================================
-Deck        What it runs
-=========== ==========================================================================
-divider     ref_divider from 1.20 V through 100 ohm, operating point
-cell        lone gm_cell with inputs and outputs at vcm, AC sweeps of Y21, Y11, Y22
-            and Y12 from 100 kHz to 100 MHz, DC sweep of the input to +-0.4 V
-cell_noise  the same cell into a noiseless 4 kohm load, ``.noise`` referred to the input
-buffer      out_buffer into 2 pF a side, AC sweep
-passive     the whole core with the cells taken out of both biquads and a probe on each
-            node, beside one bank of each node alone, at all 32 codes
-replica     bias_ref, ref_divider, the replica with its comparator, and a second replica
-            with both inputs on vcm, through five SAR steps at codes 0, 8, 16, 24 and 31
-filter      the whole filter on transistors, AC sweeps at codes 0, 12 and 31 from the
-            calibrate testbench's fixture
-=========== ==========================================================================
+================ ==========================================================================
+Deck             What it runs
+================ ==========================================================================
+divider          ref_divider from 1.20 V through 100 ohm, operating point
+cell             lone gm_cell with inputs and outputs at vcm, AC sweeps of Y21, Y11, Y22
+                 and Y12 from 100 kHz to 100 MHz, DC sweep of the input to +-0.4 V
+cell_noise       the same cell into a noiseless 4 kohm load, ``.noise`` referred to the input
+cell_common_mode the same cell with outputs held: AC sweeps of the outputs' and the inputs'
+                 common mode, Gm at input and output common-mode offsets, the loop
+                 conductance at each held output difference, DC sweeps of the input at
+                 each input common mode
+free_outputs     the same cell with a floating source across its outputs, so the CMFB alone
+                 sets their common mode, swept over input and output difference
+buffer           out_buffer into 2 pF a side, AC sweep
+passive          the whole core with the cells taken out of both biquads and a probe on each
+                 node, beside one bank of each node alone, at all 32 codes
+replica          bias_ref, ref_divider, the replica with its comparator, and a second replica
+                 with both inputs on vcm, through five SAR steps at codes 0, 8, 16, 24 and 31
+filter           the whole filter on transistors, AC sweeps at codes 0, 12 and 31 from the
+                 calibrate testbench's fixture
+================ ==========================================================================
 
 The replica steps are the SAR's (one period of reset with the trial code set,
 one period of window with the chop at its middle), but the hold after each
@@ -391,21 +444,21 @@ HD3 of the model at 1 MHz, code 12
 ====  =========
 Vpp   HD3 (dBc)
 ====  =========
-0.10  -99.01
-0.15  -91.68
-0.20  -86.30
-0.25  -81.96
-0.30  -78.25
-0.35  -74.98
-0.40  -72.01
-0.45  -69.29
-0.50  -66.77
-0.55  -64.40
-0.60  -62.17
-0.65  -60.06
-0.70  -58.06
-0.75  -56.16
-0.80  -54.34
+0.10  -94.63
+0.15  -87.24
+0.20  -81.74
+0.25  -77.23
+0.30  -73.31
+0.35  -69.77
+0.40  -66.51
+0.45  -63.49
+0.50  -60.70
+0.55  -58.13
+0.60  -55.84
+0.65  -53.84
+0.70  -52.13
+0.75  -50.69
+0.80  -49.48
 ====  =========
 
 IM3 of the model at 4.5 and 5.5 MHz, code 12
@@ -413,21 +466,21 @@ IM3 of the model at 4.5 and 5.5 MHz, code 12
 ==========  =========
 Vpp a tone  IM3 (dBc)
 ==========  =========
-0.050       -96.50
-0.075       -89.25
-0.100       -83.98
-0.125       -79.77
-0.150       -76.20
-0.175       -73.07
-0.200       -70.26
-0.225       -67.69
-0.250       -65.31
-0.275       -63.08
-0.300       -60.98
-0.325       -58.99
-0.350       -57.10
-0.375       -55.30
-0.400       -53.58
+0.050       -93.88
+0.075       -86.66
+0.100       -81.43
+0.125       -77.26
+0.150       -73.76
+0.175       -70.70
+0.200       -67.97
+0.225       -65.50
+0.250       -63.23
+0.275       -61.12
+0.300       -59.16
+0.325       -57.35
+0.350       -55.66
+0.375       -54.10
+0.400       -52.66
 ==========  =========
 
 Against the transistor benches at tt
@@ -435,27 +488,38 @@ Against the transistor benches at tt
 ========================  ==========  ===========  ======================
 Figure                    Model       Transistors  Model less transistors
 ========================  ==========  ===========  ======================
-HD3, 0.5 Vpp              -66.77 dBc  -59.29 dBc   -7.48
-IM3, 0.25 Vpp a tone      -65.31 dBc  -61.28 dBc   -4.03
-Noise, 100 kHz to 10 MHz  365.56 uV   369.40 uV    -3.84
+HD3, 0.5 Vpp              -60.70 dBc  -59.30 dBc   -1.40
+IM3, 0.25 Vpp a tone      -63.23 dBc  -61.28 dBc   -1.95
+Noise, 100 kHz to 10 MHz  365.27 uV   369.09 uV    -3.82
 ========================  ==========  ===========  ======================
 
 .. end of the linearity tables
 
 .. image:: ../figures/hd3_amplitude.png
 
-The plot is written by ``doc/plot_hd3_amplitude.py`` from the same run, one
-``make linearity`` (JOBS=2) on the committed circuit with the drawn gm_cell,
-which took 4.7 minutes of wall time and 6.5 minutes of CPU time.
+The tables and the plot (``doc/plot_hd3_amplitude.py``) come from one
+``make linearity JOBS=2`` on the committed circuit with the drawn gm_cell, which
+took 4.5 minutes of wall time and 6.2 minutes of CPU time. The model figures
+include the common-mode path. With the odd terms alone the same parameters
+give -66.79 dBc HD3 and -65.32 dBc IM3, as before.
 
-The model is 7.5 dB too optimistic on HD3 and 4.0 dB on IM3, so it can't
-stand in for the hd3 and im3 testbenches. It meets the specification's HD3
-limit of -42 dBc up to 0.8 Vpp, but with the transistors' 7.5 dB added that
-margin is not shown. The model's noise is 1% below the noise testbench's,
-because it leaves out the buffer and the bias.
+The model now lies 1.40 dB below the hd3 testbench and 1.95 dB below the im3
+testbench, both within 2 dB, so it can stand in for them at tt. The IM3 margin
+is small. The cell's own distortion rises above a few MHz (-52.8 dBc at 5 MHz
+and 0.3 V peak on a lone cell with its outputs held, against -58.6 dBc from its
+static curve), and the model leaves that out, which fits a model that is more
+optimistic at 4.5 and 5.5 MHz than at 1 MHz. Only tt has been compared.
+
+The common-mode path adds 6.1 dB to HD3 and 2.1 dB to IM3. Most of it comes
+from node 2 of each biquad, which carries the full swing and is loaded by one
+CMFB only. The weaker loop over each period (G falls to a quarter at 0.25 V)
+lowers the common mode on node c2a from 5.7 to 3.2 mV, and the slopes of g3
+and g5 against the common mode (-102 uA/V^4 and -1355 uA/V^6 at tt) add about
+as much current again as dGm/dVcm (-37.6 uS/V) alone at 0.25 V.
 
 The following checks were each run once on copies of the hd3 deck and the
-cell deck at tt, outside every target:
+cell deck at tt, outside every target, while the model had the odd terms
+alone:
 
 ======================================================= =======================================
 Check                                                   Result
@@ -468,14 +532,9 @@ Lone cell at 1 MHz, 0.25 V peak, outputs held           -64.1 dBc, static curve 
 Lone cell at 5 MHz, 0.3 V peak, outputs held            -52.8 dBc, static curve -58.6
 ======================================================= =======================================
 
-The banks, the buffer and the output side of the cell are therefore not the
-cause. The input cells gm1 and gm4 of each biquad carry the full signal, and
-their third-order currents partly cancel in node 1 (they arrive about 150
-degrees apart in the model). Any difference between the two in place, which
-the lone cell can't show, would undo that cancellation. The cell's own
-distortion also rises above a few MHz, as the 5 MHz check shows, and the model
-leaves that out. Neither has been traced further, and the HD3 and IM3 of the
-model stay a recorded miss.
+With the common-mode path, the third harmonic at the four nodes of the node
+copy of the hd3 deck lies 0.6 to 1.4 dB above the model's, against 5.7 to 7.4 dB
+before.
 
 Limits of the model
 -------------------
@@ -487,6 +546,10 @@ Limits of the model
   of single units (the steps) is left out.
 * The spreads are measured at tt and used at every corner.
 * Ten samples give each sigma to about 25%.
-* Only the cells' static odd terms of their input make distortion. Output
-  conductance, the junctions of the bank switches and the buffer are linear in
-  the model, and the cell's distortion does not rise with frequency.
+* Only the cells' static odd terms and the common-mode path make distortion.
+  Output conductance, the junctions of the bank switches and the buffer are
+  linear in the model, and the cell's distortion does not rise with frequency.
+* The CMFB's pushed current follows the swing at once, and only its
+  conductance varies with the swing. The rest of its common-mode admittance is
+  the small-signal one at rest. The loop conductance is taken against the
+  output difference alone, because the input difference moves it by under 0.1%.
