@@ -30,7 +30,7 @@ layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell)_me
 
 # Magic leaves out the p-well to deep n-well junctions of the gm_cell's followers and shifters. Its
 # drawing writes them as the kit's diodes for the gm_cell testbench, and its merged netlist gets them
-# as capacitors at tt.
+# as capacitors that follow the corner's junction capacitance and temperature.
 build/layout/gm_cell_merged.spice: build/layout/gm_cell.gds layout/merge_fingers.py layout/add_wells.py
 	signoff extract signoff/gm_cell.toml gm_cell
 	$(PYTHON) layout/merge_fingers.py build/extracted/gm_cell.spice build/layout/gm_cell_fingers.spice

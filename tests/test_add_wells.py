@@ -39,6 +39,7 @@ def test_junctions_go_before_the_end_of_the_cell(tmp_path):
     lines = add_wells.insert(NETLIST.splitlines(), add_wells.junctions(wells), 1.3)
     end = lines.index(".ends gm_cell")
     assert lines[end - 2].startswith("Cwell_xp xp vdd 1.69")
+    assert "scale={sw_pw_dnw_cj/" in lines[end - 2]
     assert lines[end - 1].startswith("Cwell_sp sp vdd ")
 
 
@@ -63,3 +64,9 @@ def test_a_netlist_without_the_cell_or_with_junctions_fails(tmp_path):
     once = add_wells.insert(NETLIST.splitlines(), found, 1.3)
     with pytest.raises(ValueError):
         add_wells.insert(once, found, 1.3)
+
+
+def test_temperature_coefficient_lies_between_the_kits_two():
+    tempco = add_wells.tempco(38.621, 24.86, 1.3)
+    assert add_wells.EDGE_TEMPCO < tempco < add_wells.AREA_TEMPCO
+    assert add_wells.tempco(1e6, 1.0, 1.3) == pytest.approx(add_wells.AREA_TEMPCO, rel=1e-4)

@@ -62,9 +62,9 @@ sources each give 29% of it, the output copies 16%, the degeneration about
 
 In place the cell takes its bias from bias_ref, which gives 2.545, 2.439,
 2.119 and 3.086 uA at tt, ss_cold, ss_hot and ff_cold. The model testbench
-measures the lone extracted cell at that bias, with the wells' junctions at
-their tt capacitance, and its excess phase at 10 MHz is then +0.009, -0.118,
-+0.363 and -0.101 degree. The cell_phase deck with its source set to those
+measures the lone extracted cell at that bias, with the wells' junctions as
+capacitors that follow the corner, and its excess phase at 10 MHz is then
++0.009, -0.160, +0.269 and -0.040 degree. The cell_phase deck with its source set to those
 currents and the junctions as the kit's diodes, run by hand, gives +0.019,
 -0.146, +0.293 and -0.035 degree. The cell's lag at ss_hot is therefore well
 above the plan's 0.2 degree once the reference's own current is counted, while
@@ -235,8 +235,11 @@ Well junctions
   flat area capacitance to the deep n-well (about 7 fF a side). The drawing now
   writes each well's area and perimeter, and the junctions enter the simulated
   netlists as the kit's p-well to deep n-well diode (gm_cell configuration) or
-  as its capacitance at tt and 1.3 V reverse (merged netlist of the filter's
-  testbenches): 26.9 fF on xp and xn, 11.8 fF on sp and 12.8 fF on sn. With
+  as a capacitor (merged netlist of the filter's testbenches). The capacitor
+  takes the diode's value at tt and 1.3 V reverse (26.9 fF on xp and xn,
+  11.8 fF on sp and 12.8 fF on sn), scaled by the corner's junction
+  capacitance parameter (sw_pw_dnw_cj, 21% up at ss and down at ff) and by the
+  kit's temperature coefficients. Its reverse bias stays at the tt value. With
   them the 2.4 um lead capacitors led by 0.04 to 0.46 degree (cell_phase
   bench, -0.455 degree at ss_cold), and they were cut to 1.8 um a side, which
   gives the figures of the table above.
