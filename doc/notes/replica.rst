@@ -200,3 +200,28 @@ were moved together by one unit of the divider (10 mV) with
 1.40 with vcmr at 0.91 V and 1.32 with vcmr at 0.89 V (ss_cold 0.56 and
 0.64), so the low side of the ramp is not what bends it, and the divider was
 returned to 0.90 V. The cause of the bend has not been traced.
+
+Turn-on at ss_hot
+^^^^^^^^^^^^^^^^^
+
+The product cell's replica_slope run at ss_hot was taken apart by hand, with
+the deck's vcmr tap replaced by an ideal source and the output sampled every
+0.5 ns after the window opens. Two effects make up its 7.4%:
+
+* The output does not move for the first 1.5 ns after ``int`` crosses half
+  the supply (1 ns at tt), because the gates of the replica switches open
+  later at 1.62 V and 85 C. The first segment therefore carries about 0.9 ns
+  of dead time. The bench does not show whether the closing edge has the same
+  delay.
+* The slope then peaks near 9.5 V/us about 6 ns into the window and falls to
+  8.5 V/us by 19 ns and 8.44 V/us at 0.6 V, while the bank common mode, which
+  starts 18 mV above vcmr, keeps rising. The inputs settle within 3 ns, so the
+  fall comes from the output side.
+
+With vcmr at 0.86, 0.90, 0.94 and 0.98 V, ``upper_slope_err_pct`` at ss_hot
+was 0.64, 1.01, 1.45 and 2.01%, so at this cell's output levels the top of the
+ramp (p near 1.17 V at 1.62 V supply) is what compresses, while the first
+segment stays 7.4% slow at every vcmr. Cutting the swing or lowering vcmr would
+therefore help the upper segments but not the turn-on, which needs the switch
+timing to change.
+
