@@ -241,7 +241,7 @@ The whole specification was reviewed after it landed: CI on a clean clone, the d
      - serious
      - Taken up with the model's common-mode path and statistics tests, which follow this change. The model now follows the damping resistors and the biquad order, and prints its own trim code.
      - ``make linearity``; pytest; model_f3db
-     - Done. The model follows resistor-damped biquads and measures the replica's own bank. The yield statistics have known-answer tests, and six planted faults of the yield script each fail them (model note). The model bench prints each biquad's w0 and Q, the sensitivity of the -3 dB frequency to every cell, node and resistor, the cell's noise factor (20.6 at tt) and a kT/C budget (5.9 allowed at tt). Each node now has a common-mode half-circuit, fed by the CMFB's response to the swing of a lone cell with free outputs and read back through each cell's dGm/dVcm, and ``make linearity`` puts the model within 1.40 dB (HD3) and 1.95 dB (IM3) of the hd3 and im3 benches at tt (model note).
+     - Done. The model follows resistor-damped biquads and measures the replica's own bank. The yield statistics have known-answer tests, and six planted faults of the yield script each fail them (model note). The model bench prints each biquad's w0 and Q, the sensitivity of the -3 dB frequency to every cell, node and resistor, the cell's noise factor (20.6 at tt) and a kT/C budget (5.9 allowed at tt). Each node now has a common-mode half-circuit, fed by the CMFB's response to the swing of a lone cell with free outputs and read back through each cell's dGm/dVcm, and ``make linearity`` puts the model within 1.40 dB (HD3) and 1.94 dB (IM3) of the hd3 and im3 benches at tt (model note).
    * - D5
      - The tracks were packed by an algorithm (outn 76.7 fF against 31.3 fF on outp), the positive-feedback copies sat far from their arrays, there were no guard rings and one supply via per row group.
      - moderate

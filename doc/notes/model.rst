@@ -604,8 +604,8 @@ Vpp   HD3 (dBc)
 0.60  -55.84
 0.65  -53.84
 0.70  -52.13
-0.75  -50.69
-0.80  -49.48
+0.75  -50.70
+0.80  -49.49
 ====  =========
 
 IM3 of the model at 4.5 and 5.5 MHz, code 12
@@ -613,21 +613,21 @@ IM3 of the model at 4.5 and 5.5 MHz, code 12
 ==========  =========
 Vpp a tone  IM3 (dBc)
 ==========  =========
-0.050       -93.88
-0.075       -86.66
-0.100       -81.43
-0.125       -77.26
-0.150       -73.76
-0.175       -70.70
-0.200       -67.97
-0.225       -65.50
-0.250       -63.23
-0.275       -61.12
-0.300       -59.16
-0.325       -57.35
-0.350       -55.66
-0.375       -54.10
-0.400       -52.66
+0.050       -93.89
+0.075       -86.67
+0.100       -81.44
+0.125       -77.27
+0.150       -73.77
+0.175       -70.72
+0.200       -67.99
+0.225       -65.51
+0.250       -63.24
+0.275       -61.14
+0.300       -59.18
+0.325       -57.36
+0.350       -55.68
+0.375       -54.12
+0.400       -52.68
 ==========  =========
 
 Against the transistor benches at tt
@@ -636,8 +636,8 @@ Against the transistor benches at tt
 Figure                    Model       Transistors  Model less transistors
 ========================  ==========  ===========  ======================
 HD3, 0.5 Vpp              -60.70 dBc  -59.30 dBc   -1.40
-IM3, 0.25 Vpp a tone      -63.23 dBc  -61.28 dBc   -1.95
-Noise, 100 kHz to 10 MHz  365.27 uV   369.09 uV    -3.82
+IM3, 0.25 Vpp a tone      -63.24 dBc  -61.30 dBc   -1.94
+Noise, 100 kHz to 10 MHz  365.34 uV   369.18 uV    -3.84
 ========================  ==========  ===========  ======================
 
 .. end of the linearity tables
@@ -645,12 +645,11 @@ Noise, 100 kHz to 10 MHz  365.27 uV   369.09 uV    -3.82
 .. image:: ../figures/hd3_amplitude.png
 
 The tables and the plot (``doc/plot_hd3_amplitude.py``) come from one
-``make linearity JOBS=2`` on the committed circuit with the drawn gm_cell, which
-took 4.5 minutes of wall time and 6.2 minutes of CPU time. The model figures
-include the common-mode path. With the odd terms alone the same parameters
-give -66.79 dBc HD3 and -65.32 dBc IM3, as before.
+``make linearity JOBS=3`` on the committed circuit with the drawn gm_cell and
+comparator. The model figures include the common-mode path. With the odd terms
+alone the same parameters give -66.79 dBc HD3 and -65.33 dBc IM3, as before.
 
-The model now lies 1.40 dB below the hd3 testbench and 1.95 dB below the im3
+The model now lies 1.40 dB below the hd3 testbench and 1.94 dB below the im3
 testbench, both within 2 dB, so it can stand in for them at tt. The IM3 margin
 is small. The cell's own distortion rises above a few MHz (-52.8 dBc at 5 MHz
 and 0.3 V peak on a lone cell with its outputs held, against -58.6 dBc from its
