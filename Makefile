@@ -40,7 +40,7 @@ build/layout/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
-build/layout/%.gds: layout/%.tcl spice/%.spice
+build/layout/%.gds: layout/%.tcl layout/devices.tcl spice/%.spice
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }

@@ -2,7 +2,7 @@ Comparator layout
 =================
 
 The comparator is drawn by ``layout/comparator.tcl``, a Magic script built like
-the gm_cell's. It places the kit's device generators and draws every wire
+the gm_cell's on the same device procedures (``layout/devices.tcl``). It places the kit's device generators and draws every wire
 itself, and ``make layout`` runs it, extracts the cell with ``signoff extract``
 (capacitance only) and merges the fingers with ``layout/merge_fingers.py``.
 ``signoff/santrimfilter.toml`` names the GDS and the merged netlist, so the

@@ -3,7 +3,9 @@ gm_cell layout
 
 The gm_cell with its CMFB is drawn by ``layout/gm_cell.tcl``, a Magic script that
 places the kit's device generators (the procedures behind Magic's device menu)
-and draws every wire itself. ``make layout`` runs it and writes
+and draws every wire itself. The grid, the wire and via procedures and the
+transistor units are in ``layout/devices.tcl``, which the comparator's script
+sources as well. ``make layout`` runs it and writes
 ``build/layout/gm_cell.gds``, which ``signoff/santrimfilter.toml`` names as the
 cell's layout, so every filter bench simulates the extracted cell.
 

@@ -72,7 +72,7 @@ Each fault is a patch under `tests/faults/` that is applied to a copy of the pro
 
 | Fault | Where | Caught by |
 |---|---|---|
-| `layout_missing_source_via.patch` | Magic script of the gm_cell | lvs (gm_cell configuration) |
+| `layout_missing_source_via.patch` | device drawing shared by the Magic scripts (`layout/devices.tcl`), source vias left out | lvs (gm_cell configuration) |
 | `layout_open_mim_top_plate.patch` | Magic script of the comparator, the sampling capacitors' top plates left open | lvs (comparator configuration) |
 | `lead_cap_digits_swapped.patch` | gm_cell schematic, lead capacitors 8.1 um instead of 1.8 um a side | cell_excess_phase (gm_cell configuration) |
 | `bank_units_from_one.patch` | bank generator, one unit fewer in every bit, which the model's bank steps follow | bank_step_min |
@@ -103,7 +103,7 @@ make noise_breakdown  # the noise of the filter at tt by cell position and devic
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file. Leaf blocks are listed as cells in `signoff/santrimfilter.toml`, and the parents (biquad, filter, replica, santrimfilter) are included by the benches. Files that a script writes name their generator on their first line. |
-| layout/ | `gm_cell.tcl` and `comparator.tcl`, the Magic scripts that draw the gm_cell and the comparator, `merge_fingers.py`, which merges the fingers of their extracted netlists for the benches, and `add_wells.py`, which adds the follower wells' junctions to that netlist. |
+| layout/ | `gm_cell.tcl` and `comparator.tcl`, the Magic scripts that draw the gm_cell and the comparator, `devices.tcl`, the grid, wires and device units that both source, `merge_fingers.py`, which merges the fingers of their extracted netlists for the benches, and `add_wells.py`, which adds the follower wells' junctions to that netlist. |
 | rtl/ | `sar_cal.sv`, the calibration SAR, and `sar_cal_cosim.sv`, its wrapper with one input and one output vector for d_cosim. |
 | flow/ | `sar_flow.py`, which runs the SAR through OpenROAD-flow-scripts on sky130hd and reads its figures, with the flow's configuration, the SDC and the timing and antenna scripts. |
 | benches/ | ngspice decks, one per bench, and the Python measurement code (`measure.py`, `harmonics.py`, `calibrate.py`, `cell_gm.py`, `model.py`). |
