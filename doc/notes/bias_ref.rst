@@ -74,3 +74,19 @@ Ringing at ff_cold
    settling at ff_cold, so the startup testbench found no settling. A zero of
    40 kohm in series with the 1 pF compensation capacitor cancels that pole,
    and the output now settles without overshoot.
+
+A larger PTAT share
+   The cells' follower loop lags more at ss_hot, where this reference gives
+   0.83 of its typical current, and the in-place excess phase of the gm_cell
+   misses its 0.2 degree there (gm_cell note). With the PTAT share raised to
+   about 70% of the sum (xnp W = 24 um, xnq W = 1.5 um), the reference gave
+   2.544, 2.012, 2.356 and 2.871 uA at tt, ss_cold, ss_hot and ff_cold, and the
+   model bench put the in-place excess phase within 0.108 degree at every
+   corner. The whole signoff run of that circuit met every row at the four
+   corners except noise and f3db_trimmed_mismatch: HD3 at ss_cold fell from
+   -54.0 to -50.8 dBc, and each of the five mismatch samples trimmed one code
+   lower than before, so sample 4 reached 10.527 MHz (9.870 to 10.527 MHz
+   against 9.805 to 10.314 MHz). A 60% share (xnp W = 20 um, xnq W = 2 um) gave
+   0.156 degree and the same five trimmed frequencies to within 0.1 kHz. The
+   share was left at 18%, and the cause of the common shift of the samples is
+   not traced.

@@ -442,15 +442,15 @@ Mismatch spreads
 ==========================================================  ======================  ======================
 Term                                                        Sigma                   Source at tt
 ==========================================================  ======================  ======================
-Cell Gm in place (eight filter cells and the replica cell)  1.104 %                 cell_gm, 10 samples
-Replica bank (two C1a banks)                                0.004 %                 model, 10 samples
+Cell Gm in place (eight filter cells and the replica cell)  1.248 %                 cell_gm, 10 samples
+Replica bank (two C1a banks)                                0.003 %                 model, 10 samples
 Node c1a at code 12                                         0.008 %                 model, 10 samples
-Node c2a at code 12                                         0.004 %                 model, 10 samples
-Node c1b at code 12                                         0.006 %                 model, 10 samples
+Node c2a at code 12                                         0.003 %                 model, 10 samples
+Node c1b at code 12                                         0.005 %                 model, 10 samples
 Node c2b at code 12                                         0.006 %                 model, 10 samples
 Divider ratio                                               0.3828 %                model, 10 samples
-Comparator offset                                           1.282 mV (mean -0.291)  comparator, 30 samples
-Replica offset after chopping                               0.142 mV                model, 10 samples
+Comparator offset                                           1.877 mV (mean +0.517)  comparator, 30 samples
+Replica offset after chopping                               0.103 mV                model, 10 samples
 ==========================================================  ======================  ======================
 
 Trimmed -3 dB frequency
@@ -462,13 +462,13 @@ Trimmed -3 dB frequency
 Figure                      tt      ss_cold  ss_hot  ff_cold
 ==========================  ======  =======  ======  =======
 Nominal code                12      4        2       27
-Nominal -3 dB (MHz)         10.062  9.825    10.209  9.967
-Mean (MHz)                  10.057  9.923    10.215  9.973
-Sigma (%)                   2.99    2.91     3.08    2.89
-Lowest (MHz)                9.016   8.858    9.165   8.972
-Highest (MHz)               10.962  10.784   11.194  10.954
-Within 9.5 to 10.5 MHz (%)  89.6    90.6     80.7    92.1
-Dies on code 0              0       0        0       0
+Nominal -3 dB (MHz)         10.041  9.804    10.165  9.962
+Mean (MHz)                  10.091  9.952    10.210  10.020
+Sigma (%)                   3.34    3.24     3.54    3.29
+Lowest (MHz)                8.908   8.719    8.998   8.843
+Highest (MHz)               11.264  11.108   11.276  11.030
+Within 9.5 to 10.5 MHz (%)  85.8    87.9     76.4    87.2
+Dies on code 0              0       0        1       0
 Dies on code 31             0       0        0       0
 ==========================  ======  =======  ======  =======
 
@@ -480,13 +480,13 @@ Each entry is the mean and the sigma of the term in percent of the -3 dB frequen
 ==================================================  ============  ============  ============  ============
 Term                                                tt            ss_cold       ss_hot        ff_cold
 ==================================================  ============  ============  ============  ============
-Systematic (nominal die, unquantised)               +0.54         -0.74         +2.14         -0.30
-Filter cells (Gm and node capacitance)              +0.02 / 2.56  +0.02 / 2.50  +0.02 / 2.59  +0.02 / 2.57
-Replica cell (Gm, banks and offset after chopping)  +0.07 / 1.12  +0.07 / 1.08  +0.08 / 1.15  +0.07 / 1.12
-Divider ratio                                       -0.02 / 0.38  -0.02 / 0.37  -0.02 / 0.39  -0.02 / 0.38
-Comparator offset                                   -0.04 / 0.24  -0.04 / 0.23  -0.04 / 0.25  -0.04 / 0.24
-Quantisation (nearest code)                         +0.01 / 0.68  -0.05 / 0.86  -0.02 / 0.91  +0.01 / 0.49
-Total, from 10 MHz                                  +0.57 / 2.99  -0.77 / 2.91  +2.15 / 3.08  -0.27 / 2.89
+Systematic (nominal die, unquantised)               +0.70         -0.68         +1.89         +0.02
+Filter cells (Gm and node capacitance)              +0.02 / 2.90  +0.02 / 2.83  +0.02 / 2.93  +0.02 / 2.90
+Replica cell (Gm, banks and offset after chopping)  +0.09 / 1.28  +0.08 / 1.23  +0.09 / 1.31  +0.09 / 1.28
+Divider ratio                                       -0.02 / 0.39  -0.02 / 0.37  -0.03 / 0.40  -0.02 / 0.39
+Comparator offset                                   +0.12 / 0.35  +0.11 / 0.34  +0.12 / 0.36  +0.12 / 0.35
+Quantisation (nearest code)                         +0.01 / 0.68  +0.01 / 0.87  -0.01 / 0.94  -0.02 / 0.50
+Total, from 10 MHz                                  +0.91 / 3.34  -0.48 / 3.24  +2.10 / 3.54  +0.20 / 3.29
 ==================================================  ============  ============  ============  ============
 
 .. end of the yield tables
