@@ -84,9 +84,9 @@ A larger PTAT share
    model bench put the in-place excess phase within 0.108 degree at every
    corner. The whole signoff run of that circuit met every row at the four
    corners except noise and f3db_trimmed_mismatch: HD3 at ss_cold fell from
-   -54.0 to -50.8 dBc, and each of the five mismatch samples trimmed one code
-   lower than before, so sample 4 reached 10.527 MHz (9.870 to 10.527 MHz
-   against 9.805 to 10.314 MHz). A 60% share (xnp W = 20 um, xnq W = 2 um) gave
-   0.156 degree and the same five trimmed frequencies to within 0.1 kHz. The
-   share was left at 18%, and the cause of the common shift of the samples is
-   not traced.
+   -54.0 to -50.8 dBc, and the five mismatch samples trimmed to 9.870 to
+   10.527 MHz, against 9.863 to 10.505 MHz with the present share and the same
+   drawn comparator. A 60% share (xnp W = 20 um, xnq W = 2 um) gave 0.156
+   degree and the same five trimmed frequencies. The share was left at 18%,
+   because the larger share costs 3 dB of HD3 at ss_cold and does not change
+   the trim under mismatch.
