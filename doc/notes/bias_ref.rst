@@ -88,5 +88,5 @@ A larger PTAT share
    10.527 MHz, against 9.863 to 10.505 MHz with the present share and the same
    drawn comparator. A 60% share (xnp W = 20 um, xnq W = 2 um) gave 0.156
    degree and the same five trimmed frequencies. The share was left at 18%,
-   because the larger share costs 3 dB of HD3 at ss_cold and does not change
-   the trim under mismatch.
+   because the larger share costs 3 dB of HD3 at ss_cold and does not move
+   the trim under mismatch by more than 0.2%.
