@@ -444,7 +444,7 @@ Term                                                        Sigma               
 ==========================================================  ======================  ======================
 Cell Gm in place (eight filter cells and the replica cell)  1.248 %                 cell_gm, 10 samples
 Replica bank (two C1a banks)                                0.003 %                 model, 10 samples
-Node c1a at code 12                                         0.008 %                 model, 10 samples
+Node c1a at code 12                                         0.007 %                 model, 10 samples
 Node c2a at code 12                                         0.003 %                 model, 10 samples
 Node c1b at code 12                                         0.005 %                 model, 10 samples
 Node c2b at code 12                                         0.006 %                 model, 10 samples
@@ -462,12 +462,12 @@ Trimmed -3 dB frequency
 Figure                      tt      ss_cold  ss_hot  ff_cold
 ==========================  ======  =======  ======  =======
 Nominal code                12      4        2       27
-Nominal -3 dB (MHz)         10.041  9.804    10.165  9.962
-Mean (MHz)                  10.091  9.952    10.210  10.020
-Sigma (%)                   3.34    3.24     3.54    3.29
-Lowest (MHz)                8.908   8.719    8.998   8.843
-Highest (MHz)               11.264  11.108   11.276  11.030
-Within 9.5 to 10.5 MHz (%)  85.8    87.9     76.4    87.2
+Nominal -3 dB (MHz)         9.958   9.724    10.078  9.882
+Mean (MHz)                  10.008  9.871    10.122  9.940
+Sigma (%)                   3.32    3.22     3.51    3.26
+Lowest (MHz)                8.835   8.648    8.922   8.772
+Highest (MHz)               11.171  11.018   11.178  10.941
+Within 9.5 to 10.5 MHz (%)  87.6    85.3     81.6    87.6
 Dies on code 0              0       0        1       0
 Dies on code 31             0       0        0       0
 ==========================  ======  =======  ======  =======
@@ -480,13 +480,13 @@ Each entry is the mean and the sigma of the term in percent of the -3 dB frequen
 ==================================================  ============  ============  ============  ============
 Term                                                tt            ss_cold       ss_hot        ff_cold
 ==================================================  ============  ============  ============  ============
-Systematic (nominal die, unquantised)               +0.70         -0.68         +1.89         +0.02
-Filter cells (Gm and node capacitance)              +0.02 / 2.90  +0.02 / 2.83  +0.02 / 2.93  +0.02 / 2.90
+Systematic (nominal die, unquantised)               -0.13         -1.49         +1.02         -0.79
+Filter cells (Gm and node capacitance)              +0.02 / 2.90  +0.02 / 2.83  +0.02 / 2.92  +0.02 / 2.90
 Replica cell (Gm, banks and offset after chopping)  +0.09 / 1.28  +0.08 / 1.23  +0.09 / 1.31  +0.09 / 1.28
 Divider ratio                                       -0.02 / 0.39  -0.02 / 0.37  -0.03 / 0.40  -0.02 / 0.39
 Comparator offset                                   +0.12 / 0.35  +0.11 / 0.34  +0.12 / 0.36  +0.12 / 0.35
-Quantisation (nearest code)                         +0.01 / 0.68  +0.01 / 0.87  -0.01 / 0.94  -0.02 / 0.50
-Total, from 10 MHz                                  +0.91 / 3.34  -0.48 / 3.24  +2.10 / 3.54  +0.20 / 3.29
+Quantisation (nearest code)                         +0.01 / 0.68  +0.01 / 0.87  -0.01 / 0.94  -0.02 / 0.49
+Total, from 10 MHz                                  +0.08 / 3.32  -1.29 / 3.22  +1.22 / 3.51  -0.60 / 3.26
 ==================================================  ============  ============  ============  ============
 
 .. end of the yield tables
