@@ -11,10 +11,10 @@ Node capacitance
 =========== ============ ============= ===========
 Node        Bank cfix    Bank cunit    Padding
 =========== ============ ============= ===========
-C1a         2.641 pF     100.7 fF      0.315 pF
-C2a         8.512 pF     324.9 fF      0.988 pF
-C1b         3.422 pF     130.7 fF      0.406 pF
-C2b         3.019 pF     115.3 fF      0.361 pF
+C1a         2.662 pF     101.5 fF      0.318 pF
+C2a         8.580 pF     327.5 fF      0.996 pF
+C1b         3.449 pF     131.7 fF      0.409 pF
+C2b         3.043 pF     116.2 fF      0.364 pF
 =========== ============ ============= ===========
 
 The padding is the systematic shift designed out. On the bare banks a typical die trimmed to code 13 and 11.08 MHz, because the replica integrates about 3% less than Gm T/C (the input taps dip at the window start and at the chop swap, and the cell outputs dump their charge at the swap) and because the cells' Gm rises by a few percent above 10 MHz. Padding of 10.8% at code 13 gave 9.93 MHz at tt, but then ss_cold trimmed to 9.36 MHz and ff_cold to 9.96 MHz. The padding was cut to 7.8%, which centres the corners: 10.25 MHz at tt (code 13), 9.70 at ss_cold (code 6), 10.20 at ss_hot (code 4) and 10.19 at ff_cold (code 27), from the whole signoff run on the schematic.
@@ -22,6 +22,8 @@ The padding is the systematic shift designed out. On the bare banks a typical di
 With the output copies out of triode (see the gm_cell note) the cells' Gm rose by about 2% at tt and 6% at ff_cold, and every bank and padding capacitor of the filter and the replica (two C1a banks) was scaled by 1.071, which keeps the proportions of the trim. The table gives the scaled values. A first attempt instead cut only the padding to raise the trimmed frequency. That changed the ratio of fixed to switched capacitance of the filter nodes against the replica's bank, so the filter's frequency no longer followed the replica from code to code, and ss_hot, which trims near code 2, came out 10% fast. With the padding scaled with the banks, the drawn cell and the whole circuit trim to 10.03 MHz at tt (code 12), 9.78 at ss_cold (code 4), 10.16 at ss_hot (code 2) and 9.94 at ff_cold (code 27) (the whole signoff run in CI, on the drawn cell).
 
 The search now rounds to the nearest code, and the comparator's offset storage settles at every corner (comparator note), so the trim no longer ends below the crossing and the corners' systematic errors show. The model bench at the four corners, with its filter corrected by its own error against the transistors at codes 0, 12 and 31, put the filter at its replica's crossing at -0.92% (tt), -2.40% (ss_cold), +0.39% (ss_hot) and -1.52% (ff_cold). Every bank and padding capacitor of the filter, but not the replica's banks, was scaled by 0.990 to move the midpoint of those errors onto 10 MHz. The calibrate bench then trimmed the four corners to 10.137 (tt, code 12), 9.882 (ss_cold, code 4), 10.268 (ss_hot, code 2) and 10.046 MHz (ff_cold, code 27), and the five mismatch samples to 9.813 to 10.480 MHz. Those include each die's own quantisation, and their midpoint lay 0.75% high, so the scale was raised to 0.9974, which moves every trimmed frequency down by 0.75% without changing a code, since the replica is not scaled. The calibrate bench then gives 10.058 (tt, code 12), 9.807 (ss_cold, code 4), 10.185 (ss_hot, code 2) and 9.969 MHz (ff_cold, code 27), and 9.738 to 10.397 MHz over the five samples (``signoff sim`` of each corner and of the samples, drawn cell). The table gives the scaled values, so a filter node's bank is no longer an exact copy of the replica's, and the model bench measures the replica's own bank. The crossings lie at codes 2.3 (ss_hot) to 27.3 (ff_cold), with the typical die at 12.4, which leaves a little over two codes at the bottom and three and a half at the top.
+
+The gm_cell's well junctions (gm_cell note) and the drawn comparator (comparator layout note) then moved the trim again. The calibrate bench gave 10.038 (tt, code 12), 9.786 (ss_cold, code 4), 10.143 (ss_hot, code 2) and 9.966 MHz (ff_cold, code 27), and the drawn comparator's netlist gives the kit's mismatch draws in another order, so the five samples of the row became other dies, one of which trimmed to 10.505 MHz. ``make yield`` on that circuit put the mean trimmed frequency of 1000 model dies at 10.091 (tt), 9.952 (ss_cold), 10.210 (ss_hot) and 10.020 MHz (ff_cold), because a die's error is not symmetric about the nominal die's. Every bank and padding capacitor of the filter was scaled by a further 1.008 (1.0054 in all), which moves the midpoint of those means onto 10 MHz. The calibrate bench now gives 9.955 (tt, code 12), 9.706 (ss_cold, code 4), 10.056 (ss_hot, code 2) and 9.885 MHz (ff_cold, code 27), and 9.782 to 10.418 MHz over the five samples at tt, and ``make yield`` puts the means at 10.008, 9.871, 10.122 and 9.940 MHz. The table gives the scaled values.
 
 Resistor damping trial
 ----------------------
