@@ -423,10 +423,10 @@ def test_bank_sizes_follow_the_filter_netlist():
     text = (ROOT / "spice" / "filter.spice").read_text()
     sizes = bench.bank_sizes(text)
     assert set(sizes) == set(parameters.NODES)
-    assert sizes["c1a"][0] == pytest.approx(2.641e-12, rel=1e-9, abs=0)
-    assert sizes["c2b"][1] == pytest.approx(115.3e-15, rel=1e-9, abs=0)
+    assert sizes["c1a"][0] == pytest.approx(2.662e-12, rel=1e-9, abs=0)
+    assert sizes["c2b"][1] == pytest.approx(116.2e-15, rel=1e-9, abs=0)
     with pytest.raises(bench.BenchError):
-        bench.bank_sizes(text.replace("c2unit=115.3f", ""))
+        bench.bank_sizes(text.replace("c2unit=116.2f", ""))
     with pytest.raises(bench.BenchError):
         bench.bank_sizes("* no biquads\n")
 

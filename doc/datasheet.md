@@ -25,8 +25,8 @@ Every figure below names where it comes from:
 
 | Source | Meaning |
 |---|---|
-| extracted | The gm_cell as drawn by `layout/gm_cell.tcl`, extracted by Magic with capacitance only and its fingers merged, in the whole circuit. Every other block is on its schematic, with junction areas and estimated wire loads. Every filter testbench runs this way. |
-| schematic | A block testbench that holds no gm_cell (bank, comparator, reference). |
+| extracted | The gm_cell and the comparator as drawn by `layout/gm_cell.tcl` and `layout/comparator.tcl`, extracted by Magic with capacitance only and their fingers merged, in the whole circuit, with the gm_cell's well junctions added from the drawn wells. Every other block is on its schematic, with junction areas and estimated wire loads. Every filter testbench and the comparator testbench run this way. |
+| schematic | A block testbench that holds no drawn block (bank, reference). |
 | model | The Python model of `model/`, with its parameters from block testbenches at the same corner. |
 | logic | The SAR in Icarus or in the OpenROAD flow. |
 
@@ -135,43 +135,43 @@ Under mismatch the trim is not yet good enough. The replica sees its own cell an
 
 ## Trim yield
 
-`make yield` trims 1000 model dies at each corner with the mismatch spreads measured at tt, and splits each die's error from 10 MHz into the terms below. The figures come from the model, from one `make yield` run (JOBS=2) on 2026-12-24 on the committed circuit with the drawn gm_cell, and equal those of its previous run. Each entry is the mean and the sigma of the term, in percent of the -3 dB frequency. The systematic error is that of the nominal die before quantisation.
+`make yield` trims 1000 model dies at each corner with the mismatch spreads measured at tt, and splits each die's error from 10 MHz into the terms below. The figures come from the model, from one `make yield` run (JOBS=4) on 2026-12-25 on the committed circuit with the drawn gm_cell and comparator and the re-centred padding. Each entry is the mean and the sigma of the term, in percent of the -3 dB frequency. The systematic error is that of the nominal die before quantisation.
 
 | Term | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Filter cells (Gm and node capacitance) | +0.02 / 2.56 | +0.02 / 2.50 | +0.02 / 2.59 | +0.02 / 2.57 |
-| Replica cell (Gm, banks and offset after chopping) | +0.07 / 1.12 | +0.07 / 1.08 | +0.08 / 1.15 | +0.07 / 1.12 |
-| Divider ratio | -0.02 / 0.38 | -0.02 / 0.37 | -0.02 / 0.39 | -0.02 / 0.38 |
-| Comparator offset | -0.04 / 0.24 | -0.04 / 0.23 | -0.04 / 0.25 | -0.04 / 0.24 |
-| Quantisation (nearest code) | +0.01 / 0.68 | -0.05 / 0.86 | -0.02 / 0.91 | +0.01 / 0.49 |
-| Systematic error | +0.54 | -0.74 | +2.14 | -0.30 |
-| Total | +0.57 / 2.99 | -0.77 / 2.91 | +2.15 / 3.08 | -0.27 / 2.89 |
-| Dies within 9.5 to 10.5 MHz | 89.6% | 90.6% | 80.7% | 92.1% |
+| Filter cells (Gm and node capacitance) | +0.02 / 2.90 | +0.02 / 2.83 | +0.02 / 2.92 | +0.02 / 2.90 |
+| Replica cell (Gm, banks and offset after chopping) | +0.09 / 1.28 | +0.08 / 1.23 | +0.09 / 1.31 | +0.09 / 1.28 |
+| Divider ratio | -0.03 / 0.39 | -0.02 / 0.37 | -0.03 / 0.40 | -0.03 / 0.39 |
+| Comparator offset | +0.12 / 0.36 | +0.11 / 0.34 | +0.12 / 0.36 | +0.12 / 0.36 |
+| Quantisation (nearest code) | +0.01 / 0.68 | +0.01 / 0.87 | -0.01 / 0.94 | -0.02 / 0.49 |
+| Systematic error | -0.13 | -1.49 | +1.02 | -0.79 |
+| Mean and sigma of the trimmed frequency | 10.008 MHz / 3.32 | 9.871 MHz / 3.22 | 10.122 MHz / 3.51 | 9.940 MHz / 3.26 |
+| Dies within 9.5 to 10.5 MHz | 87.6% | 85.3% | 81.6% | 87.6% |
 
-The spreads behind it were measured in the same run, on the schematic blocks and the drawn gm_cell at tt:
+One die of the 1000 at ss_hot ends on code 0, and none on code 31. The spreads behind it were measured in the same run, on the schematic blocks and the drawn gm_cell and comparator at tt:
 
 | Spread | Sigma | Source |
 |---|---|---|
-| Cell Gm in place (eight filter cells and the replica cell) | 1.104% | cell_gm, 10 samples |
+| Cell Gm in place (eight filter cells and the replica cell) | 1.248% | cell_gm, 10 samples |
 | Divider ratio | 0.383% | model, 10 samples |
-| Comparator offset | 1.282 mV (mean -0.291 mV) | comparator, 30 samples |
-| Replica offset after chopping | 0.142 mV | model, 10 samples |
-| Replica bank (two C1a banks) | 0.004% | model, 10 samples |
-| Node capacitance at code 12 | 0.004% to 0.008% | model, 10 samples |
+| Comparator offset | 1.877 mV (mean +0.517 mV) | comparator, 30 samples |
+| Replica offset after chopping | 0.103 mV | model, 10 samples |
+| Replica bank (two C1a banks) | 0.003% | model, 10 samples |
+| Node capacitance at code 12 | 0.003% to 0.007% | model, 10 samples |
 
-The filter cells dominate because the replica cannot see their Gm mismatch, and the -3 dB frequency moves by up to 1.31% for 1% of one cell (gm2, gm3 and gm4 of biquad 1, model bench). The root sum square of the eight cells' sensitivities is 2.34 at tt, which with the 1.104% sigma gives 2.59%, beside the 2.56% of the yield run. The plan asks for 99% within the limits (model note).
+The filter cells dominate because the replica cannot see their Gm mismatch, and the -3 dB frequency moves by up to 1.3% for 1% of one cell (gm2, gm3 and gm4 of biquad 1, model bench). The root sum square of the eight cells' sensitivities is 2.34 at tt, which with the 1.248% sigma gives 2.92%, beside the 2.90% of the yield run. The plan asks for 99% within the limits (model note). The cell_gm and comparator samples are other dies than those of the earlier run, because the drawn comparator puts the kit's mismatch draws in another order, and ten samples give each sigma to about 25%.
 
 ## Figures not met
 
 | Figure | Best | Limit | Reason |
 |---|---|---|---|
-| noise | 369.1 uVrms (tt) | 200 uVrms | The cell's noise factor is 20.6 at 1 MHz, while the filter's capacitors allow 5.9 (model bench at tt, model note). Of four recorded designs the fourth gave 188 uVrms with resistor damping, but its excess phase spread the trimmed frequency by about 10% over the corners (gm_cell note). |
+| noise | 369 uVrms (tt) | 200 uVrms | The cell's noise factor is 20.6 at 1 MHz, while the filter's capacitors allow 5.9 (model bench at tt, model note). Of four recorded designs the fourth gave 188 uVrms with resistor damping, but its excess phase spread the trimmed frequency by about 10% over the corners. Its follower loop lags 2.1 to 2.7 degree from its wiring alone, which no MIM or metal lead follows over the corners (gm_cell note). |
 | Trim under mismatch, 30 dies | 28 of 30 within 9.5 to 10.5 MHz | every die | Each output copy's mismatch against its feedback device moves a filter cell's Gm away from the replica's (filter note). The five samples of the row are met. |
-| Trim yield in the model, 1000 dies a corner | 92.1% (ff_cold) to 80.7% (ss_hot) within 9.5 to 10.5 MHz | every die | The same cause. The filter cells' own Gm mismatch gives 2.50% to 2.59% sigma of the trimmed frequency (Trim yield above). |
-| Excess phase of the cell in place | 0.362 deg at ss_hot with bias_ref's 2.12 uA | 0.2 deg | The reference's current falls at ss_hot and the follower slows. The cell alone at 2.5 uA meets it (0.153 deg), and the trimmed rows at ss_hot are met (gm_cell note). |
-| Model HD3 and IM3 | 7.5 dB and 4.0 dB more optimistic than the transistors | stand in for the transistor figures | Not traced beyond the cell's dynamic distortion (model note). The transistor rows are met. |
-| Replica slope at ss_hot | 7.4% slow over the first 0.1 V | 1% | A turn-on transient of the replica window, not traced. Above 0.2 V the ramp is linear to 1.01% at every corner. |
+| Trim yield in the model, 1000 dies a corner | 87.6% (tt, ff_cold) to 81.6% (ss_hot) within 9.5 to 10.5 MHz | every die | The same cause. The filter cells' own Gm mismatch gives 2.83% to 2.92% sigma of the trimmed frequency (Trim yield above). |
+| Excess phase of the cell in place | 0.269 deg at ss_hot with bias_ref's 2.12 uA | 0.2 deg | The reference's current falls at ss_hot and the follower slows. The cell alone at 2.5 uA meets it with its wells' junctions counted, and a larger PTAT share in bias_ref meets it in place at the cost of 3 dB of HD3 at ss_cold (gm_cell and bias_ref notes). |
+| Replica slope at ss_hot | 7.4% slow over the first 0.1 V | 1% | The replica switches open about 1.5 ns after the window edge at 1.62 V and 85 C, and the slope then settles over about 15 ns. Above 0.2 V the ramp is linear to 1.01% at every corner (replica note). |
 | gm_cell swing at ff_cold | clips at 0.6 Vpp | linear to 0.6 Vpp | The branch peak at 0.6 Vpp reaches the whole branch current. Every row is at 0.5 Vpp and met. |
+| Comparator memory on the replica bank | one decision pair out of order by 0.01 mV at ss_cold | monotonic decisions | The drawn comparator keeps a trace of the previous decision. It trips within 2 mV at every other corner (comparator layout note). |
 
 ## Reproducing the figures
 
