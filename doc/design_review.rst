@@ -223,7 +223,7 @@ The whole specification was reviewed after it landed: CI on a clean clone, the d
      - serious
      - The second design: a degenerated cell (feedback devices, output copies and cross-coupled copies on one resistor unit, degenerated follower sources, a resistive level shifter), node 1 of each biquad damped by a res_high_po resistor of four degeneration units instead of a cell, and the high-Q biquad first.
      - noise row; ``make noise_breakdown``; the noise deck's operating-point check
-     - Open. The product filter gives 369.1 uVrms (noise bench, CI run, drawn cell), on the pending list. ``make noise_breakdown`` prints each cell position's and each device role's share, and the noise deck fails when a node's common mode sits more than 100 mV from vcm (5.8 mV in the CI run). The degenerated cell with resistor damping and the high-Q biquad first gave 188.3 uVrms, but it is not the product cell (E1, gm_cell note, commit 4936cec).
+     - Open. The product filter gives 370.2 uVrms (noise bench, CI run, drawn cell), on the pending list. ``make noise_breakdown`` prints each cell position's and each device role's share, and the noise deck fails when a node's common mode sits more than 100 mV from vcm (5.8 mV in the CI run). The degenerated cell with resistor damping and the high-Q biquad first gave 188.3 uVrms, but it is not the product cell (E1, gm_cell note, commit 4936cec).
    * - D2
      - The trim puts 66% (ss_hot) to 91% of the model's dies within 9.5 to 10.5 MHz and 4 of 30 transistor dies outside. The SAR ends below the crossing (+1.2% to +1.7% mean), and the filter cells' own Gm mismatch gives 2.6% sigma that the replica cannot see.
      - serious
@@ -299,4 +299,4 @@ The plan's second design was read by one reviewer who had the specification and 
      - moderate
      - The order is chosen by the noise and hd3 benches, with the branch peak at 0.61 Vpp within 90% at every corner and HD3 at 8 MHz recorded.
      - hd3_8m (reported row); cell_branch_peak; noise
-     - Recorded. The product keeps the low-Q biquad first. The hd3_8m row reports HD3 at 8 MHz (-58.0 to -69.0 dBc over the corners in the CI run), and the high-Q-first filter of the degenerated cell met the branch peak at 0.61 Vpp (0.893 at ff_cold) and the noise bench.
+     - Recorded. The product keeps the low-Q biquad first. The hd3_8m row reports HD3 at 8 MHz (-58.0 to -69.2 dBc over the corners in the CI run), and the high-Q-first filter of the degenerated cell met the branch peak at 0.61 Vpp (0.893 at ff_cold) and the noise bench.
