@@ -293,7 +293,7 @@ The plan's second design was read by one reviewer who had the specification and 
      - moderate
      - The SAR rounds with a half-unit trial capacitor in the replica bank alone, and the padding centres the corners' systematic errors.
      - sar_bench; ``make yield``; ``make mismatch``
-     - Done. The last comparison adds a half-unit trial capacitor in the replica alone (sar_bench, calibrate bench at every corner), and the padding was centred once on the model's systematic errors and once on the calibrate bench's corners (filter note). ``make yield`` and ``make mismatch`` are listed to be rerun.
+     - Done. The last comparison adds a half-unit trial capacitor in the replica alone (sar_bench, calibrate bench at every corner), and the padding was centred once on the model's systematic errors and once on the calibrate bench's corners (filter note). ``make mismatch`` and ``make yield`` were rerun on that padding, and 2 of 30 dies and 81.6% (ss_hot) to 87.6% of the model's dies trim inside, both on the pending list.
    * - E5
      - Node 2 of the high-Q biquad, not node 1, peaks at 1.21 times the input at 11.9 MHz and 1.13 times at 8 MHz, so putting it first drives the next cells with 0.57 to 0.60 Vpp.
      - moderate

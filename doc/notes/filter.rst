@@ -52,32 +52,34 @@ Mismatch run
 
 ``make mismatch`` calibrates 20 mismatch samples at tt and 5 each at ss_hot and ff_cold and lists every die's code and trimmed -3 dB frequency. ``JOBS`` sets how many run at a time (two by default). The samples use the same fixed seeds as the sign-off, so samples 1 to 5 at tt are the five of the row f3db_trimmed_mismatch.
 
-The figures below come from one ``make mismatch JOBS=6`` run with the rounding search, the comparator fix and the re-centred padding, on the drawn gm_cell (its extracted netlist with the fingers merged). It ran beside ``make yield``. The nominal dies are in the first row.
+The figures below come from one ``make mismatch JOBS=5`` run on 2026-12-25, on a clean clone of the tree with the rounding search, the drawn gm_cell with its wells' junctions, the drawn comparator and the padding re-centred on the model's trimmed means (each drawn cell from its extracted netlist with the fingers merged). The nominal dies are in the first row. Frequencies are in MHz and power in mW.
 
-============ =========== ============== =========== ============== ============ ==============
-Sample       tt code     tt f3db (MHz)  ss_hot code ss_hot f3db    ff_cold code ff_cold f3db
-============ =========== ============== =========== ============== ============ ==============
-nominal      12          10.0581        2           10.1854        27           9.9689
-1            12          10.1427        2           10.2094        27           10.0725
-2            12          10.3971        2           10.5941        28           10.1100
-3            13          9.9780         2           10.2482        28           9.9777
-4            11          10.1516        1           10.3519        26           9.9962
-5            13          9.7378         2           10.0460        28           9.7486
-6            11          10.5416
-7            12          9.9384
-8            12          10.0160
-9            12          10.1050
-10           13          9.7062
-11           12          10.0996
-12           11          10.3499
-13           12          10.0001
-14           12          10.0677
-15           12          10.1705
-16           13          9.6251
-17           13          9.6880
-18           12          9.8717
-19           13          9.9495
-20           13          10.0562
-============ =========== ============== =========== ============== ============ ==============
+============ ======== ========= ========= ============ ============ ============= ============
+Sample       tt code  tt f3db   tt power  ss_hot code  ss_hot f3db  ff_cold code  ff_cold f3db
+============ ======== ========= ========= ============ ============ ============= ============
+nominal      12       9.9552    5.006     2            10.0558      27            9.8850
+1            12       9.8904    5.674     2            9.8775       28            9.6738
+2            12       9.8333    4.458     2            10.0459      26            9.9021
+3            12       9.8932    5.336     2            9.9733       26            9.9867
+4            11       10.4178   4.681     1            10.6329      26            10.2712
+5            12       9.7821    5.298     2            9.8152       27            9.7246
+6            11       10.0100   4.369
+7            12       9.7394    5.315
+8            12       9.8128    5.067
+9            11       10.6445   4.084
+10           12       10.3471   4.938
+11           11       10.4577   4.566
+12           12       9.8988    4.744
+13           12       9.6967    4.514
+14           13       9.9002    5.614
+15           12       9.9293    4.548
+16           13       9.8113    5.678
+17           12       9.7318    4.711
+18           13       9.6932    5.256
+19           12       9.6881    5.212
+20           12       9.8486    4.883
+============ ======== ========= ========= ============ ============ ============= ============
 
-The five samples of the sign-off row lie between 9.738 and 10.397 MHz. At tt the 20 samples average 10.03 MHz with a sigma of 2.4%, and the trim ends on codes 11 to 13. Two of the 30 dies miss 10.5 MHz, tt sample 6 (10.542 MHz) and ss_hot sample 2 (10.594 MHz), against four with the five-step search. No die reaches code 0 or 31. The remaining spread is mostly each output copy's mismatch against its feedback device, which the filter's sensitivities above multiply and which the replica cell cannot see. The degenerated cell of the gm_cell note spreads 0.47% against 1.1% here.
+The five samples of the sign-off row lie between 9.782 and 10.418 MHz. At tt the 20 samples average 9.951 MHz with a sigma of 2.8%, and the trim ends on codes 11 to 13. Two of the 30 dies miss 10.5 MHz, tt sample 9 (10.645 MHz, code 11) and ss_hot sample 4 (10.633 MHz, code 1). No die reaches code 0 or 31. The remaining spread is mostly each output copy's mismatch against its feedback device, which the filter's sensitivities above multiply and which the replica cell cannot see. The degenerated cell of the gm_cell note spreads 0.47% against 1.1% here.
+
+The power of the tt dies spreads by 0.46 mW (9.4%, sigma) about a mean of 4.95 mW, and three of the 20 (samples 1, 14 and 16) draw 5.61 to 5.68 mW, above the specification's 5.5 mW, which the power row judges on the nominal die alone. The spread is common to the whole die and was not traced in this run. A bias_ref deck alone with the kit's mismatch stopped in ngspice on a negative pclm of an lvt device, so the reference's own spread is not yet measured (pending list).
