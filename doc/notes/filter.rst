@@ -82,4 +82,4 @@ nominal      12       9.9552    5.006     2            10.0558      27          
 
 The five samples of the sign-off row lie between 9.782 and 10.418 MHz. At tt the 20 samples average 9.951 MHz with a sigma of 2.8%, and the trim ends on codes 11 to 13. Two of the 30 dies miss 10.5 MHz, tt sample 9 (10.645 MHz, code 11) and ss_hot sample 4 (10.633 MHz, code 1). No die reaches code 0 or 31. The remaining spread is mostly each output copy's mismatch against its feedback device, which the filter's sensitivities above multiply and which the replica cell cannot see. The degenerated cell of the gm_cell note spreads 0.47% against 1.1% here.
 
-The power of the tt dies spreads by 0.46 mW (9.4%, sigma) about a mean of 4.95 mW, and three of the 20 (samples 1, 14 and 16) draw 5.61 to 5.68 mW, above the specification's 5.5 mW, which the power row judges on the nominal die alone. The spread is common to the whole die and was not traced in this run. A bias_ref deck alone with the kit's mismatch stopped in ngspice on a negative pclm of an lvt device, so the reference's own spread is not yet measured (pending list).
+The power of the tt dies spreads by 0.46 mW (9.4%, sigma) about a mean of 4.95 mW, and three of the 20 (samples 1, 14 and 16) draw 5.61 to 5.68 mW, above the specification's 5.5 mW, which the power row judges on the nominal die alone. The spread is common to the whole die and comes from bias_ref. The circuit of the startup testbench (bias_ref with its twelve diode loads, tt) run with the kit's mismatch on under seeds 1 to 10 gave 2.109 to 2.928 uA at one output against 2.545 uA nominal, about 10% sigma (pending list).
