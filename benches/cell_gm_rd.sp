@@ -38,7 +38,7 @@ print gm_us
 
 * error against the typical product
 * Set gm_rd_typical to the gm_us times rd_ohm product of the tt run whenever the cell changes.
-let gm_rd_typical = 1.01260
+let gm_rd_typical = 1.00337
 let gm_rd_err_pct = 100 * (gm * op1.rd_ohm / gm_rd_typical - 1)
 print gm_rd_err_pct
 .endc

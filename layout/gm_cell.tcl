@@ -22,31 +22,28 @@ addpath [file join $out cells]
 set half_bottom {
     {res {xrdp3 xrdp2 xrdp1}}
     {dnw {xm1p}}
-    {seq {xbfp xsdp xsgp}}
+    {seq {xsdp xsgp}}
     {ring {dummy:xm2p xpfn xm2p xm2p xm9p xm9p xm9p dummy:xm9p}}
     {res {xrs2p_1 xrs2p_2 xrs9p_1 xrs9p_2 xrs9p_3}}
-    {stack {xrsfn_1 xrsfn_2}}
+    {res {xrsfn_1 xrsfn_2 xrsfn_3 xrsfn_4 xrsfn_5 xrsfn_6 xrsfn_7 xrsfn_8 xrsfn_9 xrsfn_10 xrsfn_11 xrsfn_12}}
     {seq {xcnp}}
     {ring {dummy:xca1 xca1 xca2 dummy:xca1 xtca}}
-    {seq {xbyp}}
-    {ring {dummy:xbsp xbsp dummy:xbsp}}
-    {res {xrsdp}}
-    {res {xrbp_1 xrbp_2 xrbp_3 xrbp_4 xrbp_5 xrbp_6 xrbp_7}}
 }
 set half_top {
-    {mim {xcbp}}
+    {mim {xclp xcbp}}
     {seq {xipp}}
     {res {xrsip xrgp}}
+    {stack {xlsp_1 xlsp_2 xlkp_1 xlkp_2 xlkp_3 xlkp_4 xlkp_5 xlkp_6 xlkp_7}}
     {seq {xsup xsup xcpp xobp xoap}}
 }
 
 # Devices that have no twin, placed beyond the p side's outer edge
 set shared_bottom {
     {res {xrcm}}
-    {seq {xksn xmb6 xmb3 xmb1 xmb0 xpdn xsbn xscn xmbk xbt}}
+    {seq {xksn xmb6 xmb3 xmb1 xmb0 xpdn xsbn xscn xmbk}}
 }
 set shared_top {
-    {seq {xksp xclf xcls xskk xscm xscp xsbp xpdp xmb5 xmb4 xmb2 xsbi xmbi xsfd}}
+    {seq {xksp xclf xcls xskk xscm xscp xsbp xpdp xmb5 xmb4 xmb2 xsbi xmbi}}
     {res {xrsib_10 xrsib_9 xrsib_8 xrsib_7 xrsib_6 xrsib_5 xrsib_4 xrsib_3 xrsib_2 xrsib_1}}
 }
 
@@ -71,12 +68,6 @@ set track_table {
     gn
     vss
     {sp sn}
-    bp
-    bn
-    vss
-    {tsp tsn}
-    bt
-    vfd
     {cnp cnn}
     {outp outn}
     vss
@@ -298,7 +289,7 @@ proc mos_contacts {name} {
     global cell_geometry
     set layers [dict get $cell_geometry $name]
     set diffusion {}
-    foreach layer {ndiff pdiff mvndiff} {
+    foreach layer {ndiff pdiff} {
         if {[dict exists $layers $layer]} {lappend diffusion {*}[dict get $layers $layer]}
     }
     set top [lindex [lsort -integer [lmap r $diffusion {lindex $r 3}]] end]

@@ -33,31 +33,29 @@ xmb4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.1 l=2 ad=0.32 as=0.32 pd=2.
 xmb5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
 xmb6 vcn vcn xm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* follower source bias, 5.5 uA, ten resistor units in series
+* follower source bias, 5.9 uA, ten resistor units in series
 * The follower sources are degenerated for noise, so their diode carries ten of the same
-* resistor unit at a tenth of the current. At ss_cold vbi sits near 0.25 V, so xmbk is
+* resistor unit at a tenth of the current. At ss_cold vbi sits near 0.18 V, so xmbk is
 * close to the edge of saturation there.
-xmbk vbi ib vss vss sky130_fd_pr__nfet_01v8 w=4.37 l=2 ad=1.27 as=1.27 pd=9.48 ps=9.48
-xmbi vbi vbi sib vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 nf=2 ad=0.81 as=1.62 pd=6.18 ps=12.36
-xrsib_1 vdd rib1 vss sky130_fd_pr__res_high_po_1p41 l=10
-xrsib_2 rib1 rib2 vss sky130_fd_pr__res_high_po_1p41 l=10
-xrsib_3 rib2 rib3 vss sky130_fd_pr__res_high_po_1p41 l=10
-xrsib_4 rib3 rib4 vss sky130_fd_pr__res_high_po_1p41 l=10
-xrsib_5 rib4 rib5 vss sky130_fd_pr__res_high_po_1p41 l=10
-xrsib_6 rib5 rib6 vss sky130_fd_pr__res_high_po_1p41 l=10
-xrsib_7 rib6 rib7 vss sky130_fd_pr__res_high_po_1p41 l=10
-xrsib_8 rib7 rib8 vss sky130_fd_pr__res_high_po_1p41 l=10
-xrsib_9 rib8 rib9 vss sky130_fd_pr__res_high_po_1p41 l=10
-xrsib_10 rib9 sib vss sky130_fd_pr__res_high_po_1p41 l=10
+xmbk vbi ib vss vss sky130_fd_pr__nfet_01v8 w=4.73 l=2 ad=1.37 as=1.37 pd=10.2 ps=10.2
+xmbi vbi vbi sib vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrsib_1 vdd rib1 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_2 rib1 rib2 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_3 rib2 rib3 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_4 rib3 rib4 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_5 rib4 rib5 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_6 rib5 rib6 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_7 rib6 rib7 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_8 rib7 rib8 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_9 rib8 rib9 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsib_10 rib9 sib vss sky130_fd_pr__res_high_po_1p41 l=12
 xsbi vbi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* follower current sources, ten times the diode, one resistor unit each (0.16 V)
-* The buffered follower drains sit higher at ss_cold, so the units are L=10 and the sources
-* W=56 to keep them saturated there. This costs 0.2 of noise factor.
-xrsip sip vdd vss sky130_fd_pr__res_high_po_1p41 l=10
-xrsin sin vdd vss sky130_fd_pr__res_high_po_1p41 l=10
-xipp dp vbi sip vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=28 ad=8.12 as=8.41 pd=64.12 ps=66.41
-xipn dn vbi sin vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=28 ad=8.12 as=8.41 pd=64.12 ps=66.41
+* follower current sources, ten times the diode, one resistor unit each (0.19 V)
+xrsip sip vdd vss sky130_fd_pr__res_high_po_1p41 l=12
+xrsin sin vdd vss sky130_fd_pr__res_high_po_1p41 l=12
+xipp dp vbi sip vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xipn dn vbi sin vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 
 * input followers
 * Bodies are tied to the sources in a deep n-well, so the follower sources track the inputs without body effect.
@@ -76,49 +74,28 @@ xrdn3 xm rdn2 vss sky130_fd_pr__res_high_po_2p85 l=7.5
 xrdn2 rdn2 rdn1 vss sky130_fd_pr__res_high_po_2p85 l=7.5
 xrdn1 rdn1 xn vss sky130_fd_pr__res_high_po_2p85 l=7.5
 
-* follower drain buffer, native followers and a cross-coupled sink pair
-* The gate of a native follower draws no current from the follower drain and its source
-* sits about 0.1 V above it, so the feedback gates no longer load the follower loop. Each
-* sink is gated from the other side's follower, which lifts the differential gain to 2.3
-* to 3.0 at 10 MHz and leaves the common-mode gain under one. The follower is narrow so
-* that its gm stays low against the sinks'. The sinks' source resistors (about 0.6 kohm)
-* hold the gain nearly flat over the corners. Without them it reached 6.7 at ss_hot.
-xbfp vfd dp bp vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xbfn vfd dn bn vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xbsp bp bn tsp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xbsn bn bp tsn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-* A native follower still conducts with its gate at ground, so its drains are switched off
-* in power-down.
-xsfd vfd pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrsdp tsp bt vss sky130_fd_pr__res_high_po_1p41 l=1.3
-xrsdn tsn bt vss sky130_fd_pr__res_high_po_1p41 l=1.3
-xbt bt ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-
-* buffer level shift, 7.5 uA through seven resistor units (0.22 V), 3 pF bypass
-* The sinks pull the shifter towards ground, so a follower that is off leaves the feedback
-* gate low and the follower drain rises out of it. A current source into the feedback gate
-* instead held the cell with the follower drains near 0.2 V. The bypass keeps the feedback
-* gates on the follower's low impedance above about 1 MHz. With five units the follower
-* drains sat 0.1 V lower at tt, the input followers left saturation at the signal peak and
-* HD3 at 5 MHz rose by 11 dB.
-xbyp sp ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xbyn sn ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xrbp_1 bp rbp1 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbp_2 rbp1 rbp2 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbp_3 rbp2 rbp3 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbp_4 rbp3 rbp4 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbp_5 rbp4 rbp5 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbp_6 rbp5 rbp6 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbp_7 rbp6 sp vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbn_1 bn rbn1 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbn_2 rbn1 rbn2 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbn_3 rbn2 rbn3 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbn_4 rbn3 rbn4 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbn_5 rbn4 rbn5 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbn_6 rbn5 rbn6 vss sky130_fd_pr__res_high_po_1p41 l=17
-xrbn_7 rbn6 sn vss sky130_fd_pr__res_high_po_1p41 l=17
-xcbp bp sp sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-xcbn bn sn sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+* resistive level shifters, 2 of 9 units, so the follower drain sits at 1.29 times the feedback gate
+* A resistor shift leaves the follower drains near 1.0 V, where an nfet shifter held them
+* near 1.3 V at ss_cold, so the follower sources gain room for their degeneration. The sink
+* is a resistor because a 5 uA nfet sink there gave a quarter of the cell's noise.
+xlsp_1 dp lsp vss sky130_fd_pr__res_high_po_0p35 l=56
+xlsp_2 lsp sp vss sky130_fd_pr__res_high_po_0p35 l=56
+xlsn_1 dn lsn vss sky130_fd_pr__res_high_po_0p35 l=56
+xlsn_2 lsn sn vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkp_1 sp lkp1 vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkp_2 lkp1 lkp2 vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkp_3 lkp2 lkp3 vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkp_4 lkp3 lkp4 vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkp_5 lkp4 lkp5 vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkp_6 lkp5 lkp6 vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkp_7 lkp6 vss vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkn_1 sn lkn1 vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkn_2 lkn1 lkn2 vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkn_3 lkn2 lkn3 vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkn_4 lkn3 lkn4 vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkn_5 lkn4 lkn5 vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkn_6 lkn5 lkn6 vss sky130_fd_pr__res_high_po_0p35 l=56
+xlkn_7 lkn6 vss vss sky130_fd_pr__res_high_po_0p35 l=56
 
 * gate stoppers, about 360 ohm
 * The follower loop and the common-mode loop each pass through one of these
@@ -128,9 +105,11 @@ xrgn sn gn vss sky130_fd_pr__res_high_po_2p85 l=1.93
 xrcm vcmfb cmg vss sky130_fd_pr__res_high_po_2p85 l=1.93
 
 * feedback devices, Ip less the signal current, two resistor units in parallel
-* Output copies and feedback devices share one resistor unit, so their current ratio is
-* set by unit counts, 2 in parallel here and 3 for the copies. The drop is about 0.13 V at
-* rest and 0.24 V at the 0.61 Vpp peak. L=0.35 keeps the gate capacitance low.
+* Output copies, cross-coupled copies and feedback devices share one resistor unit, so
+* their current ratios are set by unit counts: 2 in parallel here, 3 for the copies, 12 in
+* series for the cross-coupled copies (1/24). The drop is about 0.13 V at rest and 0.24 V
+* at the 0.61 Vpp peak. L=0.35 keeps the gate capacitance, and with it the follower loop's
+* lag at 10 MHz, low.
 xm2p xp gp s2p vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=10 ad=2.03 as=2.44 pd=16.90 ps=20.28
 xm2n xn gn s2n vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=10 ad=2.03 as=2.44 pd=16.90 ps=20.28
 xrs2p_1 s2p vss vss sky130_fd_pr__res_high_po_1p41 l=17
@@ -139,16 +118,34 @@ xrs2n_1 s2n vss vss sky130_fd_pr__res_high_po_1p41 l=17
 xrs2n_2 s2n vss vss sky130_fd_pr__res_high_po_1p41 l=17
 
 * positive feedback, cross-coupled copies
-* The buffered loop leaves less residual follower source impedance than the resistive
-* shifter did, so each copy has about 90 kohm of narrow poly in place of twelve units
-* (about 1/42 of the feedback device). The chain of wide units also led by 0.1 to
-* 0.2 degree at 10 MHz through its own capacitance, and more at the high resistor corner.
+* One twenty-fourth of the feedback device pulls each follower's current by the other side's
+* signal and cancels the residual follower source impedance.
 xpfp dp gn sfp vss sky130_fd_pr__nfet_01v8_lvt w=0.583 l=0.35 ad=0.17 as=0.17 pd=1.75 ps=1.75
 xpfn dn gp sfn vss sky130_fd_pr__nfet_01v8_lvt w=0.583 l=0.35 ad=0.17 as=0.17 pd=1.75 ps=1.75
-xrsfp_1 sfp rfp1 vss sky130_fd_pr__res_high_po_0p35 l=56
-xrsfp_2 rfp1 vss vss sky130_fd_pr__res_high_po_0p35 l=56
-xrsfn_1 sfn rfn1 vss sky130_fd_pr__res_high_po_0p35 l=56
-xrsfn_2 rfn1 vss vss sky130_fd_pr__res_high_po_0p35 l=56
+xrsfp_1 sfp rfp1 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfp_2 rfp1 rfp2 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfp_3 rfp2 rfp3 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfp_4 rfp3 rfp4 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfp_5 rfp4 rfp5 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfp_6 rfp5 rfp6 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfp_7 rfp6 rfp7 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfp_8 rfp7 rfp8 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfp_9 rfp8 rfp9 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfp_10 rfp9 rfp10 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfp_11 rfp10 rfp11 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfp_12 rfp11 vss vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfn_1 sfn rfn1 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfn_2 rfn1 rfn2 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfn_3 rfn2 rfn3 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfn_4 rfn3 rfn4 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfn_5 rfn4 rfn5 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfn_6 rfn5 rfn6 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfn_7 rfn6 rfn7 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfn_8 rfn7 rfn8 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfn_9 rfn8 rfn9 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfn_10 rfn9 rfn10 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfn_11 rfn10 rfn11 vss sky130_fd_pr__res_high_po_1p41 l=17
+xrsfn_12 rfn11 vss vss sky130_fd_pr__res_high_po_1p41 l=17
 
 * output copies, 1.5 times the feedback devices, three units in parallel, and cascodes
 xm9p cnp gp s9p vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.35 nf=15 ad=3.25 as=3.25 pd=27.04 ps=27.04
@@ -194,4 +191,15 @@ xskk kick pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xsup outp kick vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8
 xsun outn kick vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8
 
+* phase lead, about 130 fF across the degeneration
+* Sized with the drawn cell's estimated wiring (50 fF on xp, xn, dp, dn, gp and gn) and
+* well junction (27 fF on xp and xn) in place. The schematic alone then leads.
+xclp xp xn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=6.7
+xcln xn xp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=6.7
+
+* shifter bypass, 0.5 pF
+* The bypass makes the resistive shift a compensated divider, so the feedback gates see
+* the follower drain without the pole of the 90 kohm shift against their capacitance.
+xcbp dp sp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcbn dn sn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends gm_cell
