@@ -268,7 +268,7 @@ Common-mode error in the replica
 Noise attempts
 --------------
 
-The filter's noise row (200 uVrms from 100 kHz to 10 MHz) is not met by the product. Four designs were tried, each measured with ``.noise`` on one cell at tt, input-referred density at 1 MHz times Gm over 4kT. The fourth, described below, meets the row but not the trim.
+The filter's noise row (200 uVrms from 100 kHz to 10 MHz) is not met by the product. Five designs were tried, each measured with ``.noise`` on one cell at tt, input-referred density at 1 MHz times Gm over 4kT. The fourth, described below, meets the row but not the trim, and the fifth, which tried to make its follower loop faster, oscillates.
 
 ========================================================= ============ ==========================================
 Design                                                    Noise factor Result
@@ -283,6 +283,8 @@ Degenerated feedback devices, copies and follower sources 8.72         188.3 uV 
 on one resistor unit, resistive shifter (below)                        of six cells with resistor damping, but
                                                                        the trimmed -3 dB frequency spreads over
                                                                        9.46 to 10.47 MHz between the corners
+The same with a native-follower buffer in the follower    8.85         the follower loop oscillates near 244 MHz
+loop instead of the shifter and lead (below)                           (one cell at tt), so no filter was run
 ========================================================= ============ ==========================================
 
 The degeneration resistors, the fixed output sources and the follower source resistors then give most of what remains, so a noise factor near 5 needs more current or a lower-noise output stage than the 340 uA budget leaves room for at 1.62 V.
@@ -383,3 +385,138 @@ at 10 MHz became a lead of 0.10 to 0.69 degree over the corners, but Gm peaked
 5.5 times near 460 MHz, and the coupling corner lifted Gm by 3 to 5% between
 1 and 10 MHz at tt. The stage must therefore be coupled at DC and have its
 output pole well above the faster loop's crossing.
+
+Buffered follower loop
+^^^^^^^^^^^^^^^^^^^^^^
+
+A fifth design took the degenerated cell and replaced its resistive level
+shifter and lead capacitors with a buffer between the follower drain and the
+feedback gates, to make the follower loop faster. It is kept in
+the history of the repository (commits 3b80b8c and cbe7c8b), and its branch
+went back to the degenerated cell (commit a1987d2) because the follower loop
+oscillates.
+
+Each follower drain drives the gate of a native follower (nfet_03v3_nvt,
+W = 8, L = 0.5), whose source sits about 0.1 V above the drain. Its gate takes
+no current from the follower drain, so the feedback gates' wiring and gate
+capacitance leave the loop's error path. A cross-coupled lvt sink pair (W = 48,
+L = 0.5, 60 uA tail, about 0.6 kohm in each source) loads the follower sources
+and raises the differential gain to 2.3 to 3.0 at 10 MHz, while the common-mode
+gain stays under one. The follower source reaches the feedback gate through
+seven res_high_po_1p41 units pulled down by 7.5 uA (0.22 V) and bypassed by
+3 pF. The follower sources were widened to W = 56 on units of L = 10 um
+(0.16 V), the cross-coupled copies moved to two res_high_po_0p35 units (about
+1/42 of the feedback device), and a pfet switch opens the native followers'
+drains in power-down. No lead capacitor was needed on the schematic.
+
+The table gives the last state (commit 3b80b8c). Each row is one bench of the
+gm_cell configuration on the schematic with ``--schematic`` and an ideal
+2.5 uA bias, unless the row says otherwise. The degenerated cell's figures are
+under Degenerated cell.
+
+=================================================== ======== ======== ======== ======== ===================
+Figure                                              tt       ss_cold  ss_hot   ff_cold  Bench
+=================================================== ======== ======== ======== ======== ===================
+Excess phase at 10 MHz, estimated wiring (deg)      -0.044   +0.033   -0.075   +0.127   cell_phase_wired
+Same at bias_ref's current (deg)                    -0.053   +0.017   -0.046   +0.021   cell_phase_wired
+Drawn cell, extracted (deg)                         +0.224   +0.257   +0.173   +0.430   cell_phase
+Gm (uS)                                             253.79   227.89   217.82   299.85   cell_gm_rd
+Gm R_d against its typical value (%)                0.00     -0.21    +0.09    -0.49    cell_gm_rd
+Noise factor at 1 MHz                               8.85     9.03     9.02     8.66     cell_noise
+Branch peak at 0.61 Vpp over branch current         0.83     0.76     0.73     0.87     cell_swing
+DC gain, Gm/go (dB)                                 62.18    58.57    54.28    64.16    cell_dc
+Supply current with CMFB (uA)                       406.6    408.8    403.4    409.3    cell_dc
+Output common-mode error, vcm 1.10 V (mV)           -9.4     -16.3    +1.3     -20.7    cell_dc
+HD3 of one cell, 5 MHz, 0.6 Vpp (dBc)               -44.74   -47.70   -47.09   -28.09   cell_vs_plain
+Same, degenerated cell (dBc)                        -43.08   -48.38   -49.82   -30.51   cell_vs_plain
+Largest Gm from 1 MHz to 3 GHz over Gm at 1 kHz     12.2     27.3     14.0     31.5     by hand
+Same, degenerated cell                              1.31     1.53     1.43     1.18     by hand
+=================================================== ======== ======== ======== ======== ===================
+
+The extracted row is the cell_phase bench on the drawn cell (``signoff sim
+signoff/gm_cell.toml cell_phase --corner CORNER``), whose layout passed the
+lvs and drc checks of ``signoff run signoff/gm_cell.toml --only lvs,drc``. The
+bias_ref row uses ``--at ibias=`` with the currents that bias_ref gives at each
+corner (bias_ref note). The
+typical Gm R_d product for this cell was 1.01260. The cell_vs_plain rows come
+from the santrimfilter configuration, and both designs were run on the
+schematic at each corner. The Gm peaking rows come from a copy of the
+cell_phase_wired deck with an AC sweep to 3 GHz, run by hand and not kept. Gm
+spreads by 0.43% (sigma, 1.09 uS) over 24 mismatch samples at tt (cell_gm_rd,
+``--samples 24``), and Gm R_d by 0.67%. With pd high the cell draws 0.3 nA
+beyond the bias source at tt. The cell draws 71.9 uA more than the degenerated
+cell at tt, which would add about 0.78 mW to the six-cell filter by hand
+calculation (not simulated).
+
+The loop oscillates, so the small-signal rows above do not describe a working
+cell. The stability bench of the santrimfilter configuration at tt on the
+schematic gives a follower phase margin of 325 degree, which is the phase
+wrapped past -180 degree at the crossing (about -35 degree). A transient copy
+of the cell_phase_wired deck with a 20 mV input step, run by hand at tt, grows
+into a 244 MHz oscillation of 0.15 Vpp on the feedback gate. The hd3 bench of
+the santrimfilter configuration at ss_hot on the schematic gives -39.01 dBc,
+against -48.2 dBc for the degenerated cell in the same bench. The common-mode
+loops had at least 57.0 degree of margin in the same stability run.
+
+The failures met on the way, in order:
+
+Second stable state with an lvt buffer
+  An lvt follower sits about 0.5 V below the follower drain, so the first
+  buffer lifted the feedback gate with a pfet current source into the shifter.
+  With the follower off, that source held the feedback gates high and the
+  follower drains near 0.2 V. The native follower needs a shift down, which a
+  sink pulls towards ground, so an idle follower leaves the feedback gate low.
+
+Gain of the sink pair over the corners
+  Without source resistors the sink pair's gain reached 6.7 at ss_hot. About
+  0.6 kohm in each source holds it at 2.3 to 3.0.
+
+Lead of the cross-coupled copies' chain
+  The twelve wide units of the cross-coupled copies led by 0.1 to 0.2 degree
+  at 10 MHz through their own capacitance, most at the high resistor corner.
+  Two narrow units of about the same resistance replaced them.
+
+Power-down current
+  A native follower conducts with its gate at ground, and the cell drew 12 to
+  24 uA with pd high. A pfet switch in the followers' drain line cut it to 0.3 nA.
+
+Output common mode
+  Without the shifter's current the output copies carried 5 uA more, and the
+  output common mode sat 29 to 37 mV below vcm. Two more fixed output units
+  cost 1.1 dB of DC gain, so the follower source bias was cut by about 8% instead.
+
+HD3 at the signal peak
+  The native follower's threshold spread moved the follower drains by 0.32 V
+  between ss_cold and ff_cold. With a 0.16 V shift the input followers left
+  saturation at the peak at tt and ff_cold, and HD3 of one cell at tt was
+  -32.8 dBc. A 0.22 V shift, with follower sources on a 0.16 V drop and
+  W = 56 to keep them saturated at ss_cold, gave -44.74 dBc and cost 0.2 of
+  noise factor.
+
+Gm R_d at ff_cold
+  With the lower shift Gm R_d at ff_cold was 0.58 to 0.65% low, as the input
+  followers' drain-to-source voltage there fell to about 0.3 V. The higher shift leaves
+  -0.49%.
+
+Extracted excess phase
+  The drawn cell lags 0.22 to 0.30 degree more than the schematic. The
+  estimated wiring puts 50 fF from each follower source to ground, while the
+  drawn follower source has 40.6 fF, part of it to the follower drain and the
+  input, so the drawn cell has less of that lead. With every extracted
+  wiring capacitance removed the drawn cell gives +0.122 degree at tt, and the
+  schematic with only the well junction +0.130 degree. Not fixed.
+
+Oscillation of the follower loop
+  The buffer leaves only the follower drain's capacitance, about 60 fF
+  extracted, in the loop, so with a gain of 2.3 to 3.0 the loop crosses near
+  1 GHz. The native follower's output pole, a few hundred MHz and lowered by
+  the sink pair's positive feedback, lies below that crossing. Weaker sink
+  pairs still peaked Gm by 1.5 to 2.3 times. With a weak pair, 150 fF on the
+  follower drain in place of the estimated 50 fF removed the peaking (at most
+  1.12) but left 1.95 to 2.70 degree of lag, and
+  a buffer without the sink pair at 50 uA a follower peaked by 1.08 to 1.20
+  with 1.23 to 1.89 degree of lag (copies of the cell_phase_wired deck, by
+  hand, no lead capacitor). A stable loop three times faster needs a buffer
+  pole near 2 GHz, which a native follower reaches only at about 150 uA a side,
+  beyond the current budget. This is not fixed, and the cell went back to the
+  degenerated cell.

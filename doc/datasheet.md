@@ -169,7 +169,7 @@ The filter cells dominate because the replica cannot see their Gm mismatch, and 
 
 | Figure | Best | Limit | Reason |
 |---|---|---|---|
-| noise | 370.2 uVrms (tt) | 200 uVrms | The cell's noise factor is 20.6 at 1 MHz, while the filter's capacitors allow 5.9 (model bench at tt, model note). Of four recorded designs the fourth gave 188 uVrms with resistor damping, but its excess phase spread the trimmed frequency by about 10% over the corners. Its follower loop lags 2.1 to 2.7 degree from its wiring alone, which no MIM or metal lead follows over the corners (gm_cell note). |
+| noise | 370.2 uVrms (tt) | 200 uVrms | The cell's noise factor is 20.6 at 1 MHz, while the filter's capacitors allow 5.9 (model bench at tt, model note). Of four recorded designs the fourth gave 188 uVrms with resistor damping, but its excess phase spread the trimmed frequency by about 10% over the corners. Its follower loop lags 2.1 to 2.7 degree from its wiring alone, which no MIM or metal lead follows over the corners, and a fifth design that buffered the loop to make it faster oscillates near 244 MHz (gm_cell note). |
 | Trim under mismatch, 30 dies | 28 of 30 within 9.5 to 10.5 MHz | every die | Each output copy's mismatch against its feedback device moves a filter cell's Gm away from the replica's (filter note). The five samples of the row are met. |
 | Trim yield in the model, 1000 dies a corner | 87.6% (tt, ff_cold) to 81.6% (ss_hot) within 9.5 to 10.5 MHz | every die | The same cause. The filter cells' own Gm mismatch gives 2.83% to 2.92% sigma of the trimmed frequency (Trim yield above). |
 | Excess phase of the cell in place | 0.269 deg at ss_hot with bias_ref's 2.12 uA | 0.2 deg | The reference's current falls at ss_hot and the follower slows. The cell alone at 2.5 uA meets it with its wells' junctions counted, and a larger PTAT share in bias_ref meets it in place at the cost of 3 dB of HD3 at ss_cold (gm_cell and bias_ref notes). |
