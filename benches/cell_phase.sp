@@ -14,7 +14,8 @@ xwells xcell.xp xcell.xn xcell.sp xcell.sn vdd follower_wells
 vsup vdd 0 {vdd}
 vcm vcm 0 1.1
 vpd pd 0 0
-ibias vdd ib 2.5u
+ibias vdd ib {ibias}
+.param ibias=2.5u
 
 * differential drive at 1.10 V common mode, 200 ohm a side
 vinp inp_source 0 dc 1.1 ac 0.5

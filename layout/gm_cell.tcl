@@ -13,6 +13,7 @@ addpath [file join $out cells]
 #   res      poly resistors side by side
 #   stack    long poly resistors laid across the row, one above the other
 #   mim      MIM capacitors
+#   lead     the metal lead across the degeneration: its two nets, finger count and length (um)
 # A device that appears k times is drawn as k units of nf/k fingers each.
 # dummy:NAME is a unit shaped like NAME's, with every terminal on the row's supply.
 # The half rows hold the p side's devices, listed from the axis outward. The n side is
@@ -30,10 +31,11 @@ set half_bottom {
     {ring {dummy:xca1 xca1 xca2 dummy:xca1 xtca}}
 }
 set half_top {
-    {mim {xclp xcbp}}
+    {lead {{xp xn} 13 29}}
     {seq {xipp}}
-    {res {xrsip xrgp}}
-    {stack {xlsp_1 xlsp_2 xlkp_1 xlkp_2 xlkp_3 xlkp_4 xlkp_5 xlkp_6 xlkp_7}}
+    {res {xrgp xlsp_1 xlsp_2 xlkp_1 xlkp_2 xlkp_3 xlkp_4 xlkp_5 xlkp_6 xlkp_7}}
+    {mim {xcbp}}
+    {res {xrsip}}
     {seq {xsup xsup xcpp xobp xoap}}
 }
 
@@ -54,20 +56,24 @@ set shared_nets {vcn vcp}
 
 # Channel tracks from the bottom row up, one net pair at a time. Nets on one line share
 # a track, the p side left of the axis and the n side right of it. vss and vdd tracks
-# run the whole width and shield the pairs that cross the axis.
+# run the whole width. The follower loop's nets lie at the bottom with an empty track on
+# each side, because every femtofarad there adds about 0.02 degree of lag at 10 MHz.
 set track_table {
     vss
+    {}
+    {gp gn}
+    {}
     xp
+    {}
     xn
-    vss
+    {}
     dp
-    vdd
+    {}
     dn
-    vss
-    gp
-    gn
-    vss
+    {}
     {sp sn}
+    {}
+    vss
     {cnp cnn}
     {outp outn}
     vss
@@ -229,6 +235,7 @@ proc find_twin {name} {
 set placed {}
 set twins [dict create]
 foreach group [concat $half_bottom $half_top] {
+    if {[lindex $group 0] eq "lead"} continue
     foreach name [lindex $group 1] {
         if {[string match dummy:* $name]} continue
         if {![dict exists $devices $name]} {puts stderr "gm_cell: $name is not in the schematic"; exit 1}
@@ -319,9 +326,11 @@ proc stub {net x y} {
     lappend stubs [list $net $x $y]
 }
 
-# Row coordinates: v grows from the row's far edge toward the channel
+# Row coordinates: v grows from the row's far edge toward the channel. A group is lifted
+# so that its channel edge meets the row's, and only its supply straps reach back to the rail.
+set lift 0
 proc at {row v} {
-    return [expr {[dict get $::rows $row sense] * $v}]
+    return [expr {[dict get $::rows $row sense] * ($v + $::lift)}]
 }
 
 # Place a kit cell with its origin at x and v, mirrored in the top row
@@ -466,7 +475,7 @@ proc unit_sequence {row kind x names ring} {
         }
         lassign [mos_unit $row $x 0 $model $w $l $nf $nets $tie [expr {!$tie}]] x top source_via
         if {$tie} {
-            rect m2 [expr {$source_via - 26}] [at $row 0] [expr {$source_via + 26}] [at $row [u 0.6]]
+            rect m2 [expr {$source_via - 26}] [at $row [expr {-$::lift}]] [expr {$source_via + 26}] [at $row [u 0.6]]
         }
         set height [expr {max($height, $top)}]
         set x [expr {$x + $gap_unit}]
@@ -601,7 +610,7 @@ proc resistors {row x names} {
         set joined [expr {[llength $before] > 0 && [lindex $before 2] eq $far}]
         if {$far eq $supply} {
             via1 $xc [at $row $far_v] h v
-            rect m2 [expr {$xc - 26}] [at $row 0] [expr {$xc + 26}] [at $row $far_v]
+            rect m2 [expr {$xc - 26}] [at $row [expr {-$::lift}]] [expr {$xc + 26}] [at $row $far_v]
         } else {
             if {$joined} {
                 rect m1 [lindex $before 0] [at $row [expr {$far_v - 30}]] $xc [at $row [expr {$far_v + 30}]]
@@ -707,7 +716,7 @@ proc resistor_stack {row x names} {
             rect m1 $end [at $row [expr {$v - 30}]] [expr {$lane_x - $side * 36}] [at $row [expr {$v + 30}]]
             via1 $lane_x [at $row $v] h v
             if {$net eq $supply} {
-                rect m2 [expr {$lane_x - 26}] [at $row 0] [expr {$lane_x + 26}] [at $row $v]
+                rect m2 [expr {$lane_x - 26}] [at $row [expr {-$::lift}]] [expr {$lane_x + 26}] [at $row $v]
             } else {
                 stub $net $lane_x [at $row $v]
             }
@@ -754,14 +763,52 @@ proc capacitors {row x names} {
     return [list $x $height]
 }
 
-# Draw one row of groups from x = 0
-proc draw_row {row groups} {
+# Metal lead across the degeneration: interleaved m2 and m3 fingers, xp from the channel
+# side and xn from the far side. It is wiring and not a device, so its capacitance is
+# extracted with the loop's own wiring and does not follow the MIM corner.
+proc metal_lead {row x nets fingers length} {
+    lassign $nets near far
+    set width 64
+    set pitch 128
+    set bus 80
+    set v0 [u 0.6]
+    set v1 [expr {$v0 + $bus + 64 + [u $length]}]
+    set x0 [expr {$x + [u 0.8]}]
+    set x1 [expr {$x0 + ($fingers - 1) * $pitch + $width}]
+
+    # Draw the fingers and both buses on m2 and m3
+    foreach layer {m2 m3} {
+        rect $layer [expr {$x0 - [u 0.8]}] [at $row [expr {$v1 + $bus}]] $x1 [at $row $v1]
+        rect $layer $x0 [at $row $v0] [expr {$x1 + [u 0.8]}] [at $row [expr {$v0 + $bus}]]
+        for {set i 0} {$i < $fingers} {incr i} {
+            set fx [expr {$x0 + $i * $pitch}]
+            if {$i % 2 == 0} {
+                rect $layer $fx [at $row [expr {$v0 + $bus + 64}]] [expr {$fx + $width}] [at $row $v1]
+            } else {
+                rect $layer $fx [at $row [expr {$v0 + $bus}]] [expr {$fx + $width}] [at $row [expr {$v1 - 64}]]
+            }
+        }
+    }
+
+    # Join the layers along each bus
+    for {set fx [expr {$x0 + 40}]} {$fx < $x1} {incr fx [u 2.0]} {
+        via2 $fx [at $row [expr {$v1 + $bus / 2}]]
+        via2 $fx [at $row [expr {$v0 + $bus / 2}]]
+    }
+    stub $near [expr {$x0 - [u 0.6]}] [at $row [expr {$v1 + $bus / 2}]]
+    stub $far [expr {$x1 + [u 0.6]}] [at $row [expr {$v0 + $bus / 2}]]
+    return [list [expr {$x1 + [u 1.2]}] [expr {$v1 + $bus + [u 0.3]}]]
+}
+
+# Draw one row of groups from x = 0, each lifted by its entry in lifts
+proc draw_row {row groups lifts} {
     global gap_group
     set x 0
-    set height 0
+    set tops {}
     set kind [dict get $::rows $row kind]
-    foreach group $groups {
+    foreach group $groups lift $lifts {
         lassign $group type names
+        set ::lift $lift
         set start $x
         switch $type {
             seq {lassign [unit_sequence $row $kind $x $names 0] x top}
@@ -770,22 +817,36 @@ proc draw_row {row groups} {
             res {lassign [resistors $row $x $names] x top}
             stack {lassign [resistor_stack $row $x $names] x top}
             mim {lassign [capacitors $row $x $names] x top}
+            lead {lassign [metal_lead $row $x {*}$names] x top}
         }
-        set height [expr {max($height, $top)}]
-        puts [format "gm_cell:   %-4s %6.1f to %6.1f um  %s" $type [expr {$start / 200.0}] [expr {$x / 200.0}] $names]
+        lappend tops $top
+        if {$lift >= 0} {
+            puts [format "gm_cell:   %-4s %6.1f to %6.1f um  %s" $type [expr {$start / 200.0}] [expr {$x / 200.0}] $names]
+        }
         set x [expr {$x + $gap_group}]
     }
-    return [list [expr {$x - $gap_group}] $height]
+    set ::lift 0
+    return [list [expr {$x - $gap_group}] $tops]
 }
 
-# Draw one row cell, far edge at y = 0, and keep its stubs
+# Draw one row cell, far edge at y = 0, and keep its stubs. A trial in a scratch cell
+# gives each group's height, so that every group can meet the channel edge.
 proc row_cell {name row groups} {
-    global out stubs
+    global out stubs wells
+    set kept $wells
+    cellname create ${name}_trial
+    load ${name}_trial
+    snap internal
+    lassign [draw_row $row $groups [lmap group $groups {expr {-1}}]] width tops
+    set wells $kept
+    set height [tcl::mathfunc::max {*}$tops]
+    set lifts [lmap top $tops {expr {$height - $top}}]
+
     cellname create $name
     load $name
     snap internal
     set stubs {}
-    lassign [draw_row $row $groups] width height
+    lassign [draw_row $row $groups $lifts] width tops
     save [file join $out cells $name]
     puts "gm_cell: $name [format %.1f [expr {$width / 200.0}]] um wide, [llength $stubs] stubs"
     return [list $width $height $stubs]
@@ -851,6 +912,9 @@ proc main {} {
                 }
             }
             lappend track_spans [list $net $index {*}$span]
+            if {$net ni {vss vdd}} {
+                puts [format "gm_cell:   track %2d %-6s %7.1f to %7.1f um" $index $net {*}[lmap end $span {expr {$end / 200.0}}]]
+            }
         }
         incr index
     }
@@ -899,6 +963,7 @@ proc main {} {
     # Join the supply tracks at the channel's ends on m4
     foreach {net x} [list vss [expr {$left + 100}] vdd [expr {$right - 100}]] {
         set ys [lsort -integer [dict get $track_y $net]]
+        if {[llength $ys] < 2} continue
         rect m4 [expr {$x - 33}] [lindex $ys 0] [expr {$x + 33}] [lindex $ys end]
         foreach y $ys {via3 $x $y}
     }

@@ -191,15 +191,9 @@ xskk kick pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xsup outp kick vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8
 xsun outn kick vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.9 ps=25.8
 
-* phase lead, about 130 fF across the degeneration
-* Sized with the drawn cell's estimated wiring (50 fF on xp, xn, dp, dn, gp and gn) and
-* well junction (27 fF on xp and xn) in place. The schematic alone then leads.
-xclp xp xn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=6.7
-xcln xn xp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=6.7
-
 * shifter bypass, 0.5 pF
 * The bypass makes the resistive shift a compensated divider, so the feedback gates see
 * the follower drain without the pole of the 90 kohm shift against their capacitance.
-xcbp dp sp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcbn dn sn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcbp dp sp sky130_fd_pr__cap_mim_m3_1 w=8 l=32
+xcbn dn sn sky130_fd_pr__cap_mim_m3_1 w=8 l=32
 .ends gm_cell
