@@ -21,17 +21,16 @@ addpath [file join $out cells]
 # xsup gets one finger a unit, because below L = 0.26 um the generator
 # puts the gate contacts of a multi-finger device on alternate ends.
 set half_bottom {
-    {res {xrdp3 xrdp2 xrdp1}}
+    {ring {dummy:xm2p xsdp xpfn xm2p xm2p xm9p xm9p xm9p xsgp dummy:xm9p}}
     {dnw {xm1p}}
-    {seq {xsdp xsgp}}
-    {ring {dummy:xm2p xpfn xm2p xm2p xm9p xm9p xm9p dummy:xm9p}}
+    {res {xrdp1 xrdp2 xrdp3}}
     {res {xrs2p_1 xrs2p_2 xrs9p_1 xrs9p_2 xrs9p_3}}
     {res {xrsfn_1 xrsfn_2 xrsfn_3 xrsfn_4 xrsfn_5 xrsfn_6 xrsfn_7 xrsfn_8 xrsfn_9 xrsfn_10 xrsfn_11 xrsfn_12}}
     {seq {xcnp}}
     {ring {dummy:xca1 xca1 xca2 dummy:xca1 xtca}}
 }
 set half_top {
-    {lead {{xp xn} 13 29}}
+    {lead {{xp xn} 13 25}}
     {seq {xipp}}
     {res {xrgp xlsp_1 xlsp_2 xlkp_1 xlkp_2 xlkp_3 xlkp_4 xlkp_5 xlkp_6 xlkp_7}}
     {mim {xcbp}}
@@ -71,8 +70,6 @@ set track_table {
     {}
     dn
     {}
-    {sp sn}
-    {}
     vss
     {cnp cnn}
     {outp outn}
@@ -99,6 +96,8 @@ set track_table {
     vbi
     sib
     vdd
+    {}
+    {sp sn}
 }
 
 # Grid and rules, in Magic's internal units of 5 nm
