@@ -54,8 +54,8 @@ set extra_pairs {tca tcb}
 set shared_nets {vcn vcp}
 
 # Channel tracks from the bottom row up, one net pair at a time. Nets on one line share
-# a track, the p side left of the axis and the n side right of it. vss and vdd tracks
-# run the whole width. The follower loop's nets lie at the bottom with an empty track on
+# a track where their spans do not overlap, a pair's p side left of the axis and its n
+# side right of it. vss and vdd tracks run the whole width. The follower loop's nets lie at the bottom with an empty track on
 # each side, because every femtofarad there adds about 0.02 degree of lag at 10 MHz.
 set track_table {
     vss
@@ -72,16 +72,13 @@ set track_table {
     {}
     vss
     {cnp cnn}
-    {outp outn}
+    {outp outn inp inn}
     vss
-    {cpp cpn}
-    {s2p s2n}
+    {cpp cpn sip sin pdb}
+    {s2p s2n tca tcb sib}
     {s9p s9n}
     {sfn sfp}
-    {sip sin}
     xm
-    {tca tcb}
-    {inp inn}
     vcm
     sen
     vcmfb
@@ -89,12 +86,10 @@ set track_table {
     kick
     ib
     pd
-    pdb
     vcn
     vcp
     vbp
     vbi
-    sib
     vdd
     {}
     {sp sn}
