@@ -13,7 +13,7 @@ addpath [file join $out cells]
 #   res      poly resistors side by side
 #   stack    long poly resistors laid across the row, one above the other
 #   mim      MIM capacitors
-#   lead     the metal lead across the degeneration: its two nets, finger count and length (um)
+#   lead     the metal lead across the degeneration: its inner and outer net, finger count and length (um)
 # A device that appears k times is drawn as k units of nf/k fingers each.
 # dummy:NAME is a unit shaped like NAME's, with every terminal on the row's supply.
 # The half rows hold the p side's devices, listed from the axis outward. The n side is
@@ -30,7 +30,7 @@ set half_bottom {
     {ring {dummy:xca1 xca1 xca2 dummy:xca1 xtca}}
 }
 set half_top {
-    {lead {{xp xn} 13 25}}
+    {lead {{xn xp} 13 25}}
     {seq {xipp}}
     {res {xrgp xlsp_1 xlsp_2 xlkp_1 xlkp_2 xlkp_3 xlkp_4 xlkp_5 xlkp_6 xlkp_7}}
     {mim {xcbp}}
@@ -757,8 +757,8 @@ proc capacitors {row x names} {
     return [list $x $height]
 }
 
-# Metal lead across the degeneration: interleaved m2 and m3 fingers, xp from the channel
-# side and xn from the far side. It is wiring and not a device, so its capacitance is
+# Metal lead across the degeneration: interleaved m2 and m3 fingers, the inner net's from
+# the channel side and the outer net's from the far side. It is wiring and not a device, so its capacitance is
 # extracted with the loop's own wiring and does not follow the MIM corner.
 proc metal_lead {row x nets fingers length} {
     lassign $nets near far
