@@ -18,9 +18,10 @@ simulates Magic's netlist.
 
 .. figure:: ../figures/gm_cell_layout.png
 
-   The drawn degenerated cell (schematic from branch cell at 998d5ee), from the
-   GDS of ``make layout``, drawn by ``doc/plot_layout.py``, p side on the left. Bottom row: nfets, poly resistors and the deep n-well.
-   Top row: pfets and MIM capacitors. The channel between them holds the
+   The drawn degenerated cell with the compact follower loop, from the GDS of
+   ``make layout``, drawn by ``doc/plot_layout.py``, p side on the left. Bottom
+   row: nfets, poly resistors and the deep n-well. Top row: the metal lead,
+   pfets, poly resistors and the MIM bypass. The channel between them holds the
    metal3 tracks.
 
 Arrangement
@@ -36,7 +37,10 @@ stops if a device has no twin or is in no row. Devices that have no twin (bias,
 power-down switches, start-up clamp, CMFB loads and xrcm) are placed beyond the
 p side's outer end.
 
-Each row faces the channel. Inside each device the gates are joined by a
+Each row faces the channel. Every group of a row is lifted until its channel
+edge meets the channel, so that its stubs stay short, and only its supply
+straps run back to the rail. The script draws each row once in a scratch cell
+to find the groups' heights. Inside each device the gates are joined by a
 metal1 bar on the channel side, the sources by a metal1 bar on the far side and
 the drains by a metal2 bar across the middle. Every terminal that is not on the
 row's supply is brought to the channel by a metal2 stub.
@@ -44,30 +48,32 @@ row's supply is brought to the channel by a metal2 stub.
 ========================================= ============================ ===========================
 Devices (p side, from the axis outward)   Row                          Distance from the axis
 ========================================= ============================ ===========================
-xclp (lead), xcbp (shifter bypass)        top, MIM                     1.0 to 28.1 um
-xrdp3, xrdp2, xrdp1 (degeneration)        bottom, poly                 0.9 to 12.8 um
-xm1p (follower)                           bottom, deep n-well          18.5 to 28.6 um
-xsdp, xsgp                                bottom                       35.3 to 39.3 um
-xpfn, xm2p, xm9p with dummies             bottom, ring                 44.4 to 86.0 um
-xipp (follower source)                    top                          33.0 to 49.5 um
-xrsip, xrgp                               top, poly                    52.2 to 58.3 um
-xrs2p, xrs9p, then xrsfn (12 in series)   bottom, poly                 89.6 to 140.9 um
-xlsp, xlkp (level shifter, 9 in series)   top, stack                   61.5 to 126.3 um
-xcnp, CMFB half (xtca, xca1, xca2)        bottom, CMFB in a ring       142.9 to 173.2 um
-xsup, xcpp, xobp, xoap                    top                          128.3 to 249.8 um
+Metal lead (xp to xn)                     top, metal2 and metal3       1.0 to 11.0 um
+xpfn, xm2p, xm9p, xsdp, xsgp with dummies bottom, ring                 1.0 to 52.4 um
+xipp (follower source)                    top                          13.0 to 31.7 um
+xrgp, xlsp, xlkp (gate stopper, shifter)  top, poly                    33.7 to 54.6 um
+xm1p (follower)                           bottom, deep n-well          54.4 to 70.2 um
+xcbp (shifter bypass)                     top, MIM                     56.6 to 67.9 um
+xrdp1, xrdp2, xrdp3 (degeneration)        bottom, poly                 72.2 to 85.3 um
+xrsip                                     top, poly                    69.9 to 72.8 um
+xrs2p, xrs9p, then xrsfn (12 in series)   bottom, poly                 87.3 to 138.6 um
+xcnp, CMFB half (xtca, xca1, xca2)        bottom, CMFB in a ring       140.6 to 170.9 um
+xsup, xcpp, xobp, xoap                    top                          74.8 to 170.4 um
 ========================================= ============================ ===========================
 
 The copy array of each side holds its feedback device (xm2p, two units of five
-fingers), its output copy (xm9p, three units of five fingers) and the
-cross-coupled copy whose gate is on the same net (xpfn, gate gp, one finger),
-with a dummy at each end. Their source resistors sit in the next group, the
+fingers), its output copy (xm9p, three units of five fingers), the
+cross-coupled copy whose gate is on the same net (xpfn, gate gp, one finger)
+and the follower drain and gate pull-downs (xsdp, xsgp), with a dummy at each
+end. Their source resistors sit in the next group, the
 parallel units of one device side by side and the cross-coupled copy's twelve
 units in series. The cross-coupled copy sits at the end of the array nearest
 the axis, because its drain belongs to the other side and must cross it.
 
-Poly resistors stand across the row, except the level shifter's nine units of
-56 um, which are laid along it one above the other (a stack), so that the top
-row stays 19 um high. Neighbours in a series string share a net on one end and
+Poly resistors stand across the row. The level shifter's nine units of 56 um
+stand side by side too, which makes the top row 57 um high but keeps the
+shifter 21 um wide. The script can still lay long units along the row, one
+above the other (a stack). Neighbours in a series string share a net on one end and
 are joined there on metal1, and a net that only the two of them use gets no
 stub. An end on the row's supply goes straight down to the rail.
 
@@ -81,8 +87,8 @@ Common centroid was dropped where it conflicts with the mirror halves.
   The followers have no dummies, since each sits alone in its well and both
   see the same well edges.
 - The degeneration string runs xp, xrdp1, xrdp2, xrdp3, xm, xrdn3, xrdn2,
-  xrdn1, xn, mirrored about the axis with its midpoint xm on the axis. Gm
-  follows the string's total resistance. The centre tap xm carries only the
+  xrdn1, xn, mirrored about the axis, with its midpoint xm reached through a
+  track. Gm follows the string's total resistance. The centre tap xm carries only the
   cascode bias diode's 1 uA, which splits evenly between the sides.
 - The feedback devices and output copies keep equal unit sizes and dummies at
   both ends of the array.
@@ -94,47 +100,44 @@ In the channel each net has a metal3 track. Stubs from the bottom row reach
 their track on metal2, and stubs from the top row land on metal2 above the
 tracks and cross them on metal4. The tracks are assigned by hand, one net pair
 at a time, in the order of the table at the top of the script. The two nets of
-a pair that stays on its own side (sp/sn, cnp/cnn, outp/outn, cpp/cpn) share one
-track, the p net left of the axis and the n net right of it. The pairs that
-cross the axis (xp/xn to the lead capacitors, dp/dn and gp/gn to the
-cross-coupled copies) get a track each. Since the halves are mirror images,
-both nets of every pair have the same length. The script stops if two nets on
-one track overlap or if a net has no track. A net of the n side is the p net's
-name with its last p turned to n (rfp3 and rfn3), except tca and tcb, and vcn
-and vcp, which are both shared.
+a pair that stays on its own side (gp/gn, sp/sn, cnp/cnn) share one track, the
+p net left of the axis and the n net right of it, and short nets whose spans
+do not overlap share a track too. The pairs that cross the axis (xp/xn to the
+lead, dp/dn to the cross-coupled copies) get a track each. The follower loop's
+nets have a free track on each side and no shields, because each femtofarad to
+a quiet net adds about 0.02 degree of lag at 10 MHz, and sp/sn lie at the top
+of the channel, since all their stubs come from the top row. Since the halves
+are mirror images, both nets of every pair have the same length. The script
+stops if two nets on one track overlap or if a net has no track. A net of the
+n side is the p net's name with its last p turned to n (rfp3 and rfn3), except
+tca and tcb, and vcn and vcp, which are both shared.
 
-===== ============================= ==================================
-Track Nets                          Note
-===== ============================= ==================================
-0     vss                           shield, whole width
-1, 2  xp, xn                        cross the axis
-3     vss                           shield
-4     dp                            crosses the axis
-5     vdd                           shield
-6     dn                            crosses the axis
-7     vss                           shield
-8, 9  gp, gn                        cross the axis
-10    vss                           shield
-11    sp / sn
-12    cnp / cnn
-13    outp / outn
-14    vss                           shield
-15    cpp / cpn
-16    s2p / s2n                     feedback device sources
-17    s9p / s9n                     output copy sources
-18    sfn / sfp                     cross-coupled copy sources
-19    sip / sin                     follower source resistors
-20    xm                            degeneration centre tap
-21    tca / tcb
-22    inp / inn
-23-35 vcm, sen, vcmfb, cmg, kick,    shared nets
-      ib, pd, pdb, vcn, vcp, vbp,
-      vbi, sib
-36    vdd                           shield
-===== ============================= ==================================
+===== ================================= ==================================
+Track Nets                              Note
+===== ================================= ==================================
+0     vss                               whole width
+2     gp / gn
+4, 6  xp, xn                            cross the axis
+8, 10 dp, dn                            cross the axis
+12    vss                               whole width
+13    cnp / cnn
+14    outp / outn, inp / inn
+15    vss                               whole width
+16    cpp / cpn, sip / sin, pdb
+17    s2p / s2n, tca / tcb, sib
+18    s9p / s9n                         output copy sources
+19    sfn / sfp                         cross-coupled copy sources
+20    xm                                degeneration centre tap
+21-31 vcm, sen, vcmfb, cmg, kick, ib,   shared nets
+      pd, vcn, vcp, vbp, vbi
+32    vdd                               whole width
+34    sp / sn
+===== ================================= ==================================
 
-The vss tracks are joined on metal4 at the left end of the channel, and the vdd
-tracks at the right end. Every port and the inner nets that the stability
+Tracks 1, 3, 5, 7, 9, 11 and 33 are left free.
+
+The vss tracks are joined on metal4 at the left end of the channel. The single
+vdd track needs no join. Every port and the inner nets that the stability
 testbench drives (sp, sn, gp, gn, vcmfb and cmg) are labelled on their tracks in
 the top cell, so they keep their names after extraction.
 
@@ -151,7 +154,8 @@ supply has its own strap from its source via to the rail, so each unit of
 xoap, the dummies and the bias devices reaches the rail directly, as does every
 resistor end on the row's supply (the source resistors of the copies). The
 rails are labelled vss and vdd, and the supply stubs of every group also reach
-the shield tracks.
+the supply tracks. A lifted group's straps run from its units back across the
+row to the rail.
 
 Well junctions
 --------------
@@ -224,71 +228,75 @@ signed value is printed as ``excess_phase_deg`` (positive for a lag).
 Two faults are planted, each as a patch that signoff applies to a copy before it
 rebuilds the layout. ``tests/faults/layout_missing_source_via.patch`` leaves out
 the via from each source bar to its stub, and LVS must fail on it.
-``tests/faults/lead_cap_digits_swapped.patch`` enters the phase-lead capacitors
-5.4 um wide instead of 4.5 um, and the excess-phase row must fail on it (about
-half a degree more lead at tt on the schematic).
+``tests/faults/lead_cap_digits_swapped.patch`` enters the metal lead with 31
+fingers instead of 13, and the excess-phase row must fail on it.
 
 Results
 -------
 
 Two cells were drawn by this script. The present schematic is the degenerated
-cell (``spice/gm_cell.spice`` from branch phase at a60ec29, with 4.5 um lead
-capacitors and the hvt cascode diode). The previous cell is the one before it,
-drawn and signed off at commit 2895627 of branch cell. The old figures are from
-the drawing of the script before that (packed tracks, 2.4 um lead capacitors),
+cell (``spice/gm_cell.spice`` from branch phase at a60ec29, with the hvt
+cascode diode). Its first drawing, with 4.5 um MIM lead capacitors, is kept at
+commit cff4bd9, and the present drawing is its compact follower loop with the
+metal lead (gm_cell note). The previous cell is the one before it, drawn and
+signed off at commit 2895627 of branch cell. The old figures are from the
+drawing of the script before that (packed tracks, 2.4 um lead capacitors),
 extracted the same way, and its excess phase is from that script's own sign-off
 run, without the well junctions. Every figure of the degenerated cell below
-comes from ``signoff run signoff/gm_cell.toml`` on the present drawing, except
-the net capacitances, which are read from the netlist that the same run
-extracts.
+comes from ``signoff run signoff/gm_cell.toml`` on its drawing, except the net
+capacitances, which are read from the netlist that ``make layout`` extracts.
 
-========================= ======================== ======================== ========================
-Figure                    Old drawing              Previous cell            Degenerated cell
-========================= ======================== ======================== ========================
-Verdict                   SIGNOFF PASS             SIGNOFF PASS             SIGNOFF OPEN
-DRC errors, both decks    0                        0                        0
-LVS                       match                    match                    match
-Area                      13531 um2 (319.6 x 42.2) 17664 um2 (326.9 x 49.9) 39416 um2 (531.5 x 70.1)
-Wiring capacitance        1217 fF                  1330 fF                  2001 fF
-Source-via fault          caught (LVS)             caught (LVS)             caught (LVS)
-Lead capacitor fault      caught                   caught (0.44 to 0.75     open, the row fails
-                                                   degree)                  without it
-========================= ======================== ======================== ========================
+========================= ======================== ======================== ======================== ========================
+Figure                    Old drawing              Previous cell            Degenerated cell         Compact loop
+========================= ======================== ======================== ======================== ========================
+Verdict                   SIGNOFF PASS             SIGNOFF PASS             SIGNOFF OPEN             SIGNOFF FAIL
+DRC errors, both decks    0                        0                        0                        0
+LVS                       match                    match                    match                    match
+Area                      13531 um2 (319.6 x 42.2) 17664 um2 (326.9 x 49.9) 39416 um2 (531.5 x 70.1) 49030 um2 (428.6 wide)
+Wiring capacitance        1217 fF                  1330 fF                  2001 fF                  1989 fF
+Source-via fault          caught (LVS)             caught (LVS)             caught (LVS)             caught (LVS)
+Lead fault                caught                   caught (0.44 to 0.75     open, the row fails      open, the row fails
+                                                   degree)                  without it               without it
+========================= ======================== ======================== ======================== ========================
+
+The compact loop's run fails on cell_gm_rd at ss_hot (-0.792%), which the
+degenerated cell's first drawing gives exactly too, and on cell_excess_phase.
 
 Each net's capacitance below is the sum of its extracted capacitors to every
-other net, shields included (Magic, capacitance only).
+other net, shields included (Magic, capacitance only). The compact loop's xp
+and xn include the metal lead (115.9 fF).
 
-========= ================= ================= =================
-Net (fF)  Old drawing       Previous cell     Degenerated cell
-========= ================= ================= =================
-outp      31.3              39.9              39.8
-outn      76.7              39.7              39.3
-xp        54.3              40.0              61.3
-xn        51.4              40.1              61.4
-dp        56.9              57.9              89.8
-dn        60.1              58.2              89.6
-gp        53.9              47.9              42.4
-gn        63.0              48.2              42.6
-sp        44.1              36.2              56.1
-sn        42.9              36.2              55.6
-cnp       30.0              23.9              32.1
-cnn       24.9              23.8              32.1
-cpp       44.8              42.8              54.6
-cpn       40.4              42.3              53.7
-========= ================= ================= =================
+========= ================= ================= ================= =================
+Net (fF)  Old drawing       Previous cell     Degenerated cell  Compact loop
+========= ================= ================= ================= =================
+outp      31.3              39.9              39.8              43.1
+outn      76.7              39.7              39.3              42.9
+xp        54.3              40.0              61.3              166.1
+xn        51.4              40.1              61.4              165.9
+dp        56.9              57.9              89.8              64.6
+dn        60.1              58.2              89.6              65.5
+gp        53.9              47.9              42.4              27.4
+gn        63.0              48.2              42.6              26.7
+sp        44.1              36.2              56.1              44.4
+sn        42.9              36.2              55.6              44.4
+cnp       30.0              23.9              32.1              36.9
+cnn       24.9              23.8              32.1              36.9
+cpp       44.8              42.8              54.6              51.8
+cpn       40.4              42.3              53.7              51.2
+========= ================= ================= ================= =================
 
-================ ==================== ===================== =====================
-Excess phase     Old drawing, no      Previous cell,        Degenerated cell,
-(deg)            wells                with wells            with wells
-================ ==================== ===================== =====================
-tt               +0.084               +0.065                +0.453
-ss_cold          -0.106               -0.117                -0.338
-ss_hot           +0.153               +0.098                +0.057
-ff_cold          +0.145               +0.155                +0.945
-================ ==================== ===================== =====================
+================ ==================== ===================== ===================== =====================
+Excess phase     Old drawing, no      Previous cell,        Degenerated cell,     Compact loop,
+(deg)            wells                with wells            with wells            with wells
+================ ==================== ===================== ===================== =====================
+tt               +0.084               +0.065                +0.453                -0.035
+ss_cold          -0.106               -0.117                -0.338                -0.350
+ss_hot           +0.153               +0.098                +0.057                -0.040
+ff_cold          +0.145               +0.155                +0.945                +0.169
+================ ==================== ===================== ===================== =====================
 
-The degenerated cell misses the row (at most 0.2 degree) at three corners, and
-the row and the lead capacitor fault stand on the pending list. Its schematic
+On its first drawing the degenerated cell misses the row (at most 0.2 degree)
+at three corners, and the row and the lead fault stand on the pending list. Its schematic
 with the drawn wells, run alone (``signoff sim ... cell_phase --schematic``),
 gives -1.321, -2.077, -2.070 and -0.625 degree at tt, ss_cold, ss_hot and
 ff_cold. The drawing adds 1.6 to 2.1 degree of lag, mostly from the wiring of
@@ -299,38 +307,42 @@ lead moves with the MIM corner, so no lead capacitor holds all four corners
 2.5 uA, the model bench of the santrimfilter configuration gives +0.391,
 -0.414, +0.318 and +0.505 degree on the same drawing.
 
+The compact loop misses the row at ss_cold only, with 2.5 uA at every corner.
+With a constant-gm bias it meets 0.2 degree at all four corners, and with
+bias_ref's own current it misses at ss_cold and ss_hot (gm_cell note, Compact
+follower loop).
+
 The hvt cascode diode (xmb4) is drawn by the kit's generator like the other
 transistors. Its hvtp layer passes DRC and LVS in the run above.
 
-The planted lead capacitor fault now patches line 197 of the schematic, one
-line further down than before, because the cascode bias comment grew by a
-line.
+The planted lead fault patches the metal lead's finger count in the script,
+since the schematic no longer has a lead capacitor.
 
 On the filter configuration, the cell_vs_plain testbench at tt on the merged
 netlist with the junction capacitors (``signoff sim`` of that bench alone)
 gives an HD3 gain of 30.2 dB for the previous cell and 16.55 dB for the
 degenerated cell (at least 10 dB), with HD3 of -38.64 dBc for the cell and
--22.09 dBc for the plain pair. The filter testbenches run on the present
-drawing are listed in the gm_cell note (hd3 and stability at every corner,
+-22.09 dBc for the plain pair. The filter testbenches run on the first drawing
+of the degenerated cell are listed in the gm_cell note (hd3 and stability at every corner,
 noise at tt, model at every corner).
 
 Open items
 ----------
 
 - The degenerated cell misses cell_excess_phase (above).
-- The follower loop is not within 30 um. On the degenerated cell the feedback
-  device sits 53 to 63 um from the axis and the level shifter's stack 61 to
-  126 um, while the follower, the lead and bypass capacitors and the follower
-  source lie within 50 um. The copy array is 42 um long because the feedback
-  device and its output copy share it, and the shifter is nine resistors of
-  56 um.
+- The follower loop is not within 30 um. On the compact loop the lead, the
+  follower source, the shifter and the copy array lie within 55 um of the axis,
+  the follower 54 to 70 um and the shifter bypass 57 to 68 um. The copy array
+  is 51 um long because the feedback device, its output copy and the
+  pull-downs share it.
 - The cross-coupled copies (xpfp, xpfn) have one finger of 0.583 um against the
   1.4 um fingers of the devices they copy (0.84 against 2 um on the previous
   cell). Equal fingers need the feedback devices and output copies in fingers
   of the copy's width, which is a change of the schematic.
-- dp and dn carry 90 fF on the degenerated cell, because each runs from its
-  follower across the axis to the other side's copy and out to the level
-  shifter's stack.
+- dp and dn carry 65 fF on the compact loop (90 fF on the first drawing), of
+  which 25 fF lie across the shifter bypass. The rest is mostly the drain bars
+  of the follower and the follower source and the track from the follower to
+  the other side's copy.
 
 Design failures
 ---------------

@@ -69,7 +69,7 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | Fault | Where | Caught by |
 |---|---|---|
 | `layout_missing_source_via.patch` | Magic script of the gm_cell | lvs (gm_cell configuration) |
-| `lead_cap_digits_swapped.patch` | gm_cell schematic, lead capacitors 5.4 um wide instead of 4.5 um | cell_excess_phase (gm_cell configuration) |
+| `lead_cap_digits_swapped.patch` | Magic script of the gm_cell, metal lead with 31 fingers instead of 13 | cell_excess_phase (gm_cell configuration) |
 | `bank_units_from_one.patch` | bank generator, one unit fewer in every bit, which the model's bank steps follow | bank_step_min |
 | `sar_chop_on_rising_edge.patch` | SAR, chop register on the rising edge | sar_bench |
 
