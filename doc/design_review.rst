@@ -223,7 +223,7 @@ The whole specification was reviewed after it landed: CI on a clean clone, the d
      - serious
      - The second design: a degenerated cell (feedback devices, output copies and cross-coupled copies on one resistor unit, degenerated follower sources, a resistive level shifter), node 1 of each biquad damped by a res_high_po resistor of four degeneration units instead of a cell, and the high-Q biquad first.
      - noise row; ``make noise_breakdown``; the noise deck's operating-point check
-     - Open. The product filter gives 370.2 uVrms (noise bench, CI run, drawn cell), on the pending list. ``make noise_breakdown`` prints each cell position's and each device role's share, and the noise deck fails when a node's common mode sits more than 100 mV from vcm (5.8 mV in the CI run). The degenerated cell with resistor damping and the high-Q biquad first gave 188.3 uVrms, but it is not the product cell (E1, gm_cell note, commit 4936cec). A fifth design, that cell with a native-follower buffer in its follower loop, reached a noise factor of 8.85 but its loop oscillates near 244 MHz (gm_cell note, commit 3b80b8c).
+     - Open. The product filter gives 370.2 uVrms (noise bench, CI run, drawn cell), on the pending list. ``make noise_breakdown`` prints each cell position's and each device role's share, and the noise deck fails when a node's common mode sits more than 100 mV from vcm (5.8 mV in the CI run). The degenerated cell with resistor damping and the high-Q biquad first gave 188.3 uVrms, but it is not the product cell (E1, gm_cell note, commit 4936cec). A fifth design, that cell with a native-follower buffer in its follower loop, reached a noise factor of 8.85 but its loop oscillates near 244 MHz (gm_cell note, commit 3b80b8c). A compact drawing of the degenerated cell's follower loop with a metal lead meets 0.2 degree at every corner with a constant-gm bias, but misses at ss_cold and ss_hot with bias_ref's own current (gm_cell note, commit edfe58d).
    * - D2
      - The trim puts 66% (ss_hot) to 91% of the model's dies within 9.5 to 10.5 MHz and 4 of 30 transistor dies outside. The SAR ends below the crossing (+1.2% to +1.7% mean), and the filter cells' own Gm mismatch gives 2.6% sigma that the replica cannot see.
      - serious

@@ -268,7 +268,7 @@ Common-mode error in the replica
 Noise attempts
 --------------
 
-The filter's noise row (200 uVrms from 100 kHz to 10 MHz) is not met by the product. Five designs were tried, each measured with ``.noise`` on one cell at tt, input-referred density at 1 MHz times Gm over 4kT. The fourth, described below, meets the row but not the trim, and the fifth, which tried to make its follower loop faster, oscillates.
+The filter's noise row (200 uVrms from 100 kHz to 10 MHz) is not met by the product. Five designs were tried, each measured with ``.noise`` on one cell at tt, input-referred density at 1 MHz times Gm over 4kT. The fourth, described below, meets the row but not the trim, and the fifth, which tried to make its follower loop faster, oscillates. A compact drawing of the fourth's follower loop then met its excess phase at every corner with a constant-gm bias, but not with bias_ref's own current (Compact follower loop).
 
 ========================================================= ============ ==========================================
 Design                                                    Noise factor Result
@@ -520,3 +520,172 @@ Oscillation of the follower loop
   pole near 2 GHz, which a native follower reaches only at about 150 uA a side,
   beyond the current budget. This is not fixed, and the cell went back to the
   degenerated cell.
+
+Compact follower loop
+^^^^^^^^^^^^^^^^^^^^^
+
+A sixth design keeps the degenerated cell's circuit and redraws its follower
+loop, so that the loop nets carry less wiring, with the MIM lead capacitors
+replaced by a lead drawn in metal. Only the drawing, the lead and the shape of
+the shifter bypass changed. The drawing is kept in the history of the
+repository (commit edfe58d) and is not the product's.
+
+The drawing differs from the degenerated cell's in four ways:
+
+- Every group of a row is lifted until its channel edge meets the channel, and
+  only its supply straps run back to the rail. Before, a short device stood on
+  the rail and reached its track through the height of the tallest group.
+- The bottom half row starts at the axis with the copy array, which now also
+  holds the follower drain and gate pull-downs (xsdp, xsgp), followed by the
+  follower's deep n-well and the degeneration from xrdp1 outward. The
+  cross-coupled copy is the array's second unit, so dp and dn cross the axis
+  by only 13 um.
+- The top half row starts at the axis with the lead, followed by the follower
+  source (xipp), the gate stopper and the level shifter standing side by side
+  (21 um wide in place of the 65 um stack) and the shifter bypass, drawn 8 by
+  32 um in place of 16 by 16 um (the same 0.5 pF).
+- The tracks of gp/gn, xp, xn, dp and dn lie at the bottom of the channel with
+  a free track on each side and no shields, and sp/sn lie at its top, where all
+  their stubs arrive. Short nets whose spans do not overlap share a track, so
+  the channel has 35 tracks in place of 37.
+
+Each side's lead is 13 interleaved fingers on metal2 and metal3, 25 um long at
+a pitch of 0.64 um. The other side's net enters from the channel side and the
+own net from the far side, so that each side's own net stays at the axis.
+Magic extracts 115.9 fF between xp and xn for both sides together. The lead is
+wiring, so it does not follow the MIM corner, and xclp and xcln are gone from
+the schematic.
+
+The loop-net capacitances below are the sums of the extracted capacitors of
+each p-side net (``make layout``, Magic, capacitance only). The n side is the
+same within 1 fF. The dp-to-sp coupling lies across the shifter bypass and
+the xp-to-xn coupling is the lead, so both are also listed apart.
+
+============================================= =============== ==============
+Extracted net capacitance (fF)                Degenerated     Compact loop
+                                              cell
+============================================= =============== ==============
+xp                                            61.3            166.1
+of which to xn                                11.8            115.9
+dp                                            89.8            64.6
+of which to sp                                27.8            25.3
+sp                                            56.1            44.4
+gp                                            42.4            27.4
+Shifter's inner nets (lsp, lkp1 to lkp6)      7.1             7.6
+dp, sp and gp less dp to sp                   132.7           85.8
+============================================= =============== ==============
+
+The loop nets' load thus fell to 65%, not to a quarter. Most of what is left
+lies in the devices and the bypass. The bypass's bottom plate gives sp 15.5 fF
+to vss, the follower's and the follower source's drain bars couple dp to xp
+(7.7 fF) and sip (5.7 fF), and the copy array's gate bars, poly and stubs give
+gp 14.5 fF. About 0.02 degree of lag at tt comes from each femtofarad to vss
+on dp, sp or gp (from single capacitors removed from the extracted netlist).
+
+Each excess-phase figure below is the cell_phase bench of the gm_cell
+configuration on the extracted cell with the well junctions, run as ``signoff
+sim signoff/gm_cell.toml cell_phase --corner CORNER --at ibias=CURRENT``. On
+that branch the bench takes its bias as the parameter ibias (2.5 uA unless
+set). The
+constant-gm currents are 2.5, 1.897, 2.558 and 2.503 uA at tt, ss_cold, ss_hot
+and ff_cold, and bias_ref's own are 2.545, 2.439, 2.119 and 3.086 uA. The
+2.5 uA row is from ``signoff run signoff/gm_cell.toml``.
+
+=========================================== ======== ======== ======== ========
+Excess phase at 10 MHz (deg), extracted     tt       ss_cold  ss_hot   ff_cold
+=========================================== ======== ======== ======== ========
+Constant-gm bias                            -0.035   +0.084   -0.078   +0.167
+bias_ref's own current                      -0.062   -0.321   +0.293   -0.098
+2.5 uA at every corner                      -0.035   -0.350   -0.040   +0.169
+=========================================== ======== ======== ======== ========
+
+With the constant-gm bias the cell meets 0.2 degree at all four corners. With
+bias_ref's own current it misses at ss_cold and ss_hot, and with a fixed
+2.5 uA at ss_cold, so cell_excess_phase still fails in the sign-off run. The
+finger length is the best compromise. At 25.5 um the constant-gm row spans
+-0.134 to +0.125 degree, but bias_ref's row worsens to -0.375 and +0.236, and
+24.5 um would take ff_cold over 0.2 degree with the constant-gm bias.
+
+The split of the lag below comes from edits by hand to the netlists of the
+runs above, run in ngspice with the bench's own deck (no lead means every
+xp-to-xn capacitor removed, no loop wiring means every extracted capacitor of
+dp, dn, sp, sn, gp and gn removed). None of these edits is in a netlist of the
+repository.
+
+=============================================== ======== ======== ======== ========
+Excess phase at 10 MHz (deg)                    tt       ss_cold  ss_hot   ff_cold
+=============================================== ======== ======== ======== ========
+Degenerated cell, no lead, constant-gm bias     +3.359   +3.810   +3.777   +3.075
+Same, no loop wiring                            +1.034   +1.199   +1.144   +0.993
+No lead, constant-gm bias                       +2.388   +2.723   +2.679   +2.206
+No lead, bias_ref's current                     +2.360   +2.313   +3.053   +1.939
+No lead, no loop wiring, constant-gm bias       +1.001   +1.164   +1.107   +0.964
+Loop wiring a quarter, 66 fF lead, constant-gm  -0.038   +0.044   -0.076   +0.109
+Same, bias_ref's current                        -0.057   -0.244   +0.187   -0.078
+No loop wiring, 50 fF lead, constant-gm         -0.045   +0.024   -0.083   +0.084
+Same, bias_ref's current                        -0.061   -0.225   +0.146   -0.076
+=============================================== ======== ======== ======== ========
+
+The loop wiring now gives 1.39 degree of lag at tt with the constant-gm bias,
+against 2.33 degree on the degenerated cell's drawing. Its rows come from the same edits to the netlists of the same bench on that drawing
+(commit cff4bd9), with the bias source's value edited in the deck.
+
+bias_ref's current moves the lag by -0.41 degree at ss_cold and +0.37 degree
+at ss_hot against the constant-gm bias, and by -0.25 and +0.23 degree even
+with no loop wiring, because the devices' own part follows the bias too. With
+no loop wiring and a 50 fF lead the bias_ref row still spans -0.225 to +0.146
+degree, so it needs a bias that keeps gm constant, or devices whose lag
+follows the bias less.
+
+The other rows of the cell, on the extracted cell of this drawing:
+
+=============================================== ======== ======== ======== ======== ===================
+Figure                                          tt       ss_cold  ss_hot   ff_cold  Bench
+=============================================== ======== ======== ======== ======== ===================
+Noise factor at 1 MHz                           8.72                                cell_noise
+Branch peak at 0.61 Vpp over branch current     0.800    0.760    0.705    0.885    cell_swing
+Gm R_d against its typical value (%)            -0.004   -0.174   -0.792   +0.176   cell_gm_rd
+=============================================== ======== ======== ======== ======== ===================
+
+``signoff run signoff/gm_cell.toml`` on this drawing passes pex, lvs (match)
+and drc (zero errors in KLayout and Magic), and fails on its spec rows. Two
+rows are missed: cell_excess_phase at ss_cold (0.350 degree, above) and
+cell_gm_rd at ss_hot (-0.792%), which the degenerated cell's drawing gives
+exactly too (the same bench run there). The cell's Gm spreads by 0.381%
+(sigma over 24 samples at tt), against 0.465% before, but the draws are not
+the same dies, since the extracted netlist lists its devices in another
+order. The cell is 49030 um2. The source-via fault is caught by LVS. On that branch the lead
+fault enters the metal lead with 31 fingers in place of 13 (a digit swap
+in ``layout/gm_cell.tcl``). It still applies, but it stays open, since
+cell_excess_phase fails without it.
+
+The failures met on the way, in order:
+
+Long stubs in a tall top row
+  The level shifter's units first stood across the top row beside the other
+  devices, which made the row 57 um high. Every other device of the row then
+  reached the channel through up to 55 um of stub, and xp and dp rose to 68
+  and 93 fF. The groups are now lifted to the channel edge (above), which took
+  dp to 79 fF and the excess phase at tt from +0.430 to +0.065 degree with the
+  old MIM lead.
+
+Supply join with one track
+  Without the shields vdd kept a single track, and the metal4 join of its
+  tracks at the channel's end shrank to one via pad, which Magic's DRC,
+  run by hand on the GDS, found under met4.4a. The join is now drawn only for
+  a supply with two or more tracks.
+
+dp and dn side by side
+  With the copy array 41 um from the axis, the dp and dn tracks ran side by
+  side over 100 um and coupled by 5.5 fF, which alone gave 0.22 degree of lag
+  at tt. The copy array now starts at the axis, and dp and dn overlap only
+  within 13 um of it, at 1.5 fF.
+
+First metal lead
+  Fingers of 40 um gave 186 fF and a lead of 1.2 degree at tt. The length was
+  scaled down by the lead's share of the excess phase, to 29 um and then 25 um.
+
+Lead for bias_ref's current (not fixed)
+  No lead holds both biases, because the devices' part of the lag follows the
+  bias current (above). The finger length meets the constant-gm bias with the
+  smallest miss under bias_ref's current.
