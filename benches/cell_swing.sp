@@ -6,7 +6,8 @@ xcell inp inn outp outn vcm ib pd vdd 0 gm_cell
 vsup vdd 0 {vdd}
 vcm vcm 0 1.1
 vpd pd 0 0
-ibias vdd ib 2.5u
+ibias vdd ib {ibias}
+.param ibias=2.5u
 
 * differential input about 1.10 V
 vdif dif 0 0
