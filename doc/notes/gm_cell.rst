@@ -689,3 +689,31 @@ Lead for bias_ref's current (not fixed)
   No lead holds both biases, because the devices' part of the lag follows the
   bias current (above). The finger length meets the constant-gm bias with the
   smallest miss under bias_ref's current.
+
+With a larger PTAT share in bias_ref
+""""""""""""""""""""""""""""""""""""
+
+The bias_ref note records a PTAT share of about 70% (xnp W = 24 um, xnq
+W = 1.5 um), which gave 2.544, 2.012, 2.356 and 2.871 uA at tt, ss_cold,
+ss_hot and ff_cold. Those currents sit close to the constant-gm ones except at
+ff_cold, so the compact drawing (commit edfe58d) was run with them as its bias.
+The excess phase comes from ``signoff sim signoff/gm_cell.toml cell_phase
+--corner CORNER --at ibias=CURRENT`` and the branch peak from the cell_swing
+bench with its bias made a parameter (commit 6b4946d), both on the extracted
+cell with the well junctions.
+
+=============================================== ======== ======== ======== ========
+Figure, bias of the 70% PTAT share              tt       ss_cold  ss_hot   ff_cold
+=============================================== ======== ======== ======== ========
+Bias current (uA)                               2.544    2.012    2.356    2.871
+Excess phase at 10 MHz (deg)                    -0.062   -0.027   +0.069   -0.014
+Branch peak at 0.61 Vpp over branch current     0.793    0.920    0.735    0.833
+=============================================== ======== ======== ======== ========
+
+The excess phase then holds within 0.07 degree at every corner, with room
+against the 0.2 degree target. The branch peak at ss_cold reaches 0.920
+against the 0.9 that the plan allows, because the lower bias there cuts the
+branch current while the peak follows Gm. A share between 18% and 70%, or a
+few percent more branch current, is the next step to try there. bias_ref was
+not rebuilt with that share for these runs, and no filter testbench was run
+with this cell, so this is a result for the cell alone.
