@@ -52,34 +52,35 @@ Mismatch run
 
 ``make mismatch`` calibrates 20 mismatch samples at tt and 5 each at ss_hot and ff_cold and lists every die's code and trimmed -3 dB frequency. ``JOBS`` sets how many run at a time (two by default). The samples use the same fixed seeds as the sign-off, so samples 1 to 5 at tt are the five of the row f3db_trimmed_mismatch.
 
-The figures below come from one ``make mismatch JOBS=5`` run on 2026-12-25, on a clean clone of the tree with the rounding search, the drawn gm_cell with its wells' junctions, the drawn comparator and the padding re-centred on the model's trimmed means (each drawn cell from its extracted netlist with the fingers merged). The nominal dies are in the first row. Frequencies are in MHz and power in mW.
+The figures below come from one ``make mismatch JOBS=4`` run on 2026-12-25, on a clean clone of the tree with the rounding search, the drawn gm_cell with its wells' junctions, the drawn comparator, the padding re-centred on the model's trimmed means and bias_ref resized for mismatch (bias_ref note). Each drawn cell runs from its extracted netlist with the fingers merged. It ran beside the CI run. The nominal dies are in the first row. Frequencies are in MHz and power in mW.
 
 ============ ======== ========= ========= ============ ============ ============= ============
 Sample       tt code  tt f3db   tt power  ss_hot code  ss_hot f3db  ff_cold code  ff_cold f3db
 ============ ======== ========= ========= ============ ============ ============= ============
-nominal      12       9.9552    5.006     2            10.0558      27            9.8850
-1            12       9.8904    5.674     2            9.8775       28            9.6738
-2            12       9.8333    4.458     2            10.0459      26            9.9021
-3            12       9.8932    5.336     2            9.9733       26            9.9867
-4            11       10.4178   4.681     1            10.6329      26            10.2712
-5            12       9.7821    5.298     2            9.8152       27            9.7246
-6            11       10.0100   4.369
-7            12       9.7394    5.315
-8            12       9.8128    5.067
-9            11       10.6445   4.084
-10           12       10.3471   4.938
-11           11       10.4577   4.566
-12           12       9.8988    4.744
-13           12       9.6967    4.514
-14           13       9.9002    5.614
-15           12       9.9293    4.548
-16           13       9.8113    5.678
-17           12       9.7318    4.711
-18           13       9.6932    5.256
-19           12       9.6881    5.212
-20           12       9.8486    4.883
+nominal      12       9.9547    5.017     2            10.0557      27            9.8854
+1            12       9.8979    5.216     2            9.9502       27            9.8265
+2            12       9.8134    4.790     2            9.9813       27            9.7313
+3            12       9.9002    5.194     2            10.0076      26            9.9837
+4            11       10.3879   4.865     2            10.2260      26            10.2509
+5            12       9.7894    5.044     2            9.8548       27            9.7208
+6            12       9.7577    4.836
+7            12       9.7370    4.957
+8            12       9.8203    4.979
+9            12       10.2938   4.755
+10           12       10.3203   5.121
+11           12       10.1762   4.959
+12           12       9.8894    4.973
+13           12       9.6964    4.988
+14           12       10.1508   5.193
+15           12       9.9137    4.925
+16           13       9.8231    5.236
+17           12       9.7234    4.922
+18           13       9.6885    5.100
+19           12       9.6938    5.166
+20           12       9.8462    4.944
 ============ ======== ========= ========= ============ ============ ============= ============
 
-The five samples of the sign-off row lie between 9.782 and 10.418 MHz. At tt the 20 samples average 9.951 MHz with a sigma of 2.8%, and the trim ends on codes 11 to 13. Two of the 30 dies miss 10.5 MHz, tt sample 9 (10.645 MHz, code 11) and ss_hot sample 4 (10.633 MHz, code 1). No die reaches code 0 or 31. The remaining spread is mostly each output copy's mismatch against its feedback device, which the filter's sensitivities above multiply and which the replica cell cannot see. The degenerated cell of the gm_cell note spreads 0.47% against 1.1% here.
+Every one of the 30 dies trims within 9.5 to 10.5 MHz, from 9.689 MHz (tt sample 18) to 10.388 MHz (tt sample 4). The five samples of the sign-off row lie between 9.789 and 10.388 MHz. At tt the 20 samples average 9.916 MHz with a sigma of 2.25%, and the trim ends on codes 11 to 13. No die reaches code 0 or 31. The remaining spread is mostly each output copy's mismatch against its feedback device, which the filter's sensitivities above multiply and which the replica cell cannot see. The degenerated cell of the gm_cell note spreads 0.47% against 1.1% here.
 
-The power of the tt dies spreads by 0.46 mW (9.4%, sigma) about a mean of 4.95 mW, and three of the 20 (samples 1, 14 and 16) draw 5.61 to 5.68 mW, above the specification's 5.5 mW, which the power row judges on the nominal die alone. The spread is common to the whole die and comes from bias_ref. The circuit of the startup testbench (bias_ref with its twelve diode loads, tt) run with the kit's mismatch on under seeds 1 to 10 gave 2.109 to 2.928 uA at one output against 2.545 uA nominal, about 10% sigma (pending list).
+The same run before the bias_ref resize had two dies above 10.5 MHz, tt sample 9 (10.645 MHz, code 11) and ss_hot sample 4 (10.633 MHz, code 1), a 2.8% sigma at tt, and a power spread of 9.4% (sigma) about 4.95 mW at tt, with three dies at 5.61 to 5.68 mW. That spread came from bias_ref's own output, which spread by about 10% under the kit's mismatch. After the resize the tt dies draw 4.755 to 5.236 mW (2.9% sigma about 5.008 mW). Each cell takes its bias from its own output of bias_ref, and a cell's Gm follows its bias slightly, which is the likely path by which the reference's mismatch reached the trim. The two paths were not separated in these runs. Note that ``make mismatch`` ends with an error, because ``signoff sim`` judges the power row at ff_cold as well (6.678 mW), where the specification sets power at tt only.
+

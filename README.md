@@ -25,21 +25,21 @@ Every figure below comes from the whole `signoff run` of the three configuration
 |---|---|---|---|---|
 | f3db_trimmed_tt, -3 dB after calibration | 9.5 to 10.5 MHz | 9.955 MHz (tt, code 12) | 9.955 | met |
 | f3db_trimmed, every corner | 9.5 to 10.5 MHz | 9.706 MHz (ss_cold, code 4); ss_hot 10.056 (code 2), ff_cold 9.885 (code 27) | 9.955 | met |
-| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 10.418 MHz (tt sample 4, code 11) | 9.782 to 10.418 | met |
+| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 10.388 MHz (tt sample 4, code 11) | 9.789 to 10.388 | met |
 | f3db_untrimmed, middle code (stretch) | reported | 6.938 to 12.191 MHz (ss_hot, ff_cold) | 9.096 | reported |
-| group_delay, DC to 7 MHz | at most 8% | 2.946% (ss_hot) | 1.990 | met |
+| group_delay, DC to 7 MHz | at most 8% | 2.947% (ss_hot) | 1.993 | met |
 | replica_swing | at least 0.5 V | 0.513 V (ss_hot) | 0.520 | met |
 | replica swing of the first strobe, middle code (beside replica_swing) | reported | 0.372 V (ss_hot) to 0.653 V (ff_cold) | 0.490 | reported |
-| power | at most 5.5 mW | 5.006 mW (tt) | 5.006 | met |
-| hd3, 1 MHz 0.5 Vpp, at each corner's trimmed code | at most -42 dBc | -53.94 dBc (ss_hot, code 2) | -59.29 | met |
-| hd3_stretch | at most -55 dBc | -59.29 dBc (tt) | -59.29 | met (stretch) |
-| hd3_8m, 8 MHz 0.5 Vpp (project row, stretch) | reported | -57.99 dBc (ff_cold) | -59.37 | reported |
-| im3_stretch, 4.5 and 5.5 MHz | at most -50 dBc | -61.28 dBc (tt) | -61.28 | met (stretch) |
+| power | at most 5.5 mW | 5.017 mW (tt) | 5.017 | met |
+| hd3, 1 MHz 0.5 Vpp, at each corner's trimmed code | at most -42 dBc | -53.94 dBc (ss_hot, code 2) | -59.36 | met |
+| hd3_stretch | at most -55 dBc | -59.36 dBc (tt) | -59.36 | met (stretch) |
+| hd3_8m, 8 MHz 0.5 Vpp (project row, stretch) | reported | -58.17 dBc (ff_cold) | -59.45 | reported |
+| im3_stretch, 4.5 and 5.5 MHz | at most -50 dBc | -61.38 dBc (tt) | -61.38 | met (stretch) |
 | cell_hd3_gain, 5 MHz 0.6 Vpp | at least 10 dB | 29.61 dB (tt, drawn cell) | 29.61 | met |
-| noise, 100 kHz to 10 MHz | at most 200 uV | 370.2 uV (tt) | 370.2 | missed, pending |
+| noise, 100 kHz to 10 MHz | at most 200 uV | 370.3 uV (tt) | 370.3 | missed, pending |
 | cmfb_pm, worst of five loops | at least 45 deg | 54.6 deg (ff_cold) | 55.2 | met |
 | follower_pm | at least 45 deg | 61.4 deg (ff_cold) | 63.4 | met |
-| ref_startup, 1 us and 1 ms ramps | at most 2 us | 1.396 us (ss_cold, 1 us ramp) | 0.725 | met |
+| ref_startup, 1 us and 1 ms ramps | at most 2 us | 1.601 us (ss_cold, 1 us ramp) | 0.911 | met |
 | bank_span | at least 30% | 32.92% (ff_cold) | 33.57 | met |
 | bank_step_max | at most 2.5% | 2.287% (ss_cold) | 2.238 | met |
 | bank_step_min | at least 1.5% | 2.194% (ff_cold) | 2.238 | met |
@@ -47,20 +47,20 @@ Every figure below comes from the whole `signoff run` of the three configuration
 | model_f3db, model against transistors at codes 0, 12, 31 | at most 3% | 0.360% (ss_hot) | 0.081 | met |
 | sar_bench, sar_reset | 0 errors, 0 unknowns | 0 and 0 | | met |
 | sar_route, sar_setup, sar_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 12.034 ns (slow), 0.187 ns (fast) | | met |
-| filter_startup (project row), node common mode after a ramp | at most 100 mV from vcm | 14.94 mV (ss_hot) | 5.85 | met |
-| cell_gm_spread (project row, stretch), in-place Gm range of 5 samples | reported | 3.77% to 4.79% | | reported |
-| replica_residue_chopped and _unchopped (project rows, stretch), 5 samples | reported | +0.06 to +0.26 mV chopped, -15.9 to +23.3 mV unchopped | | reported |
+| filter_startup (project row), node common mode after a ramp | at most 100 mV from vcm | 14.94 mV (ss_hot) | 5.84 | met |
+| cell_gm_spread (project row, stretch), in-place Gm range of 5 samples | reported | 3.69% to 4.82% | | reported |
+| replica_residue_chopped and _unchopped (project rows, stretch), 5 samples | reported | +0.06 to +0.26 mV chopped, -16.6 to +23.5 mV unchopped | | reported |
 | cell_excess_phase (gm_cell configuration), 10 MHz | at most 0.2 deg | 0.160 deg (ss_cold) | 0.038 | met |
 | comparator_decide (comparator configuration), 10 mV overdrive | at most 10 ns | 8.64 ns (ss_hot) | 5.86 | met |
-| cell_excess_phase_in_place (project row), 10 MHz at bias_ref's own current | at most 0.2 deg | 0.269 deg (ss_hot) | 0.009 | missed, pending |
+| cell_excess_phase_in_place (project row), 10 MHz at bias_ref's own current | at most 0.2 deg | 0.269 deg (ss_hot) | 0.006 | missed, pending |
 
-The SAR rounds to the nearest code with a half-unit trial capacitor in the replica, the comparator's offset storage settles at every corner, and the filter's capacitors were re-centred on both and on the model's trimmed means (filter, SAR and comparator notes). The noise testbench also breaks the noise down by cell position and device role (`make noise_breakdown`) and checks its operating point.
+The SAR rounds to the nearest code with a half-unit trial capacitor in the replica, the comparator's offset storage settles at every corner, and the filter's capacitors were re-centred on both and on the model's trimmed means (filter, SAR and comparator notes). bias_ref was resized so that its output spreads by 2.9% (sigma) under the kit's mismatch instead of about 10% (bias_ref note). The noise testbench also breaks the noise down by cell position and device role (`make noise_breakdown`) and checks its operating point.
 
-model_f3db compares the Python model, built from block benches at the same corner, with the transistor filter. In the same run the model gives HD3 -60.68 dBc and IM3 -63.21 dBc at tt, 1.39 dB and 1.93 dB below the hd3 and im3 benches, and trims a typical die to code 12 as the calibrate bench does. The SAR rows come from Icarus and from the OpenROAD flow on sky130hd. At the bias that bias_ref gives at ss_hot (2.12 uA) the cell's excess phase in place is 0.269 degree, above the plan's 0.2 (cell_excess_phase_in_place, pending). The datasheet (`doc/datasheet.md`) gives every row with its source, the trim errors and the model's yield.
+model_f3db compares the Python model, built from block benches at the same corner, with the transistor filter. In the same run the model gives HD3 -60.76 dBc and IM3 -63.33 dBc at tt, 1.40 dB and 1.95 dB below the hd3 and im3 benches, and trims a typical die to code 12 as the calibrate bench does. The SAR rows come from Icarus and from the OpenROAD flow on sky130hd. At the bias that bias_ref gives at ss_hot (2.12 uA) the cell's excess phase in place is 0.269 degree, above the plan's 0.2 (cell_excess_phase_in_place, pending). The datasheet (`doc/datasheet.md`) gives every row with its source, the trim errors and the model's yield.
 
-The gm_cell configuration (`signoff/gm_cell.toml`) ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, 13531 um2, and both of its planted faults caught. The comparator configuration (`signoff/comparator.toml`) ends SIGNOFF PASS the same way, with 27699 um2 and its planted fault caught. The santrimfilter configuration ends SIGNOFF OPEN: the rows that fail are noise and cell_excess_phase_in_place, both on the pending list, and both of its planted faults are caught. That whole `.ci/run` took 17 min 44 s of wall time on 8 cores, including the package installs, while a cell simulation job shared the machine.
+The gm_cell configuration (`signoff/gm_cell.toml`) ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, 13531 um2, and both of its planted faults caught. The comparator configuration (`signoff/comparator.toml`) ends SIGNOFF PASS the same way, with 27699 um2 and its planted fault caught. The santrimfilter configuration ends SIGNOFF OPEN: the rows that fail are noise and cell_excess_phase_in_place, both on the pending list, and both of its planted faults are caught. That whole `.ci/run` took 27 min 32 s of wall time on 8 cores, including the package installs, while `make mismatch` (four jobs) shared the machine. Alone, the same run of the tree before the bias_ref resize took 17 min 44 s.
 
-Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of the corners) are recorded in the filter and crossings notes. Two of the 30 dies trim above 10.5 MHz, and every crossing calibrated within the specification when the crossings were last run, before the rounding search. `make yield` (1000 model dies a corner) and `make linearity` are recorded in the model note. In the model, 87.6% of the dies trim within 9.5 to 10.5 MHz at tt and ff_cold, 85.3% at ss_cold and 81.6% at ss_hot, against the 99% that the plan asks.
+Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of the corners) are recorded in the filter and crossings notes. All 30 dies of `make mismatch` trim within 9.5 to 10.5 MHz since bias_ref was resized for mismatch (two were above before), and every crossing calibrated within the specification when the crossings were last run, before the rounding search. `make yield` (1000 model dies a corner) and `make linearity` are recorded in the model note. In the model, 87.6% of the dies trim within 9.5 to 10.5 MHz at tt and ff_cold, 85.3% at ss_cold and 81.6% at ss_hot, against the 99% that the plan asks.
 
 The second design of the plan (a degenerated cell, resistor damping and the high-Q biquad first) was built and reached 188 uVrms, but its excess phase spread the trimmed frequency by about 10% between the corners, so it is recorded in the gm_cell and filter notes and not used (pending list).
 
