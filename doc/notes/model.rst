@@ -442,7 +442,7 @@ Mismatch spreads
 ==========================================================  ======================  ======================
 Term                                                        Sigma                   Source at tt
 ==========================================================  ======================  ======================
-Cell Gm in place (eight filter cells and the replica cell)  1.248 %                 cell_gm, 10 samples
+Cell Gm in place (eight filter cells and the replica cell)  1.183 %                 cell_gm, 10 samples
 Replica bank (two C1a banks)                                0.003 %                 model, 10 samples
 Node c1a at code 12                                         0.007 %                 model, 10 samples
 Node c2a at code 12                                         0.003 %                 model, 10 samples
@@ -450,7 +450,7 @@ Node c1b at code 12                                         0.005 %             
 Node c2b at code 12                                         0.006 %                 model, 10 samples
 Divider ratio                                               0.3828 %                model, 10 samples
 Comparator offset                                           1.877 mV (mean +0.517)  comparator, 30 samples
-Replica offset after chopping                               0.103 mV                model, 10 samples
+Replica offset after chopping                               0.104 mV                model, 10 samples
 ==========================================================  ======================  ======================
 
 Trimmed -3 dB frequency
@@ -462,13 +462,13 @@ Trimmed -3 dB frequency
 Figure                      tt      ss_cold  ss_hot  ff_cold
 ==========================  ======  =======  ======  =======
 Nominal code                12      4        2       27
-Nominal -3 dB (MHz)         9.958   9.724    10.078  9.882
-Mean (MHz)                  10.008  9.871    10.122  9.940
-Sigma (%)                   3.32    3.22     3.51    3.26
-Lowest (MHz)                8.835   8.648    8.922   8.772
-Highest (MHz)               11.171  11.018   11.178  10.941
-Within 9.5 to 10.5 MHz (%)  87.6    85.3     81.6    87.6
-Dies on code 0              0       0        1       0
+Nominal -3 dB (MHz)         9.958   9.726    10.078  9.882
+Mean (MHz)                  10.004  9.871    10.122  9.935
+Sigma (%)                   3.15    3.07     3.33    3.10
+Lowest (MHz)                8.892   8.703    8.980   8.829
+Highest (MHz)               11.134  10.984   11.139  10.905
+Within 9.5 to 10.5 MHz (%)  89.5    87.1     83.5    89.6
+Dies on code 0              0       0        0       0
 Dies on code 31             0       0        0       0
 ==========================  ======  =======  ======  =======
 
@@ -480,13 +480,13 @@ Each entry is the mean and the sigma of the term in percent of the -3 dB frequen
 ==================================================  ============  ============  ============  ============
 Term                                                tt            ss_cold       ss_hot        ff_cold
 ==================================================  ============  ============  ============  ============
-Systematic (nominal die, unquantised)               -0.13         -1.49         +1.02         -0.79
-Filter cells (Gm and node capacitance)              +0.02 / 2.90  +0.02 / 2.83  +0.02 / 2.92  +0.02 / 2.90
-Replica cell (Gm, banks and offset after chopping)  +0.09 / 1.28  +0.08 / 1.23  +0.09 / 1.31  +0.09 / 1.28
+Systematic (nominal die, unquantised)               -0.16         -1.48         +1.02         -0.83
+Filter cells (Gm and node capacitance)              +0.02 / 2.75  +0.02 / 2.68  +0.02 / 2.77  +0.02 / 2.75
+Replica cell (Gm, banks and offset after chopping)  +0.08 / 1.21  +0.08 / 1.16  +0.08 / 1.24  +0.08 / 1.21
 Divider ratio                                       -0.02 / 0.39  -0.02 / 0.37  -0.03 / 0.40  -0.02 / 0.39
 Comparator offset                                   +0.12 / 0.35  +0.11 / 0.34  +0.12 / 0.36  +0.12 / 0.35
-Quantisation (nearest code)                         +0.01 / 0.68  +0.01 / 0.87  -0.01 / 0.94  -0.02 / 0.49
-Total, from 10 MHz                                  +0.08 / 3.32  -1.29 / 3.22  +1.22 / 3.51  -0.60 / 3.26
+Quantisation (nearest code)                         -0.00 / 0.68  +0.01 / 0.87  -0.00 / 0.94  -0.01 / 0.49
+Total, from 10 MHz                                  +0.04 / 3.15  -1.29 / 3.07  +1.22 / 3.33  -0.65 / 3.10
 ==================================================  ============  ============  ============  ============
 
 .. end of the yield tables
@@ -495,26 +495,27 @@ Total, from 10 MHz                                  +0.08 / 3.32  -1.29 / 3.22  
 
 The histogram is written by ``doc/plot_trim_histogram.py`` from the same run.
 
-The tables and the histogram come from one ``make yield`` run (JOBS=2) on the
-committed circuit with the drawn gm_cell and the rounding search. It took 14.5
-minutes of wall time and 24.5 minutes of CPU time, of which the model's 1000
-dies took about 23 s a corner. The spreads and every figure of the tables equal
-those of the previous run to the last digit shown, because the circuit, the
-samples' seeds and the dies' seed are the same.
+The tables and the histogram come from one ``make yield`` run (JOBS=6) on
+2026-12-25 on a clean clone of the tree with the drawn gm_cell and comparator,
+the rounding search, the re-centred padding and bias_ref resized for mismatch.
+It took 11 min 16 s of wall time while other testbenches shared the machine.
 
-The share within 9.5 to 10.5 MHz is 89.6% at tt, 90.6% at ss_cold, 80.7% at
-ss_hot and 92.1% at ff_cold, against the 99% that the plan asks (pending
-model_yield). The quantisation term is centred within 0.05% of zero at every
-corner, with a sigma of 0.5% to 0.9%. No die ends on code 0 or 31.
+The share within 9.5 to 10.5 MHz is 89.5% at tt, 87.1% at ss_cold, 83.5% at
+ss_hot and 89.6% at ff_cold, against the 99% that the plan asks (pending
+model_yield). The run before the bias_ref resize gave 87.6%, 85.3%, 81.6% and
+87.6%, with a cell Gm sigma of 1.248% against 1.183% now. The quantisation term
+is centred within 0.02% of zero at every corner, with a sigma of 0.5% to 0.9%.
+No die ends on code 0 or 31.
 
-The random error is mostly the filter cells, 2.56% sigma at tt, because the
+The random error is mostly the filter cells, 2.75% sigma at tt, because the
 replica cannot see the Gm mismatch of the eight filter cells. The cells' Gm
-sigma of 1.104% times the root sum square of their sensitivities (2.34 at tt,
-design figures above) gives 2.59%, so the nodes add almost nothing. The replica
-cell adds 1.12% (its Gm, with the banks and the offset after chopping below
-0.01%), the divider ratio 0.38% and the comparator offset 0.24%. The systematic
-error runs from -0.74% (ss_cold) to +2.14% (ss_hot), so most of the misses at
-ss_hot are fast dies.
+sigma of 1.183% times the root sum square of their sensitivities (2.34 at tt,
+design figures above) gives 2.77%, so the nodes add almost nothing. The replica
+cell adds 1.21% (its Gm, with the banks and the offset after chopping below
+0.01%), the divider ratio 0.39% and the comparator offset 0.35%. The systematic
+error runs from -1.48% (ss_cold) to +1.02% (ss_hot). The 20 transistor dies of
+``make mismatch`` at tt spread by 2.25% (filter note) against 3.15% here, and
+ten samples give each spread to about 25%.
 
 Tests of the statistics
 -----------------------
