@@ -20,7 +20,7 @@ let supply = v(vdd)
 let die = v(celsius)
 let trim_code = 12
 if supply < 1.7
-  let trim_code = 4
+  let trim_code = 3
   if die > 50
     let trim_code = 2
   end

@@ -253,7 +253,7 @@ The whole specification was reviewed after it landed: CI on a clean clone, the d
      - minor
      - The noise deck checks every node's common mode at its operating point and fails beyond 100 mV. hd3 runs at each corner's trimmed code. The calibrate bench also prints the swing at the first strobe, at the middle code.
      - noise, hd3 and calibrate benches
-     - Done. The noise deck checks its operating point, hd3 runs at each corner's trimmed code (12, 4, 2 and 27 at tt, ss_cold, ss_hot and ff_cold), and the calibrate bench prints replica_swing_first_v (CI run).
+     - Done. The noise deck checks its operating point, hd3 runs at each corner's trimmed code (12, 3, 2 and 27 at tt, ss_cold, ss_hot and ff_cold), and the calibrate bench prints replica_swing_first_v (CI run).
 
 Review of the second design
 ---------------------------

@@ -65,9 +65,11 @@ xrz0 nv z1 vss sky130_fd_pr__res_high_po w=1 l=30
 xrz1 z1 nz vss sky130_fd_pr__res_high_po w=1 l=30
 
 * PTAT and Vgs/R shares into the sum
-* xnp copies 0.38 of the core current, which sets the PTAT share to about 13%.
-xnp pd ng vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xnq pd nv vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=12 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* xnp copies 1.75 of the core current and xnq 0.46 of the Vgs/R current, so the PTAT
+* share is about 60%. The cells' follower loops then keep their speed at ss_hot, where
+* a mostly Vgs/R current falls to 0.83 of typical.
+xnp pd ng vss vss sky130_fd_pr__nfet_01v8 w=41.5 l=2 nf=4 ad=6.02 as=7.52 pd=45.64 ps=57.04
+xnq pd nv vss vss sky130_fd_pr__nfet_01v8_lvt w=1.84 l=12 nf=1 ad=0.53 as=0.53 pd=4.42 ps=4.42
 
 * sum diode and cascode bias
 * xpc is a long weak diode, so pc sits low enough for every output cascode to keep its

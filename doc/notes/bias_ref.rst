@@ -46,22 +46,25 @@ run with the 1 us ramp, and Supply is the current drawn from vdd there.
 Corner    Output     Output to tt R to tt  Supply      start_us    start_us
                                                        (1 us ramp) (1 ms ramp)
 ========= ========== ============ ======== =========== =========== ==========
-tt        2.551 uA   1.000        1.000    39.5 uA     0.91        0
-ss_cold   2.435 uA   0.955        1.102    37.1 uA     1.60        0
-ss_hot    2.119 uA   0.831        1.163    33.1 uA     1.40        0
-ff_cold   3.105 uA   1.217        0.844    47.8 uA     0.59        0
+tt        2.552 uA   1.000        1.000    39.5 uA     1.12        0
+ss_cold   2.089 uA   0.819        1.102    32.6 uA     1.43        0
+ss_hot    2.342 uA   0.918        1.163    36.0 uA     1.43        0
+ff_cold   2.882 uA   1.129        0.844    44.9 uA     0.85        0
 ========= ========== ============ ======== =========== =========== ==========
 
 With the 1 ms ramp every output is within 2% of its final value before the
-ramp ends, so start_us is 0. Note that at ss_hot the output falls slightly
-faster than 1/R (0.831 against 0.860), because the Vgs share falls when hot.
+ramp ends, so start_us is 0. With the PTAT share at about 60% (A larger
+PTAT share, below) the output falls at ss_cold and rises against 1/R at
+ss_hot, so a cell's gm holds closer to its typical value at both corners.
 
-Before the resize for mismatch (next section) the same runs gave 2.545,
+With the PTAT share at 13%, after the resize for mismatch, the same runs gave
+2.551, 2.435, 2.119 and 3.105 uA and start times of 0.91, 1.60, 1.40 and
+0.59 us. Before the resize for mismatch (next section) they gave 2.545,
 2.439, 2.119 and 3.086 uA, 39.2, 37.1, 32.9 and 47.5 uA of supply, and start
 times of 0.72, 1.40, 0.86 and 0.58 us at tt, ss_cold, ss_hot and ff_cold.
-The outputs now stay within 0.6% of those currents, and the supply rises by
-0.7% at most. After the 1 us ramp the output now overshoots by 0.35% at most,
-against 11% at ss_cold and 18% at ff_cold before.
+The resize kept the outputs within 0.6% of those currents with the supply 0.7%
+higher at most, and after the 1 us ramp the output overshot by 0.35% at most,
+against 11% at ss_cold and 18% at ff_cold before (13% share).
 
 Mismatch
 --------
@@ -144,9 +147,10 @@ Ringing at ff_cold
    ======== ================== ==================
 
 A larger PTAT share
-   The cells' follower loop lags more at ss_hot, where this reference gives
-   0.83 of its typical current, and the in-place excess phase of the gm_cell
-   misses its 0.2 degree there (gm_cell note). With the PTAT share raised to
+   The cells' follower loop lags more at ss_hot, where a reference of mostly
+   Vgs/R current gives 0.83 of its typical current, and the in-place excess
+   phase of the gm_cell missed its 0.2 degree there (0.269 degree, gm_cell
+   note). Before the resize for mismatch, with the PTAT share raised to
    about 70% of the sum (xnp W = 24 um, xnq W = 1.5 um), the reference gave
    2.544, 2.012, 2.356 and 2.871 uA at tt, ss_cold, ss_hot and ff_cold, and the
    model bench put the in-place excess phase within 0.108 degree at every
@@ -161,3 +165,26 @@ A larger PTAT share
    lowered the share to 13% (xnp W = 9 um at L = 2 um against xna W = 24 um),
    which keeps the four corner currents within 0.6% of their former values.
    The HD3 and trim figures above were not rerun with it.
+
+   On the resized reference the share is now about 60% (xnp W = 41.5 um,
+   xnq W = 1.84 um), which holds the in-place excess phase within 0.2 degree
+   at every corner. Before the whole signoff run, single runs on the
+   schematic reference gave the following (``signoff sim`` of each bench at
+   the corner). The sigma of ib1 over seeds 1 to 20 at tt, in the same copies
+   of the startup deck as under Mismatch, is 2.93% against 2.92% at 13%.
+
+   ================================= ======== ======== ======== ========
+   Figure, 60% share                 tt       ss_cold  ss_hot   ff_cold
+   ================================= ======== ======== ======== ========
+   In-place excess phase (deg)                -0.027   +0.116   +0.012
+   Trim code                         12       3        2        27
+   Trimmed -3 dB frequency (MHz)     9.955    10.047   9.966    9.883
+   HD3, 1 MHz, 0.5 Vpp (dBc)                  -51.44   -54.74
+   ================================= ======== ======== ======== ========
+
+   The excess phase comes from the model bench, the codes and frequencies
+   from the calibrate bench and HD3 from the hd3 bench at the corner's code.
+   The five mismatch samples at tt trimmed to 9.792 to 10.394 MHz (calibrate
+   bench). HD3 at ss_cold is 2.6 dB below its figure at 13% (-54.0 dBc at
+   code 4), within the specification's -42 dBc. ss_cold now trims to code 3,
+   and the hd3 testbench takes that code there.
