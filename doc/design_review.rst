@@ -235,7 +235,7 @@ The whole specification was reviewed after it landed: CI on a clean clone, the d
      - serious
      - Mirror-image half cells with hand-assigned tracks in symmetric pairs and shields, the well junctions added to the simulated netlists from the drawn areas (gm_cell layout note), the lead capacitor re-centred.
      - cell_excess_phase with the junctions; cell_excess_phase_in_place; the planted lead-capacitor fault
-     - Partly done. The landed drawing now writes its wells' junctions, which the gm_cell configuration simulates as the kit's diodes and the filter's testbenches as capacitors that follow the corner, and the lead capacitors were re-centred at 1.8 um (cell_excess_phase +0.038 to -0.160 degree, both faults caught). The mirror-image redraw with hand-assigned tracks passed its configuration (gm_cell layout note, commit 2895627) but is not landed, because its device order gives the fixed mismatch samples other dies and one trims out of range (pending gm_cell_redraw). The row cell_excess_phase_in_place stays open at ss_hot (0.269 degree, model bench).
+     - Partly done. The landed drawing now writes its wells' junctions, which the gm_cell configuration simulates as the kit's diodes and the filter's testbenches as capacitors that follow the corner, and the lead capacitors were re-centred at 1.8 um (cell_excess_phase +0.038 to -0.160 degree, both faults caught). The mirror-image redraw with hand-assigned tracks passed its configuration (gm_cell layout note, commit 2895627) but is not landed, because its device order gives the fixed mismatch samples other dies and one trims out of range (pending gm_cell_redraw). The row cell_excess_phase_in_place is met since bias_ref's PTAT share was raised to about 60% (0.116 degree at ss_hot, model bench, CI run), where it was 0.269 degree before.
    * - D4
      - The model's HD3 is 7.5 dB optimistic without a common-mode path, and five mutations of the yield script passed every test.
      - serious

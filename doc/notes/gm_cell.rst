@@ -60,19 +60,18 @@ replica's headroom described below. The feedback devices and the follower
 sources each give 29% of it, the output copies 16%, the degeneration about
 8%. The filter needs about 5.
 
-In place the cell takes its bias from bias_ref, which gives 2.545, 2.439,
-2.119 and 3.086 uA at tt, ss_cold, ss_hot and ff_cold. The model testbench
-measures the lone extracted cell at that bias, with the wells' junctions as
-capacitors that follow the corner, and its excess phase at 10 MHz is then
-+0.009, -0.160, +0.269 and -0.040 degree. The cell_phase deck with its source set to those
-currents and the junctions as the kit's diodes, run by hand, gives +0.019,
--0.146, +0.293 and -0.035 degree. The cell's lag at ss_hot is therefore well
-above the plan's 0.2 degree once the reference's own current is counted, while
-the row above, at 2.5 uA, is met. The trimmed rows at ss_hot are met and the
-model carries the lag, but the budget is not, and the item stays on the
-pending list. A lead capacitor sized for the in-place spread (-0.15 to +0.29
-degree) would still leave about 0.22 degree at each end, so the fix lies in a
-reference that tracks the cell's bias at ss_hot.
+In place the cell takes its bias from bias_ref, whose PTAT share of about 60%
+gives 2.552, 2.089, 2.342 and 2.882 uA at tt, ss_cold, ss_hot and ff_cold
+(bias_ref note). The model testbench measures the lone extracted cell at that
+bias, with the wells' junctions as capacitors that follow the corner, and its
+excess phase at 10 MHz is then +0.006, -0.027, +0.116 and +0.012 degree (row
+cell_excess_phase_in_place, CI run), within the plan's 0.2 degree. With the
+earlier share of 18%, whose 2.119 uA at ss_hot slowed the follower loop, the
+same testbench gave +0.009, -0.160, +0.269 and -0.040 degree, and the cell_phase
+deck with its source set to those currents and the junctions as the kit's
+diodes, run by hand, gave +0.019, -0.146, +0.293 and -0.035 degree. A lead
+capacitor sized for that spread would still have left about 0.22 degree at each
+end, so the reference was changed instead.
 
 Power-down with pd high draws 2.2 uA from vdd at tt, including the 2.5 uA
 bias source of the testbench, so the cell itself draws under 1 uA.

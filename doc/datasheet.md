@@ -30,7 +30,7 @@ Every figure below names where it comes from:
 | model | The Python model of `model/`, with its parameters from block testbenches at the same corner. |
 | logic | The SAR in Icarus or in the OpenROAD flow. |
 
-The run is named beside each table. "CI run" is the whole `signoff run` of the three configurations inside `.ci/run` on a clean clone of this tree (8 cores), made on 2026-12-25 with the rounding search, the comparator fix, the padding re-centred on the model's trimmed means and bias_ref resized for mismatch. It took 27 min 32 s of wall time while `make mismatch` shared the machine.
+The run is named beside each table. "CI run" is the whole `signoff run` of the three configurations inside `.ci/run` on a clean clone of this tree (8 cores), made on 2026-12-25 with the rounding search, the comparator fix, the padding re-centred on the model's trimmed means, and bias_ref resized for mismatch with a PTAT share of about 60%. It took 22 min 4 s of wall time.
 
 ## Ports
 
@@ -80,25 +80,25 @@ Every row of the specification, with its limit. "Worst" is the worst corner, "tt
 | Row | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
 | f3db_trimmed_tt | 9.5 to 10.5 MHz | 9.955 MHz (code 12) | | extracted, CI run | met |
-| f3db_trimmed | 9.5 to 10.5 MHz | 9.955 MHz | 9.706 MHz (ss_cold, code 4) | extracted, CI run | met |
-| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 9.789 to 10.388 MHz | 10.388 MHz (sample 4, code 11) | extracted, CI run | met |
-| f3db_untrimmed, middle code (stretch) | reported | 9.096 MHz | 6.938 (ss_hot) to 12.191 MHz (ff_cold) | extracted, CI run | reported |
-| group_delay, DC to 7 MHz | at most 8% | 1.993% | 2.947% (ss_hot) | extracted, CI run | met |
-| replica_swing | at least 0.5 V | 0.520 V | 0.513 V (ss_hot) | extracted, CI run | met |
-| power, while filtering | at most 5.5 mW | 5.017 mW | 5.017 mW (tt) | extracted, CI run | met |
-| hd3, 1 MHz, 0.5 Vpp, each corner's trimmed code | at most -42 dBc | -59.36 dBc | -53.94 dBc (ss_hot) | extracted, CI run | met |
-| hd3_stretch | at most -55 dBc | -59.36 dBc | (tt only) | extracted, CI run | met |
-| im3_stretch, 4.5 and 5.5 MHz | at most -50 dBc | -61.38 dBc | (tt only) | extracted, CI run | met |
+| f3db_trimmed | 9.5 to 10.5 MHz | 9.955 MHz | 9.883 MHz (ff_cold, code 27) | extracted, CI run | met |
+| f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 9.792 to 10.394 MHz | 10.394 MHz (sample 4, code 11) | extracted, CI run | met |
+| f3db_untrimmed, middle code (stretch) | reported | 9.096 MHz | 6.906 (ss_hot) to 12.201 MHz (ff_cold) | extracted, CI run | reported |
+| group_delay, DC to 7 MHz | at most 8% | 1.993% | 3.422% (ss_hot) | extracted, CI run | met |
+| replica_swing | at least 0.5 V | 0.520 V | 0.517 V (ss_hot) | extracted, CI run | met |
+| power, while filtering | at most 5.5 mW | 5.021 mW | 5.021 mW (tt) | extracted, CI run | met |
+| hd3, 1 MHz, 0.5 Vpp, each corner's trimmed code | at most -42 dBc | -59.38 dBc | -51.44 dBc (ss_cold, code 3) | extracted, CI run | met |
+| hd3_stretch | at most -55 dBc | -59.38 dBc | (tt only) | extracted, CI run | met |
+| im3_stretch, 4.5 and 5.5 MHz | at most -50 dBc | -61.41 dBc | (tt only) | extracted, CI run | met |
 | cell_hd3_gain, 5 MHz, 0.6 Vpp | at least 10 dB | 29.61 dB | (tt only) | extracted, CI run | met |
-| noise, 100 kHz to 10 MHz | at most 200 uVrms | 370.3 uVrms | (tt only) | extracted, CI run, `.noise` | not met |
+| noise, 100 kHz to 10 MHz | at most 200 uVrms | 370.4 uVrms | (tt only) | extracted, CI run, `.noise` | not met |
 | cmfb_pm, worst of five loops | at least 45 deg | 55.2 deg | 54.6 deg (ff_cold) | extracted, CI run | met |
 | follower_pm | at least 45 deg | 63.4 deg | 61.4 deg (ff_cold) | extracted, CI run | met |
-| ref_startup, 1 us and 1 ms ramps | at most 2 us | 0.911 us | 1.601 us (ss_cold, 1 us ramp) | schematic, CI run | met |
+| ref_startup, 1 us and 1 ms ramps | at most 2 us | 1.121 us | 1.425 us (ss_cold and ss_hot, 1 us ramp) | schematic, CI run | met |
 | bank_span | at least 30% | 33.57% | 32.92% (ff_cold) | schematic, CI run | met |
 | bank_step_max | at most 2.5% | 2.238% | 2.287% (ss_cold) | schematic, CI run | met |
 | bank_step_min | at least 1.5% | 2.238% | 2.194% (ff_cold) | schematic, CI run | met |
 | comparator_offset, sigma of 30 samples | at most 3 mV | 1.877 mV | (tt only) | extracted, CI run | met |
-| model_f3db, codes 0, 12 and 31 | at most 3% | 0.081% | 0.360% (ss_hot) | model against extracted, CI run | met |
+| model_f3db, codes 0, 12 and 31 | at most 3% | 0.080% | 0.425% (ss_hot) | model against extracted, CI run | met |
 | sar_bench | 0 errors | 0 | | logic, CI run | met |
 | sar_reset | 0 unknowns | 0 | | logic, CI run | met |
 | sar_route | 0 violations | 0 | | logic, CI run | met |
@@ -109,15 +109,15 @@ The project's own rows:
 
 | Row | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
-| filter_startup, node common mode after a 1 us or 1 ms supply ramp | at most 100 mV from vcm | 5.84 mV | 14.94 mV (ss_hot) | extracted, CI run | met |
-| hd3_8m, 8 MHz, 0.5 Vpp (stretch) | reported | -59.45 dBc | -58.17 dBc (ff_cold) | extracted, CI run | reported |
-| replica swing of the first strobe at the middle code, beside replica_swing | reported | 0.490 V | 0.372 V (ss_hot) to 0.653 V (ff_cold) | extracted, CI run (calibrate) | reported |
+| filter_startup, node common mode after a 1 us or 1 ms supply ramp | at most 100 mV from vcm | 5.84 mV | 14.62 mV (ss_cold) | extracted, CI run | met |
+| hd3_8m, 8 MHz, 0.5 Vpp (stretch) | reported | -59.48 dBc | -55.50 dBc (ff_cold) | extracted, CI run | reported |
+| replica swing of the first strobe at the middle code, beside replica_swing | reported | 0.490 V | 0.374 V (ss_hot) to 0.650 V (ff_cold) | extracted, CI run (calibrate) | reported |
 | cell_excess_phase, drawn cell alone at 10 MHz | at most 0.2 deg | 0.038 deg | 0.160 deg (ss_cold) | extracted, CI run (gm_cell configuration) | met |
-| cell_excess_phase_in_place, drawn cell at bias_ref's own current | at most 0.2 deg | 0.006 deg | 0.269 deg (ss_hot) | extracted, CI run (model bench) | not met |
+| cell_excess_phase_in_place, drawn cell at bias_ref's own current | at most 0.2 deg | 0.006 deg | 0.116 deg (ss_hot) | extracted, CI run (model bench) | met |
 | comparator_decide, strobe to output at 10 mV overdrive | at most 10 ns | 5.86 ns | 8.64 ns (ss_hot), 4.09 ns (ff_cold) | extracted, CI run (comparator configuration) | met |
-| cell_gm_spread, in-place Gm range over the filter mean, 5 samples (stretch) | reported | 3.69 to 4.82% | | extracted, CI run | reported |
-| replica_residue_chopped, 5 samples (stretch) | reported | +0.056 to +0.263 mV | | extracted, CI run | reported |
-| replica_residue_unchopped, 5 samples (stretch) | reported | -16.56 to +23.49 mV | | extracted, CI run | reported |
+| cell_gm_spread, in-place Gm range over the filter mean, 5 samples (stretch) | reported | 3.68 to 4.82% | | extracted, CI run | reported |
+| replica_residue_chopped, 5 samples (stretch) | reported | +0.058 to +0.262 mV | | extracted, CI run | reported |
+| replica_residue_unchopped, 5 samples (stretch) | reported | -16.48 to +23.40 mV | | extracted, CI run | reported |
 
 ![Trimmed response at every corner](figures/response_corners.png)
 
@@ -130,10 +130,10 @@ Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capac
 | Corner | Middle code (16) | Trim code | Trimmed | Source |
 |---|---|---|---|---|
 | tt | 9.096 MHz | 12 | 9.955 MHz | extracted, CI run |
-| ss_cold | 7.198 MHz | 4 | 9.706 MHz | extracted, CI run |
-| ss_hot | 6.938 MHz | 2 | 10.056 MHz | extracted, CI run |
-| ff_cold | 12.191 MHz | 27 | 9.885 MHz | extracted, CI run |
-| tt, 5 mismatch samples | | 11 to 12 | 9.789 to 10.388 MHz | extracted, CI run |
+| ss_cold | 7.206 MHz | 3 | 10.047 MHz | extracted, CI run |
+| ss_hot | 6.906 MHz | 2 | 9.966 MHz | extracted, CI run |
+| ff_cold | 12.201 MHz | 27 | 9.883 MHz | extracted, CI run |
+| tt, 5 mismatch samples | | 11 to 12 | 9.792 to 10.394 MHz | extracted, CI run |
 
 Under mismatch the trim is not yet good enough. The replica sees its own cell and bank, but not the Gm mismatch of the eight filter cells, which the filter's sensitivities multiply. All 30 transistor dies of `make mismatch` (20 at tt, 5 each at ss_hot and ff_cold) now trim within 9.5 to 10.5 MHz, from 9.689 to 10.388 MHz, since bias_ref was resized for mismatch (filter note), but `make yield` puts 83.5% (ss_hot) to 89.6% (ff_cold) of 1000 model dies a corner inside (model note).
 
@@ -171,7 +171,6 @@ The filter cells dominate because the replica cannot see their Gm mismatch, and 
 |---|---|---|---|
 | noise | 370.2 uVrms (tt) | 200 uVrms | The cell's noise factor is 20.6 at 1 MHz, while the filter's capacitors allow 5.9 (model bench at tt, model note). Of four recorded designs the fourth gave 188 uVrms with resistor damping, but its excess phase spread the trimmed frequency by about 10% over the corners. Its follower loop lags 2.1 to 2.7 degree from its wiring alone, which no MIM or metal lead follows over the corners, and a fifth design that buffered the loop to make it faster oscillates near 244 MHz (gm_cell note). |
 | Trim yield in the model, 1000 dies a corner | 89.6% (ff_cold) to 83.5% (ss_hot) within 9.5 to 10.5 MHz | every die | The filter cells' own Gm mismatch gives 2.68% to 2.77% sigma of the trimmed frequency (Trim yield above). |
-| Excess phase of the cell in place | 0.269 deg at ss_hot with bias_ref's 2.12 uA | 0.2 deg | The reference's current falls at ss_hot and the follower slows. The cell alone at 2.5 uA meets it with its wells' junctions counted, and a larger PTAT share in bias_ref meets it in place at the cost of 3 dB of HD3 at ss_cold (gm_cell and bias_ref notes). |
 | Replica slope at ss_hot | 7.4% slow over the first 0.1 V | 1% | The replica switches open about 1.5 ns after the window edge at 1.62 V and 85 C, and the slope then settles over about 15 ns. Above 0.2 V the ramp is linear to 1.01% at every corner (replica note). |
 | gm_cell swing at ff_cold | clips at 0.6 Vpp | linear to 0.6 Vpp | The branch peak at 0.6 Vpp reaches the whole branch current. Every row is at 0.5 Vpp and met. |
 | Comparator memory on the replica bank | one decision pair out of order by 0.01 mV at ss_cold | monotonic decisions | The drawn comparator keeps a trace of the previous decision. It trips within 2 mV at every other corner (comparator layout note). |
