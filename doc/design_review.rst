@@ -229,7 +229,7 @@ The whole specification was reviewed after it landed: CI on a clean clone, the d
      - serious
      - A rounding search with a half-unit trial capacitor in the replica bank, the padding centred on the corners' systematic errors, a cell Gm sigma of at most 0.5%, and the yield split into filter cells, replica cell, divider, comparator, quantisation and systematic error.
      - ``make mismatch``; ``make yield``; model_trim_code in the model bench; the row cell_gm_sigma
-     - Partly done. The search rounds (sar_bench 0 errors) and the comparator's offset storage now settles at every corner (comparator note), so the corners' systematic errors showed and the padding was re-centred (filter note). The model bench prints model_trim_code and model_crossing_code, and ``make yield`` splits the error as asked. The product cell's Gm spread is unchanged (about 1.1%). With bias_ref resized for mismatch (its output spread cut from about 10% to 2.9%, bias_ref note), all 30 dies of ``make mismatch`` trim within 9.5 to 10.5 MHz (9.689 to 10.388 MHz, filter note), and ``make yield`` stays on the pending list with its last figures. The degenerated cell reached 0.465% over 24 samples.
+     - Partly done. The search rounds (sar_bench 0 errors) and the comparator's offset storage now settles at every corner (comparator note), so the corners' systematic errors showed and the padding was re-centred (filter note). The model bench prints model_trim_code and model_crossing_code, and ``make yield`` splits the error as asked. The product cell's Gm spread is unchanged (about 1.1%). With bias_ref resized for mismatch (its output spread cut from about 10% to 2.9%, bias_ref note), all 30 dies of ``make mismatch`` trim within 9.5 to 10.5 MHz (9.607 to 10.394 MHz with the PTAT share at about 60%, filter note), and ``make yield`` stays on the pending list with its last figures. The degenerated cell reached 0.465% over 24 samples.
    * - D3
      - The drawn cell met 0.2 degree only by cancellation of long critical tracks, and the follower p-well to deep n-well junction was counted as 6.9 fF a side against 27 fF from the kit's diode model.
      - serious

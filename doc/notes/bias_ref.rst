@@ -187,4 +187,7 @@ A larger PTAT share
    The five mismatch samples at tt trimmed to 9.792 to 10.394 MHz (calibrate
    bench). HD3 at ss_cold is 2.6 dB below its figure at 13% (-54.0 dBc at
    code 4), within the specification's -42 dBc. ss_cold now trims to code 3,
-   and the hd3 testbench takes that code there.
+   and the hd3 testbench takes that code there. The lower current at ss_cold also leaves the
+   gm_cell less branch current there. Scaled by hand from the current budget
+   of the gm_cell note, the branch peak at 0.6 Vpp takes about 96% of it in
+   place (not simulated, pending list), while every row is taken at 0.5 Vpp.

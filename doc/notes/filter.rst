@@ -25,6 +25,8 @@ The search now rounds to the nearest code, and the comparator's offset storage s
 
 The gm_cell's well junctions (gm_cell note) and the drawn comparator (comparator layout note) then moved the trim again. The calibrate bench gave 10.038 (tt, code 12), 9.786 (ss_cold, code 4), 10.143 (ss_hot, code 2) and 9.966 MHz (ff_cold, code 27), and the drawn comparator's netlist gives the kit's mismatch draws in another order, so the five samples of the row became other dies, one of which trimmed to 10.505 MHz. ``make yield`` on that circuit put the mean trimmed frequency of 1000 model dies at 10.091 (tt), 9.952 (ss_cold), 10.210 (ss_hot) and 10.020 MHz (ff_cold), because a die's error is not symmetric about the nominal die's. Every bank and padding capacitor of the filter was scaled by a further 1.008 (1.0054 in all), which moves the midpoint of those means onto 10 MHz. The calibrate bench now gives 9.955 (tt, code 12), 9.706 (ss_cold, code 4), 10.056 (ss_hot, code 2) and 9.885 MHz (ff_cold, code 27), and 9.782 to 10.418 MHz over the five samples at tt, and ``make yield`` puts the means at 10.008, 9.871, 10.122 and 9.940 MHz. The table gives the scaled values.
 
+bias_ref's PTAT share, raised to about 60% for the cells' excess phase in place (bias_ref note), then moved the corners without a change of padding. The calibrate bench gives 9.955 (tt, code 12), 10.047 (ss_cold, code 3), 9.966 (ss_hot, code 2) and 9.883 MHz (ff_cold, code 27) in the CI run, and ``make yield`` puts the means at 10.003, 9.987, 9.977 and 9.991 MHz, so the corners now sit within 0.4% of each other in the model.
+
 Resistor damping trial
 ----------------------
 
@@ -52,35 +54,35 @@ Mismatch run
 
 ``make mismatch`` calibrates 20 mismatch samples at tt and 5 each at ss_hot and ff_cold and lists every die's code and trimmed -3 dB frequency. ``JOBS`` sets how many run at a time (two by default). The samples use the same fixed seeds as the sign-off, so samples 1 to 5 at tt are the five of the row f3db_trimmed_mismatch.
 
-The figures below come from one ``make mismatch JOBS=4`` run on 2026-12-25, on a clean clone of the tree with the rounding search, the drawn gm_cell with its wells' junctions, the drawn comparator, the padding re-centred on the model's trimmed means and bias_ref resized for mismatch (bias_ref note). Each drawn cell runs from its extracted netlist with the fingers merged. It ran beside the CI run. The nominal dies are in the first row. Frequencies are in MHz and power in mW.
+The figures below come from one ``make mismatch JOBS=4`` run on 2026-12-25, on a clean clone of the tree with the rounding search, the drawn gm_cell with its wells' junctions, the drawn comparator, the padding re-centred on the model's trimmed means and bias_ref resized for mismatch with a PTAT share of about 60% (bias_ref note). Each drawn cell runs from its extracted netlist with the fingers merged. It ran beside ``make yield``. The nominal dies are in the first row. Frequencies are in MHz and power in mW.
 
 ============ ======== ========= ========= ============ ============ ============= ============
 Sample       tt code  tt f3db   tt power  ss_hot code  ss_hot f3db  ff_cold code  ff_cold f3db
 ============ ======== ========= ========= ============ ============ ============= ============
-nominal      12       9.9547    5.017     2            10.0557      27            9.8854
-1            12       9.8979    5.216     2            9.9502       27            9.8265
-2            12       9.8134    4.790     2            9.9813       27            9.7313
-3            12       9.9002    5.194     2            10.0076      26            9.9837
-4            11       10.3879   4.865     2            10.2260      26            10.2509
-5            12       9.7894    5.044     2            9.8548       27            9.7208
-6            12       9.7577    4.836
-7            12       9.7370    4.957
-8            12       9.8203    4.979
-9            12       10.2938   4.755
-10           12       10.3203   5.121
-11           12       10.1762   4.959
-12           12       9.8894    4.973
-13           12       9.6964    4.988
-14           12       10.1508   5.193
-15           12       9.9137    4.925
-16           13       9.8231    5.236
-17           12       9.7234    4.922
-18           13       9.6885    5.100
-19           12       9.6938    5.166
-20           12       9.8462    4.944
+nominal      12       9.9546    5.021     2            9.9659       27            9.8826
+1            12       9.8997    5.103     2            9.8815       27            9.8119
+2            12       9.8148    4.755     2            9.9017       26            9.8975
+3            11       10.1429   5.154     2            9.9221       26            9.9826
+4            11       10.3938   4.774     2            10.1346      26            10.2545
+5            12       9.7921    4.973     2            9.7776       26            9.8884
+6            12       9.7576    4.853
+7            12       9.7362    5.023
+8            12       9.8202    4.933
+9            12       10.2841   4.862
+10           12       10.3112   5.205
+11           12       10.1727   5.014
+12           12       9.8896    4.969
+13           12       9.6967    4.954
+14           12       10.1528   5.164
+15           12       9.9105    5.049
+16           13       9.8270    5.130
+17           12       9.7296    4.803
+18           13       9.6870    5.212
+19           12       9.6935    5.205
+20           13       9.6071    5.089
 ============ ======== ========= ========= ============ ============ ============= ============
 
-Every one of the 30 dies trims within 9.5 to 10.5 MHz, from 9.689 MHz (tt sample 18) to 10.388 MHz (tt sample 4). The five samples of the sign-off row lie between 9.789 and 10.388 MHz. At tt the 20 samples average 9.916 MHz with a sigma of 2.25%, and the trim ends on codes 11 to 13. No die reaches code 0 or 31. The remaining spread is mostly each output copy's mismatch against its feedback device, which the filter's sensitivities above multiply and which the replica cell cannot see. The degenerated cell of the gm_cell note spreads 0.47% against 1.1% here.
+Every one of the 30 dies trims within 9.5 to 10.5 MHz, from 9.607 MHz (tt sample 20) to 10.394 MHz (tt sample 4). The five samples of the sign-off row lie between 9.792 and 10.394 MHz. At tt the 20 samples average 9.916 MHz with a sigma of 2.40%, and the trim ends on codes 11 to 13. No die reaches code 0 or 31. The remaining spread is mostly each output copy's mismatch against its feedback device, which the filter's sensitivities above multiply and which the replica cell cannot see. The degenerated cell of the gm_cell note spreads 0.47% against 1.1% here.
 
-The same run before the bias_ref resize had two dies above 10.5 MHz, tt sample 9 (10.645 MHz, code 11) and ss_hot sample 4 (10.633 MHz, code 1), a 2.8% sigma at tt, and a power spread of 9.4% (sigma) about 4.95 mW at tt, with three dies at 5.61 to 5.68 mW. That spread came from bias_ref's own output, which spread by about 10% under the kit's mismatch. After the resize the tt dies draw 4.755 to 5.236 mW (2.9% sigma about 5.008 mW). Each cell takes its bias from its own output of bias_ref, and a cell's Gm follows its bias slightly, which is the likely path by which the reference's mismatch reached the trim. The two paths were not separated in these runs. Note that ``make mismatch`` ends with an error, because ``signoff sim`` judges the power row at ff_cold as well (6.678 mW), where the specification sets power at tt only.
+With the PTAT share at 13%, after the resize for mismatch, the same run also put all 30 dies inside (9.689 to 10.388 MHz, 2.25% sigma at tt). Before the resize it had two dies above 10.5 MHz, tt sample 9 (10.645 MHz, code 11) and ss_hot sample 4 (10.633 MHz, code 1), a 2.8% sigma at tt, and a power spread of 9.4% (sigma) about 4.95 mW at tt, with three dies at 5.61 to 5.68 mW. That spread came from bias_ref's own output, which spread by about 10% under the kit's mismatch. The tt dies now draw 4.755 to 5.212 mW (2.9% sigma about 5.011 mW). Each cell takes its bias from its own output of bias_ref, and a cell's Gm follows its bias slightly, which is the likely path by which the reference's mismatch reached the trim. The two paths were not separated in these runs. Note that ``make mismatch`` ends with an error, because ``signoff sim`` judges the power row at ff_cold as well (6.198 mW), where the specification sets power at tt only.
 

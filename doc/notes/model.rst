@@ -442,7 +442,7 @@ Mismatch spreads
 ==========================================================  ======================  ======================
 Term                                                        Sigma                   Source at tt
 ==========================================================  ======================  ======================
-Cell Gm in place (eight filter cells and the replica cell)  1.183 %                 cell_gm, 10 samples
+Cell Gm in place (eight filter cells and the replica cell)  1.181 %                 cell_gm, 10 samples
 Replica bank (two C1a banks)                                0.003 %                 model, 10 samples
 Node c1a at code 12                                         0.007 %                 model, 10 samples
 Node c2a at code 12                                         0.003 %                 model, 10 samples
@@ -461,13 +461,13 @@ Trimmed -3 dB frequency
 ==========================  ======  =======  ======  =======
 Figure                      tt      ss_cold  ss_hot  ff_cold
 ==========================  ======  =======  ======  =======
-Nominal code                12      4        2       27
-Nominal -3 dB (MHz)         9.958   9.726    10.078  9.882
-Mean (MHz)                  10.004  9.871    10.122  9.935
-Sigma (%)                   3.15    3.07     3.33    3.10
-Lowest (MHz)                8.892   8.703    8.980   8.829
-Highest (MHz)               11.134  10.984   11.139  10.905
-Within 9.5 to 10.5 MHz (%)  89.5    87.1     83.5    89.6
+Nominal code                12      3        2       26
+Nominal -3 dB (MHz)         9.958   10.063   9.997   10.053
+Mean (MHz)                  10.003  9.987    9.977   9.991
+Sigma (%)                   3.14    3.16     3.16    3.12
+Lowest (MHz)                8.894   8.868    8.869   8.823
+Highest (MHz)               11.133  11.048   10.984  10.905
+Within 9.5 to 10.5 MHz (%)  89.5    89.0     89.0    89.3
 Dies on code 0              0       0        0       0
 Dies on code 31             0       0        0       0
 ==========================  ======  =======  ======  =======
@@ -480,13 +480,13 @@ Each entry is the mean and the sigma of the term in percent of the -3 dB frequen
 ==================================================  ============  ============  ============  ============
 Term                                                tt            ss_cold       ss_hot        ff_cold
 ==================================================  ============  ============  ============  ============
-Systematic (nominal die, unquantised)               -0.16         -1.48         +1.02         -0.83
-Filter cells (Gm and node capacitance)              +0.02 / 2.75  +0.02 / 2.68  +0.02 / 2.77  +0.02 / 2.75
-Replica cell (Gm, banks and offset after chopping)  +0.08 / 1.21  +0.08 / 1.16  +0.08 / 1.24  +0.08 / 1.21
-Divider ratio                                       -0.02 / 0.39  -0.02 / 0.37  -0.03 / 0.40  -0.02 / 0.39
-Comparator offset                                   +0.12 / 0.35  +0.11 / 0.34  +0.12 / 0.36  +0.12 / 0.35
-Quantisation (nearest code)                         -0.00 / 0.68  +0.01 / 0.87  -0.00 / 0.94  -0.01 / 0.49
-Total, from 10 MHz                                  +0.04 / 3.15  -1.29 / 3.07  +1.22 / 3.33  -0.65 / 3.10
+Systematic (nominal die, unquantised)               -0.16         -0.35         -0.43         -0.27
+Filter cells (Gm and node capacitance)              +0.02 / 2.74  +0.02 / 2.72  +0.02 / 2.70  +0.02 / 2.76
+Replica cell (Gm, banks and offset after chopping)  +0.08 / 1.21  +0.08 / 1.18  +0.08 / 1.22  +0.08 / 1.22
+Divider ratio                                       -0.02 / 0.39  -0.02 / 0.38  -0.02 / 0.39  -0.02 / 0.39
+Comparator offset                                   +0.12 / 0.35  +0.11 / 0.34  +0.12 / 0.36  +0.12 / 0.36
+Quantisation (nearest code)                         -0.00 / 0.68  +0.04 / 0.87  +0.00 / 0.90  -0.01 / 0.51
+Total, from 10 MHz                                  +0.03 / 3.14  -0.13 / 3.16  -0.23 / 3.16  -0.09 / 3.12
 ==================================================  ============  ============  ============  ============
 
 .. end of the yield tables
@@ -495,27 +495,29 @@ Total, from 10 MHz                                  +0.04 / 3.15  -1.29 / 3.07  
 
 The histogram is written by ``doc/plot_trim_histogram.py`` from the same run.
 
-The tables and the histogram come from one ``make yield`` run (JOBS=6) on
+The tables and the histogram come from one ``make yield`` run (JOBS=4) on
 2026-12-25 on a clean clone of the tree with the drawn gm_cell and comparator,
-the rounding search, the re-centred padding and bias_ref resized for mismatch.
-It took 11 min 16 s of wall time while other testbenches shared the machine.
+the rounding search, the re-centred padding and bias_ref resized for mismatch
+with a PTAT share of about 60%. It took 21 min of wall time while ``make
+mismatch`` shared the machine.
 
-The share within 9.5 to 10.5 MHz is 89.5% at tt, 87.1% at ss_cold, 83.5% at
-ss_hot and 89.6% at ff_cold, against the 99% that the plan asks (pending
-model_yield). The run before the bias_ref resize gave 87.6%, 85.3%, 81.6% and
-87.6%, with a cell Gm sigma of 1.248% against 1.183% now. The quantisation term
-is centred within 0.02% of zero at every corner, with a sigma of 0.5% to 0.9%.
-No die ends on code 0 or 31.
+The share within 9.5 to 10.5 MHz is 89.5% at tt, 89.0% at ss_cold, 89.0% at
+ss_hot and 89.3% at ff_cold, against the 99% that the plan asks (pending
+model_yield). With the PTAT share at 13% the same run gave 89.5%, 87.1%, 83.5%
+and 89.6%, and before the resize for mismatch 87.6%, 85.3%, 81.6% and 87.6%
+with a cell Gm sigma of 1.248% against 1.181% now. The larger share moved the
+systematic errors to -0.16% (tt) to -0.43% (ss_hot), from -1.48% (ss_cold) to
++1.02% (ss_hot). The quantisation term is centred within 0.04% of zero at
+every corner, with a sigma of 0.5% to 0.9%. No die ends on code 0 or 31.
 
-The random error is mostly the filter cells, 2.75% sigma at tt, because the
+The random error is mostly the filter cells, 2.74% sigma at tt, because the
 replica cannot see the Gm mismatch of the eight filter cells. The cells' Gm
-sigma of 1.183% times the root sum square of their sensitivities (2.34 at tt,
-design figures above) gives 2.77%, so the nodes add almost nothing. The replica
+sigma of 1.181% times the root sum square of their sensitivities (2.34 at tt,
+design figures above) gives 2.76%, so the nodes add almost nothing. The replica
 cell adds 1.21% (its Gm, with the banks and the offset after chopping below
-0.01%), the divider ratio 0.39% and the comparator offset 0.35%. The systematic
-error runs from -1.48% (ss_cold) to +1.02% (ss_hot). The 20 transistor dies of
-``make mismatch`` at tt spread by 2.25% (filter note) against 3.15% here, and
-ten samples give each spread to about 25%.
+0.01%), the divider ratio 0.39% and the comparator offset 0.36%. The 20
+transistor dies of ``make mismatch`` at tt spread by 2.40% (filter note)
+against 3.14% here, and ten samples give each spread to about 25%.
 
 Tests of the statistics
 -----------------------

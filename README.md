@@ -60,7 +60,7 @@ model_f3db compares the Python model, built from block benches at the same corne
 
 The gm_cell configuration (`signoff/gm_cell.toml`) ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, 13531 um2, and both of its planted faults caught. The comparator configuration (`signoff/comparator.toml`) ends SIGNOFF PASS the same way, with 27699 um2 and its planted fault caught. The santrimfilter configuration ends SIGNOFF OPEN: the only row that fails is noise, on the pending list, and both of its planted faults are caught. That whole `.ci/run` took 22 min 4 s of wall time on 8 cores, including the package installs, with nothing else on the machine.
 
-Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of the corners) are recorded in the filter and crossings notes. All 30 dies of `make mismatch` trim within 9.5 to 10.5 MHz since bias_ref was resized for mismatch (two were above before), and every crossing calibrated within the specification when the crossings were last run, before the rounding search. `make yield` (1000 model dies a corner) and `make linearity` are recorded in the model note. In the model, 89.5% of the dies trim within 9.5 to 10.5 MHz at tt, 87.1% at ss_cold, 83.5% at ss_hot and 89.6% at ff_cold, against the 99% that the plan asks.
+Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of the corners) are recorded in the filter and crossings notes. All 30 dies of `make mismatch` trim within 9.5 to 10.5 MHz since bias_ref was resized for mismatch (two were above before), and every crossing calibrated within the specification when the crossings were last run, before the rounding search. `make yield` (1000 model dies a corner) and `make linearity` are recorded in the model note. In the model, 89.5% of the dies trim within 9.5 to 10.5 MHz at tt, 89.0% at ss_cold and ss_hot and 89.3% at ff_cold, against the 99% that the plan asks.
 
 The second design of the plan (a degenerated cell, resistor damping and the high-Q biquad first) was built and reached 188 uVrms, but its excess phase spread the trimmed frequency by about 10% between the corners, so it is recorded in the gm_cell and filter notes and not used (pending list).
 

@@ -135,42 +135,42 @@ Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capac
 | ff_cold | 12.201 MHz | 27 | 9.883 MHz | extracted, CI run |
 | tt, 5 mismatch samples | | 11 to 12 | 9.792 to 10.394 MHz | extracted, CI run |
 
-Under mismatch the trim is not yet good enough. The replica sees its own cell and bank, but not the Gm mismatch of the eight filter cells, which the filter's sensitivities multiply. All 30 transistor dies of `make mismatch` (20 at tt, 5 each at ss_hot and ff_cold) now trim within 9.5 to 10.5 MHz, from 9.689 to 10.388 MHz, since bias_ref was resized for mismatch (filter note), but `make yield` puts 83.5% (ss_hot) to 89.6% (ff_cold) of 1000 model dies a corner inside (model note).
+Under mismatch the trim is not yet good enough. The replica sees its own cell and bank, but not the Gm mismatch of the eight filter cells, which the filter's sensitivities multiply. All 30 transistor dies of `make mismatch` (20 at tt, 5 each at ss_hot and ff_cold) now trim within 9.5 to 10.5 MHz, from 9.607 to 10.394 MHz, since bias_ref was resized for mismatch (filter note), but `make yield` puts 89.0% (ss_cold, ss_hot) to 89.5% (tt) of 1000 model dies a corner inside (model note).
 
 ## Trim yield
 
-`make yield` trims 1000 model dies at each corner with the mismatch spreads measured at tt, and splits each die's error from 10 MHz into the terms below. The figures come from the model, from one `make yield` run (JOBS=6) on 2026-12-25 on a clean clone of the tree with the drawn gm_cell and comparator, the re-centred padding and bias_ref resized for mismatch. Each entry is the mean and the sigma of the term, in percent of the -3 dB frequency. The systematic error is that of the nominal die before quantisation.
+`make yield` trims 1000 model dies at each corner with the mismatch spreads measured at tt, and splits each die's error from 10 MHz into the terms below. The figures come from the model, from one `make yield` run (JOBS=6) on 2026-12-25 on a clean clone of the tree with the drawn gm_cell and comparator, the re-centred padding and bias_ref resized for mismatch with a PTAT share of about 60%. Each entry is the mean and the sigma of the term, in percent of the -3 dB frequency. The systematic error is that of the nominal die before quantisation.
 
 | Term | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Filter cells (Gm and node capacitance) | +0.02 / 2.75 | +0.02 / 2.68 | +0.02 / 2.77 | +0.02 / 2.75 |
-| Replica cell (Gm, banks and offset after chopping) | +0.08 / 1.21 | +0.08 / 1.16 | +0.08 / 1.24 | +0.08 / 1.21 |
-| Divider ratio | -0.02 / 0.39 | -0.02 / 0.37 | -0.03 / 0.40 | -0.02 / 0.39 |
-| Comparator offset | +0.12 / 0.35 | +0.11 / 0.34 | +0.12 / 0.36 | +0.12 / 0.35 |
-| Quantisation (nearest code) | -0.00 / 0.68 | +0.01 / 0.87 | -0.00 / 0.94 | -0.01 / 0.49 |
-| Systematic error | -0.16 | -1.48 | +1.02 | -0.83 |
-| Mean and sigma of the trimmed frequency | 10.004 MHz / 3.15 | 9.871 MHz / 3.07 | 10.122 MHz / 3.33 | 9.935 MHz / 3.10 |
-| Dies within 9.5 to 10.5 MHz | 89.5% | 87.1% | 83.5% | 89.6% |
+| Filter cells (Gm and node capacitance) | +0.02 / 2.74 | +0.02 / 2.72 | +0.02 / 2.70 | +0.02 / 2.76 |
+| Replica cell (Gm, banks and offset after chopping) | +0.08 / 1.21 | +0.08 / 1.18 | +0.08 / 1.22 | +0.08 / 1.22 |
+| Divider ratio | -0.02 / 0.39 | -0.02 / 0.38 | -0.02 / 0.39 | -0.02 / 0.39 |
+| Comparator offset | +0.12 / 0.35 | +0.11 / 0.34 | +0.12 / 0.36 | +0.12 / 0.36 |
+| Quantisation (nearest code) | -0.00 / 0.68 | +0.04 / 0.87 | +0.00 / 0.90 | -0.01 / 0.51 |
+| Systematic error | -0.16 | -0.35 | -0.43 | -0.27 |
+| Mean and sigma of the trimmed frequency | 10.003 MHz / 3.14 | 9.987 MHz / 3.16 | 9.977 MHz / 3.16 | 9.991 MHz / 3.12 |
+| Dies within 9.5 to 10.5 MHz | 89.5% | 89.0% | 89.0% | 89.3% |
 
 No die ends on code 0 or 31. The spreads behind it were measured in the same run, on the schematic blocks and the drawn gm_cell and comparator at tt:
 
 | Spread | Sigma | Source |
 |---|---|---|
-| Cell Gm in place (eight filter cells and the replica cell) | 1.183% | cell_gm, 10 samples |
+| Cell Gm in place (eight filter cells and the replica cell) | 1.181% | cell_gm, 10 samples |
 | Divider ratio | 0.383% | model, 10 samples |
 | Comparator offset | 1.877 mV (mean +0.517 mV) | comparator, 30 samples |
 | Replica offset after chopping | 0.104 mV | model, 10 samples |
 | Replica bank (two C1a banks) | 0.003% | model, 10 samples |
 | Node capacitance at code 12 | 0.003% to 0.007% | model, 10 samples |
 
-The filter cells dominate because the replica cannot see their Gm mismatch, and the -3 dB frequency moves by up to 1.3% for 1% of one cell (gm2, gm3 and gm4 of biquad 1, model bench). The root sum square of the eight cells' sensitivities is 2.34 at tt, which with the 1.183% sigma gives 2.77%, beside the 2.75% of the yield run. The plan asks for 99% within the limits (model note). Ten samples give each sigma to about 25%, and the 20 transistor dies of `make mismatch` at tt spread by 2.25% against the model's 3.15%.
+The filter cells dominate because the replica cannot see their Gm mismatch, and the -3 dB frequency moves by up to 1.3% for 1% of one cell (gm2, gm3 and gm4 of biquad 1, model bench). The root sum square of the eight cells' sensitivities is 2.34 at tt, which with the 1.181% sigma gives 2.76%, beside the 2.74% of the yield run. The plan asks for 99% within the limits (model note). Ten samples give each sigma to about 25%, and the 20 transistor dies of `make mismatch` at tt spread by 2.40% against the model's 3.14%.
 
 ## Figures not met
 
 | Figure | Best | Limit | Reason |
 |---|---|---|---|
 | noise | 370.2 uVrms (tt) | 200 uVrms | The cell's noise factor is 20.6 at 1 MHz, while the filter's capacitors allow 5.9 (model bench at tt, model note). Of four recorded designs the fourth gave 188 uVrms with resistor damping, but its excess phase spread the trimmed frequency by about 10% over the corners. Its follower loop lags 2.1 to 2.7 degree from its wiring alone, which no MIM or metal lead follows over the corners, and a fifth design that buffered the loop to make it faster oscillates near 244 MHz (gm_cell note). |
-| Trim yield in the model, 1000 dies a corner | 89.6% (ff_cold) to 83.5% (ss_hot) within 9.5 to 10.5 MHz | every die | The filter cells' own Gm mismatch gives 2.68% to 2.77% sigma of the trimmed frequency (Trim yield above). |
+| Trim yield in the model, 1000 dies a corner | 89.0% (ss_cold, ss_hot) to 89.5% (tt) within 9.5 to 10.5 MHz | every die | The filter cells' own Gm mismatch gives 2.70% to 2.76% sigma of the trimmed frequency (Trim yield above). |
 | Replica slope at ss_hot | 7.4% slow over the first 0.1 V | 1% | The replica switches open about 1.5 ns after the window edge at 1.62 V and 85 C, and the slope then settles over about 15 ns. Above 0.2 V the ramp is linear to 1.01% at every corner (replica note). |
 | gm_cell swing at ff_cold | clips at 0.6 Vpp | linear to 0.6 Vpp | The branch peak at 0.6 Vpp reaches the whole branch current. Every row is at 0.5 Vpp and met. |
 | Comparator memory on the replica bank | one decision pair out of order by 0.01 mV at ss_cold | monotonic decisions | The drawn comparator keeps a trace of the previous decision. It trips within 2 mV at every other corner (comparator layout note). |
