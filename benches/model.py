@@ -179,16 +179,21 @@ print tap_vinp tap_vinn tap_vthp tap_vthn tap_vcm tap_vcmr
 """
 
 
-def cell_deck(header, netlist, vcm):
-    return f"""model: lone gm_cell
-{calibrate.includes(header, netlist, ())}
+def lone_cell(header, netlist, vcm):
+    """One gm_cell with its supply, common mode and bias from the reference, as in the filter."""
+    return f"""{calibrate.includes(header, netlist, ())}
 xcell inp inn outp outn vcm ib pd vdd 0 gm_cell
 
 * supply, common mode and bias from the reference, as in the filter
 vsup vdd 0 {{vdd}}
 vcm vcm 0 {vcm:.6f}
 vpd pd 0 0
-{BIAS}
+{BIAS}"""
+
+
+def cell_deck(header, netlist, vcm):
+    return f"""model: lone gm_cell
+{lone_cell(header, netlist, vcm)}
 
 * differential input about vcm, sensed in 0 V sources
 vdrive drive 0 dc 0 ac 1
@@ -228,12 +233,7 @@ wrdata sweep.txt id
 
 def cell_noise_deck(header, netlist, vcm):
     return f"""model: lone gm_cell noise
-{calibrate.includes(header, netlist, ())}
-xcell inp inn outp outn vcm ib pd vdd 0 gm_cell
-vsup vdd 0 {{vdd}}
-vcm vcm 0 {vcm:.6f}
-vpd pd 0 0
-{BIAS}
+{lone_cell(header, netlist, vcm)}
 vdrive drive 0 dc 0 ac 1
 einp inp vcm drive 0 0.5
 einn inn vcm drive 0 -0.5
@@ -266,14 +266,7 @@ def cell_common_mode_deck(header, netlist, vcm):
     offsets = COMMON_MODE_OFFSETS_V
     step = (offsets[-1] - offsets[0]) / (len(offsets) - 1)
     return f"""model: lone gm_cell common mode
-{calibrate.includes(header, netlist, ())}
-xcell inp inn outp outn vcm ib pd vdd 0 gm_cell
-
-* supply, common mode and bias from the reference, as in the filter
-vsup vdd 0 {{vdd}}
-vcm vcm 0 {vcm:.6f}
-vpd pd 0 0
-{BIAS}
+{lone_cell(header, netlist, vcm)}
 
 * differential and common-mode input about vcm, sensed in 0 V sources
 vdrive drive 0 dc 0 ac 0
@@ -318,14 +311,7 @@ def free_outputs_deck(header, netlist, vcm):
     """Lone cell whose outputs' common mode is left to its CMFB, swept over differential input and output."""
     span = f"-{FREE_RANGE_V:g} {FREE_RANGE_V:g} {FREE_STEP_V:g}"
     return f"""model: lone gm_cell with free outputs
-{calibrate.includes(header, netlist, ())}
-xcell inp inn outp outn vcm ib pd vdd 0 gm_cell
-
-* supply, common mode and bias from the reference, as in the filter
-vsup vdd 0 {{vdd}}
-vcm vcm 0 {vcm:.6f}
-vpd pd 0 0
-{BIAS}
+{lone_cell(header, netlist, vcm)}
 
 * differential input about vcm
 vdrive drive 0 dc 0
