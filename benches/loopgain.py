@@ -16,6 +16,8 @@ COMMON_MODE = {
     "cmfb_biquad1_node2_pm_deg": "cmfb_biquad1_node2.txt",
     "cmfb_biquad2_node2_pm_deg": "cmfb_biquad2_node2.txt",
     "cmfb_replica_pm_deg": "cmfb_replica.txt",
+    "cmfb_replica_reset_pm_deg": "cmfb_replica_reset.txt",
+    "cmfb_replica_hold_pm_deg": "cmfb_replica_hold.txt",
 }
 FOLLOWER = "follower.txt"
 

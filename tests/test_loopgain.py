@@ -90,12 +90,13 @@ def run_script(folder):
 
 def write_every_loop(folder, seconds):
     """Write the common-mode loops with the given second poles, in table order, and the follower loop."""
+    assert len(seconds) == len(loopgain.COMMON_MODE)
     for index, (name, second) in enumerate(zip(loopgain.COMMON_MODE.values(), seconds)):
         write_loop(folder / name, two_pole(1000, 1e4, second), ratio=0.2 * (index + 1))
     write_loop(folder / loopgain.FOLLOWER, two_pole(100, 1e5, 200e6))
 
 
-SECONDS = [20e6, 35e6, 60e6, 90e6, 150e6]
+SECONDS = [20e6, 35e6, 60e6, 90e6, 150e6, 220e6, 300e6]
 
 
 @pytest.mark.parametrize("shift", range(len(SECONDS)))
