@@ -106,6 +106,33 @@ xrpnp p rstb n vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48
 xhpnn outp hon outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhpnp outp honb outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* hold load, 1.5 pF a side
+* Off the bank, the outputs' own parasitics alone leave the common-mode loop under
+* 20 degrees of margin. These capacitors take the bank's place in hold and stay on
+* through reset, so they always meet the outputs at their common mode. Only the
+* integrating window leaves them off.
+* The hold gates close on the delayed hold enable, after the output gates have
+* opened, so the load takes no charge from the bank. They are small on purpose:
+* their resistance in series with the load puts a zero near the loop's crossing,
+* and twice the width gave less margin.
+xlhpn outp hon lp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlhpp outp honb lp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlhnn outn hon ln vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlhnp outn honb ln vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* reset gates
+* rst drives the nfets itself, not through the buffers, so these gates open before
+* the input gates reach vinp and vinn two stages after int. A reset only tops the
+* load up.
+xlrpn outp rst lp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlrpp outp rstb lp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlrnn outn rst ln vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlrnp outn rstb ln vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* load capacitors, bottom plate on vss
+xclp lp vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xcln ln vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+
 * wire loads, estimated
 cwins ins vss 3f
 cwinc inc vss 3f
@@ -119,5 +146,7 @@ cwp p vss 5f
 cwn n vss 5f
 cwoutp outp vss 5f
 cwoutn outn vss 5f
+cwlp lp vss 5f
+cwln ln vss 5f
 
 .ends rep_switch
