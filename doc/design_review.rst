@@ -300,3 +300,23 @@ The plan's second design was read by one reviewer who had the specification and 
      - The order is chosen by the noise and hd3 benches, with the branch peak at 0.61 Vpp within 90% at every corner and HD3 at 8 MHz recorded.
      - hd3_8m (reported row); cell_branch_peak; noise
      - Recorded. The product keeps the low-Q biquad first. The hd3_8m row reports HD3 at 8 MHz (-58.0 to -69.2 dBc over the corners in the CI run), and the high-Q-first filter of the degenerated cell met the branch peak at 0.61 Vpp (0.893 at ff_cold) and the noise bench.
+
+Findings after the reviews
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - In hold, off the bank, the replica cell's common-mode loop had 15 to 19 degrees of margin.
+     - serious
+     - 1.5 pF a side on its outputs in hold and reset.
+     - cmfb_replica_hold; cmfb_pm
+     - Met, 68.7 degrees worst (ff_cold, CI run).

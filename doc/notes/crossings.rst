@@ -66,11 +66,23 @@ Results
 The tables were written by ``make crossings`` on the committed circuit with
 the testbenches of this note. The gm_cell is the drawn cell, extracted with its
 fingers merged, and every other block is on its schematic (junction areas and
-estimated wire loads). The
-stability testbench measures five common-mode loops (the three cells on
+estimated wire loads). When they were written, the
+stability testbench measured five common-mode loops (the three cells on
 node 1 of each biquad together, gm3 alone on node 2 of each biquad, and the
 replica cell on its bank in the integrate phase) and the follower loop, and
-``cmfb_pm_deg`` is the worst of the five.
+``cmfb_pm_deg`` was the worst of the five.
+
+The testbench now also breaks the replica cell's loop in reset and in hold,
+and the replica switches carry a hold load. Only the stability testbench was
+rerun at the four crossings for that::
+
+    signoff sim crossings/crossings.toml stability --corner ss_cold_typical,ff_hot_low_supply,ss_passives_low,ff_passives_high -j 3
+
+The hold loop kept 73.7 (ff_passives_high) to
+97.6 degrees (ss_cold_typical) of margin and the reset loop 85.8 to 92.9
+degrees. ``cmfb_pm_deg`` was 53.2 (ss_passives_low) to 71.0 degrees, set by
+node 1 of biquad 1 at every crossing. These figures are not in the tables
+below.
 
 .. tables written by crossings/tables.py
 

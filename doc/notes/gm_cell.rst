@@ -84,20 +84,26 @@ follower loop between the shifter source (sp) and the feedback gate (gp), and
 the common-mode loop between the CMFB amplifier (vcmfb) and the output-source
 gates (cmg). The stability testbench places a voltage source across the
 resistor and a current source at its gate side, and combines the two
-injections. Five common-mode loops are broken one at a time: the three cells
-on node 1 of each biquad together, gm3 alone on node 2 of each biquad (biquad 2
-with the out_buffer and the ADC's 2 pF), and the replica cell on its bank in
-the integrate phase. cmfb_pm is the worst of them.
+injections. Seven common-mode loops are broken: the three cells on node 1 of
+each biquad together, gm3 alone on node 2 of each biquad (biquad 2 with the
+out_buffer and the ADC's 2 pF), and the replica cell in each state that the
+SAR leaves it in (reset, integrate, and hold between windows, where its
+outputs are off the bank and on the replica switches' hold load). Each
+replica of the testbench has its own references and shares no node with the
+filter, so its loop is broken in the same analysis as one of the filter's. cmfb_pm is the
+worst of the seven.
 
 ======================== ======== ======== ======== ========
 Loop (deg)               tt       ss_cold  ss_hot   ff_cold
 ======================== ======== ======== ======== ========
-Biquad 1, node 1         55.4     72.4     60.1     54.7
-Biquad 1, node 2 (gm3)   84.9     87.9     86.0     84.7
-Biquad 2, node 1         60.3     75.2     64.3     59.7
-Biquad 2, node 2 (gm3)   77.0     84.7     79.1     76.6
-Replica                  83.5     90.5     86.9     82.4
-Follower                 64.6     66.7     67.3     62.3
+Biquad 1, node 1         55.2     72.3     59.9     54.6
+Biquad 1, node 2 (gm3)   85.0     87.9     86.1     84.7
+Biquad 2, node 1         60.2     75.1     64.1     59.6
+Biquad 2, node 2 (gm3)   77.1     84.7     79.1     76.7
+Replica, reset           85.6     93.7     89.7     84.2
+Replica, integrate       83.5     90.5     86.9     82.4
+Replica, hold            73.9     100.9    88.4     68.7
+Follower                 63.4     65.5     65.7     61.4
 ======================== ======== ======== ======== ========
 
 The figures come from the stability bench of the whole ``signoff run`` in CI,

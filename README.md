@@ -12,7 +12,7 @@ santrimfilter is a calibrated fourth-order equiripple linear-phase Gm-C lowpass 
  vref --> ref_divider --> vcm, vinp/vinn, vcmr, vthp/vthn   |
  bias_ref --> one bias current per block                    |
           +---- calibration (powered down after done) ------|----------------+
-          |  rep_switch (chopped) --> gm_cell --> cap_bank (2 banks) + half unit --> comparator --> comp
+          |  rep_switch (chopped, hold load) --> gm_cell --> cap_bank (2 banks) + half unit --> comparator --> comp
           +-------------------------------------------------------------------+
  clk, rst_n --> sar_cal (SystemVerilog) --> code[4:0], rep_rst, rep_int, chop, strobe, rep_half, cal_pd, done
 ```
@@ -37,7 +37,8 @@ Every figure below comes from the whole `signoff run` of the three configuration
 | im3_stretch, 4.5 and 5.5 MHz | at most -50 dBc | -61.41 dBc (tt) | -61.41 | met (stretch) |
 | cell_hd3_gain, 5 MHz 0.6 Vpp | at least 10 dB | 29.61 dB (tt, drawn cell) | 29.61 | met |
 | noise, 100 kHz to 10 MHz | at most 200 uV | 370.4 uV (tt) | 370.4 | missed, pending |
-| cmfb_pm, worst of five loops | at least 45 deg | 54.6 deg (ff_cold) | 55.2 | met |
+| cmfb_pm, worst of seven loops | at least 45 deg | 54.6 deg (ff_cold) | 55.2 | met |
+| cmfb_replica_hold (project row), replica cell's loop between windows | at least 45 deg | 68.7 deg (ff_cold) | 73.9 | met |
 | follower_pm | at least 45 deg | 61.4 deg (ff_cold) | 63.4 | met |
 | ref_startup, 1 us and 1 ms ramps | at most 2 us | 1.425 us (ss_cold and ss_hot, 1 us ramp) | 1.121 | met |
 | bank_span | at least 30% | 32.92% (ff_cold) | 33.57 | met |

@@ -14,7 +14,7 @@ Two biquads of four identical transconductors each set the response. Every trans
  vref --> ref_divider --> vcm, vinp/vinn, vcmr, vthp/vthn   |
  bias_ref --> one bias current per block                    |
           +---- calibration (powered down after done) ------|----------------+
-          |  rep_switch (chopped) --> gm_cell --> cap_bank (2 banks) + half unit --> comparator --> comp
+          |  rep_switch (chopped, hold load) --> gm_cell --> cap_bank (2 banks) + half unit --> comparator --> comp
           +-------------------------------------------------------------------+
  clk, rst_n --> sar_cal (SystemVerilog) --> code[4:0], rep_rst, rep_int, chop, strobe, rep_half, cal_pd, done
 ```
@@ -91,7 +91,7 @@ Every row of the specification, with its limit. "Worst" is the worst corner, "tt
 | im3_stretch, 4.5 and 5.5 MHz | at most -50 dBc | -61.41 dBc | (tt only) | extracted, CI run | met |
 | cell_hd3_gain, 5 MHz, 0.6 Vpp | at least 10 dB | 29.61 dB | (tt only) | extracted, CI run | met |
 | noise, 100 kHz to 10 MHz | at most 200 uVrms | 370.4 uVrms | (tt only) | extracted, CI run, `.noise` | not met |
-| cmfb_pm, worst of five loops | at least 45 deg | 55.2 deg | 54.6 deg (ff_cold) | extracted, CI run | met |
+| cmfb_pm, worst of seven loops | at least 45 deg | 55.2 deg | 54.6 deg (ff_cold) | extracted, CI run | met |
 | follower_pm | at least 45 deg | 63.4 deg | 61.4 deg (ff_cold) | extracted, CI run | met |
 | ref_startup, 1 us and 1 ms ramps | at most 2 us | 1.121 us | 1.425 us (ss_cold and ss_hot, 1 us ramp) | schematic, CI run | met |
 | bank_span | at least 30% | 33.57% | 32.92% (ff_cold) | schematic, CI run | met |
@@ -109,6 +109,7 @@ The project's own rows:
 
 | Row | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
+| cmfb_replica_hold, replica cell's common-mode loop between windows, outputs off the bank | at least 45 deg | 73.9 deg | 68.7 deg (ff_cold) | extracted, CI run | met |
 | filter_startup, node common mode after a 1 us or 1 ms supply ramp | at most 100 mV from vcm | 5.84 mV | 14.62 mV (ss_cold) | extracted, CI run | met |
 | hd3_8m, 8 MHz, 0.5 Vpp (stretch) | reported | -59.48 dBc | -55.50 dBc (ff_cold) | extracted, CI run | reported |
 | replica swing of the first strobe at the middle code, beside replica_swing | reported | 0.490 V | 0.374 V (ss_hot) to 0.650 V (ff_cold) | extracted, CI run (calibrate) | reported |
