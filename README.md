@@ -1,6 +1,6 @@
 # santrimfilter
 
-santrimfilter is a calibrated fourth-order equiripple linear-phase Gm-C lowpass channel filter with a -3 dB frequency of 10 MHz, in SKY130. It sits between the down-conversion mixer and the ADC of an IEEE 802.11a/g direct-conversion receiver. Every transconductor is a super-source-follower degenerated cell whose small cross-coupled positive feedback cancels the follower's residual source impedance, so the input reaches the res_high_po degeneration almost unchanged and Gm follows 1/R. The transconductor and the comparator are drawn in Magic and simulated from their extracted layouts. The integrating capacitors are 5-bit binary-weighted cap_mim_m3_1 banks. At start-up a replica integrator, a StrongARM comparator and a SystemVerilog SAR trim every bank to the nearest code, so the passband is right on every die.
+santrimfilter is a calibrated fourth-order equiripple linear-phase Gm-C lowpass channel filter with a -3 dB frequency of 10 MHz, in SKY130. It sits between the down-conversion mixer and the ADC of an IEEE 802.11a/g direct-conversion receiver. Every transconductor is a super-source-follower degenerated cell whose small cross-coupled positive feedback cancels the follower's residual source impedance, so the input reaches the res_high_po degeneration almost unchanged and Gm follows 1/R. The transconductor and the comparator are drawn in Magic and simulated from their extracted layouts. The integrating capacitors are 5-bit binary-weighted cap_mim_m3_1 banks. At start-up a replica integrator, a StrongARM comparator and a SystemVerilog SAR trim every bank to the nearest code, so the passband is right on every die at the temperature and supply of start-up, where the code is found and then held.
 
 ```
           +------------- filter (always on) ----------------------------------+
@@ -41,9 +41,9 @@ Every figure below comes from the whole `signoff run` of the three configuration
 | cmfb_replica_hold (project row), replica cell's loop between windows | at least 45 deg | 68.7 deg (ff_cold) | 73.9 | met |
 | follower_pm | at least 45 deg | 61.4 deg (ff_cold) | 63.4 | met |
 | ref_startup, 1 us and 1 ms ramps | at most 2 us | 1.425 us (ss_cold and ss_hot, 1 us ramp) | 1.121 | met |
-| bank_span | at least 30% | 32.92% (ff_cold) | 33.57 | met |
-| bank_step_max | at most 2.5% | 2.287% (ss_cold) | 2.238 | met |
-| bank_step_min | at least 1.5% | 2.194% (ff_cold) | 2.238 | met |
+| bank_span, one bank's capacitance at codes 0 and 31 against code 16, the smaller change | at least 30% | 32.92% (ff_cold) | 33.57 | met |
+| bank_step_max, one bank's capacitance step per code, relative to code 16 | at most 2.5% | 2.287% (ss_cold) | 2.238 | met |
+| bank_step_min, one bank's capacitance step per code, relative to code 16 | at least 1.5% | 2.194% (ff_cold) | 2.238 | met |
 | comparator_offset, sigma of 30 samples | at most 3 mV | 1.877 mV (tt, drawn comparator) | 1.877 | met |
 | model_f3db, model against transistors at codes 0, 12, 31 | at most 3% | 0.425% (ss_hot) | 0.080 | met |
 | sar_bench, sar_reset | 0 errors, 0 unknowns | 0 and 0 | | met |
@@ -55,7 +55,7 @@ Every figure below comes from the whole `signoff run` of the three configuration
 | comparator_decide (comparator configuration), 10 mV overdrive | at most 10 ns | 8.64 ns (ss_hot) | 5.86 | met |
 | cell_excess_phase_in_place (project row), 10 MHz at bias_ref's own current | at most 0.2 deg | 0.116 deg (ss_hot) | 0.006 | met |
 
-The SAR rounds to the nearest code with a half-unit trial capacitor in the replica, the comparator's offset storage settles at every corner, and the filter's capacitors were re-centred on both and on the model's trimmed means (filter, SAR and comparator notes). bias_ref was resized so that its output spreads by 2.9% (sigma) under the kit's mismatch instead of about 10%, and its PTAT share was raised to about 60% (bias_ref note). The noise testbench also breaks the noise down by cell position and device role (`make noise_breakdown`) and checks its operating point.
+The bank rows measure one bank alone. The -3 dB frequency moves by more than that step per code at the low codes where the slow corners trim, because each step is then a larger part of the node's capacitance (2.8% from code 4 to code 5 at ss_cold in the SAR note's runs), and the rounding search still lands within half a step. The SAR rounds to the nearest code with a half-unit trial capacitor in the replica, the comparator's offset storage settles at every corner, and the filter's capacitors were re-centred on both and on the model's trimmed means (filter, SAR and comparator notes). bias_ref was resized so that its output spreads by 2.9% (sigma) under the kit's mismatch instead of about 10%, and its PTAT share was raised to about 60% (bias_ref note). The noise testbench also breaks the noise down by cell position and device role (`make noise_breakdown`) and checks its operating point.
 
 model_f3db compares the Python model, built from block benches at the same corner, with the transistor filter. In the same run the model gives HD3 -60.79 dBc and IM3 -63.37 dBc at tt, 1.41 dB and 1.96 dB below the hd3 and im3 benches, and trims a typical die to code 12 as the calibrate bench does. The SAR rows come from Icarus and from the OpenROAD flow on sky130hd. bias_ref's PTAT share is about 60%, so it gives 2.34 uA at ss_hot, where the cell's excess phase in place is 0.116 degree, within the plan's 0.2 (it was 0.269 degree at 2.12 uA with the earlier share). The datasheet (`doc/datasheet.md`) gives every row with its source, the trim errors and the model's yield.
 

@@ -2,7 +2,7 @@
 
 santrimfilter is a fourth-order equiripple linear-phase Gm-C lowpass channel filter for the baseband of an IEEE 802.11a/g direct-conversion receiver, in SKY130. It takes the mixer's differential output at 1.10 V common mode and drives the ADC's 2 pF a side. Its -3 dB frequency is 10 MHz after trim, and its group delay is flat to a few percent across the 7 MHz of the occupied channel.
 
-Two biquads of four identical transconductors each set the response. Every transconductor is a super-source-follower degenerated cell: an nfet_01v8_lvt follower drives each end of a res_high_po degeneration resistor, and a small cross-coupled positive feedback cancels the follower's remaining source impedance, so Gm follows 1/R. The integrating capacitors are 5-bit binary-weighted cap_mim_m3_1 banks, one on each side of every node. At start-up a replica integrator, a StrongARM comparator and a SystemVerilog SAR choose one code for every bank, rounding to the nearest code, so the passband lands on 10 MHz on every die. The calibration blocks are then powered down, and the filter runs with the code held.
+Two biquads of four identical transconductors each set the response. Every transconductor is a super-source-follower degenerated cell: an nfet_01v8_lvt follower drives each end of a res_high_po degeneration resistor, and a small cross-coupled positive feedback cancels the follower's remaining source impedance, so Gm follows 1/R. The integrating capacitors are 5-bit binary-weighted cap_mim_m3_1 banks, one on each side of every node. At start-up a replica integrator, a StrongARM comparator and a SystemVerilog SAR choose one code for every bank, rounding to the nearest code, so the passband lands on 10 MHz on every die at the temperature and supply of start-up. The calibration blocks are then powered down, and the filter runs with the code held.
 
 ```
           +------------- filter (always on) ----------------------------------+
@@ -73,6 +73,8 @@ Raise rst_n with clk running. The SAR powers up the replica and the comparator (
 
 The whole sequence is checked in ngspice with the SAR co-simulated (calibrate testbench, every corner), and the SAR's timing by the Icarus testbench (sar_bench, crossings either side of the half step at every code and at both ends, reset mid-search and in the rounding step, a comparator that never or always trips).
 
+The code is found at the temperature and supply of start-up and is then held, not tracked. With the code held, the -3 dB frequency falls as the die warms, because Gm follows 1/R of res_high_po, whose resistance rises with temperature. The ff_cold die, which trims to code 27 at 1.98 V and -20 C (9.883 MHz), gives 9.535 MHz with the same code at 85 C, 3.5% lower and 0.35% inside the limit. A fast die that trims a little lower, within its half step or under mismatch, therefore falls below 9.5 MHz at 85 C. Take rst_n low and raise it again to calibrate after a large change of temperature. The rows f3db_trimmed and f3db_trimmed_mismatch are judged where the die calibrates. The 85 C figure comes from the calibrate testbench's AC sweep with code 27 held, run once outside CI at ff, 1.98 V and 85 C with low resistors and capacitors (extracted, on the circuit of the CI run).
+
 ## Performance
 
 Every row of the specification, with its limit. "Worst" is the worst corner, "tt" the typical figure.
@@ -94,9 +96,9 @@ Every row of the specification, with its limit. "Worst" is the worst corner, "tt
 | cmfb_pm, worst of seven loops | at least 45 deg | 55.2 deg | 54.6 deg (ff_cold) | extracted, CI run | met |
 | follower_pm | at least 45 deg | 63.4 deg | 61.4 deg (ff_cold) | extracted, CI run | met |
 | ref_startup, 1 us and 1 ms ramps | at most 2 us | 1.121 us | 1.425 us (ss_cold and ss_hot, 1 us ramp) | schematic, CI run | met |
-| bank_span | at least 30% | 33.57% | 32.92% (ff_cold) | schematic, CI run | met |
-| bank_step_max | at most 2.5% | 2.238% | 2.287% (ss_cold) | schematic, CI run | met |
-| bank_step_min | at least 1.5% | 2.238% | 2.194% (ff_cold) | schematic, CI run | met |
+| bank_span, one bank's capacitance at codes 0 and 31 against code 16, the smaller change | at least 30% | 33.57% | 32.92% (ff_cold) | schematic, CI run | met |
+| bank_step_max, one bank's capacitance step per code, relative to code 16 | at most 2.5% | 2.238% | 2.287% (ss_cold) | schematic, CI run | met |
+| bank_step_min, one bank's capacitance step per code, relative to code 16 | at least 1.5% | 2.238% | 2.194% (ff_cold) | schematic, CI run | met |
 | comparator_offset, sigma of 30 samples | at most 3 mV | 1.877 mV | (tt only) | extracted, CI run | met |
 | model_f3db, codes 0, 12 and 31 | at most 3% | 0.080% | 0.425% (ss_hot) | model against extracted, CI run | met |
 | sar_bench | 0 errors | 0 | | logic, CI run | met |
@@ -126,7 +128,7 @@ The plot is written by `doc/plot_corners.py` from the calibrate testbench of the
 
 ## Frequency before and after trim
 
-Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capacitors, so it spreads from 6.9 to 12.2 MHz over the corners at the middle code. After trim every corner lands within 9.5 to 10.5 MHz, with the rounding search and the padding re-centred on the corners (filter note).
+Before trim the -3 dB frequency follows 1/(R C) of the kit's resistors and capacitors, so it spreads from 6.9 to 12.2 MHz over the corners at the middle code. After trim every corner lands within 9.5 to 10.5 MHz, with the rounding search and the padding re-centred on the corners (filter note). The bank rows above give one bank's capacitance step per code relative to code 16. The -3 dB frequency moves by more than that per code at the low codes where the slow corners trim, because each step is then a larger part of the node's capacitance (2.8% from code 4 to code 5 at ss_cold in the SAR note's runs), and the rounding search still lands within half a step.
 
 | Corner | Middle code (16) | Trim code | Trimmed | Source |
 |---|---|---|---|---|
