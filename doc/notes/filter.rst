@@ -54,26 +54,26 @@ Mismatch run
 
 ``make mismatch`` calibrates 20 mismatch samples at tt and 5 each at ss_hot and ff_cold and lists every die's code and trimmed -3 dB frequency. ``JOBS`` sets how many run at a time (two by default). The samples use the same fixed seeds as the sign-off, so samples 1 to 5 at tt are the five of the row f3db_trimmed_mismatch.
 
-The figures below come from one ``make mismatch JOBS=4`` run on 2026-12-25, on a clean clone of the tree with the rounding search, the drawn gm_cell with its wells' junctions, the drawn comparator, the padding re-centred on the model's trimmed means and bias_ref resized for mismatch with a PTAT share of about 60% (bias_ref note). Each drawn cell runs from its extracted netlist with the fingers merged. It ran beside ``make yield``. The nominal dies are in the first row. Frequencies are in MHz and power in mW.
+The figures below come from one ``make mismatch JOBS=5`` run on 2026-12-25, on a fresh checkout of the tree with the rounding search, the drawn gm_cell with its wells' junctions, the drawn comparator, the padding re-centred on the model's trimmed means, bias_ref resized for mismatch with a PTAT share of about 60% (bias_ref note) and the replica switches' hold load (replica switches note). Each drawn cell runs from its extracted netlist with the fingers merged. It ran beside single testbench runs. The nominal dies are in the first row. Frequencies are in MHz and power in mW.
 
 ============ ======== ========= ========= ============ ============ ============= ============
 Sample       tt code  tt f3db   tt power  ss_hot code  ss_hot f3db  ff_cold code  ff_cold f3db
 ============ ======== ========= ========= ============ ============ ============= ============
-nominal      12       9.9546    5.021     2            9.9659       27            9.8826
-1            12       9.8997    5.103     2            9.8815       27            9.8119
-2            12       9.8148    4.755     2            9.9017       26            9.8975
-3            11       10.1429   5.154     2            9.9221       26            9.9826
+nominal      12       9.9546    5.020     2            9.9659       27            9.8826
+1            12       9.8997    5.103     2            9.8815       26            9.9841
+2            11       10.0541   4.755     2            9.9017       26            9.8975
+3            11       10.1429   5.154     2            9.9221       25            10.1612
 4            11       10.3938   4.774     2            10.1346      26            10.2545
-5            12       9.7921    4.973     2            9.7776       26            9.8884
+5            12       9.7921    4.973     2            9.7776       27            9.7179
 6            12       9.7576    4.853
 7            12       9.7362    5.023
 8            12       9.8202    4.933
 9            12       10.2841   4.862
-10           12       10.3112   5.205
+10           12       10.3112   5.204
 11           12       10.1727   5.014
-12           12       9.8896    4.969
+12           11       10.1291   4.969
 13           12       9.6967    4.954
-14           12       10.1528   5.164
+14           13       9.9183    5.163
 15           12       9.9105    5.049
 16           13       9.8270    5.130
 17           12       9.7296    4.803
@@ -82,7 +82,7 @@ nominal      12       9.9546    5.021     2            9.9659       27          
 20           13       9.6071    5.089
 ============ ======== ========= ========= ============ ============ ============= ============
 
-Every one of the 30 dies trims within 9.5 to 10.5 MHz, from 9.607 MHz (tt sample 20) to 10.394 MHz (tt sample 4). The five samples of the sign-off row lie between 9.792 and 10.394 MHz. At tt the 20 samples average 9.916 MHz with a sigma of 2.40%, and the trim ends on codes 11 to 13. No die reaches code 0 or 31. The remaining spread is mostly each output copy's mismatch against its feedback device, which the filter's sensitivities above multiply and which the replica cell cannot see. The degenerated cell of the gm_cell note spreads 0.47% against 1.1% here.
+Every one of the 30 dies trims within 9.5 to 10.5 MHz, from 9.607 MHz (tt sample 20) to 10.394 MHz (tt sample 4). The five samples of the sign-off row lie between 9.792 and 10.394 MHz. At tt the 20 samples average 9.928 MHz with a sigma of 2.39%, and the trim ends on codes 11 to 13. No die reaches code 0 or 31. Against the same run before the hold load was added, six dies moved by one code, tt samples 2 and 12 and ff_cold samples 1 and 3 down and tt sample 14 and ff_cold sample 5 up, while every die's power stayed within 1 uW. The replica swing moves by up to about 0.5% with the transient's time step (model note), so a die whose crossing lies that close to a rounding point can change code either way. With the hold load moved to the end of the netlist, tt sample 2 still changed code, so the kit's mismatch draws did not move. The remaining spread is mostly each output copy's mismatch against its feedback device, which the filter's sensitivities above multiply and which the replica cell cannot see. The degenerated cell of the gm_cell note spreads 0.47% against 1.1% here.
 
 With the PTAT share at 13%, after the resize for mismatch, the same run also put all 30 dies inside (9.689 to 10.388 MHz, 2.25% sigma at tt). Before the resize it had two dies above 10.5 MHz, tt sample 9 (10.645 MHz, code 11) and ss_hot sample 4 (10.633 MHz, code 1), a 2.8% sigma at tt, and a power spread of 9.4% (sigma) about 4.95 mW at tt, with three dies at 5.61 to 5.68 mW. That spread came from bias_ref's own output, which spread by about 10% under the kit's mismatch. The tt dies now draw 4.755 to 5.212 mW (2.9% sigma about 5.011 mW). Each cell takes its bias from its own output of bias_ref, and a cell's Gm follows its bias slightly, which is the likely path by which the reference's mismatch reached the trim. The two paths were not separated in these runs. Note that ``make mismatch`` ends with an error, because ``signoff sim`` judges the power row at ff_cold as well (6.198 mW), where the specification sets power at tt only.
 

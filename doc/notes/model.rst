@@ -516,7 +516,7 @@ sigma of 1.181% times the root sum square of their sensitivities (2.34 at tt,
 design figures above) gives 2.76%, so the nodes add almost nothing. The replica
 cell adds 1.21% (its Gm, with the banks and the offset after chopping below
 0.01%), the divider ratio 0.39% and the comparator offset 0.36%. The 20
-transistor dies of ``make mismatch`` at tt spread by 2.40% (filter note)
+transistor dies of ``make mismatch`` at tt spread by 2.39% (filter note)
 against 3.14% here, and ten samples give each spread to about 25%.
 
 Tests of the statistics

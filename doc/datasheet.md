@@ -166,7 +166,7 @@ No die ends on code 0 or 31. The spreads behind it were measured in the same run
 | Replica bank (two C1a banks) | 0.003% | model, 10 samples |
 | Node capacitance at code 12 | 0.003% to 0.007% | model, 10 samples |
 
-The filter cells dominate because the replica cannot see their Gm mismatch, and the -3 dB frequency moves by up to 1.3% for 1% of one cell (gm2, gm3 and gm4 of biquad 1, model bench). The root sum square of the eight cells' sensitivities is 2.34 at tt, which with the 1.181% sigma gives 2.76%, beside the 2.74% of the yield run. The plan asks for 99% within the limits (model note). Ten samples give each sigma to about 25%, and the 20 transistor dies of `make mismatch` at tt spread by 2.40% against the model's 3.14%.
+The filter cells dominate because the replica cannot see their Gm mismatch, and the -3 dB frequency moves by up to 1.3% for 1% of one cell (gm2, gm3 and gm4 of biquad 1, model bench). The root sum square of the eight cells' sensitivities is 2.34 at tt, which with the 1.181% sigma gives 2.76%, beside the 2.74% of the yield run. The plan asks for 99% within the limits (model note). Ten samples give each sigma to about 25%, and the 20 transistor dies of `make mismatch` at tt spread by 2.39% against the model's 3.14%.
 
 ## Figures not met
 
