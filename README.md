@@ -28,12 +28,12 @@ Every figure below comes from the whole `signoff run` of the three configuration
 | f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 10.394 MHz (tt sample 4, code 11) | 9.792 to 10.394 | met |
 | f3db_untrimmed, middle code (stretch) | reported | 6.906 to 12.201 MHz (ss_hot, ff_cold) | 9.096 | reported |
 | group_delay, DC to 7 MHz | at most 8% | 3.422% (ss_hot) | 1.993 | met |
-| replica_swing | at least 0.5 V | 0.517 V (ss_hot) | 0.520 | met |
-| replica swing of the first strobe, middle code (beside replica_swing) | reported | 0.374 V (ss_hot) to 0.650 V (ff_cold) | 0.490 | reported |
+| replica_swing | at least 0.5 V | 0.5155 V (ss_hot) | 0.519 | met |
+| replica swing of the first strobe, middle code (beside replica_swing) | reported | 0.374 V (ss_hot) to 0.649 V (ff_cold) | 0.489 | reported |
 | power | at most 5.5 mW | 5.021 mW (tt) | 5.021 | met |
 | hd3, 1 MHz 0.5 Vpp, at each corner's trimmed code | at most -42 dBc | -51.44 dBc (ss_cold, code 3) | -59.38 | met |
 | hd3_stretch | at most -55 dBc | -59.38 dBc (tt) | -59.38 | met (stretch) |
-| hd3_8m, 8 MHz 0.5 Vpp (project row, stretch) | reported | -55.50 dBc (ff_cold) | -59.48 | reported |
+| hd3_8m, 8 MHz 0.5 Vpp (project row, stretch) | reported | -55.50 dBc (ff_cold) | -59.47 | reported |
 | im3_stretch, 4.5 and 5.5 MHz | at most -50 dBc | -61.41 dBc (tt) | -61.41 | met (stretch) |
 | cell_hd3_gain, 5 MHz 0.6 Vpp | at least 10 dB | 29.61 dB (tt, drawn cell) | 29.61 | met |
 | noise, 100 kHz to 10 MHz | at most 200 uV | 370.4 uV (tt) | 370.4 | missed, pending |
@@ -50,7 +50,7 @@ Every figure below comes from the whole `signoff run` of the three configuration
 | sar_route, sar_setup, sar_hold | 0, at least 0 ns, at least 0 ns | 0 violations, 12.034 ns (slow), 0.187 ns (fast) | | met |
 | filter_startup (project row), node common mode after a ramp | at most 100 mV from vcm | 14.62 mV (ss_cold) | 5.84 | met |
 | cell_gm_spread (project row, stretch), in-place Gm range of 5 samples | reported | 3.68% to 4.82% | | reported |
-| replica_residue_chopped and _unchopped (project rows, stretch), 5 samples | reported | +0.06 to +0.26 mV chopped, -16.5 to +23.4 mV unchopped | | reported |
+| replica_residue_chopped and _unchopped (project rows, stretch), 5 samples | reported | +0.07 to +0.43 mV chopped, -16.3 to +23.4 mV unchopped | | reported |
 | cell_excess_phase (gm_cell configuration), 10 MHz | at most 0.2 deg | 0.160 deg (ss_cold) | 0.038 | met |
 | comparator_decide (comparator configuration), 10 mV overdrive | at most 10 ns | 8.64 ns (ss_hot) | 5.86 | met |
 | cell_excess_phase_in_place (project row), 10 MHz at bias_ref's own current | at most 0.2 deg | 0.116 deg (ss_hot) | 0.006 | met |
@@ -59,7 +59,7 @@ The bank rows measure one bank alone. The -3 dB frequency moves by more than tha
 
 model_f3db compares the Python model, built from block benches at the same corner, with the transistor filter. In the same run the model gives HD3 -60.79 dBc and IM3 -63.37 dBc at tt, 1.41 dB and 1.96 dB below the hd3 and im3 benches, and trims a typical die to code 12 as the calibrate bench does. The SAR rows come from Icarus and from the OpenROAD flow on sky130hd. bias_ref's PTAT share is about 60%, so it gives 2.34 uA at ss_hot, where the cell's excess phase in place is 0.116 degree, within the plan's 0.2 (it was 0.269 degree at 2.12 uA with the earlier share). The datasheet (`doc/datasheet.md`) gives every row with its source, the trim errors and the model's yield.
 
-The gm_cell configuration (`signoff/gm_cell.toml`) ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, 13531 um2, and both of its planted faults caught. The comparator configuration (`signoff/comparator.toml`) ends SIGNOFF PASS the same way, with 27699 um2 and its planted fault caught. The santrimfilter configuration ends SIGNOFF OPEN: the only row that fails is noise, on the pending list, and both of its planted faults are caught. That whole `.ci/run` took 22 min 4 s of wall time on 8 cores, including the package installs, with nothing else on the machine.
+The gm_cell configuration (`signoff/gm_cell.toml`) ends SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, 13531 um2, and both of its planted faults caught. The comparator configuration (`signoff/comparator.toml`) ends SIGNOFF PASS the same way, with 27699 um2 and its planted fault caught. The santrimfilter configuration ends SIGNOFF OPEN: the only row that fails is noise, on the pending list, and both of its planted faults are caught. That whole `.ci/run` took 38 min 19 s of wall time on 8 cores, including the package installs, with nothing else on the machine, which is over the 30 minutes that CI aims at. The filter_startup run at ff_cold with the 1 ms ramp sets that time: it starts after 16 min and runs 20 min, the last 17 min alone. Run alone on the same machine it took 22 min 21 s, and 19 min 48 s on the tree without the replica switches' hold load.
 
 Outside CI, `make mismatch` (30 dies) and `make crossings` (four crossings of the corners) are recorded in the filter and crossings notes. All 30 dies of `make mismatch` trim within 9.5 to 10.5 MHz since bias_ref was resized for mismatch (two were above before), and every crossing calibrated within the specification when the crossings were last run, before the rounding search. `make yield` (1000 model dies a corner) and `make linearity` are recorded in the model note. In the model, 89.5% of the dies trim within 9.5 to 10.5 MHz at tt, 89.0% at ss_cold and ss_hot and 89.3% at ff_cold, against the 99% that the plan asks.
 

@@ -30,7 +30,7 @@ Every figure below names where it comes from:
 | model | The Python model of `model/`, with its parameters from block testbenches at the same corner. |
 | logic | The SAR in Icarus or in the OpenROAD flow. |
 
-The run is named beside each table. "CI run" is the whole `signoff run` of the three configurations inside `.ci/run` on a clean clone of this tree (8 cores), made on 2026-12-25 with the rounding search, the comparator fix, the padding re-centred on the model's trimmed means, and bias_ref resized for mismatch with a PTAT share of about 60%. It took 22 min 4 s of wall time.
+The run is named beside each table. "CI run" is the whole `signoff run` of the three configurations inside `.ci/run` on a clean clone of this tree (8 cores), made on 2026-12-25 with the rounding search, the comparator fix, the padding re-centred on the model's trimmed means, bias_ref resized for mismatch with a PTAT share of about 60%, and the replica switches' hold load. It took 38 min 19 s of wall time.
 
 ## Ports
 
@@ -86,7 +86,7 @@ Every row of the specification, with its limit. "Worst" is the worst corner, "tt
 | f3db_trimmed_mismatch, 5 samples | 9.5 to 10.5 MHz | 9.792 to 10.394 MHz | 10.394 MHz (sample 4, code 11) | extracted, CI run | met |
 | f3db_untrimmed, middle code (stretch) | reported | 9.096 MHz | 6.906 (ss_hot) to 12.201 MHz (ff_cold) | extracted, CI run | reported |
 | group_delay, DC to 7 MHz | at most 8% | 1.993% | 3.422% (ss_hot) | extracted, CI run | met |
-| replica_swing | at least 0.5 V | 0.520 V | 0.517 V (ss_hot) | extracted, CI run | met |
+| replica_swing | at least 0.5 V | 0.519 V | 0.5155 V (ss_hot) | extracted, CI run | met |
 | power, while filtering | at most 5.5 mW | 5.021 mW | 5.021 mW (tt) | extracted, CI run | met |
 | hd3, 1 MHz, 0.5 Vpp, each corner's trimmed code | at most -42 dBc | -59.38 dBc | -51.44 dBc (ss_cold, code 3) | extracted, CI run | met |
 | hd3_stretch | at most -55 dBc | -59.38 dBc | (tt only) | extracted, CI run | met |
@@ -113,14 +113,14 @@ The project's own rows:
 |---|---|---|---|---|---|
 | cmfb_replica_hold, replica cell's common-mode loop between windows, outputs off the bank | at least 45 deg | 73.9 deg | 68.7 deg (ff_cold) | extracted, CI run | met |
 | filter_startup, node common mode after a 1 us or 1 ms supply ramp | at most 100 mV from vcm | 5.84 mV | 14.62 mV (ss_cold) | extracted, CI run | met |
-| hd3_8m, 8 MHz, 0.5 Vpp (stretch) | reported | -59.48 dBc | -55.50 dBc (ff_cold) | extracted, CI run | reported |
-| replica swing of the first strobe at the middle code, beside replica_swing | reported | 0.490 V | 0.374 V (ss_hot) to 0.650 V (ff_cold) | extracted, CI run (calibrate) | reported |
+| hd3_8m, 8 MHz, 0.5 Vpp (stretch) | reported | -59.47 dBc | -55.50 dBc (ff_cold) | extracted, CI run | reported |
+| replica swing of the first strobe at the middle code, beside replica_swing | reported | 0.489 V | 0.374 V (ss_hot) to 0.649 V (ff_cold) | extracted, CI run (calibrate) | reported |
 | cell_excess_phase, drawn cell alone at 10 MHz | at most 0.2 deg | 0.038 deg | 0.160 deg (ss_cold) | extracted, CI run (gm_cell configuration) | met |
 | cell_excess_phase_in_place, drawn cell at bias_ref's own current | at most 0.2 deg | 0.006 deg | 0.116 deg (ss_hot) | extracted, CI run (model bench) | met |
 | comparator_decide, strobe to output at 10 mV overdrive | at most 10 ns | 5.86 ns | 8.64 ns (ss_hot), 4.09 ns (ff_cold) | extracted, CI run (comparator configuration) | met |
 | cell_gm_spread, in-place Gm range over the filter mean, 5 samples (stretch) | reported | 3.68 to 4.82% | | extracted, CI run | reported |
-| replica_residue_chopped, 5 samples (stretch) | reported | +0.058 to +0.262 mV | | extracted, CI run | reported |
-| replica_residue_unchopped, 5 samples (stretch) | reported | -16.48 to +23.40 mV | | extracted, CI run | reported |
+| replica_residue_chopped, 5 samples (stretch) | reported | +0.073 to +0.426 mV | | extracted, CI run | reported |
+| replica_residue_unchopped, 5 samples (stretch) | reported | -16.31 to +23.41 mV | | extracted, CI run | reported |
 
 ![Trimmed response at every corner](figures/response_corners.png)
 
@@ -172,7 +172,7 @@ The filter cells dominate because the replica cannot see their Gm mismatch, and 
 
 | Figure | Best | Limit | Reason |
 |---|---|---|---|
-| noise | 370.2 uVrms (tt) | 200 uVrms | The cell's noise factor is 20.6 at 1 MHz, while the filter's capacitors allow 5.9 (model bench at tt, model note). Of four recorded designs the fourth gave 188 uVrms with resistor damping, but its excess phase spread the trimmed frequency by about 10% over the corners. Its follower loop lags 2.1 to 2.7 degree from its wiring alone, which no MIM or metal lead follows over the corners, and a fifth design that buffered the loop to make it faster oscillates near 244 MHz (gm_cell note). |
+| noise | 370.4 uVrms (tt) | 200 uVrms | The cell's noise factor is 20.6 at 1 MHz, while the filter's capacitors allow 5.9 (model bench at tt, model note). Of four recorded designs the fourth gave 188 uVrms with resistor damping, but its excess phase spread the trimmed frequency by about 10% over the corners. Its follower loop lags 2.1 to 2.7 degree from its wiring alone, which no MIM or metal lead follows over the corners, and a fifth design that buffered the loop to make it faster oscillates near 244 MHz (gm_cell note). |
 | Trim yield in the model, 1000 dies a corner | 89.0% (ss_cold, ss_hot) to 89.5% (tt) within 9.5 to 10.5 MHz | every die | The filter cells' own Gm mismatch gives 2.70% to 2.76% sigma of the trimmed frequency (Trim yield above). |
 | Replica slope at ss_hot | 7.4% slow over the first 0.1 V | 1% | The replica switches open about 1.5 ns after the window edge at 1.62 V and 85 C, and the slope then settles over about 15 ns. Above 0.2 V the ramp is linear to 1.01% at every corner (replica note). |
 | gm_cell swing at ff_cold | clips at 0.6 Vpp | linear to 0.6 Vpp | The branch peak at 0.6 Vpp reaches the whole branch current. Every row is at 0.5 Vpp and met. |
